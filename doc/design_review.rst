@@ -1,0 +1,151 @@
+Design review
+=============
+
+The plan was reviewed before any cell was drawn, by working concrete cases in ngspice 45 on
+transistor-level stand-ins of the cells. A second review read the plan and the specification
+without simulating and raised three more cases (S1 to S3). The numbers in the failing cases come
+from those stand-ins, so they show the size of each effect and are not figures of our cells.
+
+Each row names the test or run that covers it. Where that test or run does not exist yet, the
+row says which part of the library brings it, and ``signoff/pending`` holds a row for that part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 28 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R1
+     - high
+     - A gated Manchester slice without isolation, EN low, A0 = B0 = 1 and CI = 0: VGND floats to
+       0.62 V, the CI pass switch conducts into its driver and the ungated sum row reads mid-rail
+       levels. Standby reached 82 uA against 28 nA with EN high.
+     - No pin of a gated cell touches a switch channel (CI enters through an inverter pair), every
+       output leaves through an always-on AND with EN, and ``tarc leak`` fails a gated output that
+       sits more than 10 % of VDD from a rail in standby.
+     - Not built yet: ``tarc leak`` over all 512 states at tt and ss with the state A = 0001,
+       B = 0001, CI = 0 kept in ``tests/cases/``, and signoff logic on tarc_cc_manch4_gated.
+   * - R2
+     - high
+     - NMOS-only pass switches in the Manchester chain: at ss the restoring inverter's input reached
+       only 0.60 V after 6 ns, CI to CO took 3.13 ns against 0.37 ns with transmission gates, and
+       worst-state leakage rose to 21 nA.
+     - The carry switch is a transmission gate on P and its complement, and every output is
+       buffered inside the cell.
+     - Not built yet: signoff logic at ss on tarc_cc_manch4, add time from ``tarc sim``, and the
+       leakage sweep.
+   * - R3
+     - high
+     - Characterisation counted from the cells' functions needs about 8,500 separate ngspice runs
+       (46 minutes on 8 cores), far over the stage budget, and a looser time step moved a delay by
+       8 %.
+     - One transient per input edge, side state and table point, many transients per ngspice
+       session, budgets in CPU-minutes, run count and CPU time printed on every run, and 5 by 3
+       tables where the budget needs them.
+     - Not built yet: ``tarc lib`` with its run count and CPU time per cell. CI prints each stage's
+       wall time from this release on (``make test``).
+   * - R4
+     - high
+     - Side states taken from the Boolean function alone miss the next stage's switch: CI to C1 was
+       22 to 29 % slower with it on, so signoff's arcs check finds the table fast.
+     - The candidate side states of an arc are the output's inputs plus the switches on its node up
+       to the next restoring inverter, and the slowest at mid-table fills the table.
+     - Not built yet: a unit test with the P1 on and off pair, and signoff arcs on tarc_cc_manch4.
+   * - R5
+     - high
+     - A characteriser that writes into the committed views lets CI regenerate them before
+       ``signoff run``, so the rebuilt check compares fresh with fresh and never judges git.
+     - Every view is built into ``build/``, ``views/`` is written only by an explicit
+       ``--update-views``, and ``[[rebuilt]]`` pairs ``views/`` with ``build/``.
+     - signoff rebuilt on the LEF from this release on; ``tarc build`` writes ``views/lef`` only
+       with ``--update-views``. The planted stale Liberty comes with ``tarc lib``.
+   * - R6
+     - high
+     - tarc_cc_dyn4 over all 1,024 vectors: 700 have some P = G = 1, which tarc_pg_x1 never gives,
+       capping the match at 87 %. The gated slice's 512 EN-low vectors all read 1 where the function
+       gives 0.
+     - ``legal`` excludes P and G both high and the Verilog gives x there; the gated slice's Verilog
+       gives 0 on every output while EN is low.
+     - Not built yet: signoff logic on tarc_cc_dyn4 and tarc_cc_manch4_gated at tt and ss.
+   * - R7
+     - medium
+     - Manchester pins taken straight from the chain: loading C1, C2 and P with the sum row slowed CI
+       to CO by 26 to 40 %, which a Liberty arc does not show.
+     - Every output of the slice is buffered inside the cell.
+     - Not built yet: the Liberty add time summed by hand against ``tarc sim``, within 10 %.
+   * - R8
+     - medium
+     - A 2.96 um footer slowed the carry-out fall by 32 % and left 16 % of the ungated standby
+       leakage; 11.84 um cost 7.6 % and left 34 %.
+     - The gated cell's footer width is a generator parameter set by a sweep bench that prints both
+       figures, and the specification bounds both.
+     - Not built yet: spec rows gated_leak_ratio and gated_add_penalty, and the sweep table in the
+       gated cell's datasheet.
+   * - R9
+     - medium
+     - An 8-bit leakage sweep over 2^17 states for seven variants takes about 9 hours on 8 cores, and
+       one serial add deck of every topology over 5 minutes per corner.
+     - The 8-bit worst and least are composed from the 4-bit tables and checked by one direct 8-bit
+       ``.op`` at each; all states of a cell share one session; one add deck per topology runs in
+       the pool.
+     - Not built yet: the composition check in ``tarc leak`` and the stage times in CI.
+   * - R10
+     - medium
+     - ``.op`` leakage of 13.8 nA against a transient tail of 219 nA at 1 us and 36 nA at 10 us; a
+       gated standby transient aborted with "timestep too small".
+     - Start from the previous state's ``.op``, apply the real edge, use ``method=gear`` with a
+       0.1 us maximum step, and run until the supply current moves less than 5 % over the last
+       decade, in the state that holds the slowest node.
+     - Not built yet: spec row leak_op_vs_tran at tt and ss.
+   * - R11
+     - medium
+     - A partial-swing carry node crossing 55 to 60 % of VDD only after 4.9 to 9.3 ns at ss is never
+       counted by a fixed VDD/2 band with hysteresis.
+     - A transition is a move of more than half of the node's own settled swing, with the settled
+       levels printed, and the add period lets every node settle at ss.
+     - Not built yet: a unit test with a 0.6 VDD pulse and a glitch just under half the swing.
+   * - R12
+     - medium
+     - A node-count estimate from gate and wiring capacitance alone is 38 to 44 % low on a
+       Manchester node (4.55 fF of junction) and about 17 % low on a mirror-adder carry node.
+     - Node load is the whole capacitance, junction included.
+     - Not built yet: one Manchester node against the charge of a 0 to VDD ramp, within 10 %.
+   * - S1
+     - high
+     - The exhaustive bench's 95 % bar passes a slice that cannot carry through four bits: in
+       tarc_cc_manch4 a CI that never reaches CO when A xor B = 1111 is 16 of 512 vectors
+       (96.9 % match), and in tarc_cc_dyn4 it is one of 324 legal vectors. That vector is also the
+       longest discharge path against every keeper, so it is the likeliest to fail at ss.
+     - No percentage bar. The exhaustive bench runs every legal vector at tt and ss and fails on any
+       miss. A miss stands as its own row in ``signoff/pending`` naming the cell, corner and vector,
+       so CI can stay green while the release stays blocked.
+     - Not built yet: the exhaustive bench arrives with the first slice wider than signoff's logic
+       sample (tarc_cc_rca4). Listed in ``signoff/pending``.
+   * - S2
+     - high
+     - Two chained tarc_cc_dyn4 share ADD. When the lower slice generates and the upper propagates,
+       the lower CO is at its precharge value until ADD rises, so the upper CI moves during
+       evaluation. The stated rule (inputs stable before ADD rises) does not hold for CI, a cell
+       built to it may idle with CO high and falsely discharge the upper slice, and Liberty written
+       to the rule has no CI-to-carry arc in evaluation.
+     - CI is exempt from the rule: it may rise once while ADD is high, and C and CO are low during
+       precharge, so an upper slice sees a low CI until the lower one evaluates. tarc_cc_dyn4 gets
+       CI-to-carry arcs in evaluation, and its tests include a late CI and the chained pair.
+     - Not built yet: tarc_cc_dyn4 and its chained-pair bench. Listed in ``signoff/pending``.
+   * - S3
+     - medium
+     - The dynamic adder does not start until ADD rises, and the plan does not say when that is in
+       ``tarc sim``. Measured from the operands with ADD at half a 10 ns period, add time is 5.3 ns;
+       measured from ADD it is 0.3 ns and omits the P and G delay. The true need is about 0.4 ns,
+       and no specification row covers the figure that ranks the styles.
+     - The dynamic adder's add time is the time from the operands to the last settled P or G, plus
+       the setup required before ADD, plus ADD rising to the last sum or carry-out. Precharge time
+       is reported beside it.
+     - Not built yet: ``tarc sim`` for the dynamic topology. Listed in ``signoff/pending``.
+
+Cases S1 to S3 were checked against the plan by reading; none of the parts they concern exists yet,
+so no simulation could show them. Each is held as a rule in the description above and as a row of
+``signoff/pending``.

@@ -1,0 +1,79 @@
+Cell template
+=============
+
+Every tarc cell is two sg13g2_stdcell rows tall. The lower row is drawn as the kit draws its cells,
+and the upper row is its mirror image about the middle rail, so a cell has VSS on both outer rails
+and one VDD rail in the middle. The template is drawn by ``layout/template.py``; each cell's
+generator adds its transistors, poly and Metal1 on top of it.
+
+The numbers below were read off sg13g2_inv_1 stacked on its own mirror image. Because its rails,
+tie strips, pSD edges and NWell line up exactly with ours, a kit cell placed in either row beside a
+tarc cell meets the same rail, well and implant edges.
+
+.. code-block:: text
+
+     y (um)
+     7.78 +------------------------------------------+  Metal1 VSS rail, 7.34 to 7.78
+     7.74 |::::::::::::::::::::::::::::::::::::::::::|  pSD over the tie strip, 7.38 to 7.74
+     7.56 |=== VSS ===  tie Activ 7.41 to 7.71  =====|
+          |                                          |
+          |      NMOS band (upper row)               |
+          |                                          |
+     5.81 |~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~|  NWell top
+     5.80 |::::::::::::::::::::::::::::::::::::::::::|  pSD over the upper PMOS band, 3.96 to 5.80
+          |      PMOS band (upper row)               |
+     3.96 |::::::::::::::::::::::::::::::::::::::::::|
+     3.78 |=== VDD ===  tie Activ 3.63 to 3.93, n+ ==|  Metal1 VDD rail, 3.56 to 4.00
+     3.60 |::::::::::::::::::::::::::::::::::::::::::|
+          |      PMOS band (lower row)               |
+     1.76 |::::::::::::::::::::::::::::::::::::::::::|  pSD over the lower PMOS band, 1.76 to 3.60
+     1.75 |~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~|  NWell bottom
+          |                                          |
+          |      NMOS band (lower row)               |
+          |                                          |
+     0.00 |=== VSS ===  tie Activ -0.15 to 0.15  ====|  Metal1 VSS rail, -0.22 to 0.22
+    -0.18 |::::::::::::::::::::::::::::::::::::::::::|  pSD over the tie strip, -0.18 to 0.18
+          +------------------------------------------+
+          x = 0                              x = width (a multiple of 0.48)
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - value
+   * - height
+     - 7.56 um, two 3.78 um rows
+   * - site
+     - ``tarc_DoubleSite``, 0.48 um by 7.56 um, CLASS CORE, SYMMETRY X Y (``views/lef/tarc_site.lef``)
+   * - width
+     - a multiple of 0.48 um
+   * - rails
+     - Metal1, 0.44 um wide, centred on y = 0 (VSS), 3.78 (VDD) and 7.56 um (VSS), the full width
+   * - tie strips
+     - Activ 0.30 um wide centred on each rail, contacts 0.16 um square on a 0.48 um pitch from
+       x = 0.16 um
+   * - NWell
+     - y = 1.75 to 5.81 um, 0.24 um past each side of the cell
+   * - pSD
+     - y = -0.18 to 0.18, 1.76 to 3.60, 3.96 to 5.80 and 7.38 to 7.74 um, 0.07 um past each side;
+       the VDD tie strip stays n+
+   * - boundary
+     - prBoundary (189/4) over the whole cell
+   * - pins
+     - Metal1, each holding at least one point of the routing grid (0.48 um in x, 0.42 um in y from
+       the cell origin) where a Via1 fits with its Metal1 enclosure (0.01 um, and 0.05 um at two
+       opposite ends)
+
+The rail width and the pSD edges are fixed by the template and not by a cell. A poly line may cross
+the VDD rail where a cell needs it: the generator asks the template for a gap in the middle tie
+strip, which then keeps its contacts on either side.
+
+Rows of a block alternate R0 and MX, and a double-height cell spans an R0 row and the MX row above
+it, so its lower edge always sits on a VSS rail. The cell is symmetric about its middle rail, so both
+orientations keep VSS outside and VDD in the middle. In OpenROAD the site is added with
+``initialize_floorplan -additional_sites tarc_DoubleSite`` (ORFS: ``ADDITIONAL_SITES``).
+
+Transistors are the kit's ``sg13_lv_nmos`` and ``sg13_lv_pmos``, drawn by the SG13_dev PCells
+``nmos`` and ``pmos`` at 0.13 um length. The generators keep only the layers that the kit's decks
+read, and drop the PCells' marker layers (HeatTrans, TEXT, Substrate) and their source and drain pin
+shapes, which would otherwise read as extra ports.

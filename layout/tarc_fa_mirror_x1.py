@@ -1,0 +1,154 @@
+"""tarc_fa_mirror_x1: static mirror full adder on the double-height template.
+
+The carry stage and the CO inverter sit in the lower row, the sum stage and the S
+inverter in the upper row. Poly columns for Cob, B, A, CI, A and B run through both
+rows, so one column gates the same signal in up to four devices, and the rows share
+gate order instead of Metal1. Each channel holds four Metal1 tracks, which is why the
+devices are 0.50/0.78 um rather than the kit's 0.74/1.12 um.
+"""
+
+import sys
+
+import template as t
+
+NAME = "tarc_fa_mirror_x1"
+WIDTH = 5.76
+WN = 0.50
+WP = 0.78
+PITCH = 0.51
+HALF = PITCH / 2
+STRIP = 0.08
+
+# Device bands: gates keep 0.30 um from the template's pSD edges (pSD.i, pSD.j).
+N_LOW = (0.48, 0.48 + WN)
+P_LOW = (3.30 - WP, 3.30)
+P_UP = (t.HEIGHT - P_LOW[1], t.HEIGHT - P_LOW[0])
+N_UP = (t.HEIGHT - N_LOW[1], t.HEIGHT - N_LOW[0])
+
+# Track centres, from the n side of each channel to the p side.
+LOW = [N_LOW[1] + 0.26 + 0.34 * i for i in range(4)]
+UP = [t.HEIGHT - y for y in LOW]
+
+POLY_LOW = (N_LOW[0] - 0.18, P_LOW[1] + 0.18)
+POLY_UP = (P_UP[0] - 0.18, N_UP[1] + 0.18)
+
+X1 = 2.40
+COL = {k: X1 + (k - 1) * PITCH for k in range(0, 7)}
+COL[-2] = COL[0] - 2 * PITCH
+
+
+def left(k):
+    return COL[k] - HALF
+
+
+def right(k):
+    return COL[k] + HALF
+
+
+def draw():
+    t.load_pcells()
+    layout = t.new_layout()
+    cell = t.Cell(layout, NAME, WIDTH)
+
+    def wire(x1, x2, y):
+        cell.metal(x1, y - STRIP, x2, y + STRIP)
+
+    def strip(x, y1, y2):
+        cell.metal(x - STRIP, y1, x + STRIP, y2)
+
+    # Columns 0 to 5 cross the VDD rail.
+    cell.gap_in_vdd_tie(COL[0] - 0.135, COL[5] + 0.135)
+    cell.draw_template()
+
+    # Lower row: CO inverter, then the carry stage R -B- x1 -A- Cob -CI- x2 -A- R -B- x2.
+    for k in range(0, 6):
+        cell.mos("nmos", COL[k], N_LOW[0], WN)
+        cell.mos("pmos", COL[k], P_LOW[0], WP)
+    # Upper row: S inverter alone, then Sb -Cob- z3 -B- VSS -A- z3 -CI- VSS -A- z2 -B- z1 -CI- Sb.
+    for k in [-2] + list(range(0, 7)):
+        cell.mos("pmos", COL[k], P_UP[0], WP)
+        cell.mos("nmos", COL[k], N_UP[0], WN)
+
+    for k in range(0, 6):
+        cell.poly(COL[k] - 0.065, POLY_LOW[0], COL[k] + 0.065, POLY_UP[1])
+    for k in (-2, 6):
+        cell.poly(COL[k] - 0.065, POLY_UP[0], COL[k] + 0.065, POLY_UP[1])
+
+    # Rail strips: lower row sources of the inverter (right of column 0) and of the parallel pair.
+    for x in (right(0), right(4)):
+        strip(x, 0.0, N_LOW[1])
+        strip(x, P_LOW[0], t.ROW_HEIGHT)
+    for x in (right(-2), right(1), right(3)):
+        strip(x, t.ROW_HEIGHT, P_UP[1])
+        strip(x, N_UP[0], t.HEIGHT)
+
+    # Strips of the internal series nodes are too small for M1.d; extend them towards the rail.
+    strip(right(1), N_LOW[0] - 0.07, N_LOW[1])
+    for x in (right(4), right(5)):
+        strip(x, N_UP[0], N_UP[1] + 0.07)
+
+    # Lower channel, track 0: Cob (n side) and x2; track 3: Cob (p side) and x2's mirror.
+    cell.poly_contact(COL[0], LOW[0])
+    cell.poly_contact(COL[0], LOW[3])
+    wire(COL[0] - 0.13, right(2) + STRIP, LOW[0])
+    wire(COL[0] - 0.13, right(2) + STRIP, LOW[3])
+    strip(right(2), N_LOW[1], LOW[0] + STRIP)
+    strip(right(2), LOW[3] - STRIP, P_LOW[0])
+    wire(right(3) - STRIP, right(5) + STRIP, LOW[0])
+    wire(right(3) - STRIP, right(5) + STRIP, LOW[3])
+    for x in (right(3), right(5)):
+        strip(x, N_LOW[1], LOW[0] + STRIP)
+        strip(x, LOW[3] - STRIP, P_LOW[0])
+
+    # A on track 1 (columns 2 and 4), B on track 2 (columns 1 and 5), pads on the grid.
+    cell.poly_contact(COL[2], LOW[1])
+    cell.poly_contact(COL[4], LOW[1])
+    a_pad = (5.28 - 0.145, LOW[1] - STRIP, 5.28 + 0.145, 1.68 + 0.105)
+    wire(COL[2] - 0.13, a_pad[2], LOW[1])
+    cell.pin("A", *a_pad)
+    cell.poly_contact(COL[1], LOW[2])
+    cell.poly_contact(COL[5], LOW[2])
+    wire(COL[1] - 0.145, COL[5] + 0.13, LOW[2])
+    cell.pin("B", X1 - 0.145, 1.68 - 0.105, X1 + 0.145, LOW[2] + STRIP)
+
+    # CO: the inverter's drain on both sides of the channel, joined at x = 1.44.
+    co = 1.44
+    cell.metal(co - 0.105, N_LOW[1] - 0.16, left(0) + STRIP, N_LOW[1])
+    cell.metal(co - 0.105, P_LOW[0], left(0) + STRIP, P_LOW[0] + 0.16)
+    cell.pin("CO", co - 0.105, N_LOW[1] - 0.16, co + 0.105, P_LOW[0] + 0.16)
+
+    # Upper channel: z3 on the tracks next to the bands, Sb on track 1, CI on track 2.
+    wire(right(0) - STRIP, right(2) + STRIP, UP[0])
+    wire(right(0) - STRIP, right(2) + STRIP, UP[3])
+    for x in (right(0), right(2)):
+        strip(x, UP[0] - STRIP, N_UP[0])
+        strip(x, P_UP[1], UP[3] + STRIP)
+
+    # Sb: both ends of the sum chain, joined on track 1 and taken to the S inverter's gate.
+    strip(left(0), P_UP[0], N_UP[1])
+    sb_right = right(6) + 0.30
+    cell.metal(right(6) - STRIP, N_UP[0], sb_right + STRIP, N_UP[0] + 0.16)
+    cell.metal(right(6) - STRIP, P_UP[1] - 0.16, sb_right + STRIP, P_UP[1])
+    strip(sb_right, P_UP[1] - 0.16, N_UP[0] + 0.16)
+    wire(COL[-2] - STRIP, sb_right + STRIP, UP[1])
+    cell.poly_contact(COL[-2], UP[1], horizontal=False)
+
+    # CI: columns 3 and 6 on track 2, pad on the grid.
+    cell.poly_contact(COL[3], UP[2])
+    cell.poly_contact(COL[6], UP[2])
+    wire(COL[3] - 0.13, COL[6] + 0.13, UP[2])
+    cell.pin("CI", 4.32 - 0.145, 5.46 - 0.105, 4.32 + 0.145, UP[2] + STRIP)
+
+    # S: the inverter's drain, joined at x = 0.48.
+    s = 0.48
+    cell.pin("S", s - 0.105, P_UP[0], s + 0.105, N_UP[1])
+
+    return cell
+
+
+def main(path):
+    draw().write(path)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1])

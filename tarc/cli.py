@@ -1,0 +1,84 @@
+"""The tarc command."""
+
+import argparse
+import sys
+import time
+
+from . import TarcError, __version__
+from . import project as proj
+
+
+def _cells(args, project):
+    return proj.select(project, args.cells, args.all)
+
+
+def cmd_netlist(args):
+    from .netlist import netlist
+    project = proj.root()
+    netlist(project, _cells(args, project))
+
+
+def cmd_build(args):
+    from .build import build
+    project = proj.root()
+    build(project, _cells(args, project), update_views=args.update_views)
+
+
+def cmd_check(args):
+    from .check import check
+    project = proj.root()
+    if not args.all:
+        raise TarcError("signoff judges the whole library at once; give --all")
+    return check(project, args.group)
+
+
+def cmd_pex(args):
+    from .check import pex
+    project = proj.root()
+    pex(project, _cells(args, project), args.tool)
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="tarc", description="Build, sign off and characterise the tarc cells.")
+    top.add_argument("--version", action="version", version=f"tarc {__version__}")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    def with_cells(sub):
+        sub.add_argument("cells", nargs="*", metavar="CELL")
+        sub.add_argument("--all", action="store_true", help="every cell in signoff/tarc.toml")
+
+    sub = commands.add_parser("netlist", help="xschem schematic to build/netlist/CELL.spice")
+    with_cells(sub)
+    sub.set_defaults(run=cmd_netlist)
+
+    sub = commands.add_parser("build", help="layout generators to build/gds and build/lef")
+    with_cells(sub)
+    sub.add_argument("--update-views", action="store_true", help="also copy the LEF into views/lef")
+    sub.set_defaults(run=cmd_build)
+
+    sub = commands.add_parser("check", help="signoff's drc or lvs group on the library")
+    sub.add_argument("group", choices=["drc", "lvs"])
+    sub.add_argument("--all", action="store_true")
+    sub.set_defaults(run=cmd_check)
+
+    sub = commands.add_parser("pex", help="extracted netlists through signoff extract")
+    with_cells(sub)
+    sub.add_argument("--tool", choices=["magic", "klayout-pex"], default="magic")
+    sub.set_defaults(run=cmd_pex)
+    return top
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    start = time.monotonic()
+    try:
+        code = args.run(args)
+    except TarcError as error:
+        print(f"tarc {args.command}: error: {error}", file=sys.stderr)
+        return 1
+    print(f"tarc {args.command}: {time.monotonic() - start:.1f} s wall")
+    return code or 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

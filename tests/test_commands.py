@@ -1,0 +1,152 @@
+import json
+import os
+import shutil
+import stat
+import sys
+from pathlib import Path
+
+import pytest
+
+from tarc.cli import main
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def project(tmp_path, cells):
+    (tmp_path / "signoff").mkdir(parents=True)
+    names = ", ".join(f'"{cell}"' for cell in cells)
+    (tmp_path / "signoff" / "tarc.toml").write_text(f"[library]\ncells = [{names}]\n")
+    for folder in ("schem", "layout"):
+        (tmp_path / folder).mkdir()
+    return tmp_path
+
+
+def fake_tool(folder, name, script):
+    folder.mkdir(exist_ok=True)
+    path = folder / name
+    path.write_text("#!/bin/sh\n" + script)
+    path.chmod(path.stat().st_mode | stat.S_IEXEC)
+    return path
+
+
+def run(monkeypatch, folder, *argv):
+    monkeypatch.chdir(folder)
+    return main(list(argv))
+
+
+def test_unknown_cell_fails(monkeypatch, capsys):
+    assert run(monkeypatch, ROOT, "netlist", "tarc_nosuch_x1") == 1
+    assert "not a cell of this library" in capsys.readouterr().err
+
+
+def test_no_cell_and_no_all_fails(monkeypatch, capsys):
+    assert run(monkeypatch, ROOT, "build") == 1
+    assert "--all" in capsys.readouterr().err
+
+
+def test_outside_the_project_fails(monkeypatch, tmp_path, capsys):
+    assert run(monkeypatch, tmp_path, "netlist", "--all") == 1
+    assert "signoff/tarc.toml" in capsys.readouterr().err
+
+
+def test_missing_schematic_fails(monkeypatch, tmp_path, capsys):
+    folder = project(tmp_path, ["tarc_lost_x1"])
+    assert run(monkeypatch, folder, "netlist", "--all") == 1
+    assert "schematic schem/tarc_lost_x1.sch is missing" in capsys.readouterr().err
+
+
+def test_garbled_schematic_fails(monkeypatch, tmp_path, capsys):
+    folder = project(tmp_path, ["tarc_junk_x1"])
+    (folder / "schem" / "tarc_junk_x1.sch").write_text("garbage\nC {nonsense\n")
+    monkeypatch.setenv("HOME", str(tmp_path))
+    assert run(monkeypatch, folder, "netlist", "--all") == 1
+    assert "holds no devices" in capsys.readouterr().err
+
+
+def test_missing_xschem_fails(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    assert run(monkeypatch, ROOT, "netlist", "--all") == 1
+    assert "xschem is not on PATH" in capsys.readouterr().err
+
+
+def test_missing_kit_fails(monkeypatch, tmp_path, capsys):
+    (tmp_path / "nokit").mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    assert run(monkeypatch, ROOT, "netlist", "--all") == 1
+    assert "ihp-sg13g2 is not under PDK_ROOT" in capsys.readouterr().err
+
+
+def test_unset_pdk_root_fails(monkeypatch, capsys):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    assert run(monkeypatch, ROOT, "build", "--all") == 1
+    assert "PDK_ROOT is not set" in capsys.readouterr().err
+
+
+def test_failing_generator_fails(monkeypatch, tmp_path, capsys):
+    folder = project(tmp_path, ["tarc_broken_x1"])
+    (folder / "layout" / "tarc_broken_x1.py").write_text("raise SystemExit('drawing failed')\n")
+    assert run(monkeypatch, folder, "build", "--all") == 1
+    err = capsys.readouterr().err
+    assert "layout/tarc_broken_x1.py exited 1" in err and "drawing failed" in err
+
+
+def test_missing_generator_fails(monkeypatch, tmp_path, capsys):
+    folder = project(tmp_path, ["tarc_absent_x1"])
+    assert run(monkeypatch, folder, "build", "--all") == 1
+    assert "generator layout/tarc_absent_x1.py is missing" in capsys.readouterr().err
+
+
+def test_missing_signoff_fails(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    assert run(monkeypatch, ROOT, "check", "drc", "--all") == 1
+    assert "signoff is not on PATH" in capsys.readouterr().err
+
+
+def test_check_needs_all(monkeypatch, capsys):
+    assert run(monkeypatch, ROOT, "check", "lvs") == 1
+    assert "--all" in capsys.readouterr().err
+
+
+def test_signoff_without_verdict_fails(monkeypatch, tmp_path, capsys):
+    folder = project(tmp_path / "p", ["tarc_a_x1"])
+    fake_tool(tmp_path / "bin", "signoff", "echo 'crashed half way'\nexit 1\n")
+    monkeypatch.setenv("PATH", f"{tmp_path / 'bin'}{os.pathsep}{os.environ['PATH']}")
+    assert run(monkeypatch, folder, "check", "drc", "--all") == 1
+    assert "no verdict" in capsys.readouterr().err
+
+
+def test_report_without_the_section_fails(monkeypatch, tmp_path, capsys):
+    folder = project(tmp_path / "p", ["tarc_a_x1"])
+    report = folder / "build" / "signoff" / "tarc"
+    script = (f"mkdir -p {report}\n"
+              f"echo '{json.dumps({'checks': {'lvs': {'status': 'pass'}}})}' > {report}/report.json\n"
+              "echo 'SIGNOFF PARTIAL tarc'\n")
+    fake_tool(tmp_path / "bin", "signoff", script)
+    monkeypatch.setenv("PATH", f"{tmp_path / 'bin'}{os.pathsep}{os.environ['PATH']}")
+    assert run(monkeypatch, folder, "check", "drc", "--all") == 1
+    assert "no drc section" in capsys.readouterr().err
+
+
+def test_check_passes_signoffs_exit_code_on(monkeypatch, tmp_path, capsys):
+    folder = project(tmp_path / "p", ["tarc_a_x1"])
+    report = folder / "build" / "signoff" / "tarc"
+    script = (f"mkdir -p {report}\n"
+              f"echo '{json.dumps({'checks': {'drc': {'status': 'fail'}}})}' > {report}/report.json\n"
+              "echo 'SIGNOFF FAIL tarc'\nexit 1\n")
+    fake_tool(tmp_path / "bin", "signoff", script)
+    monkeypatch.setenv("PATH", f"{tmp_path / 'bin'}{os.pathsep}{os.environ['PATH']}")
+    assert run(monkeypatch, folder, "check", "drc", "--all") == 1
+    assert "SIGNOFF FAIL" in capsys.readouterr().out
+
+
+def test_second_extraction_is_not_built(monkeypatch, capsys):
+    assert run(monkeypatch, ROOT, "pex", "--tool", "klayout-pex", "--all") == 1
+    assert "not built yet" in capsys.readouterr().err
+
+
+def test_extraction_without_output_fails(monkeypatch, tmp_path, capsys):
+    folder = project(tmp_path / "p", ["tarc_a_x1"])
+    fake_tool(tmp_path / "bin", "signoff", "echo extracted\n")
+    monkeypatch.setenv("PATH", f"{tmp_path / 'bin'}{os.pathsep}{os.environ['PATH']}")
+    assert run(monkeypatch, folder, "pex", "--all") == 1
+    assert "wrote no build/extracted/tarc_a_x1.spice" in capsys.readouterr().err

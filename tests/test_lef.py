@@ -1,0 +1,78 @@
+import os
+import re
+from pathlib import Path
+
+import pytest
+
+from tarc import TarcError, lef
+
+ROOT = Path(__file__).resolve().parents[1]
+KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
+FA = "tarc_fa_mirror_x1"
+
+
+def kit_antenna(cell):
+    text = (KIT / "lef" / "sg13g2_stdcell.lef").read_text()
+    block = text[text.index(f"MACRO {cell}\n"):text.index(f"END {cell}\n")]
+    figures = {}
+    for pin in re.finditer(r"PIN (\w+)(.*?)END \1", block, re.S):
+        gate = re.search(r"ANTENNAGATEAREA ([0-9.]+)", pin.group(2))
+        diff = re.search(r"ANTENNADIFFAREA ([0-9.]+)", pin.group(2))
+        figures[pin.group(1)] = (float(gate.group(1)) if gate else 0.0, float(diff.group(1)) if diff else 0.0)
+    return figures
+
+
+def test_antenna_areas_match_the_kits_own_lef():
+    # Second opinion: the kit's LEF for sg13g2_inv_1 and sg13g2_nand2_1.
+    for cell in ("sg13g2_inv_1", "sg13g2_nand2_1"):
+        ours = lef.Abstract(KIT / "gds" / "sg13g2_stdcell.gds", cell, height=3.78).antenna()
+        theirs = kit_antenna(cell)
+        for pin, (gate, diff) in ours.items():
+            assert gate == pytest.approx(theirs[pin][0], rel=0.005), (cell, pin)
+            if theirs[pin][1]:
+                assert diff == pytest.approx(theirs[pin][1], rel=0.005), (cell, pin)
+
+
+def test_antenna_gate_area_by_hand(fa_gds):
+    # A drives eight gates (4 n of 0.50 um, 4 p of 0.78 um) at L = 0.13 um; CI drives six.
+    antenna = lef.Abstract(fa_gds, FA).antenna()
+    assert antenna["A"][0] == pytest.approx(4 * 0.13 * (0.50 + 0.78), rel=1e-3)
+    assert antenna["B"][0] == pytest.approx(4 * 0.13 * (0.50 + 0.78), rel=1e-3)
+    assert antenna["CI"][0] == pytest.approx(3 * 0.13 * (0.50 + 0.78), rel=1e-3)
+
+
+def test_lef_covers_every_metal1_shape(fa_gds):
+    text = lef.write(fa_gds, FA, ROOT / "schem" / f"{FA}.sym")
+    assert "SITE tarc_DoubleSite" in text and "SIZE 5.76 BY 7.56" in text
+    for pin in ("A", "B", "CI", "S", "CO"):
+        assert f"PIN {pin}\n" in text
+    assert text.count("SHAPE ABUTMENT") == 2
+    abstract = lef.Abstract(fa_gds, FA)
+    covered = abstract.obstruction.dup()
+    for shapes in abstract.pins.values():
+        covered += shapes
+    assert (abstract.metal - covered).is_empty()
+
+
+def test_missing_layout_fails(tmp_path):
+    with pytest.raises(TarcError, match="missing"):
+        lef.Abstract(tmp_path / "none.gds", FA)
+
+
+def test_garbled_layout_fails(tmp_path):
+    bad = tmp_path / "bad.gds"
+    bad.write_bytes(b"this is not a stream file")
+    with pytest.raises(TarcError, match="cannot be read"):
+        lef.Abstract(bad, FA)
+
+
+def test_symbol_without_pins_fails(tmp_path):
+    symbol = tmp_path / "empty.sym"
+    symbol.write_text("v {xschem version=3.4.7 file_version=1.2}\nG {}\n")
+    with pytest.raises(TarcError, match="no pins"):
+        lef.symbol_directions(symbol)
+
+
+def test_symbol_directions():
+    assert lef.symbol_directions(ROOT / "schem" / f"{FA}.sym") == {
+        "S": "out", "CO": "out", "A": "in", "B": "in", "CI": "in", "VDD": "inout", "VSS": "inout"}

@@ -1,0 +1,53 @@
+# tarc
+
+tarc is a small library of carry-path cells for IHP SG13G2 and the `tarc` command that builds,
+signs off, characterises and compares them. The datapath team uses it to choose one adder style,
+on standby leakage first, with energy per add and add time beside it.
+
+Every cell is two kit rows tall (7.56 um), with VSS on both outer rails and VDD in the middle, and is
+drawn from an xschem schematic and a KLayout generator that places the kit's SG13_dev transistors.
+See `doc/template.rst` for the template and `doc/design_review.rst` for the review cases and what
+covers each.
+
+## Set-up
+
+The project needs the machine's EDA tools on PATH (xschem, KLayout, ngspice, Magic, Netgen, Yosys,
+OpenROAD), the kit under `$PDK_ROOT/ihp-sg13g2`, Python 3.11, and `signoff`, the sign-off command
+that judges what the project builds. Only a run of `signoff run signoff/tarc.toml` whose last line is
+`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in
+`signoff/pending`.
+
+Main job (rebuild every cell from source and sign off):
+
+    python3 -m pip install -e . && make all
+
+Tests (unit tests, then the whole rebuild and `signoff run` on what was just built):
+
+    python3 -m pip install -e '.[test]' && make test
+
+## Commands
+
+| command | reads | writes |
+|---|---|---|
+| `tarc netlist CELL` or `--all` | `schem/CELL.sch` | `build/netlist/CELL.spice` |
+| `tarc build CELL` or `--all` | `layout/CELL.py` | `build/gds/CELL.gds`, `build/cells.gds`, `build/lef/` |
+| `tarc build --all --update-views` | the same | also `views/lef/` |
+| `tarc check drc --all`, `tarc check lvs --all` | the built views | signoff's verdict for that group, and its exit code |
+| `tarc pex --tool magic CELL` or `--all` | the built GDS | `build/extracted/CELL.spice` through `signoff extract` |
+
+Every command stops with a one-line message and a non-zero exit when a tool, an input file or a
+report section is missing.
+
+## Layout of the tree
+
+| path | contents |
+|---|---|
+| `schem/` | xschem schematics and symbols, one per cell |
+| `layout/` | `template.py` and one generator per cell |
+| `tarc/` | the Python package behind `tarc` |
+| `views/` | committed LEF and Verilog, written only by an explicit `--update-views` (LEF) |
+| `signoff/` | `tarc.toml`, the locked `tarc.limits.toml` and `pending` |
+| `doc/` | the template, the review table |
+| `tests/` | pytest suites; `cases/` for inputs we write, `fixtures/` for files from elsewhere |
+
+Nothing under `build/` is committed.
