@@ -1,4 +1,4 @@
-# Stages print their wall time so that a creeping budget shows in the log.
+# Stages print their wall and CPU time so that a creeping budget shows in the log.
 
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
@@ -7,7 +7,7 @@ PYTHON ?= python3
 TARC ?= tarc
 CONFIG := signoff/tarc.toml
 
-stage = start=$$(date +%s); $(2); echo "stage $(1): $$(( $$(date +%s) - start )) s wall"
+stage = TIMEFORMAT="stage $(1): %R s wall, %U s user, %S s system"; time { $(2); }
 
 .PHONY: all test unit netlist build extract signoff pending views clean
 

@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any cell was drawn, by working concrete cases in ngspice 45 on
-transistor-level stand-ins of the cells. A second review read the plan and the specification
-without simulating and raised three more cases (S1 to S3). The numbers in the failing cases come
+Before any cell was drawn, the plan's review ("Design review of the tarc plan") worked concrete cases
+in ngspice 45 on transistor-level stand-ins of the cells. A second set of cases (S1 to S3) came from
+reading the plan and the specification, without simulation. The numbers in the failing cases come
 from those stand-ins, so they show the size of each effect and are not figures of our cells.
 
 Each row names the test or run that covers it. Where that test or run does not exist yet, the
@@ -46,7 +46,7 @@ row says which part of the library brings it, and ``signoff/pending`` holds a ro
        session, budgets in CPU-minutes, run count and CPU time printed on every run, and 5 by 3
        tables where the budget needs them.
      - Not built yet: ``tarc lib`` with its run count and CPU time per cell. CI prints each stage's
-       wall time from this release on (``make test``).
+       wall and CPU time from the first cell on (``make test``).
    * - R4
      - high
      - Side states taken from the Boolean function alone miss the next stage's switch: CI to C1 was
@@ -149,3 +149,8 @@ row says which part of the library brings it, and ``signoff/pending`` holds a ro
 Cases S1 to S3 were checked against the plan by reading; none of the parts they concern exists yet,
 so no simulation could show them. Each is held as a rule in the description above and as a row of
 ``signoff/pending``.
+
+With only tarc_fa_mirror_x1 drawn, two rows are covered in part. R5 is covered for the LEF:
+``tarc build`` writes ``views/lef`` only with ``--update-views``, and signoff's rebuilt check pairs
+the committed LEF with the one CI has just built. R3 is covered for the CI stages, which print their
+wall and CPU time. Every other row waits for the part named in its last column.
