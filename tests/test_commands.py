@@ -1,8 +1,6 @@
 import json
 import os
-import shutil
 import stat
-import sys
 from pathlib import Path
 
 import pytest
@@ -115,28 +113,34 @@ def test_signoff_without_verdict_fails(monkeypatch, tmp_path, capsys):
     assert "no verdict" in capsys.readouterr().err
 
 
-def test_report_without_the_section_fails(monkeypatch, tmp_path, capsys):
+def fake_signoff(monkeypatch, tmp_path, checks, verdict, code):
+    """A stand-in for signoff that writes a report with the given checks and prints a verdict."""
     folder = project(tmp_path / "p", ["tarc_a_x1"])
     report = folder / "build" / "signoff" / "tarc"
     script = (f"mkdir -p {report}\n"
-              f"echo '{json.dumps({'checks': {'lvs': {'status': 'pass'}}})}' > {report}/report.json\n"
-              "echo 'SIGNOFF PARTIAL tarc'\n")
+              f"echo '{json.dumps({'checks': checks})}' > {report}/report.json\n"
+              f"echo '{verdict}'\nexit {code}\n")
     fake_tool(tmp_path / "bin", "signoff", script)
     monkeypatch.setenv("PATH", f"{tmp_path / 'bin'}{os.pathsep}{os.environ['PATH']}")
+    return folder
+
+
+def test_report_without_the_section_fails(monkeypatch, tmp_path, capsys):
+    folder = fake_signoff(monkeypatch, tmp_path, {"lvs": {"status": "pass"}}, "SIGNOFF PARTIAL tarc", 0)
     assert run(monkeypatch, folder, "check", "drc", "--all") == 1
     assert "no drc section" in capsys.readouterr().err
 
 
 def test_check_passes_signoffs_exit_code_on(monkeypatch, tmp_path, capsys):
-    folder = project(tmp_path / "p", ["tarc_a_x1"])
-    report = folder / "build" / "signoff" / "tarc"
-    script = (f"mkdir -p {report}\n"
-              f"echo '{json.dumps({'checks': {'drc': {'status': 'fail'}}})}' > {report}/report.json\n"
-              "echo 'SIGNOFF FAIL tarc'\nexit 1\n")
-    fake_tool(tmp_path / "bin", "signoff", script)
-    monkeypatch.setenv("PATH", f"{tmp_path / 'bin'}{os.pathsep}{os.environ['PATH']}")
+    folder = fake_signoff(monkeypatch, tmp_path, {"drc": {"status": "fail"}}, "SIGNOFF FAIL tarc", 1)
     assert run(monkeypatch, folder, "check", "drc", "--all") == 1
     assert "SIGNOFF FAIL" in capsys.readouterr().out
+
+
+def test_check_passes_a_clean_verdict_on(monkeypatch, tmp_path, capsys):
+    folder = fake_signoff(monkeypatch, tmp_path, {"drc": {"status": "pass"}}, "SIGNOFF PARTIAL tarc", 0)
+    assert run(monkeypatch, folder, "check", "drc", "--all") == 0
+    assert "tarc check drc: SIGNOFF PARTIAL" in capsys.readouterr().out
 
 
 def test_second_extraction_is_not_built(monkeypatch, capsys):
