@@ -9,7 +9,7 @@ CONFIG := signoff/tarc.toml
 
 stage = TIMEFORMAT="stage $(1): %R s wall, %U s user, %S s system"; time { $(2); }
 
-.PHONY: all test unit netlist build extract signoff pending views clean
+.PHONY: all test unit netlist build extract lib signoff pending views clean
 
 all: signoff pending
 
@@ -27,16 +27,21 @@ build: netlist
 extract: build
 	@$(call stage,extract,$(TARC) pex --tool magic --all)
 
-signoff: extract
+lib: extract
+	@$(call stage,characterisation,$(TARC) lib)
+
+signoff: lib
 	@$(call stage,signoff,signoff run $(CONFIG))
 
 pending:
 	@echo "signoff/pending:"
 	@grep -vE '^\s*(#|$$)' signoff/pending || echo "(empty)"
 
-# Rewrites the committed LEF from a fresh build; commit the result with the generator change.
-views: netlist
+# Rewrites the committed LEF, Liberty, Verilog and datasheets from a fresh build;
+# commit the result with the change that moved them.
+views: extract
 	$(TARC) build --all --update-views
+	$(TARC) lib --update-views
 
 clean:
 	rm -rf build

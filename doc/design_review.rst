@@ -45,23 +45,28 @@ row says which part of the library brings it, and ``signoff/pending`` holds a ro
      - One transient per input edge, side state and table point, many transients per ngspice
        session, budgets in CPU-minutes, run count and CPU time printed on every run, and 5 by 3
        tables where the budget needs them.
-     - Not built yet: ``tarc lib`` with its run count and CPU time per cell. CI prints each stage's
-       wall and CPU time from the first cell on (``make test``).
+     - ``tarc lib`` prints its run count and CPU time per cell and corner, and CI prints each
+       stage's wall and CPU time (``make test``). Measured figures are in ``doc/budget.rst``.
    * - R4
      - high
      - Side states taken from the Boolean function alone miss the next stage's switch: CI to C1 was
        22 to 29 % slower with it on, so signoff's arcs check finds the table fast.
      - The candidate side states of an arc are the output's inputs plus the switches on its node up
        to the next restoring inverter, and the slowest at mid-table fills the table.
-     - Not built yet: a unit test with the P1 on and off pair, and signoff arcs on tarc_cc_manch4.
+     - The candidate side inputs of an output are the inputs that reach it through its
+       channel-connected stages and their gates, logic cone or not. ``tests/test_characterise.py``
+       checks this on a buffer whose inner node a switch outside the cone loads (more than 10 %
+       slower, and chosen). signoff arcs passes on tarc_fa_mirror_x1; the P1 on and off pair and
+       signoff arcs on tarc_cc_manch4 come with that cell.
    * - R5
      - high
      - A characteriser that writes into the committed views lets CI regenerate them before
        ``signoff run``, so the rebuilt check compares fresh with fresh and never judges git.
      - Every view is built into ``build/``, ``views/`` is written only by an explicit
        ``--update-views``, and ``[[rebuilt]]`` pairs ``views/`` with ``build/``.
-     - signoff rebuilt on the LEF from this release on; ``tarc build`` writes ``views/lef`` only
-       with ``--update-views``. The planted stale Liberty comes with ``tarc lib``.
+     - signoff rebuilt on the LEF, both Liberty files and the Verilog models; ``tarc build`` and
+       ``tarc lib`` write ``views/`` only with ``--update-views``. The planted fault
+       ``stale_liberty`` (an edited committed area) is caught by rebuilt.
    * - R6
      - high
      - tarc_cc_dyn4 over all 1,024 vectors: 700 have some P = G = 1, which tarc_pg_x1 never gives,
@@ -150,7 +155,6 @@ Cases S1 to S3 were checked against the plan by reading; none of the parts they 
 so no simulation could show them. Each is held as a rule in the description above and as a row of
 ``signoff/pending``.
 
-With only tarc_fa_mirror_x1 drawn, two rows are covered in part. R5 is covered for the LEF:
-``tarc build`` writes ``views/lef`` only with ``--update-views``, and signoff's rebuilt check pairs
-the committed LEF with the one CI has just built. R3 is covered for the CI stages, which print their
-wall and CPU time. Every other row waits for the part named in its last column.
+With tarc_fa_mirror_x1 drawn and characterised, R3 and R5 are covered, and R4 is covered by its unit
+test and by signoff arcs on the full adder, whose outputs have no switch outside their logic cone.
+Every other row waits for the part named in its last column.

@@ -38,6 +38,13 @@ def cmd_pex(args):
     pex(project, _cells(args, project), args.tool)
 
 
+def cmd_lib(args):
+    from .lib import lib
+    project = proj.root()
+    cells = proj.select(project, args.cells, not args.cells)
+    lib(project, cells, only_corner=args.corner, update_views=args.update_views, workers=args.jobs)
+
+
 def parser():
     top = argparse.ArgumentParser(prog="tarc", description="Build, sign off and characterise the tarc cells.")
     top.add_argument("--version", action="version", version=f"tarc {__version__}")
@@ -60,6 +67,13 @@ def parser():
     sub.add_argument("group", choices=["drc", "lvs"])
     sub.add_argument("--all", action="store_true")
     sub.set_defaults(run=cmd_check)
+
+    sub = commands.add_parser("lib", help="Liberty, Verilog and datasheets from the extracted netlists")
+    sub.add_argument("cells", nargs="*", metavar="CELL", help="default: every cell")
+    sub.add_argument("--corner", help="one corner of the specification only")
+    sub.add_argument("--jobs", type=int, help="ngspice sessions at once (default: every core)")
+    sub.add_argument("--update-views", action="store_true", help="also copy into views/ and doc/cells/")
+    sub.set_defaults(run=cmd_lib)
 
     sub = commands.add_parser("pex", help="extracted netlists through signoff extract")
     with_cells(sub)

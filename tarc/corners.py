@@ -1,0 +1,57 @@
+"""Process corners, as the locked specification gives them."""
+
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import TarcError
+from .project import config
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str = "typ"
+    cap: str = "typ"
+
+    @property
+    def library(self):
+        volts = f"{self.vdd:.2f}".replace(".", "p")
+        return f"tarc_{self.name}_{volts}V_{self.temp:g}C"
+
+
+def corners(project):
+    """The corners of signoff/tarc.toml and the files it includes, in their order."""
+    entries = []
+    settings = config(project)
+    includes = settings.get("include", [])
+    if isinstance(includes, str):
+        includes = [includes]
+    for name in includes:
+        path = Path(project) / name
+        try:
+            with open(path, "rb") as handle:
+                entries += tomllib.load(handle).get("corner", [])
+        except FileNotFoundError:
+            raise TarcError(f"{path} is missing") from None
+        except tomllib.TOMLDecodeError as error:
+            raise TarcError(f"{path} cannot be read: {error}") from None
+    found = {}
+    for entry in entries + settings.get("corner", []):
+        merged = dict(found.get(entry.get("name"), {}))
+        merged.update(entry)
+        found[entry.get("name")] = merged
+    result = []
+    for name, entry in found.items():
+        try:
+            result.append(Corner(name=name, process=entry["process"], vdd=float(entry["vdd"]),
+                                 temp=float(entry["temp"]), res=entry.get("res", "typ"),
+                                 cap=entry.get("cap", "typ")))
+        except (KeyError, TypeError, ValueError):
+            raise TarcError(f"corner {name} lacks a process, vdd or temp in the specification") from None
+    if not result:
+        raise TarcError("the specification names no corner")
+    return result

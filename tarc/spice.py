@@ -1,0 +1,191 @@
+"""ngspice sessions for the characteriser: one deck, many runs, one thread."""
+
+import os
+import re
+import resource
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import TarcError
+
+NOT_FOUND = "not found"
+
+
+@dataclass
+class Transient:
+    """One input edge at one side state and table point."""
+
+    key: tuple
+    pin: str
+    rising: bool
+    state: dict            # every input's level before the edge, pin included
+    slew: float            # ns, 20 to 80 %
+    load: float            # pF, on every output
+    moving: dict           # output -> True when it rises
+    tstop: float           # ns
+    attempt: int = 0
+
+    def ramp(self):
+        return self.slew / 0.6
+
+
+@dataclass
+class Session:
+    label: str             # cell/corner/part, for messages and the run folder
+    cell: str
+    netlist: Path
+    ports: list
+    inputs: list
+    outputs: list
+    corner: object
+    folder: Path
+    transients: list = field(default_factory=list)
+    states: list = field(default_factory=list)     # full input states for .op
+
+
+START = 0.1  # ns before the input edge begins
+
+
+def _lib_lines(pdk_root, corner):
+    models = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    process = corner.process
+    return [
+        f".lib {models / 'cornerMOSlv.lib'} mos_{process}",
+        f".lib {models / 'cornerMOShv.lib'} mos_{process}",
+        f".lib {models / 'cornerRES.lib'} res_{corner.res}",
+        f".lib {models / 'cornerCAP.lib'} cap_{corner.cap}",
+        f".lib {models / 'cornerHBT.lib'} hbt_typ",
+        f".lib {models / 'cornerDIO.lib'} dio_{process}",
+    ]
+
+
+def spiceinit(pdk_root):
+    osdi = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {osdi / name}" for name in ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")]
+    return "\n".join(lines) + "\n"
+
+
+def _pwl(levels):
+    return "[ " + " ".join(f"{t:.6g} {v:.6g}" for t, v in levels) + " ]"
+
+
+def deck(session, pdk_root):
+    corner = session.corner
+    vdd = corner.vdd
+    lines = [f"* tarc lib: {session.label}, {corner.name} {vdd:g} V {corner.temp:g} C"]
+    lines += _lib_lines(pdk_root, corner)
+    lines += [f".temp {corner.temp:g}", f".include {session.netlist}"]
+    nodes = " ".join(port.lower() for port in session.ports)
+    lines += [f"xdut {nodes} {session.cell}", f"vvdd vdd 0 {vdd:g}", "vvss vss 0 0"]
+    for pin in session.inputs:
+        lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl(0 0 1 0)")
+    for output in session.outputs:
+        lines.append(f"c{output.lower()} {output.lower()} 0 1f")
+    lines.append(".control")
+
+    for index, state in enumerate(session.states):
+        for pin in session.inputs:
+            level = vdd if state[pin] else 0.0
+            lines.append(f"alter @v{pin.lower()}[pwl] = {_pwl([(0, level), (1, level)])}")
+        lines.append("op")
+        lines.append(f"let q{index} = i(vvdd)")
+        lines.append(f'echo "TARC {index} ivdd $&q{index}"')
+        for pin in session.inputs:
+            lines.append(f"let q{index}{pin.lower()} = i(v{pin.lower()})")
+            lines.append(f'echo "TARC {index} i{pin.lower()} $&q{index}{pin.lower()}"')
+
+    for index, run in enumerate(session.transients):
+        lines += _transient(index, run, session, vdd)
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def _transient(index, run, session, vdd):
+    lines = []
+    start = START
+    end = START + run.ramp()
+    for pin in session.inputs:
+        before = vdd if run.state[pin] else 0.0
+        if pin == run.pin:
+            after = vdd if run.rising else 0.0
+            levels = [(0, before), (start * 1e-9, before), (end * 1e-9, after), (1, after)]
+        else:
+            levels = [(0, before), (1, before)]
+        lines.append(f"alter @v{pin.lower()}[pwl] = {_pwl(levels)}")
+    for output in session.outputs:
+        lines.append(f"alter c{output.lower()} = {run.load * 1e-12:.6g}")
+    step = min(10e-12, run.tstop * 1e-9 / 400)
+    lines.append(f"tran {step:.4g} {run.tstop * 1e-9:.6g}")
+
+    name = f"m{index}"
+    # The last time point can fall a rounding error short of tstop.
+    final = run.tstop * 1e-9 - step
+    half = vdd / 2
+    edge = "rise" if run.rising else "fall"
+    measures = []
+    for output, rises in run.moving.items():
+        node = output.lower()
+        out_edge = "rise" if rises else "fall"
+        low, high = (0.2 * vdd, 0.8 * vdd) if rises else (0.8 * vdd, 0.2 * vdd)
+        measures += [
+            (f"{name}d{node}", f"trig v({run.pin.lower()}) val={half:.6g} {edge}=1 targ v({node}) val={half:.6g} {out_edge}=1"),
+            (f"{name}t{node}", f"trig v({node}) val={low:.6g} {out_edge}=1 targ v({node}) val={high:.6g} {out_edge}=1"),
+        ]
+    for output in session.outputs:
+        node = output.lower()
+        measures.append((f"{name}v{node}", f"find v({node}) at={final:.6g}"))
+    measures += [
+        (f"{name}q", f"integ i(vvdd) from={start * 1e-9:.6g} to={run.tstop * 1e-9:.6g}"),
+        (f"{name}c", f"integ i(v{run.pin.lower()}) from={start * 1e-9:.6g} to={run.tstop * 1e-9:.6g}"),
+    ]
+    for vector, spec in measures:
+        lines.append(f"meas tran {vector} {spec}")
+        short = vector[len(name):]
+        lines.append(f'echo "TARC {index} {short} $&{vector}"')
+    return lines
+
+
+LINE = re.compile(r"^TARC (\d+) (\S+)\s*(\S*)\s*$")
+
+
+def parse(text):
+    """Results of a session's log: {index: {measure: value or None}}."""
+    results = {}
+    for raw in text.splitlines():
+        match = LINE.match(raw.strip())
+        if not match:
+            continue
+        index, name, value = int(match.group(1)), match.group(2), match.group(3)
+        try:
+            number = float(value)
+        except ValueError:
+            number = None
+        results.setdefault(index, {})[name] = number
+    return results
+
+
+def run(session, pdk_root):
+    """Run one session in its own folder; return its results and the CPU seconds it took."""
+    folder = Path(session.folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit(pdk_root))
+    (folder / "deck.sp").write_text(deck(session, pdk_root))
+    log = folder / "ngspice.log"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as handle:
+        try:
+            result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=handle,
+                                    stderr=subprocess.STDOUT, env=dict(os.environ, OMP_NUM_THREADS="1"))
+        except FileNotFoundError:
+            raise TarcError("ngspice is not on PATH; tarc lib needs it") from None
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise TarcError(f"{session.label}: ngspice exited {result.returncode}; see {log}")
+    for marker in ("simulation(s) aborted", "Timestep too small", "singular matrix", "Error on line"):
+        if marker.lower() in text.lower():
+            raise TarcError(f"{session.label}: ngspice reported '{marker}'; see {log}")
+    return parse(text), cpu

@@ -1,0 +1,72 @@
+import subprocess
+from pathlib import Path
+
+from liberty.types import parse_boolean_function
+
+from tarc import liberty, verilog
+from tarc.characterise import LOADS, SLEWS, Result, Table
+from tarc.cellspec import CellSpec
+from tarc.corners import Corner
+
+TT = Corner("tt", "tt", 1.2, 25)
+SS = Corner("ss", "ss", 1.08, 125)
+
+
+def grid(value):
+    return [[value + 0.01 * i + 0.001 * j for j in range(len(LOADS))] for i in range(len(SLEWS))]
+
+
+def xor_cell():
+    functions = {"X": "A^B"}
+    parsed = {name: parse_boolean_function(text) for name, text in functions.items()}
+    return CellSpec("tarc_case_xor2", ["A", "B"], ["X"], parsed, functions, ["X", "A", "B", "VDD", "VSS"],
+                    14.5152, {"X": {"A", "B"}})
+
+
+def xor_result(corner, scale):
+    result = Result("tarc_case_xor2", corner)
+    result.leakage = {(("A", a), ("B", b)): 100.0 + 10 * a + b for a in (0, 1) for b in (0, 1)}
+    result.capacitance = {"A": (0.002, 0.0021), "B": (0.0019, 0.002)}
+    for pin, side in (("A", "B"), ("B", "A")):
+        for positive, level in ((True, 0), (False, 1)):
+            edge = {"delay": grid(0.1 * scale), "slew": grid(0.05), "energy": grid(0.003), "state": {side: level}}
+            result.tables.append(Table(pin, "X", positive, [side], [{side: level}], edge, edge))
+    return result
+
+
+def test_condition_names_only_the_side_inputs():
+    assert liberty.condition([{"B": 0, "CI": 0}, {"B": 1, "CI": 1}], ["B", "CI"]) == "(!B&!CI)|(B&CI)"
+    assert liberty.condition([{"B": 1}], ["B"]) == "B"
+
+
+def test_liberty_round_trip(tmp_path):
+    path = tmp_path / "tt.lib"
+    liberty.write(TT, [(xor_cell(), xor_result(TT, 1.0))], path)
+    library = liberty.read(path)
+    cell = library.get_group("cell", "tarc_case_xor2")
+    timings = cell.get_group("pin", "X").get_groups("timing")
+    assert sorted((t["related_pin"].value, t["timing_sense"], t["when"].value) for t in timings) == [
+        ("A", "negative_unate", "B"), ("A", "positive_unate", "!B"),
+        ("B", "negative_unate", "A"), ("B", "positive_unate", "!A")]
+    assert timings[0].get_group("cell_rise").get_array("values").shape == (len(SLEWS), len(LOADS))
+    assert cell["cell_leakage_power"] == 105.5
+
+
+def test_verilog_model_simulates_its_function(tmp_path):
+    text = verilog.model(xor_cell(), xor_result(TT, 1.0), xor_result(SS, 1.5))
+    assert "xor (X, A, B);" in text
+    # least tt entry, tt at mid-table (0.1 + 0.02 + 0.002), ss at mid-table (0.15 + 0.02 + 0.002)
+    assert "if (!B) (A +=> X) = (0.100:0.122:0.172, 0.100:0.122:0.172);" in text
+    assert "ifnone (A => X)" in text
+    model = tmp_path / "cell.v"
+    model.write_text(text)
+    bench = tmp_path / "bench.v"
+    bench.write_text(
+        "`timescale 1ns/10ps\nmodule bench; reg a, b; wire x;\n"
+        "tarc_case_xor2 dut(.X(x), .A(a), .B(b));\n"
+        "initial begin a = 0; b = 0; #1 $display(\"%b\", x); a = 1; #1 $display(\"%b\", x);\n"
+        "b = 1; #1 $display(\"%b\", x); end\nendmodule\n")
+    run = subprocess.run(["iverilog", "-o", str(tmp_path / "sim"), str(model), str(bench)], capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    out = subprocess.run(["vvp", str(tmp_path / "sim")], capture_output=True, text=True).stdout.split()
+    assert out == ["0", "1", "0"]

@@ -34,20 +34,23 @@ Tests (unit tests, then the whole rebuild and `signoff run` on what was just bui
 | `tarc build --all --update-views` | the same | also `views/lef/` |
 | `tarc check drc --all`, `tarc check lvs --all` | the built views | signoff's verdict for that group, and its exit code |
 | `tarc pex --tool magic CELL` or `--all` | the built GDS | `build/extracted/CELL.spice` through `signoff extract` |
+| `tarc lib [CELL ...] [--corner tt]` | `build/extracted/`, `schem/functions.toml` | `build/lib/*.lib`, `build/verilog/CELL.v`, `build/doc/CELL.md` |
+| `tarc lib --update-views` | the same | also `views/lib/`, `views/verilog/` and `doc/cells/` |
 
 Every command stops with a one-line message and a non-zero exit when a tool, an input file or a
-report section is missing.
+report section is missing. `make views` rebuilds everything and rewrites the committed views; CI
+never does, so signoff's rebuilt check catches a committed view that no longer matches its source.
 
 ## Layout of the tree
 
 | path | contents |
 |---|---|
-| `schem/` | xschem schematics and symbols, one per cell |
+| `schem/` | xschem schematics and symbols, one per cell, and `functions.toml` with each output's function |
 | `layout/` | `template.py` and one generator per cell |
 | `tarc/` | the Python package behind `tarc` |
-| `views/` | committed LEF and Verilog, written only by an explicit `--update-views` (LEF) |
+| `views/` | committed LEF, Liberty (tt and ss) and Verilog, written only by an explicit `--update-views` |
 | `signoff/` | `tarc.toml`, the locked `tarc.limits.toml` and `pending` |
-| `doc/` | the template, the review table |
+| `doc/` | the template, the review table, the CI budget, and one generated datasheet per cell in `cells/` |
 | `tests/` | pytest suites; `cases/` for inputs we write, `fixtures/` for files from elsewhere |
 
 Nothing under `build/` is committed.
