@@ -47,4 +47,4 @@ Delays and transitions at an input slew of 0.3294 ns and a load of 64.8 fF, from
 
 ![delay against load](tarc_fa_mirror_x1.png)
 
-Figures from `tarc lib` on commit 34e8177 with local changes: ngspice on build/extracted/tarc_fa_mirror_x1.spice as `signoff extract` wrote it, 382 runs in 191 CPU-s at tt, 382 runs in 283 CPU-s at ss.
+Figures from `tarc lib` on commit d9e6678: ngspice on build/extracted/tarc_fa_mirror_x1.spice as `signoff extract` wrote it, 382 runs in 196 CPU-s at tt, 382 runs in 266 CPU-s at ss.
