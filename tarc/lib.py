@@ -16,13 +16,13 @@ def lib(project, cells, only_corner=None, update_views=False, workers=None):
         corners = [corner for corner in corners if corner.name == only_corner]
         if not corners:
             raise TarcError(f"no corner named {only_corner} in the specification")
-    for corner in corners:
-        characterise.check_axes(characterise.SLEWS, characterise.LOADS, *characterise.kit_axes(kit, corner))
     specs = [cellspec.load(project, cell) for cell in cells]
     for spec in specs:
         netlist = project / "build" / "extracted" / f"{spec.name}.spice"
         if not netlist.is_file():
             raise TarcError(f"{spec.name}: {netlist.relative_to(project)} is missing; run tarc pex first")
+    for corner in corners:
+        characterise.check_axes(characterise.SLEWS, characterise.LOADS, *characterise.kit_axes(kit, corner))
 
     plans = []
     for corner in corners:

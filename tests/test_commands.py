@@ -1,5 +1,6 @@
 import json
 import os
+import shutil
 import stat
 from pathlib import Path
 
@@ -154,3 +155,44 @@ def test_extraction_without_output_fails(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("PATH", f"{tmp_path / 'bin'}{os.pathsep}{os.environ['PATH']}")
     assert run(monkeypatch, folder, "pex", "--all") == 1
     assert "wrote no build/extracted/tarc_a_x1.spice" in capsys.readouterr().err
+
+
+def lib_project(tmp_path, functions):
+    folder = project(tmp_path / "p", ["tarc_fa_mirror_x1"])
+    shutil.copy(ROOT / "schem" / "tarc_fa_mirror_x1.sym", folder / "schem")
+    (folder / "schem" / "functions.toml").write_text(functions)
+    return folder
+
+
+@pytest.mark.parametrize("functions, message", [
+    ("", "gives no functions"),
+    ('[tarc_fa_mirror_x1]\nS = "A^B^CI"\n', "symbol's outputs"),
+    ('[tarc_fa_mirror_x1]\nS = "A^B^D"\nCO = "A&B"\n', "names D, which are not inputs"),
+    ('[tarc_fa_mirror_x1]\nS = "A^^B"\nCO = "A&B"\n', "cannot be read"),
+    ('[tarc_fa_mirror_x1\n', "cannot be read"),
+])
+def test_lib_refuses_bad_functions(monkeypatch, tmp_path, capsys, functions, message):
+    folder = lib_project(tmp_path, functions)
+    (folder / "signoff" / "tarc.toml").write_text(
+        '[library]\ncells = ["tarc_fa_mirror_x1"]\n[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.2\ntemp = 25\n')
+    assert run(monkeypatch, folder, "lib") == 1
+    assert message in capsys.readouterr().err
+
+
+def test_lib_without_extracted_netlist_fails(monkeypatch, tmp_path, capsys, fa_gds):
+    folder = lib_project(tmp_path, '[tarc_fa_mirror_x1]\nS = "A^B^CI"\nCO = "(A&B)|(A&CI)|(B&CI)"\n')
+    (folder / "signoff" / "tarc.toml").write_text(
+        '[library]\ncells = ["tarc_fa_mirror_x1"]\n[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.2\ntemp = 25\n')
+    shutil.copy(ROOT / "schem" / "tarc_fa_mirror_x1.sch", folder / "schem")
+    (folder / "build" / "gds").mkdir(parents=True)
+    shutil.copy(fa_gds, folder / "build" / "gds")
+    monkeypatch.setenv("HOME", str(tmp_path))
+    assert run(monkeypatch, folder, "netlist", "--all") == 0
+    assert run(monkeypatch, folder, "lib") == 1
+    assert "build/extracted/tarc_fa_mirror_x1.spice is missing" in capsys.readouterr().err
+
+
+def test_lib_without_a_corner_fails(monkeypatch, tmp_path, capsys):
+    folder = lib_project(tmp_path, '[tarc_fa_mirror_x1]\nS = "A^B^CI"\nCO = "A&B"\n')
+    assert run(monkeypatch, folder, "lib") == 1
+    assert "names no corner" in capsys.readouterr().err
