@@ -9,7 +9,7 @@ CONFIG := signoff/tarc.toml
 
 stage = TIMEFORMAT="stage $(1): %R s wall, %U s user, %S s system"; time { $(2); }
 
-.PHONY: all test unit netlist build extract lib signoff pending views clean
+.PHONY: all test unit netlist build extract lib block block-picture signoff pending views clean
 
 all: signoff pending
 
@@ -30,8 +30,15 @@ extract: build
 lib: extract
 	@$(call stage,characterisation,$(TARC) lib)
 
-signoff: lib
+block: lib
+	@$(call stage,block,$(TARC) block)
+
+signoff: block
 	@$(call stage,signoff,signoff run $(CONFIG))
+
+# The routed block as a picture, from the last tarc block run.
+block-picture:
+	$(PYTHON) block/picture.py build/block/results/ihp-sg13g2/tarc_add8/base/6_final.gds build/tarc_add8.png
 
 pending:
 	@echo "signoff/pending:"

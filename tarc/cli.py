@@ -45,6 +45,12 @@ def cmd_lib(args):
     lib(project, cells, only_corner=args.corner, update_views=args.update_views, workers=args.jobs)
 
 
+def cmd_block(args):
+    from .block import block
+    project = proj.root()
+    block(project, proj.cells(project), workers=args.jobs)
+
+
 def parser():
     top = argparse.ArgumentParser(prog="tarc", description="Build, sign off and characterise the tarc cells.")
     top.add_argument("--version", action="version", version=f"tarc {__version__}")
@@ -74,6 +80,10 @@ def parser():
     sub.add_argument("--jobs", type=int, help="ngspice sessions at once (default: every core)")
     sub.add_argument("--update-views", action="store_true", help="also copy into views/ and doc/cells/")
     sub.set_defaults(run=cmd_lib)
+
+    sub = commands.add_parser("block", help="tarc_add8 through ORFS and OpenSTA's paths at tt and ss")
+    sub.add_argument("--jobs", type=int, help="cores for the flow (default: every core)")
+    sub.set_defaults(run=cmd_block)
 
     sub = commands.add_parser("pex", help="extracted netlists through signoff extract")
     with_cells(sub)

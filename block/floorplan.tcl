@@ -1,0 +1,13 @@
+# The adders are the comparison: keep every cell of them as drawn, so that the flow's
+# repair neither resizes the kit composite's _1 cells nor removes any tarc cell.
+# Synthesis flattens the block, so the adders' cells are named kit.bits[i].* and mirror.bits[i].*.
+set adders [get_cells {kit.* mirror.*}]
+if {[llength $adders] != 56} {
+  error "expected 56 adder cells (48 kit, 8 tarc), found [llength $adders]"
+}
+# global_connect skips dont_touch instances (ODB-0383), so connect the supplies first.
+add_global_connection -net {VDD} -pin_pattern {^VDD$} -power
+add_global_connection -net {VSS} -pin_pattern {^VSS$} -ground
+global_connect
+set_dont_touch $adders
+puts "tarc: dont_touch on [llength $adders] adder cells"

@@ -1,0 +1,97 @@
+// tarc_add8: the operands and results of every 8-bit adder topology sit in the kit's
+// sg13g2_dfrbp_1 registers, and all adders read the same operand registers, so each
+// topology's register-to-register path can be timed and routed beside the others.
+
+module tarc_add8 (
+    input        clk,
+    input        rst_n,
+    input  [7:0] a,
+    input  [7:0] b,
+    input        ci,
+    output [7:0] s_kit,
+    output       co_kit,
+    output [7:0] s_mirror,
+    output       co_mirror
+);
+
+  wire [7:0] a_q, b_q;
+  wire       ci_q;
+  wire [7:0] sum_kit, sum_mirror;
+  wire       carry_kit, carry_mirror;
+
+  // operand registers
+  genvar i;
+  generate
+    for (i = 0; i < 8; i = i + 1) begin : operands
+      sg13g2_dfrbp_1 reg_a (.CLK(clk), .RESET_B(rst_n), .D(a[i]), .Q(a_q[i]), .Q_N());
+      sg13g2_dfrbp_1 reg_b (.CLK(clk), .RESET_B(rst_n), .D(b[i]), .Q(b_q[i]), .Q_N());
+    end
+  endgenerate
+  sg13g2_dfrbp_1 reg_ci (.CLK(clk), .RESET_B(rst_n), .D(ci), .Q(ci_q), .Q_N());
+
+  // adders
+  kit_add8 kit (.a(a_q), .b(b_q), .ci(ci_q), .s(sum_kit), .co(carry_kit));
+  mirror_add8 mirror (.a(a_q), .b(b_q), .ci(ci_q), .s(sum_mirror), .co(carry_mirror));
+
+  // result registers
+  generate
+    for (i = 0; i < 8; i = i + 1) begin : results
+      sg13g2_dfrbp_1 reg_s_kit (.CLK(clk), .RESET_B(rst_n), .D(sum_kit[i]), .Q(s_kit[i]), .Q_N());
+      sg13g2_dfrbp_1 reg_s_mirror (.CLK(clk), .RESET_B(rst_n), .D(sum_mirror[i]), .Q(s_mirror[i]), .Q_N());
+    end
+  endgenerate
+  sg13g2_dfrbp_1 reg_co_kit (.CLK(clk), .RESET_B(rst_n), .D(carry_kit), .Q(co_kit), .Q_N());
+  sg13g2_dfrbp_1 reg_co_mirror (.CLK(clk), .RESET_B(rst_n), .D(carry_mirror), .Q(co_mirror), .Q_N());
+
+endmodule
+
+// Eight full adders of kit cells: P = A xor B, S = P xor C, and the carry
+// CO = not(not(P and C) and not(A and B)) from sg13g2_a21oi_1 with inverters.
+module kit_add8 (
+    input  [7:0] a,
+    input  [7:0] b,
+    input        ci,
+    output [7:0] s,
+    output       co
+);
+
+  wire [8:0] c;
+  wire [7:0] p, g_n, g, c_n;
+  assign c[0] = ci;
+  assign co = c[8];
+
+  genvar i;
+  generate
+    for (i = 0; i < 8; i = i + 1) begin : bits
+      sg13g2_xor2_1 half (.A(a[i]), .B(b[i]), .X(p[i]));
+      sg13g2_xor2_1 sum (.A(p[i]), .B(c[i]), .X(s[i]));
+      sg13g2_nand2_1 generate_n (.A(a[i]), .B(b[i]), .Y(g_n[i]));
+      sg13g2_inv_1 generate_p (.A(g_n[i]), .Y(g[i]));
+      sg13g2_a21oi_1 carry_n (.A1(p[i]), .A2(c[i]), .B1(g[i]), .Y(c_n[i]));
+      sg13g2_inv_1 carry (.A(c_n[i]), .Y(c[i+1]));
+    end
+  endgenerate
+
+endmodule
+
+// Eight tarc_fa_mirror_x1 in a ripple chain.
+module mirror_add8 (
+    input  [7:0] a,
+    input  [7:0] b,
+    input        ci,
+    output [7:0] s,
+    output       co
+);
+
+  wire [8:0] c;
+  assign c[0] = ci;
+  assign co = c[8];
+
+  genvar i;
+  generate
+    for (i = 0; i < 8; i = i + 1) begin : bits
+      tarc_fa_mirror_x1 fa (.A(a[i]), .B(b[i]), .CI(c[i]), .S(s[i]), .CO(c[i+1]));
+    end
+  endgenerate
+
+endmodule
