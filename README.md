@@ -36,6 +36,8 @@ Tests (unit tests, then the whole rebuild and `signoff run` on what was just bui
 | `tarc pex --tool magic CELL` or `--all` | the built GDS | `build/extracted/CELL.spice` through `signoff extract` |
 | `tarc lib [CELL ...] [--corner tt]` | `build/extracted/`, `schem/functions.toml` | `build/lib/*.lib`, `build/verilog/CELL.v`, `build/doc/CELL.md` |
 | `tarc lib --update-views` | the same | also `views/lib/`, `views/verilog/` and `doc/cells/` |
+| `tarc block` | `block/`, `build/lef`, `build/lib`, `build/gds`, the kit | `build/block/` (ORFS), `build/block/paths.json` |
+| `make block-picture` | the last routed block | `build/tarc_add8.png` |
 
 Every command stops with a one-line message and a non-zero exit when a tool, an input file or a
 report section is missing. `make views` rebuilds everything and rewrites the committed views; CI
@@ -48,9 +50,10 @@ never does, so signoff's rebuilt check catches a committed view that no longer m
 | `schem/` | xschem schematics and symbols, one per cell, and `functions.toml` with each output's function |
 | `layout/` | `template.py` and one generator per cell |
 | `tarc/` | the Python package behind `tarc` |
+| `block/` | tarc_add8: structural Verilog, ORFS `config.mk`, SDC, floorplan and track hooks, the OpenSTA script |
 | `views/` | committed LEF, Liberty (tt and ss) and Verilog, written only by an explicit `--update-views` |
 | `signoff/` | `tarc.toml`, the locked `tarc.limits.toml` and `pending` |
-| `doc/` | the template, the review table, the CI budget, and one generated datasheet per cell in `cells/` |
+| `doc/` | the template, characterisation, the block, the review table, the CI budget, and one generated datasheet per cell in `cells/` |
 | `tests/` | pytest suites; `cases/` for inputs we write, `fixtures/` for files from elsewhere |
 
 Nothing under `build/` is committed.
