@@ -10,9 +10,9 @@ export SDC_FILE      = $(TARC_ROOT)/block/constraint.sdc
 # tarc cells: the double-height site, LEF, Liberty and GDS
 export ADDITIONAL_SITES = tarc_DoubleSite
 export ADDITIONAL_LEFS  = $(TARC_ROOT)/build/lef/tarc_site.lef \
-                          $(TARC_ROOT)/build/lef/tarc_fa_mirror_x1.lef
+                          $(filter-out %/tarc_site.lef,$(wildcard $(TARC_ROOT)/build/lef/tarc_*.lef))
 export ADDITIONAL_LIBS  = $(TARC_ROOT)/build/lib/tarc_tt_1p20V_25C.lib
-export ADDITIONAL_GDS   = $(TARC_ROOT)/build/gds/tarc_fa_mirror_x1.gds
+export ADDITIONAL_GDS   = $(TARC_ROOT)/build/cells.gds
 
 # Corners for repair. tarc has no fast-corner Liberty yet, so its tt views stand in at the
 # fast corner, which makes hold repair through tarc cells optimistic only in their favour.

@@ -11,13 +11,15 @@ module tarc_add8 (
     output [7:0] s_kit,
     output       co_kit,
     output [7:0] s_mirror,
-    output       co_mirror
+    output       co_mirror,
+    output [7:0] s_ripple,
+    output       co_ripple
 );
 
   wire [7:0] a_q, b_q;
   wire       ci_q;
-  wire [7:0] sum_kit, sum_mirror;
-  wire       carry_kit, carry_mirror;
+  wire [7:0] sum_kit, sum_mirror, sum_ripple;
+  wire       carry_kit, carry_mirror, carry_ripple;
 
   // operand registers
   genvar i;
@@ -32,16 +34,19 @@ module tarc_add8 (
   // adders
   kit_add8 kit (.a(a_q), .b(b_q), .ci(ci_q), .s(sum_kit), .co(carry_kit));
   mirror_add8 mirror (.a(a_q), .b(b_q), .ci(ci_q), .s(sum_mirror), .co(carry_mirror));
+  ripple_add8 ripple (.a(a_q), .b(b_q), .ci(ci_q), .s(sum_ripple), .co(carry_ripple));
 
   // result registers
   generate
     for (i = 0; i < 8; i = i + 1) begin : results
       sg13g2_dfrbp_1 reg_s_kit (.CLK(clk), .RESET_B(rst_n), .D(sum_kit[i]), .Q(s_kit[i]), .Q_N());
       sg13g2_dfrbp_1 reg_s_mirror (.CLK(clk), .RESET_B(rst_n), .D(sum_mirror[i]), .Q(s_mirror[i]), .Q_N());
+      sg13g2_dfrbp_1 reg_s_ripple (.CLK(clk), .RESET_B(rst_n), .D(sum_ripple[i]), .Q(s_ripple[i]), .Q_N());
     end
   endgenerate
   sg13g2_dfrbp_1 reg_co_kit (.CLK(clk), .RESET_B(rst_n), .D(carry_kit), .Q(co_kit), .Q_N());
   sg13g2_dfrbp_1 reg_co_mirror (.CLK(clk), .RESET_B(rst_n), .D(carry_mirror), .Q(co_mirror), .Q_N());
+  sg13g2_dfrbp_1 reg_co_ripple (.CLK(clk), .RESET_B(rst_n), .D(carry_ripple), .Q(co_ripple), .Q_N());
 
 endmodule
 
@@ -93,5 +98,25 @@ module mirror_add8 (
       tarc_fa_mirror_x1 fa (.A(a[i]), .B(b[i]), .CI(c[i]), .S(s[i]), .CO(c[i+1]));
     end
   endgenerate
+
+endmodule
+
+// Two tarc_cc_rca4 slices with the carry chained.
+module ripple_add8 (
+    input  [7:0] a,
+    input  [7:0] b,
+    input        ci,
+    output [7:0] s,
+    output       co
+);
+
+  wire c4;
+
+  tarc_cc_rca4 low (
+      .A0(a[0]), .A1(a[1]), .A2(a[2]), .A3(a[3]), .B0(b[0]), .B1(b[1]), .B2(b[2]), .B3(b[3]), .CI(ci),
+      .S0(s[0]), .S1(s[1]), .S2(s[2]), .S3(s[3]), .CO(c4));
+  tarc_cc_rca4 high (
+      .A0(a[4]), .A1(a[5]), .A2(a[6]), .A3(a[7]), .B0(b[4]), .B1(b[5]), .B2(b[6]), .B3(b[7]), .CI(c4),
+      .S0(s[4]), .S1(s[5]), .S2(s[6]), .S3(s[7]), .CO(co));
 
 endmodule

@@ -31,17 +31,49 @@ they leave the range of the kit's own tables at a corner.
 Side states
 -----------
 
-An arc runs from an input to an output that it can change. Its candidate side inputs are every
-input that reaches the output through the output's channel-connected stages and the gates of their
-devices, so a switch that loads the output's node is a candidate even when the function does not
-depend on it. The side states are the assignments of those inputs in which the input changes the
-output; inputs outside the set are held low. The states are grouped by sense, and each group gets a
-``timing`` group, with a ``when`` condition where an arc has both senses.
+An arc runs from an input to an output that it can change. Its candidate side inputs come from the
+schematic netlist, as channel-connected stages and the gates of their devices:
 
-The first pass simulates every side state, both edges, at the middle of the table (0.3294 ns,
-64.8 fF). For each arc, sense and output edge the slowest state is kept, and the second pass runs
-the whole 5 by 5 grid in that state. The table therefore holds the slowest sensitising side state,
-which is what signoff's arcs check expects of a table whose ``when`` allows several states.
+* the inputs on the gates of the output's own stage and of the stages one behind it, and
+* the inputs that share a stage with the switching input,
+
+where an inverter or buffer stage is passed through without counting. A switch that loads the
+output's node is so a candidate even when the function does not depend on it (the case cell
+``tarc_case_sidecap`` is built for this). Every other input is held at the first levels, in counting
+order, under which some candidate state lets the input change the output. In a ripple-carry block
+this keeps the candidates of an arc from A0 to CO to the bits next to either end, where the far
+bits only set which way the carry goes; the held levels are in each table's side-state comment.
+
+The first pass simulates every sensitising candidate state, both edges, at the middle of the table
+(0.3294 ns, 64.8 fF). For each arc and output edge the slowest state is kept, whatever its sense, and
+each arc gets one ``timing`` group with no ``when``: ``positive_unate`` or ``negative_unate`` where
+all its states have one sense, ``non_unate`` where they have both. The table therefore holds the
+slowest sensitising side state, which is what signoff's arcs check expects of a table that covers
+several states.
+
+One grid of runs can serve several arcs: a state chosen for one arc is used for another when the
+other's slowest mid-table delay is within 2 % of its delay in that state (``SHARE`` in
+``tarc/characterise.py``). The second pass runs one grid per state and edge that remains. Where the
+grids would take more than 600 runs at 5 by 5 (``TABLE_RUNS``), the cell gets 5 by 3 tables on the
+slews 0.0186, 0.3294 and 2.5074 ns; the datasheet and the Liberty file say which axes a cell has.
+
+Logic
+-----
+
+The leakage runs set every input state and record every output's level, so they are also an
+exhaustive logic check of the extracted netlist against ``schem/functions.toml``. An output more than
+10 % of VDD from its function's level is a logic miss. ``tarc lib`` prints every miss and stops on
+one that ``signoff/pending`` does not list by its key ``plan:logic:CELL:CORNER:VECTOR``.
+
+Kit composites
+--------------
+
+Each cell's datasheet sets its figures against a composite of kit cells that does the same job,
+named in ``schem/composites.toml`` and netlisted in ``schem/composites.spice`` from the kit cells'
+extracted netlists: the full adder of tarc_add8's kit adder for tarc_fa_mirror_x1, and four of them
+in a ripple for tarc_cc_rca4. ``tarc lib`` simulates the composite at tt in the side states chosen
+for the cell, at mid-table, and over every input state for leakage. The area is the sum of the kit
+cells' LEF areas, with no routing between them.
 
 Runs and sessions
 -----------------
@@ -52,7 +84,11 @@ drawn from the switching input. Many transients share one ngspice session throug
 sessions run in a process pool with one thread each, each in its own folder under
 ``build/lib/runs``, in a fixed order.
 
-A transient lasts for the ramp plus 1 ns plus 30 ns per pF of load, doubled at ss. Where an output
+A mid-table transient lasts for the ramp plus 0.5 ns plus 20 ns per pF of load, doubled at ss; a
+grid transient adds the slowest delay that its state showed at mid-table. The time step is a
+four-hundredth of the window, between 2 and 20 ps, on the grid, and a hundredth, between 5 and 40 ps,
+at mid-table, whose runs only pick the slowest state. Every deck sets ``.option noopiter``, which in
+a trial on tarc_cc_rca4's leakage runs gave the same operating points about 1.8 times faster. Where an output
 has not settled within 10 % of VDD of its rail, the transient runs again at twice the length, at
 most three times in all; then ``tarc lib`` stops and names the cell, corner, edge, state and point.
 An output that settles at the wrong level stops the run at once. A failed ngspice session stops it

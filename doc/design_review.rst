@@ -127,8 +127,13 @@ row says which part of the library brings it, and ``signoff/pending`` holds a ro
      - No percentage bar. The exhaustive bench runs every legal vector at tt and ss and fails on any
        miss. A miss stands as its own row in ``signoff/pending`` naming the cell, corner and vector,
        so CI can stay green while the release stays blocked.
-     - Not built yet: the exhaustive bench arrives with the first slice wider than signoff's logic
-       sample (tarc_cc_rca4). Listed in ``signoff/pending``.
+     - Static cells: ``tarc lib`` sets every input state of the extracted netlist at tt and ss in
+       its leakage runs and compares every output with the function, and a miss that
+       ``signoff/pending`` does not list stops it (``tests/test_lib.py``, and in
+       ``tests/test_characterise.py`` the stuck-output case and the cases just inside and just past
+       the 10 % band). It covers tarc_fa_mirror_x1 and tarc_cc_rca4 now and tarc_cc_manch4 when it
+       is drawn. A DC state says nothing of a precharged cell, so tarc_cc_dyn4's bench is not built
+       yet and is listed in ``signoff/pending``.
    * - S2
      - high
      - Two chained tarc_cc_dyn4 share ADD. When the lower slice generates and the upper propagates,

@@ -11,26 +11,10 @@ import sys
 
 import template as t
 
+from mirror import HALF, LOW, N_LOW, N_UP, P_LOW, P_UP, PITCH, POLY_LOW, POLY_UP, STRIP, UP, WN, WP, Wiring
+
 NAME = "tarc_fa_mirror_x1"
 WIDTH = 5.76
-WN = 0.50
-WP = 0.78
-PITCH = 0.51
-HALF = PITCH / 2
-STRIP = 0.08
-
-# Device bands: gates keep 0.30 um from the template's pSD edges (pSD.i, pSD.j).
-N_LOW = (0.48, 0.48 + WN)
-P_LOW = (3.30 - WP, 3.30)
-P_UP = (t.HEIGHT - P_LOW[1], t.HEIGHT - P_LOW[0])
-N_UP = (t.HEIGHT - N_LOW[1], t.HEIGHT - N_LOW[0])
-
-# Track centres, from the n side of each channel to the p side.
-LOW = [N_LOW[1] + 0.26 + 0.34 * i for i in range(4)]
-UP = [t.HEIGHT - y for y in LOW]
-
-POLY_LOW = (N_LOW[0] - 0.18, P_LOW[1] + 0.18)
-POLY_UP = (P_UP[0] - 0.18, N_UP[1] + 0.18)
 
 X1 = 2.40
 COL = {k: X1 + (k - 1) * PITCH for k in range(0, 7)}
@@ -50,11 +34,8 @@ def draw():
     layout = t.new_layout()
     cell = t.Cell(layout, NAME, WIDTH)
 
-    def wire(x1, x2, y):
-        cell.metal(x1, y - STRIP, x2, y + STRIP)
-
-    def strip(x, y1, y2):
-        cell.metal(x - STRIP, y1, x + STRIP, y2)
+    wiring = Wiring(cell)
+    wire, strip = wiring.wire, wiring.strip
 
     # Columns 0 to 5 cross the VDD rail.
     cell.gap_in_vdd_tie(COL[0] - 0.135, COL[5] + 0.135)

@@ -13,7 +13,7 @@ from .corners import corners as project_corners
 from .tools import pdk_root, require, tail
 
 DESIGN = "tarc_add8"
-TOPOLOGIES = ("kit", "mirror")
+TOPOLOGIES = ("kit", "mirror", "ripple")
 KIT_LIBERTY = {"tt": "typ", "ss": "slow"}
 
 

@@ -22,6 +22,11 @@ def _generate(args):
     log = project / "build" / "gds" / f"{cell}.log"
     env = dict(os.environ)
     env["PYTHONPATH"] = os.pathsep.join(filter(None, [str(project / "layout"), env.get("PYTHONPATH")]))
+    # The kit's PCell library writes its preprocessed modules under the temporary folder
+    # by fixed names, so generators running side by side need folders of their own.
+    scratch = project / "build" / "gds" / f"{cell}.tmp"
+    scratch.mkdir(parents=True, exist_ok=True)
+    env["TMPDIR"] = str(scratch)
     result = run([sys.executable, str(script), str(gds)], project, log, env=env)
     if result.returncode != 0:
         raise TarcError(f"{cell}: layout/{cell}.py exited {result.returncode}; {log}:\n{tail(log)}")

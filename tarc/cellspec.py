@@ -35,7 +35,7 @@ class CellSpec:
     texts: dict
     ports: list
     area: float
-    fanin: dict
+    stages: object
 
     def value(self, output, state):
         """The output's level for a full input state {pin: 0 or 1}."""
@@ -47,70 +47,128 @@ class CellSpec:
         for levels in itertools.product((0, 1), repeat=len(self.inputs)):
             yield dict(zip(self.inputs, levels))
 
+    def cone(self, output):
+        return {symbol.name for symbol in self.functions[output].free_symbols}
+
+    def candidates(self, pin, output):
+        """Side inputs whose states an arc is characterised over, in input order."""
+        near = self.stages.near(output, self.inputs) | self.stages.own(pin, self.inputs)
+        return [name for name in self.inputs if name in near and name != pin]
+
     def arcs(self):
-        """Every input to every output that it can change, with its sensitising side states."""
+        """Every input to every output that it can change, with its sensitising side states.
+
+        The side states vary the candidates; every other input is held at the first
+        levels, in counting order, under which some candidate state sensitises the arc."""
         arcs = []
         for output in self.outputs:
+            cone = self.cone(output)
             for pin in self.inputs:
-                if pin not in self.fanin[output]:
+                if pin not in cone:
                     continue
-                side = [name for name in self.inputs if name in self.fanin[output] and name != pin]
-                arc = Arc(pin, output, side)
-                for levels in itertools.product((0, 1), repeat=len(side)):
-                    state = {name: 0 for name in self.inputs}
-                    state.update(zip(side, levels))
-                    low = self.value(output, {**state, pin: 0})
-                    high = self.value(output, {**state, pin: 1})
-                    if low == high:
-                        continue
-                    state.pop(pin)
-                    (arc.positive if high else arc.negative).append(state)
-                if arc.positive or arc.negative:
-                    arcs.append(arc)
+                side = self.candidates(pin, output)
+                held = [name for name in self.inputs if name not in side and name != pin]
+                for fixed in itertools.product((0, 1), repeat=len(held)):
+                    arc = Arc(pin, output, side)
+                    for levels in itertools.product((0, 1), repeat=len(side)):
+                        state = dict(zip(held, fixed))
+                        state.update(zip(side, levels))
+                        low = self.value(output, {**state, pin: 0})
+                        high = self.value(output, {**state, pin: 1})
+                        if low != high:
+                            (arc.positive if high else arc.negative).append(state)
+                    if arc.positive or arc.negative:
+                        arcs.append(arc)
+                        break
         return arcs
 
 
-def structural_fanin(devices, inputs, outputs):
-    """Input pins that reach each output through channel-connected stages and their gates."""
-    parent = {}
+class Stages:
+    """Channel-connected stages of a transistor netlist and the gates that drive them."""
 
-    def find(net):
-        parent.setdefault(net, net)
-        while parent[net] != net:
-            parent[net] = parent[parent[net]]
-            net = parent[net]
+    def __init__(self, devices):
+        self.parent = {}
+        for device in devices:
+            ends = [net for net in (device["drain"], device["source"]) if net not in SUPPLIES]
+            for net in ends:
+                self.find(net)
+            if len(ends) == 2:
+                self.parent[self.find(ends[0])] = self.find(ends[1])
+        self.gates = {}       # stage -> gate nets of its devices
+        self.loads = {}       # net -> stages whose devices it gates
+        for device in devices:
+            gate = device["gate"]
+            for net in (device["drain"], device["source"]):
+                if net not in SUPPLIES:
+                    self.gates.setdefault(self.find(net), set()).add(gate)
+                    self.loads.setdefault(gate, set()).add(self.find(net))
+
+    def find(self, net):
+        self.parent.setdefault(net, net)
+        while self.parent[net] != net:
+            self.parent[net] = self.parent[self.parent[net]]
+            net = self.parent[net]
         return net
 
-    for device in devices:
-        ends = [net for net in (device["drain"], device["source"]) if net not in SUPPLIES]
-        for net in ends:
-            find(net)
-        if len(ends) == 2:
-            parent[find(ends[0])] = find(ends[1])
+    def single(self, stage):
+        """An inverter or buffer stage: one gate net drives it."""
+        return len(self.gates.get(stage, ())) == 1
 
-    gates = {}
-    for device in devices:
-        for net in (device["drain"], device["source"]):
-            if net not in SUPPLIES:
-                gates.setdefault(find(net), set()).add(device["gate"])
+    def driver(self, net):
+        stage = self.find(net)
+        return stage if stage in self.gates else None
 
-    result = {}
-    for output in outputs:
-        seen = set()
+    def near(self, output, inputs, depth=2):
+        """Inputs on the gates of the output's node stage and of the stages one behind it.
+
+        Inverters and buffers are passed through without counting as a stage."""
         found = set()
-        todo = [find(output)]
+        seen = set()
+        todo = [(self.driver(output), 0)]
+        while todo:
+            stage, level = todo.pop()
+            if stage is None or (stage, level) in seen:
+                continue
+            seen.add((stage, level))
+            level = level if self.single(stage) else level + 1
+            if level > depth:
+                continue
+            for gate in self.gates.get(stage, ()):
+                if gate in inputs:
+                    found.add(gate)
+                elif gate not in SUPPLIES:
+                    todo.append((self.driver(gate), level))
+        return found
+
+    def own(self, pin, inputs):
+        """Inputs that share a stage with pin, through inverters on either side."""
+        found = set()
+        for stage in self._reached(pin):
+            for gate in self.gates.get(stage, ()):
+                if gate in inputs:
+                    found.add(gate)
+                elif gate not in SUPPLIES:
+                    driver = self.driver(gate)
+                    if driver is not None and self.single(driver):
+                        found |= {name for name in self.gates[driver] if name in inputs}
+        found.discard(pin)
+        return found
+
+    def _reached(self, net):
+        """Multi-input stages that net drives, through inverters."""
+        stages = set()
+        todo = list(self.loads.get(net, ()))
+        seen = set()
         while todo:
             stage = todo.pop()
             if stage in seen:
                 continue
             seen.add(stage)
-            for gate in gates.get(stage, ()):
-                if gate in inputs:
-                    found.add(gate)
-                elif gate not in SUPPLIES:
-                    todo.append(find(gate))
-        result[output] = found
-    return result
+            if self.single(stage):
+                todo += list(self.loads.get(stage, ()))
+            else:
+                stages.add(stage)
+        return stages
 
 
 def load(project, cell):
@@ -142,9 +200,6 @@ def load(project, cell):
             raise TarcError(f"{cell}: function of {output} names {', '.join(unknown)}, which are not inputs")
 
     ports, devices = parse(project / "build" / "netlist" / f"{cell}.spice", cell)
-    fanin = structural_fanin(devices, set(inputs), outputs)
-    for output in outputs:
-        cone = {symbol.name for symbol in functions[output].free_symbols}
-        fanin[output] |= cone
-    area = Abstract(project / "build" / "gds" / f"{cell}.gds", cell).width * 7.56 / 1000
-    return CellSpec(cell, inputs, outputs, functions, texts, ports, area, fanin)
+    abstract = Abstract(project / "build" / "gds" / f"{cell}.gds", cell)
+    area = abstract.width * abstract.height * 1e-6
+    return CellSpec(cell, inputs, outputs, functions, texts, ports, area, Stages(devices))

@@ -10,9 +10,13 @@ from .spice import START, Session, Transient, run
 
 # Table axes: five of the kit's seven points on each axis, the ends included.
 SLEWS = (0.0186, 0.0966, 0.3294, 1.263, 2.5074)     # ns, 20 to 80 %
+SLEWS_SHORT = (0.0186, 0.3294, 2.5074)              # for cells over the table budget
 LOADS = (0.001, 0.0234, 0.0648, 0.18, 0.3)          # pF
-MID = (2, 2)
+MID = (2, 2)                                        # 0.3294 ns, 64.8 fF on the 5 by 5 axes
+TABLE_RUNS = 600        # past this many table runs at 5 by 5, a cell gets 5 by 3 tables
+SHARE = 0.02            # a grid serves an arc whose slowest mid-table delay it is within 2 % of
 ATTEMPTS = 3
+LEAKAGE_STATES = 64     # input states per leakage session
 SETTLED = 0.1   # an output within 10 % of VDD of its rail has settled
 
 
@@ -46,16 +50,22 @@ def check_axes(slews, loads, kit_slews, kit_loads):
                             f"the kit's from {kit[0]} to {kit[-1]}")
 
 
+def mid_index(slews):
+    """Where the mid-table point (0.3294 ns, 64.8 fF) sits on a table's axes."""
+    return slews.index(SLEWS[MID[0]]), MID[1]
+
+
 def state_key(state):
     return tuple(sorted(state.items()))
 
 
-def stop_time(corner, slew, load, attempt):
-    """Transient length in ns: the ramp plus a settling allowance that doubles on each retry."""
-    settle = 1.0 + 30.0 * load
+def stop_time(corner, slew, load, attempt, delay=0.0):
+    """Transient length in ns: the ramp, the edge's delay at mid-table where known, and a
+    settling allowance for the load; it doubles on each retry."""
+    settle = 0.5 + 20.0 * load
     if corner.process != "tt":
         settle *= 2
-    return (START + slew / 0.6 + settle) * 2 ** attempt
+    return (START + slew / 0.6 + delay + settle) * 2 ** attempt
 
 
 @dataclass
@@ -81,8 +91,10 @@ class Result:
     cell: str
     corner: object
     leakage: dict = field(default_factory=dict)       # state key -> pW
+    misses: list = field(default_factory=list)        # (state, output, level) off the function
     capacitance: dict = field(default_factory=dict)   # pin -> (rise pF, fall pF)
-    tables: list = field(default_factory=list)        # Table entries, one per arc and sense
+    tables: list = field(default_factory=list)        # Table entries, one per arc
+    slews: tuple = SLEWS
     runs: int = 0
     cpu: float = 0.0
 
@@ -91,10 +103,9 @@ class Result:
 class Table:
     pin: str
     output: str
-    positive: bool
+    sense: str            # positive_unate, negative_unate or non_unate
     side: list            # inputs that the side states vary
-    states: list          # side states the sense covers
-    rise: dict            # 'delay', 'slew', 'energy' -> 5x5 lists; 'state' -> the chosen side state
+    rise: dict            # 'delay', 'slew', 'energy' -> slews by loads; 'state' -> the side state used
     fall: dict
 
 
@@ -161,7 +172,8 @@ class Plan:
         self.static = {}       # state key -> VDD's own leakage current in A
         self.mid = {}          # (pin, key, rising) -> Point
         self.grids = {}        # (pin, key, rising) -> {(i, j): Point}
-        self.choice = {}       # (pin, output, positive, output rises) -> (key, rising)
+        self.choice = {}       # (pin, output, output rises) -> (key, rising)
+        self.slews = SLEWS
 
     def session(self, part):
         return Session(label=f"{self.spec.name}/{self.corner.name}/{part}", cell=self.spec.name,
@@ -171,15 +183,20 @@ class Plan:
     def transient(self, key, pin, state, rising, slew, load, attempt):
         moving, _ = _moving(self.spec, state, pin, rising)
         full = {**state, pin: 0 if rising else 1}
-        return Transient(key=key, pin=pin, rising=rising, state=full, slew=slew, load=load,
-                         moving=moving, tstop=stop_time(self.corner, slew, load, attempt), attempt=attempt)
+        known = self.mid.get((pin, state_key(state), rising)) if key[0] == "grid" else None
+        delay = max(known.delay.values(), default=0.0) if known else 0.0
+        return Transient(key=key, pin=pin, rising=rising, state=full, slew=slew, load=load, moving=moving,
+                         tstop=stop_time(self.corner, slew, load, attempt, delay), attempt=attempt,
+                         coarse=key[0] == "mid")
 
     def first(self):
         """Leakage over every input state, and every candidate side state at mid-table."""
         sessions = []
-        leakage = self.session("leakage")
-        leakage.states = list(self.spec.states())
-        sessions.append(leakage)
+        states = list(self.spec.states())
+        for start in range(0, len(states), LEAKAGE_STATES):
+            leakage = self.session(f"leakage_{start // LEAKAGE_STATES}")
+            leakage.states = states[start:start + LEAKAGE_STATES]
+            sessions.append(leakage)
         for pin in self.spec.inputs:
             states = {}
             for arc in self.arcs:
@@ -198,33 +215,53 @@ class Plan:
             sessions.append(session)
         return sessions
 
+    def _runs(self, arc, output_rises):
+        """Mid-table runs in which the arc moves its output that way: (pin, key, rising)."""
+        runs = []
+        for positive, states in ((True, arc.positive), (False, arc.negative)):
+            rising = output_rises if positive else not output_rises
+            runs += [(arc.pin, state_key(state), rising) for state in states]
+        return runs
+
     def choose(self):
-        """The slowest side state at mid-table for each arc, sense and output edge."""
+        """Grids that give every arc and output edge its slowest side state at mid-table.
+
+        A grid run serves every arc it moves whose slowest mid-table delay it comes within
+        SHARE of; runs are picked greedily, most arcs first, so arcs share grids."""
+        needs = {}
         for arc in self.arcs:
-            for positive, states in ((True, arc.positive), (False, arc.negative)):
-                if not states:
-                    continue
-                for output_rises in (True, False):
-                    rising = output_rises if positive else not output_rises
-                    best = None
-                    for state in states:
-                        key = state_key(state)
-                        point = self.mid[(arc.pin, key, rising)]
-                        delay = point.delay[arc.output]
-                        if best is None or delay > best[0]:
-                            best = (delay, key)
-                    self.choice[(arc.pin, arc.output, positive, output_rises)] = (best[1], rising)
+            for output_rises in (True, False):
+                runs = self._runs(arc, output_rises)
+                slowest = max(self.mid[run].delay[arc.output] for run in runs)
+                near = [run for run in runs if self.mid[run].delay[arc.output] >= (1 - SHARE) * slowest]
+                needs[(arc.pin, arc.output, output_rises)] = near
+        open_needs = set(needs)
+        chosen = []
+        while open_needs:
+            counts = {}
+            for need in open_needs:
+                for run in needs[need]:
+                    counts[run] = counts.get(run, 0) + 1
+            best = max(sorted(counts, key=str), key=lambda run: counts[run])
+            chosen.append(best)
+            open_needs = {need for need in open_needs if best not in needs[need]}
+        for need, runs in needs.items():
+            served = [run for run in chosen if run in runs]
+            output = need[1]
+            run = max(served, key=lambda item: self.mid[item].delay[output])
+            self.choice[need] = (run[1], run[2])
+        if len(chosen) * len(SLEWS) * len(LOADS) > TABLE_RUNS:
+            self.slews = SLEWS_SHORT
+        self.result.slews = self.slews
 
     def second(self):
         """A full grid for every chosen side state and edge."""
         sessions = []
-        for (pin, key, rising) in sorted({(choice[0], choice[1], choice[2]) for choice in
-                                          ((p, *self.choice[(p, o, s, r)]) for (p, o, s, r) in self.choice)},
-                                         key=str):
+        for (pin, key, rising) in sorted({(need[0],) + choice for need, choice in self.choice.items()}, key=str):
             state = dict(key)
             edge = "rise" if rising else "fall"
             session = self.session(f"grid_{pin}_{edge}_" + "".join(f"{name}{level}" for name, level in key))
-            for i, slew in enumerate(SLEWS):
+            for i, slew in enumerate(self.slews):
                 for j, load in enumerate(LOADS):
                     session.transients.append(self.transient(
                         ("grid", pin, key, rising, (i, j)), pin, state, rising, slew, load, 0))
@@ -240,6 +277,7 @@ class Plan:
                 measured = values.get(index, {})
                 # Every source counts: the inputs' drivers feed the gates' leakage too.
                 names = ["ivdd"] + [f"i{pin.lower()}" for pin in self.spec.inputs]
+                names += [f"o{output.lower()}" for output in self.spec.outputs]
                 missing = [name for name in names if measured.get(name) is None]
                 if missing:
                     raise TarcError(f"{session.label}: no {', '.join(missing)} for state {state}")
@@ -248,6 +286,12 @@ class Plan:
                 for pin in self.spec.inputs:
                     power -= measured[f"i{pin.lower()}"] * (vdd if state[pin] else 0.0)
                 self.result.leakage[state_key(state)] = power * 1e12
+                # Every input state is a logic vector too.
+                for output in self.spec.outputs:
+                    level = measured[f"o{output.lower()}"]
+                    target = vdd if self.spec.value(output, state) else 0.0
+                    if abs(level - target) > SETTLED * vdd:
+                        self.result.misses.append((dict(state), output, level))
         for index, transient in enumerate(session.transients):
             point = _point(transient, values.get(index, {}), self.spec, self.corner)
             kind, pin, key, rising, cell = transient.key
@@ -283,21 +327,22 @@ class Plan:
                 raise TarcError(f"{spec.name} {self.corner.name}: no input charge measured for {pin}")
             self.result.capacitance[pin] = (sum(rise) / len(rise), sum(fall) / len(fall))
         for arc in self.arcs:
-            for positive, states in ((True, arc.positive), (False, arc.negative)):
-                if not states:
-                    continue
-                edges = {}
-                for output_rises in (True, False):
-                    key, rising = self.choice[(arc.pin, arc.output, positive, output_rises)]
-                    grid = self.grids[(arc.pin, key, rising)]
-                    edges[output_rises] = {
-                        "state": dict(key),
-                        "delay": [[grid[(i, j)].delay[arc.output] for j in range(len(LOADS))] for i in range(len(SLEWS))],
-                        "slew": [[grid[(i, j)].slew[arc.output] for j in range(len(LOADS))] for i in range(len(SLEWS))],
-                        "energy": [[self._energy(grid[(i, j)], arc.output) for j in range(len(LOADS))]
-                                   for i in range(len(SLEWS))],
-                    }
-                self.result.tables.append(Table(arc.pin, arc.output, positive, arc.side, states, edges[True], edges[False]))
+            edges = {}
+            for output_rises in (True, False):
+                key, rising = self.choice[(arc.pin, arc.output, output_rises)]
+                grid = self.grids[(arc.pin, key, rising)]
+                rows, columns = range(len(self.slews)), range(len(LOADS))
+                edges[output_rises] = {
+                    "state": dict(key),
+                    "delay": [[grid[(i, j)].delay[arc.output] for j in columns] for i in rows],
+                    "slew": [[grid[(i, j)].slew[arc.output] for j in columns] for i in rows],
+                    "energy": [[self._energy(grid[(i, j)], arc.output) for j in columns] for i in rows],
+                }
+            if arc.positive and arc.negative:
+                sense = "non_unate"
+            else:
+                sense = "positive_unate" if arc.positive else "negative_unate"
+            self.result.tables.append(Table(arc.pin, arc.output, sense, arc.side, edges[True], edges[False]))
         return self.result
 
 
@@ -316,25 +361,30 @@ def _pool(jobs, workers):
         return list(pool.map(_work, jobs))
 
 
-def characterise(plans, pdk_root, workers=None):
-    """Run every plan's sessions in a process pool, in a fixed order; return the results."""
+def run_stage(pairs, pdk_root, workers):
+    """Run (plan, session) pairs in the pool, in their order, and retry what did not settle."""
+    while pairs:
+        outputs = _pool([(session, pdk_root) for _, session in pairs], workers)
+        retry = []
+        for (plan, session), (values, cpu) in zip(pairs, outputs):
+            plan.result.cpu += cpu
+            again = plan.take(session, values)
+            if again:
+                extra = plan.session(Path(session.folder).name + "_again")
+                extra.transients = again
+                retry.append((plan, extra))
+        pairs = retry
+
+
+def characterise(plans, pdk_root, workers=None, companions=None):
+    """Run every plan's sessions in a process pool, in a fixed order; return the results.
+
+    companions, if given, is called once the side states are chosen and returns further
+    (plan, session) pairs, which share the pool with the second pass."""
     workers = workers or os.cpu_count() or 1
-
-    def stage(pairs):
-        while pairs:
-            outputs = _pool([(session, pdk_root) for _, session in pairs], workers)
-            retry = []
-            for (plan, session), (values, cpu) in zip(pairs, outputs):
-                plan.result.cpu += cpu
-                again = plan.take(session, values)
-                if again:
-                    extra = plan.session(Path(session.folder).name + "_again")
-                    extra.transients = again
-                    retry.append((plan, extra))
-            pairs = retry
-
-    stage([(plan, session) for plan in plans for session in plan.first()])
+    run_stage([(plan, session) for plan in plans for session in plan.first()], pdk_root, workers)
     for plan in plans:
         plan.choose()
-    stage([(plan, session) for plan in plans for session in plan.second()])
+    extra = companions() if companions else []
+    run_stage([(plan, session) for plan in plans for session in plan.second()] + extra, pdk_root, workers)
     return [plan.finish() for plan in plans]

@@ -18,6 +18,9 @@ CONT = (6, 0)
 METAL1 = (8, 0)
 METAL1_PIN = (8, 2)
 METAL1_TEXT = (8, 25)
+VIA1_LAYER = (19, 0)
+METAL2 = (10, 0)
+METALS = (("Metal1", METAL1), ("Metal2", METAL2))
 BOUNDARY = (189, 4)
 
 VIA1 = 0.19
@@ -142,7 +145,7 @@ class Abstract:
         if self.width % round(SITE_WIDTH * 1000):
             raise TarcError(f"{cell}: width {_um(self.width)} um is not a multiple of {SITE_WIDTH} um")
 
-        self.metal = region(METAL1).merged()
+        self.metal = {name: region(spec).merged() for name, spec in METALS}
         pin_shapes = region(METAL1_PIN)
         labels = {}
         index = layout.find_layer(*METAL1_TEXT)
@@ -153,63 +156,85 @@ class Abstract:
         if not labels:
             raise TarcError(f"{cell}: no Metal1 labels (8/25) in {gds}")
 
+        # Pins are the metal that a label's net reaches through Metal1, Via1 and Metal2 alone.
+        l2n = self._l2n(metal_only=True)
         self.pins = {}
         for net, points in labels.items():
-            owned = db.Region()
+            owned = {name: db.Region() for name, _ in METALS}
             for point in points:
                 probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
-                hit = pin_shapes.interacting(probe)
-                if hit.is_empty():
+                if pin_shapes.interacting(probe).is_empty():
                     raise TarcError(f"{cell}: label {net} does not sit on a Metal1 pin shape")
-                owned += self.metal.interacting(hit)
-            self.pins[net] = owned.merged()
-        claimed = db.Region()
-        for net, shapes in self.pins.items():
-            overlap = claimed & shapes
-            if not overlap.is_empty():
-                raise TarcError(f"{cell}: pin {net} shares Metal1 with another pin")
-            claimed += shapes
-        self.obstruction = (self.metal - claimed).merged()
-        self.activ = region(ACTIV)
-        self.poly = region(GATPOLY)
-        self.contacts = region(CONT)
+                found = l2n.probe_net(self._layers["metal1"], db.DPoint(_um(point.x), _um(point.y)))
+                if found is None:
+                    raise TarcError(f"{cell}: label {net} is on no Metal1")
+                for name, _ in METALS:
+                    owned[name] += l2n.shapes_of_net(found, self._layers[name.lower()], True)
+            self.pins[net] = {name: shapes.merged() for name, shapes in owned.items()}
+        self.obstruction = {}
+        for name, _ in METALS:
+            claimed = db.Region()
+            for net, shapes in self.pins.items():
+                if not (claimed & shapes[name]).is_empty():
+                    raise TarcError(f"{cell}: pin {net} shares {name} with another pin")
+                claimed += shapes[name]
+            self.obstruction[name] = (self.metal[name] - claimed).merged()
+
+    def _l2n(self, metal_only):
+        layout, top = self.layout, self.top
+        l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+        self._layers = {}
+
+        def make(name, spec):
+            index = layout.find_layer(*spec)
+            if index is None:
+                index = layout.layer(*spec)
+            self._layers[name] = l2n.make_layer(index, name)
+            return self._layers[name]
+
+        metal1 = make("metal1", METAL1)
+        via1 = make("via1", VIA1_LAYER)
+        metal2 = make("metal2", METAL2)
+        for layer in (metal1, via1, metal2):
+            l2n.connect(layer)
+        l2n.connect(metal1, via1)
+        l2n.connect(via1, metal2)
+        if not metal_only:
+            activ = make("activ", ACTIV)
+            poly = make("poly", GATPOLY)
+            contact = make("contact", CONT)
+            self._layers["gate"] = activ & poly
+            self._layers["diffusion"] = activ - poly
+            l2n.register(self._layers["gate"], "gate")
+            l2n.register(self._layers["diffusion"], "diffusion")
+            for layer in (self._layers["diffusion"], poly, contact):
+                l2n.connect(layer)
+            l2n.connect(self._layers["diffusion"], contact)
+            l2n.connect(poly, contact)
+            l2n.connect(contact, metal1)
+        l2n.extract_netlist()
+        return l2n
 
     def off_grid(self):
         """Signal pins with no via point on the routing grid."""
         return [net for net, shapes in sorted(self.pins.items())
-                if net not in SUPPLIES and not via_points(shapes)]
+                if net not in SUPPLIES and not via_points(shapes["Metal1"])]
 
     def antenna(self):
         """Gate area and diffusion area seen from each signal pin, in um2."""
-        l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(self.layout, self.top, []))
-        activ = l2n.make_layer(self.layout.find_layer(*ACTIV), "activ")
-        poly = l2n.make_layer(self.layout.find_layer(*GATPOLY), "poly")
-        contact = l2n.make_layer(self.layout.find_layer(*CONT), "contact")
-        metal = l2n.make_layer(self.layout.find_layer(*METAL1), "metal")
-        gate = activ & poly
-        diffusion = activ - poly
-        l2n.register(gate, "gate")
-        l2n.register(diffusion, "diffusion")
-        for layer in (diffusion, poly, contact, metal):
-            l2n.connect(layer)
-        l2n.connect(diffusion, contact)
-        l2n.connect(poly, contact)
-        l2n.connect(contact, metal)
-        l2n.extract_netlist()
+        l2n = self._l2n(metal_only=False)
         figures = {}
         for net, shapes in self.pins.items():
             if net in SUPPLIES:
                 continue
-            inside = _rects(shapes)[0]
-            probe = inside.center()
-            cluster = l2n.probe_net(metal, db.DPoint(_um(probe.x), _um(probe.y)))
+            probe = _rects(shapes["Metal1"])[0].center()
+            cluster = l2n.probe_net(self._layers["metal1"], db.DPoint(_um(probe.x), _um(probe.y)))
             if cluster is None:
                 raise TarcError(f"{self.cell}: pin {net} has no net in the connectivity")
-            poly_shapes = l2n.shapes_of_net(cluster, poly, True)
-            diff_shapes = l2n.shapes_of_net(cluster, diffusion, True)
-            gate_area = (gate & poly_shapes).area() * 1e-6
-            diff_area = diff_shapes.area() * 1e-6
-            figures[net] = (gate_area, diff_area)
+            poly_shapes = l2n.shapes_of_net(cluster, self._layers["poly"], True)
+            diff_shapes = l2n.shapes_of_net(cluster, self._layers["diffusion"], True)
+            gate_area = (self._layers["gate"] & poly_shapes).area() * 1e-6
+            figures[net] = (gate_area, diff_shapes.area() * 1e-6)
         return figures
 
 
@@ -255,14 +280,22 @@ def write(gds, cell, symbol):
                 lines += ["    ANTENNAMODEL OXIDE1 ;", f"      ANTENNAGATEAREA {gate_area:.4f} LAYER Metal1 ;"]
             if diff_area > 0 and direction != "INPUT":
                 lines.append(f"    ANTENNADIFFAREA {diff_area:.4f} LAYER Metal1 ;")
-        lines += ["    PORT", "      LAYER Metal1 ;"]
-        for rect in _rects(abstract.pins[net]):
-            lines.append(f"        RECT {_fmt(rect.left)} {_fmt(rect.bottom)} {_fmt(rect.right)} {_fmt(rect.top)} ;")
+        lines.append("    PORT")
+        for name, _ in METALS:
+            if abstract.pins[net][name].is_empty():
+                continue
+            lines.append(f"      LAYER {name} ;")
+            for rect in _rects(abstract.pins[net][name]):
+                lines.append(f"        RECT {_fmt(rect.left)} {_fmt(rect.bottom)} {_fmt(rect.right)} {_fmt(rect.top)} ;")
         lines += ["    END", f"  END {net}"]
-    if not abstract.obstruction.is_empty():
-        lines += ["  OBS", "    LAYER Metal1 ;"]
-        for rect in _rects(abstract.obstruction):
-            lines.append(f"      RECT {_fmt(rect.left)} {_fmt(rect.bottom)} {_fmt(rect.right)} {_fmt(rect.top)} ;")
+    if any(not region.is_empty() for region in abstract.obstruction.values()):
+        lines.append("  OBS")
+        for name, _ in METALS:
+            if abstract.obstruction[name].is_empty():
+                continue
+            lines.append(f"    LAYER {name} ;")
+            for rect in _rects(abstract.obstruction[name]):
+                lines.append(f"      RECT {_fmt(rect.left)} {_fmt(rect.bottom)} {_fmt(rect.right)} {_fmt(rect.top)} ;")
         lines.append("  END")
     lines += [f"END {cell}", "", "END LIBRARY", ""]
     return "\n".join(lines)

@@ -3,7 +3,7 @@
 import shutil
 import time
 
-from . import TarcError, cellspec, characterise, datasheet, liberty, verilog
+from . import TarcError, cellspec, characterise, composite, datasheet, liberty, verilog
 from .corners import corners as project_corners
 from .tools import pdk_root, require
 
@@ -31,15 +31,26 @@ def lib(project, cells, only_corner=None, update_views=False, workers=None):
             if folder.exists():
                 shutil.rmtree(folder)
             plans.append(characterise.Plan(spec, corner, project / "build" / "extracted" / f"{spec.name}.spice", folder))
+    pairs = []
+
+    def companions():
+        pairs.extend(_composites(project, kit, plans))
+        return [(other, session) for _, other, _ in pairs for session in other.first()]
+
     start = time.monotonic()
-    results = characterise.characterise(plans, kit, workers)
+    results = characterise.characterise(plans, kit, workers, companions)
     wall = time.monotonic() - start
+
+    _logic(project, results)
+    comparisons = _compare(pairs)
 
     by_corner = {}
     for plan, result in zip(plans, results):
         by_corner.setdefault(plan.corner.name, []).append((plan.spec, result))
         print(f"lib {plan.spec.name} {plan.corner.name}: {result.runs} runs, {result.cpu:.1f} CPU-s")
-    print(f"lib: {sum(r.runs for r in results)} runs, {sum(r.cpu for r in results) / 60:.2f} CPU-min, {wall:.1f} s wall")
+    every = results + [other.result for _, other, _ in pairs]
+    print(f"lib: {sum(r.runs for r in every)} runs, {sum(r.cpu for r in every) / 60:.2f} CPU-min, {wall:.1f} s wall, "
+          "kit composites included")
 
     written = []
     for corner in corners:
@@ -57,7 +68,8 @@ def lib(project, cells, only_corner=None, update_views=False, workers=None):
             path = project / "build" / "verilog" / f"{spec.name}.v"
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(verilog.model(spec, typical[spec.name], worst[spec.name]))
-            datasheet.write(project, spec, [typical[spec.name], worst[spec.name]], project / "build" / "doc")
+            datasheet.write(project, spec, [typical[spec.name], worst[spec.name]], project / "build" / "doc",
+                            comparisons.get(spec.name))
             written += [path, project / "build" / "doc" / f"{spec.name}.md"]
             print(f"lib: build/verilog/{spec.name}.v, build/doc/{spec.name}.md")
     elif update_views:
@@ -76,3 +88,61 @@ def lib(project, cells, only_corner=None, update_views=False, workers=None):
             if path.suffix == ".md":
                 shutil.copyfile(path.with_suffix(".png"), target.with_suffix(".png"))
             print(f"update {target.relative_to(project)}")
+
+
+def _composites(project, kit, plans):
+    """A plan for each cell's kit composite at tt, at the side states chosen for the cell."""
+    names = composite.mapping(project)
+    pairs = []
+    for plan in plans:
+        if plan.corner.name != "tt" or plan.spec.name not in names:
+            continue
+        name = names[plan.spec.name]
+        path, area = composite.netlist(project, kit, name)
+        folder = project / "build" / "lib" / "runs" / name / plan.corner.name
+        if folder.exists():
+            shutil.rmtree(folder)
+        other = composite.ComparePlan(plan.spec, plan.corner, path, folder, composite.comparable(plan), name)
+        pairs.append((plan, other, area))
+    return pairs
+
+
+def _compare(pairs):
+    """Each cell's figures at tt beside its kit composite's."""
+    comparisons = {}
+    for plan, other, area in pairs:
+        ours = composite.summary(plan, plan.choice)
+        theirs = composite.summary(other, plan.choice)
+        ours["area_um2"], theirs["area_um2"] = plan.spec.area, area
+        comparisons[plan.spec.name] = {"cell": ours, "composite": theirs, "name": other.spec.name}
+        print(f"lib {other.spec.name} tt: {other.result.runs} runs, {other.result.cpu:.1f} CPU-s")
+    return comparisons
+
+
+def vector(state):
+    return "".join(f"{name}{level}" for name, level in state.items())
+
+
+def _logic(project, results):
+    """Every input state against the function: a miss stops the run unless signoff/pending lists it."""
+    listed = set()
+    pending = project / "signoff" / "pending"
+    if pending.is_file():
+        for line in pending.read_text().splitlines():
+            words = line.split()
+            if words and not words[0].startswith("#"):
+                listed.add(words[0])
+    unlisted = []
+    for result in results:
+        checked = len(result.leakage)
+        if not checked:
+            raise TarcError(f"{result.cell} {result.corner.name}: no input states were run, so no logic was checked")
+        for state, output, level in result.misses:
+            key = f"plan:logic:{result.cell}:{result.corner.name}:{vector(state)}"
+            print(f"logic miss {result.cell} {result.corner.name} {vector(state)}: {output} at {level:.3f} V"
+                  + ("" if key in listed else " (not in signoff/pending)"))
+            if key not in listed:
+                unlisted.append(key)
+        print(f"logic {result.cell} {result.corner.name}: {checked} vectors, {len(result.misses)} misses")
+    if unlisted:
+        raise TarcError(f"{len(unlisted)} logic misses are not in signoff/pending, first {unlisted[0]}")

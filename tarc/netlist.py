@@ -20,11 +20,73 @@ def xschem_command(project, cell, out_dir):
     return [
         "xschem", "-n", "-s", "-q", "-x",
         "--rcfile", rcfile,
-        "--tcl", "set undo_type memory; set top_is_subckt 1",
+        "--tcl", f"set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :{project / 'schem'}",
         "-o", str(out_dir),
         "--netlist_filename", f"{cell}.spice",
         str(project / "schem" / f"{cell}.sch"),
     ]
+
+
+def _logical(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def flatten(text, cell):
+    """One flat subcircuit for cell from xschem's hierarchical netlist.
+
+    A device XMN1 inside instance x0 becomes XMN1_x0 and an inner net nc1 becomes
+    x0_nc1, as xschem's own flattener names them (which also upper-cases everything)."""
+    blocks = {}
+    current = None
+    for line in _logical(text):
+        lower = line.lower()
+        if lower.startswith(".subckt"):
+            words = line.split()
+            if len(words) < 2:
+                raise TarcError(f"{cell}: a .subckt line without a name")
+            current = words[1]
+            blocks[current] = {"head": line, "ports": [w for w in words[2:] if "=" not in w], "body": []}
+        elif lower.startswith(".ends"):
+            current = None
+        elif current is not None and line and not line.startswith("*"):
+            blocks[current]["body"].append(line)
+    if cell not in blocks:
+        raise TarcError(f"{cell}: the netlist holds no .subckt {cell}")
+
+    def expand(name, mapping, prefix, suffix, out, depth):
+        if depth > 20:
+            raise TarcError(f"{cell}: subcircuits nest deeper than 20 levels")
+        ports = set(blocks[name]["ports"])
+        for line in blocks[name]["body"]:
+            words = line.split()
+            positional = [w for w in words[1:] if "=" not in w]
+            params = [w for w in words[1:] if "=" in w]
+            model = positional[-1] if positional else ""
+
+            def net(node):
+                return mapping[node] if node in ports else prefix + node
+
+            if words[0][0].upper() == "X" and model in blocks:
+                actual = [net(node) for node in positional[:-1]]
+                inner = blocks[model]["ports"]
+                if len(actual) != len(inner):
+                    raise TarcError(f"{cell}: {words[0]} connects {len(actual)} nodes to {model}'s {len(inner)} ports")
+                expand(model, dict(zip(inner, actual)), prefix + words[0] + "_", "_" + words[0] + suffix,
+                       out, depth + 1)
+            else:
+                out.append(" ".join([words[0] + suffix] + [net(node) for node in positional[:-1]]
+                                    + ([model] if model else []) + params))
+
+    body = []
+    expand(cell, {port: port for port in blocks[cell]["ports"]}, "", "", body, 0)
+    return "\n".join([blocks[cell]["head"]] + body + [".ends"]) + "\n"
 
 
 def parse(path, cell):
@@ -106,6 +168,10 @@ def _one(args):
         raise TarcError(f"{cell}: xschem exited 10, which it does for a schematic with a floating net; {log}")
     if result.returncode != 0:
         raise TarcError(f"{cell}: xschem exited {result.returncode}; {log}:\n{tail(log)}")
+    if not target.is_file():
+        raise TarcError(f"{cell}: xschem wrote no netlist at {target}")
+    target.write_text(f"* {cell}, flattened by tarc netlist from xschem's netlist\n"
+                      + flatten(target.read_text(), cell))
     ports, devices = parse(target, cell)
     return cell, len(ports), len(devices)
 

@@ -25,6 +25,7 @@ class Transient:
     moving: dict           # output -> True when it rises
     tstop: float           # ns
     attempt: int = 0
+    coarse: bool = False   # a selection run, which only ranks side states
 
     def ramp(self):
         return self.slew / 0.6
@@ -76,7 +77,9 @@ def deck(session, pdk_root):
     vdd = corner.vdd
     lines = [f"* tarc lib: {session.label}, {corner.name} {vdd:g} V {corner.temp:g} C"]
     lines += _lib_lines(pdk_root, corner)
-    lines += [f".temp {corner.temp:g}", f".include {session.netlist}"]
+    # Every operating point here ends in gmin stepping anyway; skipping the first plain
+    # Newton attempt gives the same solution in about half the time.
+    lines += [f".temp {corner.temp:g}", ".option noopiter", f".include {session.netlist}"]
     nodes = " ".join(port.lower() for port in session.ports)
     lines += [f"xdut {nodes} {session.cell}", f"vvdd vdd 0 {vdd:g}", "vvss vss 0 0"]
     for pin in session.inputs:
@@ -95,6 +98,9 @@ def deck(session, pdk_root):
         for pin in session.inputs:
             lines.append(f"let q{index}{pin.lower()} = i(v{pin.lower()})")
             lines.append(f'echo "TARC {index} i{pin.lower()} $&q{index}{pin.lower()}"')
+        for output in session.outputs:
+            lines.append(f"let q{index}o{output.lower()} = v({output.lower()})")
+            lines.append(f'echo "TARC {index} o{output.lower()} $&q{index}o{output.lower()}"')
 
     for index, run in enumerate(session.transients):
         lines += _transient(index, run, session, vdd)
@@ -116,7 +122,12 @@ def _transient(index, run, session, vdd):
         lines.append(f"alter @v{pin.lower()}[pwl] = {_pwl(levels)}")
     for output in session.outputs:
         lines.append(f"alter c{output.lower()} = {run.load * 1e-12:.6g}")
-    step = min(10e-12, run.tstop * 1e-9 / 400)
+    # The step follows the run's own timescale. Selection runs only rank side states, and a
+    # step four times as long moves a delay by a percent or two.
+    if run.coarse:
+        step = min(40e-12, max(5e-12, run.tstop * 1e-9 / 100))
+    else:
+        step = min(20e-12, max(2e-12, run.tstop * 1e-9 / 400))
     lines.append(f"tran {step:.4g} {run.tstop * 1e-9:.6g}")
 
     name = f"m{index}"
@@ -173,19 +184,22 @@ def run(session, pdk_root):
     (folder / ".spiceinit").write_text(spiceinit(pdk_root))
     (folder / "deck.sp").write_text(deck(session, pdk_root))
     log = folder / "ngspice.log"
+    errors = folder / "ngspice.err"
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log, "w") as handle:
+    # Results come on stdout and notes on stderr; one file for both cuts lines apart.
+    with open(log, "w") as out, open(errors, "w") as err:
         try:
-            result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=handle,
-                                    stderr=subprocess.STDOUT, env=dict(os.environ, OMP_NUM_THREADS="1"))
+            result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=out, stderr=err,
+                                    env=dict(os.environ, OMP_NUM_THREADS="1"))
         except FileNotFoundError:
             raise TarcError("ngspice is not on PATH; tarc lib needs it") from None
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     text = log.read_text(errors="replace")
+    both = (text + errors.read_text(errors="replace")).lower()
     if result.returncode != 0:
         raise TarcError(f"{session.label}: ngspice exited {result.returncode}; see {log}")
     for marker in ("simulation(s) aborted", "Timestep too small", "singular matrix", "Error on line"):
-        if marker.lower() in text.lower():
-            raise TarcError(f"{session.label}: ngspice reported '{marker}'; see {log}")
+        if marker.lower() in both:
+            raise TarcError(f"{session.label}: ngspice reported '{marker}'; see {folder}")
     return parse(text), cpu

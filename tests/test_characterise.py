@@ -7,7 +7,7 @@ from liberty.types import parse_boolean_function
 
 from tarc import TarcError
 from tarc import characterise as ch
-from tarc.cellspec import CellSpec, structural_fanin
+from tarc.cellspec import CellSpec, Stages
 from tarc.corners import Corner
 from tarc.netlist import parse
 
@@ -16,12 +16,21 @@ TT = Corner("tt", "tt", 1.2, 25)
 KIT = os.environ.get("PDK_ROOT", "")
 
 
-def spec(name, inputs, functions, fanin=None):
+class EveryInput:
+    """Stand-in for a netlist's stages, under which every input is a candidate side input."""
+
+    def near(self, output, inputs):
+        return set(inputs)
+
+    def own(self, pin, inputs):
+        return set(inputs)
+
+
+def spec(name, inputs, functions, stages=None):
     parsed = {output: parse_boolean_function(text) for output, text in functions.items()}
-    if fanin is None:
-        fanin = {output: {s.name for s in parsed[output].free_symbols} for output in parsed}
     outputs = list(functions)
-    return CellSpec(name, inputs, outputs, parsed, dict(functions), outputs + inputs + ["VDD", "VSS"], 1.0, fanin)
+    return CellSpec(name, inputs, outputs, parsed, dict(functions), outputs + inputs + ["VDD", "VSS"], 1.0,
+                    stages or EveryInput())
 
 
 def run(cell, tmp_path, corner=TT):
@@ -42,12 +51,12 @@ def rcinv(tmp_path_factory):
 def test_delay_and_slew_of_an_rc_inverter_by_hand(rcinv):
     # After the input's 50 % point one switch closes and R charges C: t50 = R C ln 2, t20-80 = R C ln 4.
     table = rcinv.tables[0]
+    assert table.sense == "negative_unate"
     for load in (0.0234, 0.0648, 0.3):
         rc = 10e3 * (load + 0.010) * 1e-12 * 1e9
         assert at(table.rise["delay"], 0.0186, load) == pytest.approx(rc * math.log(2), rel=0.10)
         assert at(table.fall["delay"], 0.0186, load) == pytest.approx(rc * math.log(2), rel=0.10)
         assert at(table.rise["slew"], 0.0186, load) == pytest.approx(rc * math.log(4), rel=0.10)
-    assert not table.positive
 
 
 def test_energy_of_an_rc_inverter_is_its_own_cv2(rcinv):
@@ -67,17 +76,30 @@ def test_leakage_of_an_rc_inverter_by_hand(rcinv):
 
 def test_switch_outside_the_logic_cone_is_a_side_state(tmp_path):
     ports, devices = parse(CASES / "tarc_case_sidecap.spice", "tarc_case_sidecap")
-    fanin = structural_fanin(devices, {"A", "E"}, ["Y"])
-    assert fanin == {"Y": {"A", "E"}}
-    cell = spec("tarc_case_sidecap", ["A", "E"], {"Y": "A"}, fanin={"Y": {"A", "E"}})
+    stages = Stages(devices)
+    assert stages.near("Y", ["A", "E"]) == {"A", "E"}
+    cell = spec("tarc_case_sidecap", ["A", "E"], {"Y": "A"}, stages)
     cell.ports = ports
     plan = ch.Plan(cell, TT, CASES / "tarc_case_sidecap.spice", tmp_path / "sidecap")
     ch.characterise([plan], KIT, workers=2)
     slow = plan.mid[("A", (("E", 1),), True)].delay["Y"]
     fast = plan.mid[("A", (("E", 0),), True)].delay["Y"]
     assert slow > 1.1 * fast
-    assert plan.choice[("A", "Y", True, True)] == ((("E", 1),), True)
-    assert plan.choice[("A", "Y", True, False)][0] == (("E", 1),)
+    assert plan.choice[("A", "Y", True)] == ((("E", 1),), True)
+    assert plan.choice[("A", "Y", False)][0] == (("E", 1),)
+
+
+def test_far_inputs_are_held_and_near_ones_vary():
+    # A's own stage gives B; Y's node stage gives E and the stage behind it D; C is two
+    # stages from both ends, so it is held at the first level that lets A reach Y (1).
+    ports, devices = parse(CASES / "tarc_case_chain.spice", "tarc_case_chain")
+    inputs = ["A", "B", "C", "D", "E"]
+    cell = spec("tarc_case_chain", inputs, {"Y": "!(!(!(!(A&B)&C)&D)&E)"}, Stages(devices))
+    arc = next(arc for arc in cell.arcs() if arc.pin == "A")
+    assert arc.side == ["B", "D", "E"]
+    states = arc.positive + arc.negative
+    assert states and all(state["C"] == 1 for state in states)
+    assert all(state["B"] == 1 and state["D"] == 1 and state["E"] == 1 for state in states)
 
 
 def test_slowest_side_state_wins_in_either_order():
@@ -93,8 +115,8 @@ def test_slowest_side_state_wins_in_either_order():
                 plan.mid[("A", key, rising)] = ch.Point(delay={"Y": delay})
         plan.choose()
         slowest = states[order.index(2.0)]
-        assert plan.choice[("A", "Y", True, True)] == (slowest, True)
-        assert plan.choice[("A", "Y", True, False)] == (slowest, False)
+        assert plan.choice[("A", "Y", True)] == (slowest, True)
+        assert plan.choice[("A", "Y", False)] == (slowest, False)
 
 
 def test_missing_measure_stops_the_run(tmp_path):
@@ -125,3 +147,88 @@ def test_axes_just_past_the_kits_range_fail(slews, loads):
     kit_slews, kit_loads = ch.kit_axes(KIT, TT)
     with pytest.raises(TarcError):
         ch.check_axes(slews, loads, kit_slews, kit_loads)
+
+
+def two_output_plan(y1, y2):
+    """Y1 = A & B and Y2 = A & B & C: A moves both at B = C = 1, and Y1 alone at C = 0."""
+    cell = spec("tarc_case_two", ["A", "B", "C"], {"Y1": "A&B", "Y2": "A&B&C"})
+    plan = ch.Plan(cell, TT, None, "unused")
+    plan.arcs = [arc for arc in plan.arcs if arc.pin == "A"]
+    for rising in (True, False):
+        plan.mid[("A", (("B", 1), ("C", 0)), rising)] = ch.Point(delay={"Y1": y1})
+        plan.mid[("A", (("B", 1), ("C", 1)), rising)] = ch.Point(delay={"Y1": y1, "Y2": y2})
+    return plan
+
+
+def test_one_grid_serves_arcs_within_the_share():
+    plan = two_output_plan(1.0, 1.0)
+    plan.choose()
+    assert len({choice for choice in plan.choice.values()}) == 2      # one state, two edges
+
+
+def test_slowest_state_of_each_arc_gets_its_own_grid_past_the_share():
+    # Y1 = A & B sees B = 1 at any C; Y2 needs C = 1. Give Y1 a slower state at C = 0,
+    # 2.1 % and then 1.9 % slower than the state at C = 1 that Y2 must use.
+    for slower, grids in ((1.021, 4), (1.019, 2)):
+        cell = spec("tarc_case_two", ["A", "B", "C"], {"Y1": "A&B", "Y2": "A&B&C"})
+        plan = ch.Plan(cell, TT, None, "unused")
+        plan.arcs = [arc for arc in plan.arcs if arc.pin == "A"]
+        for arc in plan.arcs:
+            if arc.output == "Y1":
+                arc.positive = [{"B": 1, "C": 0}, {"B": 1, "C": 1}]
+        for rising in (True, False):
+            plan.mid[("A", (("B", 1), ("C", 0)), rising)] = ch.Point(delay={"Y1": slower})
+            plan.mid[("A", (("B", 1), ("C", 1)), rising)] = ch.Point(delay={"Y1": 1.0, "Y2": 1.0})
+        plan.choose()
+        assert len(set(plan.choice.values())) == grids
+
+
+def test_tables_shrink_just_past_the_budget(monkeypatch):
+    for budget, slews in ((2 * 25, ch.SLEWS), (2 * 25 - 1, ch.SLEWS_SHORT)):
+        monkeypatch.setattr(ch, "TABLE_RUNS", budget)
+        plan = two_output_plan(1.0, 1.0)
+        plan.choose()
+        assert plan.slews == slews
+
+
+def leakage_values(plan, levels):
+    """One leakage session's measures, with the output at the given levels per state."""
+    session = next(session for session in plan.first() if session.states)
+    values = {}
+    for index, level in enumerate(levels):
+        values[index] = {"ivdd": -1e-12, "ia": 0.0, "oy": level}
+    return session, values
+
+
+@pytest.mark.parametrize("error, misses", [(0.119, 0), (0.121, 1)])
+def test_an_output_just_past_its_settled_band_is_a_logic_miss(error, misses):
+    # Y = !A at 1.2 V: Y must be within 0.12 V of 1.2 V at A = 0 and of 0 V at A = 1.
+    cell = spec("tarc_case_rcinv", ["A"], {"Y": "!A"})
+    plan = ch.Plan(cell, TT, CASES / "tarc_case_rcinv.spice", "unused")
+    session, values = leakage_values(plan, [1.2, error])
+    plan.take(session, values)
+    assert len(plan.result.misses) == misses
+    session, values = leakage_values(plan, [1.2 - error, 0.0])
+    plan.take(session, values)
+    assert len(plan.result.misses) == 2 * misses
+
+
+def test_a_stuck_output_is_a_logic_miss_in_its_leakage_run(tmp_path):
+    cell = spec("tarc_case_stuck", ["A"], {"Y": "A"})
+    plan = ch.Plan(cell, TT, CASES / "tarc_case_stuck.spice", tmp_path / "stuck")
+    leakage = [session for session in plan.first() if session.states]
+    ch.run_stage([(plan, session) for session in leakage], KIT, 1)
+    assert [(state, output) for state, output, _ in plan.result.misses] == [({"A": 1}, "Y")]
+
+
+def test_a_working_inverter_has_no_logic_miss(rcinv):
+    assert rcinv.misses == []
+
+
+def test_a_leakage_run_without_the_output_level_fails():
+    cell = spec("tarc_case_rcinv", ["A"], {"Y": "!A"})
+    plan = ch.Plan(cell, TT, CASES / "tarc_case_rcinv.spice", "unused")
+    session, values = leakage_values(plan, [1.2, 0.0])
+    del values[1]["oy"]
+    with pytest.raises(TarcError, match="no oy"):
+        plan.take(session, values)

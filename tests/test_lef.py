@@ -41,17 +41,18 @@ def test_antenna_gate_area_by_hand(fa_gds):
     assert antenna["CI"][0] == pytest.approx(3 * 0.13 * (0.50 + 0.78), rel=1e-3)
 
 
-def test_lef_covers_every_metal1_shape(fa_gds):
+def test_lef_covers_every_metal_shape(fa_gds):
     text = lef.write(fa_gds, FA, ROOT / "schem" / f"{FA}.sym")
     assert "SITE tarc_DoubleSite" in text and "SIZE 5.76 BY 7.56" in text
     for pin in ("A", "B", "CI", "S", "CO"):
         assert f"PIN {pin}\n" in text
     assert text.count("SHAPE ABUTMENT") == 2
     abstract = lef.Abstract(fa_gds, FA)
-    covered = abstract.obstruction.dup()
-    for shapes in abstract.pins.values():
-        covered += shapes
-    assert (abstract.metal - covered).is_empty()
+    for layer in ("Metal1", "Metal2"):
+        covered = abstract.obstruction[layer].dup()
+        for shapes in abstract.pins.values():
+            covered += shapes[layer]
+        assert (abstract.metal[layer] - covered).is_empty()
 
 
 def test_missing_layout_fails(tmp_path):
@@ -76,3 +77,42 @@ def test_symbol_without_pins_fails(tmp_path):
 def test_symbol_directions():
     assert lef.symbol_directions(ROOT / "schem" / f"{FA}.sym") == {
         "S": "out", "CO": "out", "A": "in", "B": "in", "CI": "in", "VDD": "inout", "VSS": "inout"}
+
+
+def two_layer_case(path, share=False):
+    """Pin A on Metal1 that goes up to Metal2, and an unlabelled Metal1 to Metal2 link.
+
+    With share, the link's Metal2 touches A's Metal2, which makes it part of pin A."""
+    layout = lef.db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("tarc_case_m2")
+
+    def box(spec, x1, y1, x2, y2):
+        top.shapes(layout.layer(*spec)).insert(lef.db.DBox(x1, y1, x2, y2))
+
+    box(lef.BOUNDARY, 0, 0, 1.92, 7.56)
+    box(lef.METAL1, 0.30, 2.00, 0.60, 3.00)
+    box(lef.METAL1_PIN, 0.30, 2.00, 0.60, 3.00)
+    top.shapes(layout.layer(*lef.METAL1_TEXT)).insert(lef.db.DText("A", lef.db.DTrans(0.45, 2.50)))
+    box(lef.VIA1_LAYER, 0.355, 2.80, 0.545, 2.99)
+    box(lef.METAL2, 0.30, 2.75, 0.60, 5.00)
+    box(lef.METAL1, 1.30, 2.00, 1.60, 3.00)
+    box(lef.VIA1_LAYER, 1.355, 2.80, 1.545, 2.99)
+    box(lef.METAL2, 1.30, 2.75, 1.60, 4.00)
+    if share:
+        box(lef.METAL2, 0.30, 3.80, 1.60, 4.00)
+    layout.write(str(path))
+    return path
+
+
+def test_metal2_of_a_pin_is_the_pin_and_other_metal2_is_obstruction(tmp_path):
+    abstract = lef.Abstract(two_layer_case(tmp_path / "m2.gds"), "tarc_case_m2")
+    assert abstract.pins["A"]["Metal2"].bbox() == lef.db.Box(300, 2750, 600, 5000)
+    assert abstract.obstruction["Metal2"].bbox() == lef.db.Box(1300, 2750, 1600, 4000)
+    assert abstract.obstruction["Metal1"].bbox() == lef.db.Box(1300, 2000, 1600, 3000)
+
+
+def test_metal2_joined_to_a_pin_through_metal2_joins_the_pin(tmp_path):
+    abstract = lef.Abstract(two_layer_case(tmp_path / "m2.gds", share=True), "tarc_case_m2")
+    assert abstract.obstruction["Metal1"].is_empty() and abstract.obstruction["Metal2"].is_empty()
+    assert abstract.pins["A"]["Metal1"].area() == 2 * 300 * 1000

@@ -28,15 +28,9 @@ def xor_result(corner, scale):
     result.leakage = {(("A", a), ("B", b)): 100.0 + 10 * a + b for a in (0, 1) for b in (0, 1)}
     result.capacitance = {"A": (0.002, 0.0021), "B": (0.0019, 0.002)}
     for pin, side in (("A", "B"), ("B", "A")):
-        for positive, level in ((True, 0), (False, 1)):
-            edge = {"delay": grid(0.1 * scale), "slew": grid(0.05), "energy": grid(0.003), "state": {side: level}}
-            result.tables.append(Table(pin, "X", positive, [side], [{side: level}], edge, edge))
+        edge = {"delay": grid(0.1 * scale), "slew": grid(0.05), "energy": grid(0.003), "state": {side: 1}}
+        result.tables.append(Table(pin, "X", "non_unate", [side], edge, edge))
     return result
-
-
-def test_condition_names_only_the_side_inputs():
-    assert liberty.condition([{"B": 0, "CI": 0}, {"B": 1, "CI": 1}], ["B", "CI"]) == "(!B&!CI)|(B&CI)"
-    assert liberty.condition([{"B": 1}], ["B"]) == "B"
 
 
 def test_liberty_round_trip(tmp_path):
@@ -45,9 +39,8 @@ def test_liberty_round_trip(tmp_path):
     library = liberty.read(path)
     cell = library.get_group("cell", "tarc_case_xor2")
     timings = cell.get_group("pin", "X").get_groups("timing")
-    assert sorted((t["related_pin"].value, t["timing_sense"], t["when"].value) for t in timings) == [
-        ("A", "negative_unate", "B"), ("A", "positive_unate", "!B"),
-        ("B", "negative_unate", "A"), ("B", "positive_unate", "!A")]
+    assert sorted((t["related_pin"].value, t["timing_sense"]) for t in timings) == [
+        ("A", "non_unate"), ("B", "non_unate")]
     assert timings[0].get_group("cell_rise").get_array("values").shape == (len(SLEWS), len(LOADS))
     assert cell["cell_leakage_power"] == 105.5
 
@@ -56,8 +49,7 @@ def test_verilog_model_simulates_its_function(tmp_path):
     text = verilog.model(xor_cell(), xor_result(TT, 1.0), xor_result(SS, 1.5))
     assert "xor (X, A, B);" in text
     # least tt entry, tt at mid-table (0.1 + 0.02 + 0.002), ss at mid-table (0.15 + 0.02 + 0.002)
-    assert "if (!B) (A +=> X) = (0.100:0.122:0.172, 0.100:0.122:0.172);" in text
-    assert "ifnone (A => X)" in text
+    assert "(A => X) = (0.100:0.122:0.172, 0.100:0.122:0.172);" in text
     model = tmp_path / "cell.v"
     model.write_text(text)
     bench = tmp_path / "bench.v"
@@ -70,3 +62,18 @@ def test_verilog_model_simulates_its_function(tmp_path):
     assert run.returncode == 0, run.stderr
     out = subprocess.run(["vvp", str(tmp_path / "sim")], capture_output=True, text=True).stdout.split()
     assert out == ["0", "1", "0"]
+
+
+def test_datasheet_sets_the_cell_against_its_composite(tmp_path):
+    from tarc import datasheet
+    figures = {"area_um2": 14.5152, "delay_ns": 0.2, "energy_pj": 0.003, "leakage_mean_pw": 105.5,
+               "leakage_worst_pw": 111.0, "runs": 10, "cpu_s": 4.0}
+    kit = dict(figures, area_um2=29.0304, delay_ns=0.1, runs=12, cpu_s=6.0)
+    comparison = {"cell": figures, "composite": kit, "name": "kit_xor2"}
+    datasheet.write(tmp_path, xor_cell(), [xor_result(TT, 1.0), xor_result(SS, 1.5)], tmp_path, comparison)
+    text = (tmp_path / "tarc_case_xor2.md").read_text()
+    assert "| area (um2) | 14.52 | 29.03 | 0.50 |" in text
+    assert "| worst delay (ns) | 0.200 | 0.100 | 2.00 |" in text
+    assert "| energy per transition (fJ) | 3.00 | 3.00 | 1.00 |" in text
+    assert "12 runs in 6 CPU-s at tt" in text
+    assert "on an unversioned tree" in text

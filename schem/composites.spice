@@ -1,0 +1,19 @@
+* Kit composites that the tarc cells' datasheets are set against, built from extracted
+* sg13g2 cells as tarc_add8's kit adder is: P = A xor B, S = P xor C, and the carry
+* CO = not(not(P and C) and not(A and B)) from sg13g2_a21oi_1 with inverters.
+
+.subckt kit_fa S CO A B CI VDD VSS
+Xhalf p A B VDD VSS sg13g2_xor2_1
+Xsum S p CI VDD VSS sg13g2_xor2_1
+Xgenerate_n gn A B VDD VSS sg13g2_nand2_1
+Xgenerate g gn VDD VSS sg13g2_inv_1
+Xcarry_n cn p CI g VDD VSS sg13g2_a21oi_1
+Xcarry CO cn VDD VSS sg13g2_inv_1
+.ends
+
+.subckt kit_rca4 S0 S1 S2 S3 CO A0 A1 A2 A3 B0 B1 B2 B3 CI VDD VSS
+Xbit0 S0 c1 A0 B0 CI VDD VSS kit_fa
+Xbit1 S1 c2 A1 B1 c1 VDD VSS kit_fa
+Xbit2 S2 c3 A2 B2 c2 VDD VSS kit_fa
+Xbit3 S3 CO A3 B3 c3 VDD VSS kit_fa
+.ends

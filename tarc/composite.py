@@ -1,0 +1,140 @@
+"""Kit composites: the figures that a cell's datasheet is set against."""
+
+import re
+import subprocess
+import tomllib
+from dataclasses import replace
+from pathlib import Path
+
+from . import TarcError
+from .characterise import LOADS, MID, SLEWS, Plan
+from .project import CONFIG
+
+COMPOSITES = Path("schem") / "composites.toml"
+NETLISTS = Path("schem") / "composites.spice"
+
+
+def mapping(project):
+    try:
+        with open(project / COMPOSITES, "rb") as handle:
+            return tomllib.load(handle)
+    except FileNotFoundError:
+        raise TarcError(f"{COMPOSITES} is missing") from None
+    except tomllib.TOMLDecodeError as error:
+        raise TarcError(f"{COMPOSITES} cannot be read: {error}") from None
+
+
+def _blocks(project):
+    try:
+        text = (project / NETLISTS).read_text()
+    except FileNotFoundError:
+        raise TarcError(f"{NETLISTS} is missing") from None
+    blocks = {}
+    for match in re.finditer(r"^\.subckt\s+(\S+)(.*?)^\.ends", text, re.M | re.S | re.I):
+        blocks[match.group(1)] = match.group(0)
+    return blocks
+
+
+def _needs(name, blocks, seen=None):
+    """Composite blocks and kit cells that name instantiates, depth first."""
+    seen = seen if seen is not None else ([], set())
+    for line in blocks[name].splitlines()[1:]:
+        words = line.split()
+        if not words or not words[0].upper().startswith("X"):
+            continue
+        model = words[-1]
+        if model in blocks:
+            _needs(model, blocks, seen)
+        else:
+            seen[1].add(model)
+    if name not in seen[0]:
+        seen[0].append(name)
+    return seen
+
+
+def kit_area(pdk_root, cells):
+    """Area in um2 of kit cells, from the kit's LEF."""
+    lef = Path(pdk_root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"
+    text = lef.read_text()
+    sizes = {}
+    for match in re.finditer(r"^MACRO (\S+)\s.*?SIZE ([0-9.]+) BY ([0-9.]+)", text, re.M | re.S):
+        sizes[match.group(1)] = float(match.group(2)) * float(match.group(3))
+    missing = [cell for cell in cells if cell not in sizes]
+    if missing:
+        raise TarcError(f"the kit's LEF has no {', '.join(missing)}")
+    return sum(sizes[cell] for cell in cells)
+
+
+def netlist(project, pdk_root, name):
+    """build/composite/NAME.spice with the extracted kit cells it needs; returns it and its area."""
+    blocks = _blocks(project)
+    if name not in blocks:
+        raise TarcError(f"{NETLISTS} has no .subckt {name}")
+    order, kit_cells = _needs(name, blocks)
+    extracted = project / "build" / "extracted"
+    missing = sorted(cell for cell in kit_cells if not (extracted / f"{cell}.spice").is_file())
+    if missing:
+        result = subprocess.run(["signoff", "extract", str(CONFIG), *missing], cwd=project,
+                                capture_output=True, text=True)
+        if result.returncode != 0:
+            raise TarcError(f"signoff extract of {', '.join(missing)} exited {result.returncode}")
+        for cell in missing:
+            if not (extracted / f"{cell}.spice").is_file():
+                raise TarcError(f"signoff extract wrote no build/extracted/{cell}.spice")
+    folder = project / "build" / "composite"
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.spice"
+    lines = [f"* {name}: kit composite from {NETLISTS}, written by tarc lib"]
+    lines += [f".include {extracted / cell}.spice" for cell in sorted(kit_cells)]
+    lines += [blocks[block] for block in order]
+    path.write_text("\n".join(lines) + "\n")
+    return path, kit_area(pdk_root, _instances(name, blocks))
+
+
+def _instances(name, blocks):
+    cells = []
+    for line in blocks[name].splitlines()[1:]:
+        words = line.split()
+        if not words or not words[0].upper().startswith("X"):
+            continue
+        model = words[-1]
+        cells += _instances(model, blocks) if model in blocks else [model]
+    return cells
+
+
+class ComparePlan(Plan):
+    """Leakage and mid-table runs of a composite, at the side states chosen for its cell."""
+
+    def __init__(self, spec, corner, netlist, folder, runs, name):
+        super().__init__(replace(spec, name=name), corner, netlist, folder)
+        self.runs = runs
+
+    def first(self):
+        sessions = [session for session in super().first() if session.states]
+        by_pin = {}
+        for pin, key, rising in self.runs:
+            if pin not in by_pin:
+                by_pin[pin] = self.session(f"mid_{pin}")
+                sessions.append(by_pin[pin])
+            by_pin[pin].transients.append(self.transient(("mid", pin, key, rising, 0), pin, dict(key), rising,
+                                                         SLEWS[MID[0]], LOADS[MID[1]], 0))
+        return sessions
+
+
+def summary(plan, choice):
+    """Worst mid-table delay, mean internal energy per transition and leakage of one plan."""
+    delays, energies = [], []
+    for (pin, output, _), (key, rising) in choice.items():
+        point = plan.mid[(pin, key, rising)]
+        delays.append(point.delay[output])
+        energies.append(plan._energy(point, output))
+    leakage = list(plan.result.leakage.values())
+    return {"delay_ns": max(delays), "energy_pj": sum(energies) / len(energies),
+            "leakage_mean_pw": sum(leakage) / len(leakage), "leakage_worst_pw": max(leakage),
+            "runs": plan.result.runs, "cpu_s": plan.result.cpu}
+
+
+def comparable(plan):
+    """The runs at which a cell and its composite are compared: the cell's chosen side states."""
+    return sorted({(need[0],) + choice for need, choice in plan.choice.items()}, key=str)
+

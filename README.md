@@ -34,10 +34,13 @@ Tests (unit tests, then the whole rebuild and `signoff run` on what was just bui
 | `tarc build --all --update-views` | the same | also `views/lef/` |
 | `tarc check drc --all`, `tarc check lvs --all` | the built views | signoff's verdict for that group, and its exit code |
 | `tarc pex --tool magic CELL` or `--all` | the built GDS | `build/extracted/CELL.spice` through `signoff extract` |
-| `tarc lib [CELL ...] [--corner tt]` | `build/extracted/`, `schem/functions.toml` | `build/lib/*.lib`, `build/verilog/CELL.v`, `build/doc/CELL.md` |
+| `tarc lib [CELL ...] [--corner tt]` | `build/extracted/`, `schem/functions.toml`, `schem/composites.*` | `build/lib/*.lib`, `build/verilog/CELL.v`, `build/doc/CELL.md`, `build/composite/` |
 | `tarc lib --update-views` | the same | also `views/lib/`, `views/verilog/` and `doc/cells/` |
 | `tarc block` | `block/`, `build/lef`, `build/lib`, `build/gds`, the kit | `build/block/` (ORFS), `build/block/paths.json` |
 | `make block-picture` | the last routed block | `build/tarc_add8.png` |
+
+`tarc lib` also checks every input state of each extracted cell against its function at tt and
+ss, and stops on a miss that `signoff/pending` does not list (see `doc/characterisation.rst`).
 
 Every command stops with a one-line message and a non-zero exit when a tool, an input file or a
 report section is missing. `make views` rebuilds everything and rewrites the committed views; CI
@@ -47,7 +50,7 @@ never does, so signoff's rebuilt check catches a committed view that no longer m
 
 | path | contents |
 |---|---|
-| `schem/` | xschem schematics and symbols, one per cell, and `functions.toml` with each output's function |
+| `schem/` | xschem schematics and symbols, one per cell (`tarc_mirror_stage` is the mirror core that tarc_cc_rca4 places four times), `functions.toml` with each output's function, and `composites.spice` and `composites.toml`, the kit cells that each datasheet is set against |
 | `layout/` | `template.py` and one generator per cell |
 | `tarc/` | the Python package behind `tarc` |
 | `block/` | tarc_add8: structural Verilog, ORFS `config.mk`, SDC, floorplan and track hooks, the OpenSTA script |
