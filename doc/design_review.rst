@@ -3,8 +3,9 @@ Design review
 
 Before any cell was drawn, the plan's review ("Design review of the tarc plan") worked concrete cases
 in ngspice 45 on transistor-level stand-ins of the cells. A second set of cases (S1 to S3) came from
-reading the plan and the specification, without simulation. The numbers in the failing cases come
-from those stand-ins, so they show the size of each effect and are not figures of our cells.
+reading the plan and the specification, without simulation. The numbers in the failing cases of
+R1 to R12 come from those stand-ins, so they show the size of each effect and are not figures of our
+cells. Rows from B1 on came up while building the cells, and their numbers are our cells' own.
 
 Each row names the test or run that covers it. Where that test or run does not exist yet, the
 row says which part of the library brings it, and ``signoff/pending`` holds a row for that part.
@@ -155,10 +156,22 @@ row says which part of the library brings it, and ``signoff/pending`` holds a ro
        the setup required before ADD, plus ADD rising to the last sum or carry-out. Precharge time
        is reported beside it.
      - Not built yet: ``tarc sim`` for the dynamic topology. Listed in ``signoff/pending``.
+   * - B1
+     - medium
+     - tarc_cc_rca4 with CO taken straight from bit 3's carry node, which bit 3's sum stage also
+       reads. With 64.8 fF on every output, A3 to S3 took 1.227 ns rising against 0.731 ns for A1 to
+       S1, CO rose with a 0.812 ns slew, and the slice's worst delay was 1.720 ns against 0.957 ns
+       for its kit composite (``tarc lib`` on the slice's sources before the change, on top of commit
+       7142ff9).
+     - Two inverters take bit 3's carry node to CO, left of the unit, and Metal2 carries the node to
+       them above the A3 pin. The carry path inside the slice keeps no inverter.
+     - ``tarc lib`` on commit 646dac4 (doc/cells/tarc_cc_rca4.md): A3 to S3 0.696 ns, CO slew
+       0.378 ns, worst delay 1.084 ns against 0.957 ns, for 11 % more area (206.84 against
+       195.96 um2) and 6 % more mean leakage at tt (1401 against 1322 pW).
 
-Cases S1 to S3 were checked against the plan by reading; none of the parts they concern exists yet,
-so no simulation could show them. Each is held as a rule in the description above and as a row of
-``signoff/pending``.
+Cases S1 to S3 were checked against the plan by reading. S1's static half is now run on every
+build; its dynamic half, S2 and S3 concern parts that do not exist yet, so no simulation could show
+them. Each is held as a rule in the description above and as a row of ``signoff/pending``.
 
 With tarc_fa_mirror_x1 drawn and characterised, R3 and R5 are covered, and R4 is covered by its unit
 test and by signoff arcs on the full adder, whose outputs have no switch outside their logic cone.

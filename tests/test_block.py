@@ -12,11 +12,12 @@ FIXTURE = Path(__file__).parent / "fixtures" / "sta_paths_ss.txt"
 
 def test_paths_from_an_opensta_report():
     paths = corner_paths(FIXTURE.read_text(), "ss")
-    assert set(paths) == {"kit", "mirror"}
+    assert set(paths) == {"kit", "mirror", "ripple"}
     for figures in paths.values():
         assert figures["required_ns"] - figures["arrival_ns"] == pytest.approx(figures["slack_ns"], abs=1e-3)
     assert paths["kit"]["endpoint"].startswith(("reg_co_kit", "results"))
     assert "mirror" in paths["mirror"]["endpoint"]
+    assert "ripple" in paths["ripple"]["endpoint"]
 
 
 def test_report_without_slack_fails():
@@ -28,7 +29,10 @@ def test_report_without_slack_fails():
 def test_report_without_a_topology_fails():
     text = FIXTURE.read_text()
     start = text.index("TARC_PATH_BEGIN mirror")
-    with pytest.raises(TarcError, match="no path for mirror at ss"):
+    with pytest.raises(TarcError, match="no path for mirror, ripple at ss"):
+        corner_paths(text[:start], "ss")
+    start = text.index("TARC_PATH_BEGIN ripple")
+    with pytest.raises(TarcError, match="no path for ripple at ss"):
         corner_paths(text[:start], "ss")
 
 

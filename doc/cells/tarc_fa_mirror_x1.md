@@ -12,39 +12,45 @@ Delays and transitions at an input slew of 0.3294 ns and a load of 64.8 fF, from
 
 | arc | sense | corner | rise (ns) | fall (ns) | rise slew (ns) | fall slew (ns) | energy rise + fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| A to S | positive | tt | 0.499 | 0.494 | 0.382 | 0.312 | 16.19 |
-| A to S | positive | ss | 0.757 | 0.771 | 0.592 | 0.520 | 13.17 |
-| A to S | negative | tt | 0.573 | 0.540 | 0.380 | 0.307 | 15.20 |
-| A to S | negative | ss | 0.853 | 0.829 | 0.588 | 0.513 | 12.21 |
-| B to S | positive | tt | 0.506 | 0.502 | 0.383 | 0.312 | 15.30 |
-| B to S | positive | ss | 0.759 | 0.773 | 0.593 | 0.521 | 12.59 |
-| B to S | negative | tt | 0.569 | 0.536 | 0.380 | 0.307 | 15.19 |
-| B to S | negative | ss | 0.863 | 0.833 | 0.589 | 0.513 | 12.39 |
-| CI to S | positive | tt | 0.514 | 0.513 | 0.382 | 0.312 | 15.16 |
-| CI to S | positive | ss | 0.762 | 0.776 | 0.592 | 0.520 | 12.33 |
-| CI to S | negative | tt | 0.557 | 0.524 | 0.380 | 0.308 | 15.09 |
-| CI to S | negative | ss | 0.835 | 0.809 | 0.589 | 0.514 | 12.20 |
-| A to CO | positive | tt | 0.485 | 0.478 | 0.382 | 0.310 | 15.20 |
-| A to CO | positive | ss | 0.712 | 0.718 | 0.591 | 0.516 | 12.21 |
-| B to CO | positive | tt | 0.480 | 0.469 | 0.382 | 0.309 | 15.42 |
-| B to CO | positive | ss | 0.715 | 0.717 | 0.591 | 0.516 | 12.53 |
-| CI to CO | positive | tt | 0.471 | 0.463 | 0.381 | 0.309 | 14.93 |
-| CI to CO | positive | ss | 0.693 | 0.698 | 0.590 | 0.515 | 12.03 |
+| A to S | non unate | tt | 0.573 | 0.540 | 0.380 | 0.307 | 15.18 |
+| A to S | non unate | ss | 0.853 | 0.818 | 0.587 | 0.512 | 11.73 |
+| B to S | non unate | tt | 0.569 | 0.536 | 0.380 | 0.307 | 15.18 |
+| B to S | non unate | ss | 0.863 | 0.833 | 0.589 | 0.514 | 12.37 |
+| CI to S | non unate | tt | 0.550 | 0.524 | 0.380 | 0.308 | 14.92 |
+| CI to S | non unate | ss | 0.824 | 0.809 | 0.588 | 0.514 | 12.01 |
+| A to CO | positive unate | tt | 0.485 | 0.478 | 0.382 | 0.310 | 15.18 |
+| A to CO | positive unate | ss | 0.707 | 0.718 | 0.590 | 0.516 | 11.73 |
+| B to CO | positive unate | tt | 0.478 | 0.469 | 0.381 | 0.309 | 15.18 |
+| B to CO | positive unate | ss | 0.712 | 0.717 | 0.590 | 0.516 | 12.37 |
+| CI to CO | positive unate | tt | 0.471 | 0.463 | 0.381 | 0.309 | 14.92 |
+| CI to CO | positive unate | ss | 0.693 | 0.698 | 0.590 | 0.515 | 12.01 |
 
 | pin | corner | rise capacitance (fF) | fall capacitance (fF) |
 |---|---|---|---|
-| A | tt | 8.19 | 8.15 |
-| A | ss | 7.89 | 7.86 |
+| A | tt | 8.18 | 8.15 |
+| A | ss | 7.88 | 7.85 |
 | B | tt | 8.06 | 8.06 |
-| B | ss | 7.80 | 7.80 |
+| B | ss | 7.79 | 7.79 |
 | CI | tt | 5.52 | 5.51 |
-| CI | ss | 5.33 | 5.32 |
+| CI | ss | 5.34 | 5.32 |
 
 | corner | mean leakage (pW) | least (pW) | worst (pW) |
 |---|---|---|---|
 | tt | 312.0 | 283.1 | 336.0 |
 | ss | 1338.0 | 955.4 | 1661.8 |
 
+Against kit_fa, the kit's cells for the same function, at tt. Delay is the slowest arc at mid-table and energy the mean internal energy per output transition, both at the side states chosen for this cell's tables; leakage is over every input state.
+
+| figure | tarc_fa_mirror_x1 | kit_fa | ratio |
+|---|---|---|---|
+| area (um2) | 43.55 | 56.25 | 0.77 |
+| worst delay (ns) | 0.573 | 0.636 | 0.90 |
+| energy per transition (fJ) | 7.54 | 11.44 | 0.66 |
+| mean leakage (pW) | 312.0 | 637.8 | 0.49 |
+| worst leakage (pW) | 336.0 | 703.3 | 0.48 |
+
+kit_fa's figures come from the same run, on build/composite/kit_fa.spice, which holds the kit cells as `signoff extract` wrote them: 14 runs in 3 CPU-s at tt. Its area is the sum of the kit cells' LEF areas, with no wiring between them.
+
 ![delay against load](tarc_fa_mirror_x1.png)
 
-Figures from `tarc lib` on commit d9e6678: ngspice on build/extracted/tarc_fa_mirror_x1.spice as `signoff extract` wrote it, 382 runs in 196 CPU-s at tt, 382 runs in 266 CPU-s at ss.
+Figures from `tarc lib` on commit 646dac4: ngspice on build/extracted/tarc_fa_mirror_x1.spice as `signoff extract` wrote it, 182 runs in 58 CPU-s at tt, 182 runs in 68 CPU-s at ss.
