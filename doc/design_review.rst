@@ -163,11 +163,26 @@ row says which part of the library brings it, and ``signoff/pending`` holds a ro
        S1, CO rose with a 0.812 ns slew, and the slice's worst delay was 1.720 ns against 0.957 ns
        for its kit composite (``tarc lib`` on the slice's sources before the change, on top of commit
        7142ff9).
-     - Two inverters take bit 3's carry node to CO, left of the unit, and Metal2 carries the node to
-       them above the A3 pin. The carry path inside the slice keeps no inverter.
-     - ``tarc lib`` on commit 646dac4 (doc/cells/tarc_cc_rca4.md): A3 to S3 0.696 ns, CO slew
+     - Two inverters take bit 3's carry node to CO, beside the unit in its carry row, and Metal2
+       carries the node to them clear of the A3 pin. The carry path inside the slice keeps no
+       inverter.
+     - ``tarc lib`` on commit 646dac4 (the datasheet committed in fe5a15e): A3 to S3 0.696 ns, CO slew
        0.378 ns, worst delay 1.084 ns against 0.957 ns, for 11 % more area (206.84 against
        195.96 um2) and 6 % more mean leakage at tt (1401 against 1322 pW).
+   * - B2
+     - high
+     - tarc_cc_rca4 with every carry link on Metal2 from the lower channel to the upper one, across
+       the VDD rail. In tarc_add8 a TopMetal1 stripe crossed the upper slice, and the power grid's
+       via stack on the rail there (a 2.2 by 0.44 um Metal2 pad) overlapped one link: signoff's
+       routed LVS found VDD joined to one of ripple.high's carry nets, 1,260 nets in the layout
+       against 1,261 (``signoff run`` on the tree of commit fe5a15e). OpenROAD's power grid
+       generator does not look at a standard cell's obstructions.
+     - Odd bits are drawn upside down, so each carry link stays in one row, over the p devices where
+       it passes an operand pin. ``tarc build`` refuses a cell whose Metal2 comes within one Metal2
+       space of a rail's band, and the template description states the rule.
+     - ``tests/test_lef.py`` (cases just inside and just past the band at each rail, a box across
+       the VDD rail, and the refusal by ``tarc build``); the layout of commit fe5a15e gives three
+       boxes across the VDD rail under the same check. signoff's routed check on the rebuilt block.
 
 Cases S1 to S3 were checked against the plan by reading. S1's static half is now run on every
 build; its dynamic half, S2 and S3 concern parts that do not exist yet, so no simulation could show

@@ -68,6 +68,14 @@ The rail width and the pSD edges are fixed by the template and not by a cell. A 
 the VDD rail where a cell needs it: the generator asks the template for a gap in the middle tie
 strip, which then keeps its contacts on either side.
 
+No metal of a cell crosses a rail. The block's power grid drops a via stack onto a Metal1 rail
+wherever a stripe crosses it, with a Metal2 pad as wide as the rail, and OpenROAD's power grid
+generator does not look at a cell's obstructions. So a cell's Metal2 keeps one Metal2 space
+(0.21 um) from each rail's 0.44 um band, and ``tarc build`` refuses a layout that breaks this
+(``Abstract.metal2_on_rails`` in ``tarc/lef.py``). Because the template is symmetric about the VDD
+rail, a generator may also draw a part of a cell upside down (``template.Upside``), with its rows
+swapped; tarc_cc_rca4 does so for its odd bits, so that each carry link stays in one row.
+
 Rows of a block alternate R0 and MX, and a double-height cell spans an R0 row and the MX row above
 it, so its lower edge always sits on a VSS rail. The cell is symmetric about its middle rail, so both
 orientations keep VSS outside and VDD in the middle. In OpenROAD the site is added with

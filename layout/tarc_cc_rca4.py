@@ -1,14 +1,14 @@
 """tarc_cc_rca4: 4-bit static ripple slice of mirror stages with alternating carry polarity.
 
-Each bit is a mirror unit as in tarc_fa_mirror_x1: carry stage in the lower row, sum stage
-in the upper row, with poly columns shared by both rows. The carry node of a unit is its
-column 0 and drives the next unit directly, so no inverter sits in the carry path. Odd bits
-take inverted operands from their own inverters and return true sum and carry. Bit 0 is on
-the right. A carry reaches the next unit's CI wire over Metal2, because both ends of a sum
-channel are crossed by the sum node's verticals. Bit 3's carry node reaches CO through two
-inverters left of the unit, so that the load on CO stays off the node that bit 3's sum
-stage reads; Metal2 takes the node there above the A3 pin.
-"""
+Each bit is a mirror unit as in tarc_fa_mirror_x1: carry stage in one row, sum stage in
+the other, with poly columns shared by both rows. The carry node of a unit is its column 0
+and drives the next unit directly, so no inverter sits in the carry path. Odd bits take
+inverted operands from their own inverters, return true sum and carry, and are drawn upside
+down, with the carry stage in the upper row. So every carry meets the next unit's CI wire in
+the same row, and the Metal2 link between them never crosses a rail, where the block's power
+grid drops its via stacks. Bit 0 is on the right. Bit 3's carry node reaches CO through two
+inverters beside the unit, so that the load on CO stays off the node that bit 3's sum stage
+reads."""
 
 import sys
 
@@ -22,6 +22,7 @@ SPACE = 0.18
 PAD_X = 0.145          # half a Via1 landing along its endcap direction
 PAD_Y = 0.105
 SB_JOG = 0.22          # sum node's right vertical, past the last strip
+LINK_UNDER = 4.60      # Metal2 of an upper-row link, over the p devices and 0.5 um clear of the VDD rail
 # The B inverter of an odd bit has a narrower NMOS, so that its strips end 0.235 um
 # under the B pin's via point at y = 1.26 um instead of 0.175 um.
 WN_B = 0.44
@@ -51,6 +52,7 @@ class Unit:
     def __init__(self, bit, x0):
         self.bit = bit
         self.odd = bit % 2 == 1
+        self.flipped = self.odd        # drawn upside down: its rows swap
         self.x0 = x0
         self.c = {k: x0 + 1.02 + (k - 1) * PITCH for k in range(1, 7)}
         self.c[0] = x0
@@ -81,21 +83,21 @@ class Unit:
     def right(self, k):
         return self.c[k] + HALF
 
-    def left_edges(self):
-        """Leftmost Metal1 edge in the upper and in the lower row."""
+    def _left_edges(self):
+        """Leftmost Metal1 edge in the unit's sum row and carry row."""
         if self.bit == 3:
             lower = self.co_pin - 0.105
         else:
             lower = self.a_vertical - STRIP if self.odd else self.x0 - PAD_X
         return self.s_vertical - 0.105, lower
 
-    def right_edges(self):
-        """Rightmost Metal1 edge in the upper and in the lower row."""
+    def _right_edges(self):
+        """Rightmost Metal1 edge in the unit's sum row and carry row."""
         upper = self.right(6) + SB_JOG + STRIP
         lower = self.b_vertical + STRIP if self.odd else (self.pads()["A"] or self.c[5] + 0.94) + PAD_X
         return upper, lower
 
-    def activ_left(self):
+    def _activ_left(self):
         upper = self.c[-3 if self.odd else -2] - 0.405
         if self.bit == 3:
             lower = self.co_second - 0.405
@@ -103,8 +105,25 @@ class Unit:
             lower = self.a_inverter - 0.405 if self.odd else self.c[1] - 0.405
         return upper, lower
 
-    def activ_right(self):
+    def _activ_right(self):
         return self.c[6] + 0.405, (self.b_inverter if self.odd else self.c[5]) + 0.405
+
+    def _frame(self, pair):
+        """(upper, lower) as drawn into the cell's rows."""
+        return pair[::-1] if self.flipped else pair
+
+    def left_edges(self):
+        """Leftmost Metal1 edge in the cell's upper and lower row."""
+        return self._frame(self._left_edges())
+
+    def right_edges(self):
+        return self._frame(self._right_edges())
+
+    def activ_left(self):
+        return self._frame(self._activ_left())
+
+    def activ_right(self):
+        return self._frame(self._activ_right())
 
     def pads(self):
         """Routing-grid x of each pin pad, or None where none fits."""
@@ -281,7 +300,7 @@ def draw_unit(cell, wiring, unit):
 
 
 def draw_co_buffer(cell, wiring, unit):
-    """Two inverters from bit 3's carry node to CO, left of the unit in the lower row."""
+    """Two inverters from bit 3's carry node to CO, left of the unit in its carry row."""
     wire, strip, column = wiring.wire, wiring.strip, wiring.column
     first, second = unit.co_first, unit.co_second
     for x in (first, second):
@@ -314,20 +333,36 @@ def draw_co_buffer(cell, wiring, unit):
     cell.shape("Metal2", first - 0.10, over - 0.10, unit.c[0] + 0.10, over + 0.10)
 
 
+def via_stack(cell, x, landing):
+    """Via1 at x on a Metal1 landing (y1, y2) that widens a wire, with its Metal2 pad."""
+    y = sum(landing) / 2
+    cell.metal(x - PAD_X, landing[0], x + PAD_X, landing[1])
+    cell.shape("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    cell.shape("Metal2", x - PAD_X, y - PAD_Y, x + PAD_X, y + PAD_Y)
+    return y
+
+
 def link(cell, source, target):
-    """Metal2 from a unit's carry node (its Cob wire at column 0) to the next unit's CI wire."""
+    """Metal2 from a unit's carry node (its Cob wire at column 0) to the next unit's CI wire.
+
+    Both ends are in the carry row of the source, which is the sum row of the target."""
     x1, x2 = source.c[0], target.c[5]
-    # Via1 landings: the lower one widens the Cob wire upwards, the upper one the CI wire downwards.
-    low = (LOW[3] - STRIP, LOW[3] - STRIP + 0.21)
-    high = (UP[2] + STRIP - 0.21, UP[2] + STRIP)
-    cell.metal(x1 - PAD_X, low[0], x1 + PAD_X, low[1])
-    cell.metal(x2 - PAD_X, high[0], x2 + PAD_X, high[1])
-    y1, y2 = sum(low) / 2, sum(high) / 2
-    for x, y in ((x1, y1), (x2, y2)):
-        cell.shape("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-        cell.shape("Metal2", x - PAD_X, y - PAD_Y, x + PAD_X, y + PAD_Y)
-    cell.shape("Metal2", x1 - 0.10, y1, x1 + 0.10, y2 + 0.10)
-    cell.shape("Metal2", x2, y2 - 0.10, x1 + 0.10, y2 + 0.10)
+    if not source.flipped:
+        # lower row: Cob wire on track 3, the upside-down target's CI wire on track 2
+        y1 = via_stack(cell, x1, (LOW[3] - STRIP, LOW[3] - STRIP + 0.21))
+        y2 = via_stack(cell, x2, (LOW[2] - STRIP, LOW[2] - STRIP + 0.21))
+        # as wide as the pad above it, which would otherwise leave a notch under the pad
+        cell.shape("Metal2", x1 - PAD_X, y2 - 0.10, x1 + PAD_X, y1)
+        cell.shape("Metal2", x2, y2 - 0.10, x1, y2 + 0.10)
+        return
+    # upper row: the source's A pin sits beside its Cob wire, so the link runs under it,
+    # over the p devices
+    y1 = via_stack(cell, x1, (UP[3] + STRIP - 0.21, UP[3] + STRIP))
+    y2 = via_stack(cell, x2, (UP[2] + STRIP - 0.21, UP[2] + STRIP))
+    under = LINK_UNDER
+    cell.shape("Metal2", x1 - 0.10, under - 0.10, x1 + 0.10, y1)
+    cell.shape("Metal2", x2 - 0.10, under - 0.10, x2 + 0.10, y2)
+    cell.shape("Metal2", x2 - 0.10, under - 0.10, x1 + 0.10, under + 0.10)
 
 
 def draw():
@@ -335,12 +370,12 @@ def draw():
     units, width = place()
     layout = t.new_layout()
     cell = t.Cell(layout, NAME, width)
-    wiring = Wiring(cell)
     for unit in units:
         cell.gap_in_vdd_tie(unit.c[0] - 0.135, unit.c[5] + 0.135)
     cell.draw_template()
     for unit in units:
-        draw_unit(cell, wiring, unit)
+        target = t.Upside(cell) if unit.flipped else cell
+        draw_unit(target, Wiring(target), unit)
     for source, target in zip(units, units[1:]):
         link(cell, source, target)
     return cell

@@ -83,6 +83,34 @@ def new_layout():
     return layout
 
 
+class Upside:
+    """Draws into a Cell upside down: y becomes HEIGHT - y, so the two rows swap.
+
+    The template is symmetric about the VDD rail, so whatever is clean drawn one way
+    up is clean drawn the other."""
+
+    def __init__(self, cell):
+        self.cell = cell
+
+    def shape(self, layer, x1, y1, x2, y2):
+        self.cell.shape(layer, x1, HEIGHT - max(y1, y2), x2, HEIGHT - min(y1, y2))
+
+    def metal(self, x1, y1, x2, y2):
+        self.shape("Metal1", min(x1, x2), y1, max(x1, x2), y2)
+
+    def poly(self, x1, y1, x2, y2):
+        self.shape("GatPoly", x1, y1, x2, y2)
+
+    def poly_contact(self, x, y, horizontal=True):
+        self.cell.poly_contact(x, HEIGHT - y, horizontal)
+
+    def mos(self, kind, x_gate, y_bottom, width, flip=False):
+        self.cell.mos(kind, x_gate, HEIGHT - y_bottom - width, width, flip=not flip)
+
+    def pin(self, net, x1, y1, x2, y2):
+        self.cell.pin(net, x1, HEIGHT - max(y1, y2), x2, HEIGHT - min(y1, y2))
+
+
 class Cell:
     """A tarc cell being drawn: the template plus helpers for devices and wires."""
 

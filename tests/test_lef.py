@@ -116,3 +116,44 @@ def test_metal2_joined_to_a_pin_through_metal2_joins_the_pin(tmp_path):
     abstract = lef.Abstract(two_layer_case(tmp_path / "m2.gds", share=True), "tarc_case_m2")
     assert abstract.obstruction["Metal1"].is_empty() and abstract.obstruction["Metal2"].is_empty()
     assert abstract.pins["A"]["Metal1"].area() == 2 * 300 * 1000
+
+
+def metal2_case(path, y1, y2):
+    """One labelled Metal1 pin and one Metal2 box from y1 to y2 across the cell."""
+    layout = lef.db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("tarc_case_rail")
+
+    def box(spec, x1, b1, x2, b2):
+        top.shapes(layout.layer(*spec)).insert(lef.db.DBox(x1, b1, x2, b2))
+
+    box(lef.BOUNDARY, 0, 0, 1.92, 7.56)
+    box(lef.METAL1, 0.30, 1.00, 0.60, 2.00)
+    box(lef.METAL1_PIN, 0.30, 1.00, 0.60, 2.00)
+    top.shapes(layout.layer(*lef.METAL1_TEXT)).insert(lef.db.DText("A", lef.db.DTrans(0.45, 1.50)))
+    box(lef.METAL2, 1.00, y1, 1.20, y2)
+    layout.write(str(path))
+    return lef.Abstract(path, "tarc_case_rail")
+
+
+@pytest.mark.parametrize("y1, y2, crowded", [
+    (4.21, 5.00, False),       # one Metal2 space above the VDD rail's band
+    (4.209, 5.00, True),       # just inside it
+    (2.00, 3.35, False),       # one space below it
+    (2.00, 3.351, True),
+    (3.00, 4.60, True),        # across the rail, as a carry link once ran
+    (0.43, 1.00, False),       # one space above the lower VSS rail's band
+    (0.429, 1.00, True),
+    (6.50, 7.13, False),       # one space below the upper VSS rail's band
+    (6.50, 7.131, True),
+])
+def test_metal2_keeps_clear_of_the_rails(tmp_path, y1, y2, crowded):
+    assert bool(metal2_case(tmp_path / "rail.gds", y1, y2).metal2_on_rails()) == crowded
+
+
+def test_lef_refuses_metal2_on_a_rail(tmp_path):
+    metal2_case(tmp_path / "rail.gds", 3.00, 4.60)
+    symbol = tmp_path / "rail.sym"
+    symbol.write_text("v {xschem version=3.4.7 file_version=1.2}\nB 5 -2.5 -2.5 2.5 2.5 {name=A dir=in}\n")
+    with pytest.raises(TarcError, match="Metal2 within 0.43 um of a rail's centre"):
+        lef.write(tmp_path / "rail.gds", "tarc_case_rail", symbol)
