@@ -37,3 +37,35 @@ class Wiring:
 
     def column(self, x, y1, y2):
         self.cell.poly(x - 0.065, y1, x + 0.065, y2)
+
+    def core(self, c):
+        """Metal1 of a mirror unit that every cell draws alike; c maps column index to x.
+
+        The internal series nodes' strips, the carry node Cob on the lower channel's outer
+        tracks with the x2 node beside it, and the operands' gate contacts: A on track 1
+        (columns 2 and 4) and B on track 2 (columns 1 and 5)."""
+        wire, strip, cell = self.wire, self.strip, self.cell
+
+        def right(k):
+            return c[k] + HALF
+
+        # Strips of the internal series nodes are too small for M1.d; extend them towards the rail.
+        strip(right(1), N_LOW[0] - 0.07, N_LOW[1])
+        for x in (right(4), right(5)):
+            strip(x, N_UP[0], N_UP[1] + 0.07)
+
+        # track 0: Cob (n side) and x2; track 3: Cob (p side) and x2's mirror
+        cell.poly_contact(c[0], LOW[0])
+        cell.poly_contact(c[0], LOW[3])
+        wire(c[0] - 0.13, right(2) + STRIP, LOW[0])
+        wire(c[0] - 0.13, right(2) + STRIP, LOW[3])
+        strip(right(2), N_LOW[1], LOW[0] + STRIP)
+        strip(right(2), LOW[3] - STRIP, P_LOW[0])
+        wire(right(3) - STRIP, right(5) + STRIP, LOW[0])
+        wire(right(3) - STRIP, right(5) + STRIP, LOW[3])
+        for x in (right(3), right(5)):
+            strip(x, N_LOW[1], LOW[0] + STRIP)
+            strip(x, LOW[3] - STRIP, P_LOW[0])
+
+        for k, track in ((2, 1), (4, 1), (1, 2), (5, 2)):
+            cell.poly_contact(c[k], LOW[track])

@@ -207,27 +207,8 @@ def draw_unit(cell, wiring, unit):
         strip(x, t.ROW_HEIGHT, P_UP[1])
         strip(x, N_UP[0], t.HEIGHT)
 
-    # Strips of the internal series nodes are too small for M1.d; extend them towards the rail.
-    strip(right(1), N_LOW[0] - 0.07, N_LOW[1])
-    for x in (right(4), right(5)):
-        strip(x, N_UP[0], N_UP[1] + 0.07)
+    wiring.core(c)
 
-    # lower channel: the carry node on the tracks next to the bands, and x2
-    cell.poly_contact(c[0], LOW[0])
-    cell.poly_contact(c[0], LOW[3])
-    wire(c[0] - 0.13, right(2) + STRIP, LOW[0])
-    wire(c[0] - 0.13, right(2) + STRIP, LOW[3])
-    strip(right(2), N_LOW[1], LOW[0] + STRIP)
-    strip(right(2), LOW[3] - STRIP, P_LOW[0])
-    wire(right(3) - STRIP, right(5) + STRIP, LOW[0])
-    wire(right(3) - STRIP, right(5) + STRIP, LOW[3])
-    for x in (right(3), right(5)):
-        strip(x, N_LOW[1], LOW[0] + STRIP)
-        strip(x, LOW[3] - STRIP, P_LOW[0])
-
-    # operands: A on track 1 (columns 2 and 4), B on track 2 (columns 1 and 5)
-    for k, track in ((2, 1), (4, 1), (1, 2), (5, 2)):
-        cell.poly_contact(c[k], LOW[track])
     pads = unit.pads()
     n = unit.bit
     if odd:

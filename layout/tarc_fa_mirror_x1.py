@@ -63,32 +63,12 @@ def draw():
         strip(x, t.ROW_HEIGHT, P_UP[1])
         strip(x, N_UP[0], t.HEIGHT)
 
-    # Strips of the internal series nodes are too small for M1.d; extend them towards the rail.
-    strip(right(1), N_LOW[0] - 0.07, N_LOW[1])
-    for x in (right(4), right(5)):
-        strip(x, N_UP[0], N_UP[1] + 0.07)
+    wiring.core(COL)
 
-    # Lower channel, track 0: Cob (n side) and x2; track 3: Cob (p side) and x2's mirror.
-    cell.poly_contact(COL[0], LOW[0])
-    cell.poly_contact(COL[0], LOW[3])
-    wire(COL[0] - 0.13, right(2) + STRIP, LOW[0])
-    wire(COL[0] - 0.13, right(2) + STRIP, LOW[3])
-    strip(right(2), N_LOW[1], LOW[0] + STRIP)
-    strip(right(2), LOW[3] - STRIP, P_LOW[0])
-    wire(right(3) - STRIP, right(5) + STRIP, LOW[0])
-    wire(right(3) - STRIP, right(5) + STRIP, LOW[3])
-    for x in (right(3), right(5)):
-        strip(x, N_LOW[1], LOW[0] + STRIP)
-        strip(x, LOW[3] - STRIP, P_LOW[0])
-
-    # A on track 1 (columns 2 and 4), B on track 2 (columns 1 and 5), pads on the grid.
-    cell.poly_contact(COL[2], LOW[1])
-    cell.poly_contact(COL[4], LOW[1])
+    # A and B pads on the grid
     a_pad = (5.28 - 0.145, LOW[1] - STRIP, 5.28 + 0.145, 1.68 + 0.105)
     wire(COL[2] - 0.13, a_pad[2], LOW[1])
     cell.pin("A", *a_pad)
-    cell.poly_contact(COL[1], LOW[2])
-    cell.poly_contact(COL[5], LOW[2])
     wire(COL[1] - 0.145, COL[5] + 0.13, LOW[2])
     cell.pin("B", X1 - 0.145, 1.68 - 0.105, X1 + 0.145, LOW[2] + STRIP)
 

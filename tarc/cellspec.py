@@ -1,7 +1,6 @@
 """What the characteriser knows of a cell: pins, functions and which inputs touch each output."""
 
 import itertools
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -10,6 +9,7 @@ from liberty.types import parse_boolean_function
 from . import TarcError
 from .lef import Abstract, symbol_directions
 from .netlist import parse
+from .project import read_toml
 
 SUPPLIES = ("VDD", "VSS")
 FUNCTIONS = Path("schem") / "functions.toml"
@@ -177,13 +177,7 @@ def load(project, cell):
     directions = symbol_directions(project / "schem" / f"{cell}.sym")
     inputs = [pin for pin, way in directions.items() if way == "in"]
     outputs = [pin for pin, way in directions.items() if way == "out"]
-    try:
-        with open(project / FUNCTIONS, "rb") as handle:
-            table = tomllib.load(handle)
-    except FileNotFoundError:
-        raise TarcError(f"{FUNCTIONS} is missing") from None
-    except tomllib.TOMLDecodeError as error:
-        raise TarcError(f"{FUNCTIONS} cannot be read: {error}") from None
+    table = read_toml(project / FUNCTIONS, FUNCTIONS)
     texts = table.get(cell)
     if not texts:
         raise TarcError(f"{cell}: {FUNCTIONS} gives no functions")

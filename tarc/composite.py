@@ -2,26 +2,19 @@
 
 import re
 import subprocess
-import tomllib
 from dataclasses import replace
 from pathlib import Path
 
 from . import TarcError
 from .characterise import LOADS, MID, SLEWS, Plan
-from .project import CONFIG
+from .project import CONFIG, read_toml
 
 COMPOSITES = Path("schem") / "composites.toml"
 NETLISTS = Path("schem") / "composites.spice"
 
 
 def mapping(project):
-    try:
-        with open(project / COMPOSITES, "rb") as handle:
-            return tomllib.load(handle)
-    except FileNotFoundError:
-        raise TarcError(f"{COMPOSITES} is missing") from None
-    except tomllib.TOMLDecodeError as error:
-        raise TarcError(f"{COMPOSITES} cannot be read: {error}") from None
+    return read_toml(project / COMPOSITES, COMPOSITES)
 
 
 def _blocks(project):

@@ -1,11 +1,10 @@
 """Process corners, as the locked specification gives them."""
 
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import TarcError
-from .project import config
+from .project import config, read_toml
 
 
 @dataclass(frozen=True)
@@ -31,14 +30,7 @@ def corners(project):
     if isinstance(includes, str):
         includes = [includes]
     for name in includes:
-        path = Path(project) / name
-        try:
-            with open(path, "rb") as handle:
-                entries += tomllib.load(handle).get("corner", [])
-        except FileNotFoundError:
-            raise TarcError(f"{path} is missing") from None
-        except tomllib.TOMLDecodeError as error:
-            raise TarcError(f"{path} cannot be read: {error}") from None
+        entries += read_toml(Path(project) / name).get("corner", [])
     found = {}
     for entry in entries + settings.get("corner", []):
         merged = dict(found.get(entry.get("name"), {}))

@@ -18,15 +18,20 @@ def root(start=None):
     raise TarcError(f"no {CONFIG} found in {here} or above; run tarc from the project")
 
 
-def config(project):
-    path = project / CONFIG
+def read_toml(path, shown=None):
+    """A TOML file's table; a missing or garbled file stops the command, naming it as shown."""
+    shown = shown or path
     try:
         with open(path, "rb") as handle:
             return tomllib.load(handle)
     except FileNotFoundError:
-        raise TarcError(f"{path} is missing") from None
+        raise TarcError(f"{shown} is missing") from None
     except tomllib.TOMLDecodeError as error:
-        raise TarcError(f"{path} cannot be read: {error}") from None
+        raise TarcError(f"{shown} cannot be read: {error}") from None
+
+
+def config(project):
+    return read_toml(project / CONFIG)
 
 
 def cells(project):

@@ -79,30 +79,30 @@ def test_symbol_directions():
         "S": "out", "CO": "out", "A": "in", "B": "in", "CI": "in", "VDD": "inout", "VSS": "inout"}
 
 
+def case_gds(path, name, pin_y, boxes):
+    """A 1.92 um wide cell with pin A on Metal1 from pin_y up 1 um, and (layer, box) shapes."""
+    layout = lef.db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(name)
+    shapes = [(lef.BOUNDARY, (0, 0, 1.92, 7.56)), (lef.METAL1, (0.30, pin_y, 0.60, pin_y + 1.0)),
+              (lef.METAL1_PIN, (0.30, pin_y, 0.60, pin_y + 1.0))] + boxes
+    for spec, corners in shapes:
+        top.shapes(layout.layer(*spec)).insert(lef.db.DBox(*corners))
+    top.shapes(layout.layer(*lef.METAL1_TEXT)).insert(lef.db.DText("A", lef.db.DTrans(0.45, pin_y + 0.5)))
+    layout.write(str(path))
+    return path
+
+
 def two_layer_case(path, share=False):
     """Pin A on Metal1 that goes up to Metal2, and an unlabelled Metal1 to Metal2 link.
 
     With share, the link's Metal2 touches A's Metal2, which makes it part of pin A."""
-    layout = lef.db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell("tarc_case_m2")
-
-    def box(spec, x1, y1, x2, y2):
-        top.shapes(layout.layer(*spec)).insert(lef.db.DBox(x1, y1, x2, y2))
-
-    box(lef.BOUNDARY, 0, 0, 1.92, 7.56)
-    box(lef.METAL1, 0.30, 2.00, 0.60, 3.00)
-    box(lef.METAL1_PIN, 0.30, 2.00, 0.60, 3.00)
-    top.shapes(layout.layer(*lef.METAL1_TEXT)).insert(lef.db.DText("A", lef.db.DTrans(0.45, 2.50)))
-    box(lef.VIA1_LAYER, 0.355, 2.80, 0.545, 2.99)
-    box(lef.METAL2, 0.30, 2.75, 0.60, 5.00)
-    box(lef.METAL1, 1.30, 2.00, 1.60, 3.00)
-    box(lef.VIA1_LAYER, 1.355, 2.80, 1.545, 2.99)
-    box(lef.METAL2, 1.30, 2.75, 1.60, 4.00)
+    boxes = [(lef.VIA1_LAYER, (0.355, 2.80, 0.545, 2.99)), (lef.METAL2, (0.30, 2.75, 0.60, 5.00)),
+             (lef.METAL1, (1.30, 2.00, 1.60, 3.00)), (lef.VIA1_LAYER, (1.355, 2.80, 1.545, 2.99)),
+             (lef.METAL2, (1.30, 2.75, 1.60, 4.00))]
     if share:
-        box(lef.METAL2, 0.30, 3.80, 1.60, 4.00)
-    layout.write(str(path))
-    return path
+        boxes.append((lef.METAL2, (0.30, 3.80, 1.60, 4.00)))
+    return case_gds(path, "tarc_case_m2", 2.00, boxes)
 
 
 def test_metal2_of_a_pin_is_the_pin_and_other_metal2_is_obstruction(tmp_path):
@@ -120,19 +120,7 @@ def test_metal2_joined_to_a_pin_through_metal2_joins_the_pin(tmp_path):
 
 def metal2_case(path, y1, y2):
     """One labelled Metal1 pin and one Metal2 box from y1 to y2 across the cell."""
-    layout = lef.db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell("tarc_case_rail")
-
-    def box(spec, x1, b1, x2, b2):
-        top.shapes(layout.layer(*spec)).insert(lef.db.DBox(x1, b1, x2, b2))
-
-    box(lef.BOUNDARY, 0, 0, 1.92, 7.56)
-    box(lef.METAL1, 0.30, 1.00, 0.60, 2.00)
-    box(lef.METAL1_PIN, 0.30, 1.00, 0.60, 2.00)
-    top.shapes(layout.layer(*lef.METAL1_TEXT)).insert(lef.db.DText("A", lef.db.DTrans(0.45, 1.50)))
-    box(lef.METAL2, 1.00, y1, 1.20, y2)
-    layout.write(str(path))
+    case_gds(path, "tarc_case_rail", 1.00, [(lef.METAL2, (1.00, y1, 1.20, y2))])
     return lef.Abstract(path, "tarc_case_rail")
 
 
