@@ -1,3 +1,4 @@
+import os
 import subprocess
 from pathlib import Path
 
@@ -77,3 +78,24 @@ def test_datasheet_sets_the_cell_against_its_composite(tmp_path):
     assert "| energy per transition (fJ) | 3.00 | 3.00 | 1.00 |" in text
     assert "12 runs in 6 CPU-s at tt" in text
     assert "on an unversioned tree" in text
+
+
+def test_revision_counts_sources_and_not_the_views_it_rewrites(tmp_path):
+    from tarc import datasheet
+
+    def git(*args):
+        subprocess.run(["git", *args], cwd=tmp_path, check=True, capture_output=True,
+                       env=dict(os.environ, GIT_AUTHOR_NAME="t", GIT_AUTHOR_EMAIL="t@t", GIT_COMMITTER_NAME="t",
+                                GIT_COMMITTER_EMAIL="t@t", HOME=str(tmp_path)))
+
+    for name in ("views/lib/a.lib", "doc/cells/a.md", "layout/a.py"):
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / name).write_text("one\n")
+    git("init", "-q")
+    git("add", ".")
+    git("commit", "-q", "-m", "case")
+    (tmp_path / "views/lib/a.lib").write_text("two\n")
+    (tmp_path / "doc/cells/a.md").write_text("two\n")
+    assert not datasheet.revision(tmp_path).endswith("with local changes")
+    (tmp_path / "layout/a.py").write_text("two\n")
+    assert datasheet.revision(tmp_path).endswith("with local changes")
