@@ -14,6 +14,8 @@ topology between them, all reading the same operand registers.
      - two sg13g2_xor2_1, sg13g2_nand2_1, sg13g2_a21oi_1 and two sg13g2_inv_1
    * - mirror
      - one tarc_fa_mirror_x1
+   * - ripple
+     - a quarter of tarc_cc_rca4: two slices, the lower one's CO driving the upper one's CI
 
 ``tarc block`` runs OpenROAD-flow-scripts on ``block/config.mk`` in ``build/block``, with the
 tarc LEF, Liberty and GDS taken from ``build/``, then times each topology's worst
@@ -42,7 +44,8 @@ The clock period is 10 ns, and every path meets it at ss.
 Results
 -------
 
-From ``tarc block`` on commit 8becf39, 8 cores:
+From ``tarc block`` on commit 60cc728, 8 cores, run beside a ``tarc lib`` (so its time, 197 s wall
+and 4.62 CPU-minutes in the flow, is longer than the block alone takes):
 
 .. list-table::
    :header-rows: 1
@@ -54,28 +57,41 @@ From ``tarc block`` on commit 8becf39, 8 cores:
      - endpoint
    * - kit
      - tt
-     - 1.732
-     - 8.374
+     - 1.823
+     - 8.289
      - reg_co_kit
    * - mirror
      - tt
-     - 1.762
-     - 8.337
+     - 1.846
+     - 8.260
      - results[7].reg_s_mirror
+   * - ripple
+     - tt
+     - 1.876
+     - 8.237
+     - results[7].reg_s_ripple
    * - kit
      - ss
-     - 2.748
-     - 7.406
+     - 2.880
+     - 7.283
      - reg_co_kit
    * - mirror
      - ss
-     - 2.820
-     - 7.317
+     - 2.958
+     - 7.199
      - results[7].reg_s_mirror
+   * - ripple
+     - ss
+     - 2.995
+     - 7.168
+     - results[7].reg_s_ripple
 
-The arrival includes the clock network (0.35 ns at ss) and the operand register's clock to Q
-(about 0.37 ns). signoff's routed check passes on this block: KLayout's DRC finds no violation, LVS
-matches 1,896 devices, and the block uses tarc_fa_mirror_x1 as now drawn.
+The arrival includes the clock network (0.36 ns at ss) and the operand register's clock to Q
+(0.42 to 0.45 ns at ss). From the register's Q to the result register's D at ss, the kit's adder
+takes 2.07 ns, tarc_fa_mirror_x1's 2.18 ns and the two tarc_cc_rca4 slices 2.19 ns, of which 1.05 ns
+is the lower slice from its operands to CO (``tests/fixtures/sta_paths_ss.txt`` holds that run's ss
+report). signoff's routed check passes on this block (``signoff run`` on the same build): KLayout's
+DRC finds no violation and LVS matches 2,480 devices, with both tarc cells as now drawn.
 
 .. image:: tarc_add8.png
 

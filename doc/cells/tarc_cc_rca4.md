@@ -4,7 +4,7 @@
 | item | value |
 |---|---|
 | function | S0 = A0^B0^CI, S1 = A1^B1^((A0&B0)\|(A0&CI)\|(B0&CI)), S2 = A2^B2^((A1&B1)\|((A1\|B1)&((A0&B0)\|(A0&CI)\|(B0&CI)))), S3 = A3^B3^((A2&B2)\|((A2\|B2)&((A1&B1)\|((A1\|B1)&((A0&B0)\|(A0&CI)\|(B0&CI)))))), CO = (A3&B3)\|((A3\|B3)&((A2&B2)\|((A2\|B2)&((A1&B1)\|((A1\|B1)&((A0&B0)\|(A0&CI)\|(B0&CI))))))) |
-| area | 206.84 um2 |
+| area | 217.73 um2 |
 | inputs | A0, A1, A2, A3, B0, B1, B2, B3, CI |
 | outputs | S0, S1, S2, S3, CO |
 
@@ -12,93 +12,93 @@ Delays and transitions at an input slew of 0.3294 ns and a load of 64.8 fF, from
 
 | arc | sense | corner | rise (ns) | fall (ns) | rise slew (ns) | fall slew (ns) | energy rise + fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| A0 to S0 | non unate | tt | 0.650 | 0.606 | 0.383 | 0.310 | 31.02 |
-| A0 to S0 | non unate | ss | 0.967 | 0.914 | 0.593 | 0.517 | 24.60 |
-| B0 to S0 | non unate | tt | 0.646 | 0.601 | 0.384 | 0.310 | 31.10 |
-| B0 to S0 | non unate | ss | 0.978 | 0.930 | 0.594 | 0.517 | 25.28 |
-| CI to S0 | non unate | tt | 0.631 | 0.594 | 0.383 | 0.310 | 30.89 |
-| CI to S0 | non unate | ss | 0.940 | 0.909 | 0.593 | 0.518 | 25.02 |
-| A0 to S1 | non unate | tt | 0.824 | 0.768 | 0.380 | 0.305 | 29.85 |
-| A0 to S1 | non unate | ss | 1.247 | 1.200 | 0.589 | 0.510 | 24.05 |
-| A1 to S1 | non unate | tt | 0.731 | 0.715 | 0.380 | 0.305 | 37.50 |
-| A1 to S1 | non unate | ss | 1.117 | 1.111 | 0.589 | 0.510 | 30.04 |
-| B0 to S1 | non unate | tt | 0.809 | 0.771 | 0.380 | 0.305 | 30.27 |
-| B0 to S1 | non unate | ss | 1.240 | 1.205 | 0.589 | 0.510 | 24.43 |
-| B1 to S1 | non unate | tt | 0.727 | 0.735 | 0.380 | 0.305 | 37.58 |
-| B1 to S1 | non unate | ss | 1.113 | 1.140 | 0.589 | 0.510 | 30.13 |
-| CI to S1 | non unate | tt | 0.808 | 0.767 | 0.380 | 0.305 | 30.18 |
-| CI to S1 | non unate | ss | 1.224 | 1.187 | 0.589 | 0.510 | 24.33 |
-| A0 to S2 | non unate | tt | 0.958 | 0.909 | 0.385 | 0.313 | 33.66 |
-| A0 to S2 | non unate | ss | 1.461 | 1.423 | 0.596 | 0.522 | 27.11 |
-| A1 to S2 | non unate | tt | 0.859 | 0.862 | 0.385 | 0.313 | 40.02 |
-| A1 to S2 | non unate | ss | 1.320 | 1.342 | 0.596 | 0.522 | 32.10 |
-| A2 to S2 | non unate | tt | 0.657 | 0.614 | 0.383 | 0.310 | 31.53 |
-| A2 to S2 | non unate | ss | 0.964 | 0.937 | 0.593 | 0.517 | 24.76 |
-| B0 to S2 | non unate | tt | 0.942 | 0.912 | 0.385 | 0.313 | 33.98 |
-| B0 to S2 | non unate | ss | 1.453 | 1.427 | 0.596 | 0.522 | 27.39 |
-| B1 to S2 | non unate | tt | 0.856 | 0.865 | 0.385 | 0.313 | 39.76 |
-| B1 to S2 | non unate | ss | 1.316 | 1.347 | 0.596 | 0.522 | 31.89 |
-| B2 to S2 | non unate | tt | 0.654 | 0.604 | 0.384 | 0.310 | 31.24 |
-| B2 to S2 | non unate | ss | 0.991 | 0.935 | 0.594 | 0.517 | 25.36 |
-| CI to S2 | non unate | tt | 0.942 | 0.909 | 0.385 | 0.313 | 33.90 |
-| CI to S2 | non unate | ss | 1.438 | 1.409 | 0.596 | 0.522 | 27.31 |
-| A0 to S3 | non unate | tt | 1.082 | 1.015 | 0.378 | 0.303 | 29.90 |
-| A0 to S3 | non unate | ss | 1.661 | 1.598 | 0.585 | 0.507 | 24.04 |
-| A1 to S3 | non unate | tt | 0.983 | 0.968 | 0.378 | 0.303 | 33.72 |
-| A1 to S3 | non unate | ss | 1.521 | 1.517 | 0.585 | 0.507 | 27.01 |
-| A2 to S3 | non unate | tt | 0.762 | 0.726 | 0.378 | 0.303 | 25.36 |
-| A2 to S3 | non unate | ss | 1.166 | 1.122 | 0.585 | 0.507 | 20.41 |
-| A3 to S3 | non unate | tt | 0.696 | 0.666 | 0.378 | 0.303 | 30.43 |
-| A3 to S3 | non unate | ss | 1.057 | 1.032 | 0.585 | 0.507 | 24.32 |
-| B0 to S3 | non unate | tt | 1.067 | 1.019 | 0.378 | 0.303 | 30.15 |
-| B0 to S3 | non unate | ss | 1.654 | 1.602 | 0.585 | 0.507 | 24.26 |
-| B1 to S3 | non unate | tt | 0.981 | 0.971 | 0.378 | 0.303 | 33.52 |
-| B1 to S3 | non unate | ss | 1.516 | 1.522 | 0.585 | 0.507 | 26.85 |
-| B2 to S3 | non unate | tt | 0.773 | 0.720 | 0.378 | 0.303 | 25.79 |
-| B2 to S3 | non unate | ss | 1.182 | 1.126 | 0.585 | 0.507 | 20.82 |
-| B3 to S3 | non unate | tt | 0.697 | 0.682 | 0.378 | 0.303 | 29.06 |
-| B3 to S3 | non unate | ss | 1.060 | 1.056 | 0.585 | 0.507 | 23.27 |
-| CI to S3 | non unate | tt | 1.067 | 1.015 | 0.378 | 0.303 | 30.10 |
-| CI to S3 | non unate | ss | 1.638 | 1.584 | 0.585 | 0.507 | 24.20 |
-| A0 to CO | positive unate | tt | 0.956 | 0.945 | 0.378 | 0.303 | 29.90 |
-| A0 to CO | positive unate | ss | 1.472 | 1.466 | 0.585 | 0.507 | 24.04 |
-| A1 to CO | positive unate | tt | 0.908 | 0.846 | 0.378 | 0.303 | 33.72 |
-| A1 to CO | positive unate | ss | 1.390 | 1.325 | 0.585 | 0.507 | 27.01 |
-| A2 to CO | positive unate | tt | 0.667 | 0.625 | 0.378 | 0.303 | 25.36 |
-| A2 to CO | positive unate | ss | 0.995 | 0.971 | 0.585 | 0.507 | 20.41 |
-| A3 to CO | positive unate | tt | 0.609 | 0.551 | 0.378 | 0.303 | 30.43 |
-| A3 to CO | positive unate | ss | 0.911 | 0.851 | 0.585 | 0.506 | 24.32 |
-| B0 to CO | positive unate | tt | 0.959 | 0.930 | 0.378 | 0.303 | 30.15 |
-| B0 to CO | positive unate | ss | 1.476 | 1.458 | 0.585 | 0.507 | 24.26 |
-| B1 to CO | positive unate | tt | 0.911 | 0.843 | 0.378 | 0.303 | 33.52 |
-| B1 to CO | positive unate | ss | 1.396 | 1.321 | 0.585 | 0.507 | 26.85 |
-| B2 to CO | positive unate | tt | 0.661 | 0.635 | 0.378 | 0.303 | 25.79 |
-| B2 to CO | positive unate | ss | 1.000 | 0.986 | 0.585 | 0.507 | 20.82 |
-| B3 to CO | positive unate | tt | 0.618 | 0.549 | 0.378 | 0.303 | 29.06 |
-| B3 to CO | positive unate | ss | 0.924 | 0.847 | 0.585 | 0.507 | 23.27 |
-| CI to CO | positive unate | tt | 0.955 | 0.930 | 0.378 | 0.303 | 30.10 |
-| CI to CO | positive unate | ss | 1.458 | 1.443 | 0.585 | 0.507 | 24.20 |
+| A0 to S0 | non unate | tt | 0.641 | 0.598 | 0.382 | 0.309 | 29.40 |
+| A0 to S0 | non unate | ss | 0.952 | 0.900 | 0.591 | 0.516 | 23.28 |
+| B0 to S0 | non unate | tt | 0.637 | 0.593 | 0.383 | 0.309 | 29.47 |
+| B0 to S0 | non unate | ss | 0.963 | 0.917 | 0.593 | 0.517 | 23.97 |
+| CI to S0 | non unate | tt | 0.621 | 0.586 | 0.382 | 0.310 | 29.27 |
+| CI to S0 | non unate | ss | 0.925 | 0.896 | 0.592 | 0.517 | 23.69 |
+| A0 to S1 | non unate | tt | 0.814 | 0.759 | 0.379 | 0.304 | 29.73 |
+| A0 to S1 | non unate | ss | 1.231 | 1.186 | 0.586 | 0.508 | 23.95 |
+| A1 to S1 | non unate | tt | 0.723 | 0.707 | 0.379 | 0.304 | 36.96 |
+| A1 to S1 | non unate | ss | 1.103 | 1.098 | 0.586 | 0.508 | 29.59 |
+| B0 to S1 | non unate | tt | 0.799 | 0.762 | 0.379 | 0.304 | 30.15 |
+| B0 to S1 | non unate | ss | 1.224 | 1.191 | 0.586 | 0.508 | 24.33 |
+| B1 to S1 | non unate | tt | 0.723 | 0.731 | 0.379 | 0.304 | 37.30 |
+| B1 to S1 | non unate | ss | 1.106 | 1.132 | 0.586 | 0.508 | 29.90 |
+| CI to S1 | non unate | tt | 0.798 | 0.758 | 0.379 | 0.304 | 30.05 |
+| CI to S1 | non unate | ss | 1.208 | 1.172 | 0.586 | 0.508 | 24.22 |
+| A0 to S2 | non unate | tt | 0.932 | 0.882 | 0.382 | 0.309 | 32.28 |
+| A0 to S2 | non unate | ss | 1.419 | 1.380 | 0.592 | 0.517 | 25.98 |
+| A1 to S2 | non unate | tt | 0.838 | 0.838 | 0.382 | 0.309 | 37.95 |
+| A1 to S2 | non unate | ss | 1.286 | 1.304 | 0.592 | 0.517 | 30.42 |
+| A2 to S2 | non unate | tt | 0.643 | 0.600 | 0.382 | 0.309 | 29.92 |
+| A2 to S2 | non unate | ss | 0.941 | 0.914 | 0.592 | 0.516 | 23.50 |
+| B0 to S2 | non unate | tt | 0.917 | 0.886 | 0.382 | 0.309 | 32.60 |
+| B0 to S2 | non unate | ss | 1.411 | 1.384 | 0.592 | 0.517 | 26.26 |
+| B1 to S2 | non unate | tt | 0.839 | 0.845 | 0.382 | 0.309 | 37.86 |
+| B1 to S2 | non unate | ss | 1.287 | 1.314 | 0.592 | 0.517 | 30.36 |
+| B2 to S2 | non unate | tt | 0.640 | 0.590 | 0.383 | 0.309 | 29.69 |
+| B2 to S2 | non unate | ss | 0.968 | 0.912 | 0.593 | 0.516 | 24.09 |
+| CI to S2 | non unate | tt | 0.917 | 0.882 | 0.382 | 0.309 | 32.52 |
+| CI to S2 | non unate | ss | 1.396 | 1.366 | 0.592 | 0.517 | 26.19 |
+| A0 to S3 | non unate | tt | 1.067 | 1.002 | 0.378 | 0.303 | 29.35 |
+| A0 to S3 | non unate | ss | 1.637 | 1.576 | 0.585 | 0.507 | 23.58 |
+| A1 to S3 | non unate | tt | 0.973 | 0.958 | 0.378 | 0.303 | 32.86 |
+| A1 to S3 | non unate | ss | 1.504 | 1.500 | 0.585 | 0.507 | 26.31 |
+| A2 to S3 | non unate | tt | 0.755 | 0.721 | 0.378 | 0.303 | 25.26 |
+| A2 to S3 | non unate | ss | 1.155 | 1.112 | 0.585 | 0.507 | 20.32 |
+| A3 to S3 | non unate | tt | 0.690 | 0.661 | 0.378 | 0.303 | 30.07 |
+| A3 to S3 | non unate | ss | 1.047 | 1.024 | 0.585 | 0.507 | 24.03 |
+| B0 to S3 | non unate | tt | 1.052 | 1.005 | 0.378 | 0.303 | 29.60 |
+| B0 to S3 | non unate | ss | 1.629 | 1.581 | 0.585 | 0.507 | 23.81 |
+| B1 to S3 | non unate | tt | 0.974 | 0.965 | 0.378 | 0.303 | 32.79 |
+| B1 to S3 | non unate | ss | 1.505 | 1.511 | 0.585 | 0.507 | 26.26 |
+| B2 to S3 | non unate | tt | 0.766 | 0.715 | 0.378 | 0.303 | 25.68 |
+| B2 to S3 | non unate | ss | 1.170 | 1.116 | 0.585 | 0.507 | 20.73 |
+| B3 to S3 | non unate | tt | 0.696 | 0.681 | 0.378 | 0.303 | 29.02 |
+| B3 to S3 | non unate | ss | 1.057 | 1.054 | 0.585 | 0.507 | 23.25 |
+| CI to S3 | non unate | tt | 1.052 | 1.001 | 0.378 | 0.303 | 29.54 |
+| CI to S3 | non unate | ss | 1.614 | 1.562 | 0.585 | 0.507 | 23.75 |
+| A0 to CO | positive unate | tt | 0.945 | 0.933 | 0.378 | 0.303 | 29.35 |
+| A0 to CO | positive unate | ss | 1.454 | 1.447 | 0.585 | 0.507 | 23.58 |
+| A1 to CO | positive unate | tt | 0.901 | 0.838 | 0.378 | 0.303 | 32.86 |
+| A1 to CO | positive unate | ss | 1.379 | 1.313 | 0.585 | 0.507 | 26.31 |
+| A2 to CO | positive unate | tt | 0.664 | 0.621 | 0.378 | 0.303 | 25.26 |
+| A2 to CO | positive unate | ss | 0.990 | 0.965 | 0.585 | 0.507 | 20.32 |
+| A3 to CO | positive unate | tt | 0.608 | 0.550 | 0.378 | 0.303 | 30.07 |
+| A3 to CO | positive unate | ss | 0.909 | 0.849 | 0.585 | 0.506 | 24.03 |
+| B0 to CO | positive unate | tt | 0.948 | 0.918 | 0.378 | 0.303 | 29.60 |
+| B0 to CO | positive unate | ss | 1.459 | 1.439 | 0.585 | 0.507 | 23.81 |
+| B1 to CO | positive unate | tt | 0.908 | 0.840 | 0.378 | 0.303 | 32.79 |
+| B1 to CO | positive unate | ss | 1.389 | 1.315 | 0.585 | 0.507 | 26.26 |
+| B2 to CO | positive unate | tt | 0.658 | 0.631 | 0.378 | 0.303 | 25.68 |
+| B2 to CO | positive unate | ss | 0.995 | 0.979 | 0.585 | 0.507 | 20.73 |
+| B3 to CO | positive unate | tt | 0.622 | 0.552 | 0.378 | 0.303 | 29.02 |
+| B3 to CO | positive unate | ss | 0.928 | 0.852 | 0.585 | 0.506 | 23.25 |
+| CI to CO | positive unate | tt | 0.944 | 0.918 | 0.378 | 0.303 | 29.54 |
+| CI to CO | positive unate | ss | 1.440 | 1.424 | 0.585 | 0.507 | 23.75 |
 
 | pin | corner | rise capacitance (fF) | fall capacitance (fF) |
 |---|---|---|---|
-| A0 | tt | 8.52 | 8.49 |
-| A0 | ss | 8.21 | 8.18 |
-| A1 | tt | 2.42 | 2.42 |
-| A1 | ss | 2.35 | 2.35 |
-| A2 | tt | 8.24 | 8.24 |
-| A2 | ss | 7.93 | 7.94 |
-| A3 | tt | 2.43 | 2.43 |
-| A3 | ss | 2.35 | 2.35 |
-| B0 | tt | 8.07 | 8.07 |
+| A0 | tt | 8.52 | 8.48 |
+| A0 | ss | 8.20 | 8.17 |
+| A1 | tt | 2.31 | 2.31 |
+| A1 | ss | 2.23 | 2.23 |
+| A2 | tt | 8.23 | 8.23 |
+| A2 | ss | 7.92 | 7.93 |
+| A3 | tt | 2.32 | 2.32 |
+| A3 | ss | 2.25 | 2.24 |
+| B0 | tt | 8.07 | 8.08 |
 | B0 | ss | 7.80 | 7.80 |
-| B1 | tt | 2.20 | 2.20 |
-| B1 | ss | 2.12 | 2.12 |
-| B2 | tt | 8.25 | 8.24 |
-| B2 | ss | 7.98 | 7.98 |
-| B3 | tt | 2.20 | 2.20 |
-| B3 | ss | 2.12 | 2.13 |
-| CI | tt | 4.71 | 4.69 |
-| CI | ss | 4.53 | 4.51 |
+| B1 | tt | 2.23 | 2.22 |
+| B1 | ss | 2.14 | 2.14 |
+| B2 | tt | 8.23 | 8.22 |
+| B2 | ss | 7.96 | 7.96 |
+| B3 | tt | 2.23 | 2.22 |
+| B3 | ss | 2.15 | 2.15 |
+| CI | tt | 4.71 | 4.68 |
+| CI | ss | 4.52 | 4.50 |
 
 | corner | mean leakage (pW) | least (pW) | worst (pW) |
 |---|---|---|---|
@@ -109,14 +109,14 @@ Against kit_rca4, the kit's cells for the same function, at tt. Delay is the slo
 
 | figure | tarc_cc_rca4 | kit_rca4 | ratio |
 |---|---|---|---|
-| area (um2) | 206.84 | 224.99 | 0.92 |
-| worst delay (ns) | 1.084 | 0.957 | 1.13 |
-| energy per transition (fJ) | 15.76 | 16.85 | 0.94 |
+| area (um2) | 217.73 | 224.99 | 0.97 |
+| worst delay (ns) | 1.069 | 0.957 | 1.12 |
+| energy per transition (fJ) | 15.37 | 16.85 | 0.91 |
 | mean leakage (pW) | 1401.1 | 2551.2 | 0.55 |
 | worst leakage (pW) | 1482.7 | 2773.4 | 0.53 |
 
-kit_rca4's figures come from the same run, on build/composite/kit_rca4.spice, which holds the kit cells as `signoff extract` wrote them: 560 runs in 185 CPU-s at tt. Its area is the sum of the kit cells' LEF areas, with no wiring between them.
+kit_rca4's figures come from the same run, on build/composite/kit_rca4.spice, which holds the kit cells as `signoff extract` wrote them: 560 runs in 215 CPU-s at tt. Its area is the sum of the kit cells' LEF areas, with no wiring between them.
 
 ![delay against load](tarc_cc_rca4.png)
 
-Figures from `tarc lib` on commit 646dac4: ngspice on build/extracted/tarc_cc_rca4.spice as `signoff extract` wrote it, 1612 runs in 1756 CPU-s at tt, 1612 runs in 1884 CPU-s at ss.
+Figures from `tarc lib` on commit 60cc728: ngspice on build/extracted/tarc_cc_rca4.spice as `signoff extract` wrote it, 1612 runs in 1839 CPU-s at tt, 1612 runs in 1983 CPU-s at ss.

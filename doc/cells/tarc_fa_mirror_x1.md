@@ -53,4 +53,4 @@ kit_fa's figures come from the same run, on build/composite/kit_fa.spice, which 
 
 ![delay against load](tarc_fa_mirror_x1.png)
 
-Figures from `tarc lib` on commit 646dac4: ngspice on build/extracted/tarc_fa_mirror_x1.spice as `signoff extract` wrote it, 182 runs in 58 CPU-s at tt, 182 runs in 68 CPU-s at ss.
+Figures from `tarc lib` on commit 60cc728: ngspice on build/extracted/tarc_fa_mirror_x1.spice as `signoff extract` wrote it, 182 runs in 59 CPU-s at tt, 182 runs in 68 CPU-s at ss.
