@@ -182,7 +182,10 @@ row says which part of the library brings it, and ``signoff/pending`` holds a ro
        space of a rail's band, and the template description states the rule.
      - ``tests/test_lef.py`` (cases just inside and just past the band at each rail, a box across
        the VDD rail, and the refusal by ``tarc build``); the layout of commit fe5a15e gives three
-       boxes across the VDD rail under the same check. signoff's routed check on the rebuilt block.
+       boxes across the VDD rail under the same check. signoff's routed check on the block of commit
+       60cc728 passes (2,480 devices match). The slice grew to 217.73 um2, 5 % more than before the
+       change, and its worst delay is 1.069 ns against the kit composite's 0.957 ns (its datasheet,
+       from ``tarc lib`` on 60cc728).
 
 Cases S1 to S3 were checked against the plan by reading. S1's static half is now run on every
 build; its dynamic half, S2 and S3 concern parts that do not exist yet, so no simulation could show
