@@ -9,34 +9,48 @@ and CPU time (user plus system, children included).
    :header-rows: 1
 
    * - stage
-     - planned CPU-minutes
-     - measured, tarc_fa_mirror_x1 only
+     - plan's CPU-minutes
+     - measured, tarc_fa_mirror_x1 and tarc_cc_rca4
+     - corrected share for the first release
    * - unit tests
      - 2
-     - 0.50 (24 s wall)
+     - 0.49 (23 s wall)
+     - 2
    * - netlist, build, extract
      - 6
-     - 0.09 (4.6 s wall)
+     - 0.12 (5 s wall)
+     - 2
    * - characterisation, both corners
      - 60
-     - 9.1 (90 s wall, 764 ngspice runs)
+     - 61.5 (515 s wall, 4,162 ngspice runs)
+     - 125
    * - leakage sweep and short add simulation
      - 20
      - not built yet
+     - 20
    * - block
      - 20
-     - 2.2 (102 s wall)
+     - 3.2 (132 s wall)
+     - 6
    * - signoff run
      - 90
-     - 3.1 (44 s wall)
+     - 46.2 (426 s wall)
+     - 65
 
-The measured column comes from ``.ci/run`` on a clean clone of commit a58607e with an empty HOME,
-on 8 cores: 4 minutes 36 seconds wall and 14.5 CPU-minutes in all. ``tarc lib`` reported 382 runs
-at each corner, so a transient with its measures costs about 0.6 CPU-s on the extracted full adder.
-The unit tests include three small characterisations of hand-worked case cells. The block stage is
-the ORFS flow on tarc_add8 (2.2 CPU-minutes) and two OpenSTA runs; signoff's routed check adds about
-35 s of DRC and LVS on the block.
+The measured column comes from ``.ci/run`` on a clean clone of commit 259d29f with an empty HOME,
+on 8 cores: 18 minutes 30 seconds wall and 111.7 CPU-minutes in all (user plus system).
 
-Every stage is inside its share with one cell. The slices to come have more arcs per cell, and the
-characterisation stage is the one to watch: the plan allows 5 by 3 tables where the measured budget
-needs them.
+Characterisation is where the plan was wrong. ``tarc lib`` reported, per corner, 182 runs in about
+60 CPU-s for tarc_fa_mirror_x1 and 1,612 runs in 1,631 CPU-s (tt) and 1,727 CPU-s (ss) for
+tarc_cc_rca4, whose 33 arcs need 48 grids even with grids shared within 2 % and 5 by 3 tables; a
+run on the extracted slice costs about 1 CPU-s against 0.33 on the full adder. The kit composites
+that the datasheets are set against add 574 runs and 3 CPU-minutes. tarc_cc_manch4 has the same
+pins as tarc_cc_rca4, so the first release is expected to need about twice today's figure, which is
+the corrected share above. signoff's logic and arcs checks grow the same way: on tarc_cc_rca4 they
+took 358 s and 422 s of wall time, most of the signoff stage.
+
+The corrected shares add up to 220 CPU-minutes, more than the plan's 200. On 8 cores that is about
+30 minutes of wall time, inside the 60-minute limit; on 2 cores it is about 110 minutes, close to
+the 120-minute hard limit, so the next slice's characterisation has to come in under its share or
+the stage has to be cut (fewer grids, not looser tables). The block and the early stages are well
+inside their shares.
