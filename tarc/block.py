@@ -9,12 +9,11 @@ import time
 from pathlib import Path
 
 from . import TarcError
-from .corners import corners as project_corners
+from .corners import corners as project_corners, kit_liberty
 from .tools import pdk_root, require, tail
 
 DESIGN = "tarc_add8"
 TOPOLOGIES = ("kit", "mirror", "ripple")
-KIT_LIBERTY = {"tt": "typ", "ss": "slow"}
 
 
 def results_dir(project):
@@ -99,13 +98,7 @@ def _paths(project, corners, kit):
     spef = results / "6_final.spef"
     paths = {}
     for corner in corners:
-        kind = KIT_LIBERTY.get(corner.name)
-        volts = f"{corner.vdd:.2f}".replace(".", "p")
-        kit_lib = (Path(kit) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib"
-                   / f"sg13g2_stdcell_{kind}_{volts}V_{corner.temp:g}C.lib")
-        if kind is None or not kit_lib.is_file():
-            raise TarcError(f"the kit has no Liberty for corner {corner.name}")
-        libs = [kit_lib, project / "build" / "lib" / f"{corner.library}.lib"]
+        libs = [kit_liberty(kit, corner), project / "build" / "lib" / f"{corner.library}.lib"]
         env = dict(os.environ, TARC_LIBS=" ".join(str(lib) for lib in libs),
                    TARC_NETLIST=str(results / "6_final.v"), TARC_SDC=str(results / "6_final.sdc"),
                    TARC_SPEF=str(spef) if spef.is_file() else "", TARC_CORNER=corner.name)

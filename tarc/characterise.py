@@ -6,6 +6,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import TarcError
+from .corners import kit_liberty
 from .spice import START, Session, Transient, run
 
 # Table axes: five of the kit's seven points on each axis, the ends included.
@@ -20,19 +21,13 @@ LEAKAGE_STATES = 64     # input states per leakage session
 SETTLED = 0.1   # an output within 10 % of VDD of its rail has settled
 
 
-KIT_LIBERTY = {"tt": "typ", "ss": "slow"}
 
 
 def kit_axes(pdk_root, corner):
     """The slew and load indices of the kit's own delay tables at this corner."""
     from liberty.parser import parse_liberty
 
-    kind = KIT_LIBERTY.get(corner.process)
-    volts = f"{corner.vdd:.2f}".replace(".", "p")
-    path = (Path(pdk_root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib"
-            / f"sg13g2_stdcell_{kind}_{volts}V_{corner.temp:g}C.lib")
-    if kind is None or not path.is_file():
-        raise TarcError(f"the kit has no Liberty for corner {corner.name} ({path.name})")
+    path = kit_liberty(pdk_root, corner)
     library = parse_liberty(path.read_text())
     for template in library.get_groups("lu_table_template"):
         if template.get("variable_1") == "input_net_transition":

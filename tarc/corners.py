@@ -47,3 +47,17 @@ def corners(project):
     if not result:
         raise TarcError("the specification names no corner")
     return result
+
+
+KIT_LIBERTY = {"tt": "typ", "ss": "slow"}     # the kit's Liberty name for each model corner
+
+
+def kit_liberty(pdk_root, corner):
+    """The kit's sg13g2_stdcell Liberty at a corner, or a failure naming the corner."""
+    kind = KIT_LIBERTY.get(corner.process)
+    volts = f"{corner.vdd:.2f}".replace(".", "p")
+    path = (Path(pdk_root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib"
+            / f"sg13g2_stdcell_{kind}_{volts}V_{corner.temp:g}C.lib")
+    if kind is None or not path.is_file():
+        raise TarcError(f"the kit has no Liberty for corner {corner.name} ({path.name})")
+    return path

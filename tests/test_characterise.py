@@ -232,3 +232,10 @@ def test_a_leakage_run_without_the_output_level_fails():
     del values[1]["oy"]
     with pytest.raises(TarcError, match="no oy"):
         plan.take(session, values)
+
+
+def test_a_kit_without_the_corners_liberty_fails(tmp_path):
+    with pytest.raises(TarcError, match="no Liberty for corner tt"):
+        ch.kit_axes(tmp_path / "nokit", TT)
+    with pytest.raises(TarcError, match="no Liberty for corner ff"):
+        ch.kit_axes(KIT, Corner("ff", "ff", 1.32, -40))
