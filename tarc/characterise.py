@@ -21,8 +21,6 @@ LEAKAGE_STATES = 64     # input states per leakage session
 SETTLED = 0.1   # an output within 10 % of VDD of its rail has settled
 
 
-
-
 def kit_axes(pdk_root, corner):
     """The slew and load indices of the kit's own delay tables at this corner."""
     from liberty.parser import parse_liberty

@@ -28,21 +28,19 @@ def _blocks(project):
     return blocks
 
 
-def _needs(name, blocks, seen=None):
-    """Composite blocks and kit cells that name instantiates, depth first."""
-    seen = seen if seen is not None else ([], set())
+def _expand(name, blocks, order):
+    """The kit cells that name instantiates, once per instance; the composite blocks that it
+    uses are appended to order, inner ones first."""
+    cells = []
     for line in blocks[name].splitlines()[1:]:
         words = line.split()
         if not words or not words[0].upper().startswith("X"):
             continue
         model = words[-1]
-        if model in blocks:
-            _needs(model, blocks, seen)
-        else:
-            seen[1].add(model)
-    if name not in seen[0]:
-        seen[0].append(name)
-    return seen
+        cells += _expand(model, blocks, order) if model in blocks else [model]
+    if name not in order:
+        order.append(name)
+    return cells
 
 
 def kit_area(pdk_root, cells):
@@ -63,7 +61,9 @@ def netlist(project, pdk_root, name):
     blocks = _blocks(project)
     if name not in blocks:
         raise TarcError(f"{NETLISTS} has no .subckt {name}")
-    order, kit_cells = _needs(name, blocks)
+    order = []
+    cells = _expand(name, blocks, order)
+    kit_cells = set(cells)
     extracted = project / "build" / "extracted"
     missing = sorted(cell for cell in kit_cells if not (extracted / f"{cell}.spice").is_file())
     if missing:
@@ -81,18 +81,7 @@ def netlist(project, pdk_root, name):
     lines += [f".include {extracted / cell}.spice" for cell in sorted(kit_cells)]
     lines += [blocks[block] for block in order]
     path.write_text("\n".join(lines) + "\n")
-    return path, kit_area(pdk_root, _instances(name, blocks))
-
-
-def _instances(name, blocks):
-    cells = []
-    for line in blocks[name].splitlines()[1:]:
-        words = line.split()
-        if not words or not words[0].upper().startswith("X"):
-            continue
-        model = words[-1]
-        cells += _instances(model, blocks) if model in blocks else [model]
-    return cells
+    return path, kit_area(pdk_root, cells)
 
 
 class ComparePlan(Plan):

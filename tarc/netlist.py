@@ -28,9 +28,12 @@ def xschem_command(project, cell, out_dir):
 
 
 def _logical(text):
+    """A netlist's lines with continuations joined; blank and comment lines dropped."""
     lines = []
     for raw in text.splitlines():
         line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:].strip()
         else:
@@ -55,7 +58,7 @@ def flatten(text, cell):
             blocks[current] = {"head": line, "ports": [w for w in words[2:] if "=" not in w], "body": []}
         elif lower.startswith(".ends"):
             current = None
-        elif current is not None and line and not line.startswith("*"):
+        elif current is not None:
             blocks[current]["body"].append(line)
     if cell not in blocks:
         raise TarcError(f"{cell}: the netlist holds no .subckt {cell}")
@@ -95,16 +98,7 @@ def parse(path, cell):
         text = Path(path).read_text()
     except FileNotFoundError:
         raise TarcError(f"{cell}: xschem wrote no netlist at {path}") from None
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-
+    lines = _logical(text)
     heads = [line for line in lines if line.lower().startswith(".subckt")]
     if len(heads) != 1:
         raise TarcError(f"{cell}: expected one .subckt in {path}, found {len(heads)}")

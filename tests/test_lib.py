@@ -56,8 +56,10 @@ def test_composite_area_by_hand():
     # kit_fa: two xor2_1 (3.84 um), nand2_1 (1.92 um), two inv_1 (1.44 um) and a21oi_1 (2.40 um), 3.78 um high.
     fa = (2 * 3.84 + 1.92 + 2 * 1.44 + 2.40) * 3.78
     blocks = composite._blocks(ROOT)
-    assert composite.kit_area(KIT, composite._instances("kit_fa", blocks)) == pytest.approx(fa, abs=1e-6)
-    assert composite.kit_area(KIT, composite._instances("kit_rca4", blocks)) == pytest.approx(4 * fa, abs=1e-6)
+    order = []
+    assert composite.kit_area(KIT, composite._expand("kit_fa", blocks, [])) == pytest.approx(fa, abs=1e-6)
+    assert composite.kit_area(KIT, composite._expand("kit_rca4", blocks, order)) == pytest.approx(4 * fa, abs=1e-6)
+    assert order == ["kit_fa", "kit_rca4"]
 
 
 def test_every_cell_has_a_composite_in_the_netlists():
