@@ -9,14 +9,18 @@ CONFIG := signoff/tarc.toml
 
 stage = TIMEFORMAT="stage $(1): %R s wall, %U s user, %S s system"; time { $(2); }
 
-.PHONY: all test unit netlist build extract lib block block-picture signoff pending views clean
+.PHONY: all test unit built netlist build extract lib block block-picture signoff pending views clean
 
 all: signoff pending
 
-test: unit signoff pending
+test: unit built signoff pending
 
 unit:
-	@$(call stage,unit,$(PYTHON) -m pytest -q tests)
+	@$(call stage,unit,$(PYTHON) -m pytest -q tests --ignore=tests/built)
+
+# Tests that read what the rebuild made: the extracted cells and the Liberty files.
+built: lib
+	@$(call stage,built,$(PYTHON) -m pytest -q tests/built)
 
 netlist:
 	@$(call stage,netlist,$(TARC) netlist --all)

@@ -13,13 +13,15 @@ module tarc_add8 (
     output [7:0] s_mirror,
     output       co_mirror,
     output [7:0] s_ripple,
-    output       co_ripple
+    output       co_ripple,
+    output [7:0] s_manchester,
+    output       co_manchester
 );
 
   wire [7:0] a_q, b_q;
   wire       ci_q;
-  wire [7:0] sum_kit, sum_mirror, sum_ripple;
-  wire       carry_kit, carry_mirror, carry_ripple;
+  wire [7:0] sum_kit, sum_mirror, sum_ripple, sum_manchester;
+  wire       carry_kit, carry_mirror, carry_ripple, carry_manchester;
 
   // operand registers
   genvar i;
@@ -35,6 +37,7 @@ module tarc_add8 (
   kit_add8 kit (.a(a_q), .b(b_q), .ci(ci_q), .s(sum_kit), .co(carry_kit));
   mirror_add8 mirror (.a(a_q), .b(b_q), .ci(ci_q), .s(sum_mirror), .co(carry_mirror));
   ripple_add8 ripple (.a(a_q), .b(b_q), .ci(ci_q), .s(sum_ripple), .co(carry_ripple));
+  manchester_add8 manchester (.a(a_q), .b(b_q), .ci(ci_q), .s(sum_manchester), .co(carry_manchester));
 
   // result registers
   generate
@@ -42,11 +45,13 @@ module tarc_add8 (
       sg13g2_dfrbp_1 reg_s_kit (.CLK(clk), .RESET_B(rst_n), .D(sum_kit[i]), .Q(s_kit[i]), .Q_N());
       sg13g2_dfrbp_1 reg_s_mirror (.CLK(clk), .RESET_B(rst_n), .D(sum_mirror[i]), .Q(s_mirror[i]), .Q_N());
       sg13g2_dfrbp_1 reg_s_ripple (.CLK(clk), .RESET_B(rst_n), .D(sum_ripple[i]), .Q(s_ripple[i]), .Q_N());
+      sg13g2_dfrbp_1 reg_s_manchester (.CLK(clk), .RESET_B(rst_n), .D(sum_manchester[i]), .Q(s_manchester[i]), .Q_N());
     end
   endgenerate
   sg13g2_dfrbp_1 reg_co_kit (.CLK(clk), .RESET_B(rst_n), .D(carry_kit), .Q(co_kit), .Q_N());
   sg13g2_dfrbp_1 reg_co_mirror (.CLK(clk), .RESET_B(rst_n), .D(carry_mirror), .Q(co_mirror), .Q_N());
   sg13g2_dfrbp_1 reg_co_ripple (.CLK(clk), .RESET_B(rst_n), .D(carry_ripple), .Q(co_ripple), .Q_N());
+  sg13g2_dfrbp_1 reg_co_manchester (.CLK(clk), .RESET_B(rst_n), .D(carry_manchester), .Q(co_manchester), .Q_N());
 
 endmodule
 
@@ -118,5 +123,34 @@ module ripple_add8 (
   tarc_cc_rca4 high (
       .A0(a[4]), .A1(a[5]), .A2(a[6]), .A3(a[7]), .B0(b[4]), .B1(b[5]), .B2(b[6]), .B3(b[7]), .CI(c4),
       .S0(s[4]), .S1(s[5]), .S2(s[6]), .S3(s[7]), .CO(co));
+
+endmodule
+
+// Two tarc_cc_manch4 slices with the carry chained, and a sum row of the kit's sg13g2_xor2_1:
+// S[i] = P[i] xor C[i], with C[0] the carry-in and C[4] the lower slice's carry-out.
+module manchester_add8 (
+    input  [7:0] a,
+    input  [7:0] b,
+    input        ci,
+    output [7:0] s,
+    output       co
+);
+
+  wire [7:0] p, c;
+  assign c[0] = ci;
+
+  tarc_cc_manch4 low (
+      .A0(a[0]), .A1(a[1]), .A2(a[2]), .A3(a[3]), .B0(b[0]), .B1(b[1]), .B2(b[2]), .B3(b[3]), .CI(c[0]),
+      .C1(c[1]), .C2(c[2]), .C3(c[3]), .CO(c[4]), .P0(p[0]), .P1(p[1]), .P2(p[2]), .P3(p[3]));
+  tarc_cc_manch4 high (
+      .A0(a[4]), .A1(a[5]), .A2(a[6]), .A3(a[7]), .B0(b[4]), .B1(b[5]), .B2(b[6]), .B3(b[7]), .CI(c[4]),
+      .C1(c[5]), .C2(c[6]), .C3(c[7]), .CO(co), .P0(p[4]), .P1(p[5]), .P2(p[6]), .P3(p[7]));
+
+  genvar i;
+  generate
+    for (i = 0; i < 8; i = i + 1) begin : bits
+      sg13g2_xor2_1 sum (.A(p[i]), .B(c[i]), .X(s[i]));
+    end
+  endgenerate
 
 endmodule

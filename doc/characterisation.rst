@@ -70,8 +70,9 @@ Kit composites
 
 Each cell's datasheet sets its figures against a composite of kit cells that does the same job,
 named in ``schem/composites.toml`` and netlisted in ``schem/composites.spice`` from the kit cells'
-extracted netlists: the full adder of tarc_add8's kit adder for tarc_fa_mirror_x1, and four of them
-in a ripple for tarc_cc_rca4. ``tarc lib`` simulates the composite at tt in the side states chosen
+extracted netlists: the full adder of tarc_add8's kit adder for tarc_fa_mirror_x1, four of them
+in a ripple for tarc_cc_rca4, and for tarc_cc_manch4 four stages of the same carry with their
+sg13g2_xor2_1 as the P output and no sum gate. ``tarc lib`` simulates the composite at tt in the side states chosen
 for the cell, at mid-table, and over every input state for leakage. The area is the sum of the kit
 cells' LEF areas, with no routing between them.
 

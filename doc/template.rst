@@ -85,3 +85,30 @@ Transistors are the kit's ``sg13_lv_nmos`` and ``sg13_lv_pmos``, drawn by the SG
 ``nmos`` and ``pmos`` at 0.13 um length. The generators keep only the layers that the kit's decks
 read, and drop the PCells' marker layers (HeatTrans, TEXT, Substrate) and their source and drain pin
 shapes, which would otherwise read as extra ports.
+
+Placed and routed cells
+-----------------------
+
+The mirror cells are drawn by hand, wire by wire. tarc_cc_manch4 has too many nets for that, so its
+generator only places the devices and the router wires them. ``layout/place.py`` takes a list of
+devices, each a gate column at some x in one of four bands (lower n, lower p, upper p, upper n) with
+the nets on its diffusion. Devices one pitch (0.51 um) apart share their diffusion, supply
+diffusion is strapped straight to its rail, and a gate column may run across the VDD rail to gate
+devices in both rows. Each band's devices grow inwards from the band's outer edge, 0.30 um inside
+the template's pSD edges, so narrower devices leave a taller channel.
+
+``layout/route.py`` then joins the rest of every net on an 85 nm grid, which holds the device pitch
+and half of it. It uses Metal1, mostly up and down between the bands, and Metal2, mostly along the
+row, and it places the poly contact of each gate column itself, centred on the column or 0.11 um to
+either side so that a diffusion strap beside it can still pass. The metal that the generator drew
+is a wall for every other net, grown by the spacing and half a wire. Wires of other nets are only a
+cost, and the router routes every net again, at a cost that rises with each pass and with how often
+a place was contested, until no two nets come too close (negotiated congestion, as PathFinder does
+for FPGAs). Only the nets near a clash are routed again after the first pass, and the number of
+passes is fixed, so a build always gives the same wires. A net that finds no path at all, or clashes
+left after the last pass, stop the build with the nets named.
+
+After routing, the router fills gaps narrower than the spacing between pieces of one net, squares
+off the neck where one wire steps aside from another of its net by less than its width, and widens
+a lone via landing or contact pad that is under the minimum area. The Metal2 rule above holds for
+every routed wire, and the kit's deck in signoff judges the result.

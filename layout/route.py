@@ -33,12 +33,18 @@ OFFSET = 110
 SIDE_PAD = (160, 260)
 PIN_PAD = 290
 PIN_GRID = (480, 420)
+# The block's router lands Metal2 (Via1_XY, 0.20 by 0.29 um) on a pin's via point and grows it
+# along its vertical track to Metal2's minimum area (0.144 um2): keep the other nets' Metal2 a
+# space clear of 0.84 um of that track, centred on the point.
+PIN_ACCESS = (200, 840)
 
 # Metal1 runs up and down between the bands and Metal2 along the row, as the block's tracks
 # do: a step against a layer's direction costs more.
 VIA_COST = 5
 TURN_COST = 2
 AGAINST = 3
+# Metal2 costs more than Metal1 per step: the block's router needs it free over the cell.
+METAL2_COST = 2
 PASSES = 60
 POLY_SPACE = 180
 # Two contacts of one net keep their poly pads a poly space apart, and two vias of one net their
@@ -71,6 +77,9 @@ class Wiring:
         self.vias = []
         self.contacts = []     # (x, y)
         self.pin = None
+        self.paths = []
+        # Metal2 kept free over the pin's via point for the block's router; never drawn.
+        self.reserved = db.Region()
 
 
 class Router:
@@ -202,10 +211,11 @@ class Router:
             for kind, halves in (("wire", WIRE), ("land", {layer: LANDING for layer in LAYERS})):
                 masks[kind] = {}
                 for layer in LAYERS:
-                    if wiring is None or wiring.metal[layer].is_empty():
+                    shapes = None if wiring is None else wiring.metal[layer] + (wiring.reserved if layer == "Metal2" else db.Region())
+                    if shapes is None or shapes.is_empty():
                         masks[kind][layer] = None
                     else:
-                        masks[kind][layer] = self._mask(self._grown(layer, wiring.metal[layer], halves[layer] // 2))
+                        masks[kind][layer] = self._mask(self._grown(layer, shapes, halves[layer] // 2))
             self._halo[net] = masks
         return self._halo[net]
 
@@ -289,7 +299,8 @@ class Router:
                 ni, nj = i + di, j + dj
                 if ni < 0 or nj < 0 or ni >= width or nj >= ny or wall[ni][nj]:
                     continue
-                step = (AGAINST if (dj == 0) == vertical else 1) + (TURN_COST if 0 <= direction != index else 0)
+                step = (AGAINST if (dj == 0) == vertical else 1) * (1 if vertical else METAL2_COST) \
+                    + (TURN_COST if 0 <= direction != index else 0)
                 next_key = (layer, ni, nj, index)
                 new = spent + step * price[ni][nj] + local_goals.get(next_key[:3], 0.0)
                 if new < best.get(next_key, float("inf")):
@@ -314,6 +325,7 @@ class Router:
 
     def _draw(self, wiring, path):
         """Boxes of a path: straight runs of wire with square ends, and vias with landings."""
+        wiring.paths.append(path)
         start = 0
         for k in range(1, len(path) + 1):
             if k < len(path) and path[k][0] == path[start][0]:
@@ -524,6 +536,7 @@ class Router:
             self._draw(wiring, path)
             wiring.pin = goals[path[-1]]
             wiring.metal["Metal1"].insert(wiring.pin)
+            wiring.reserved.insert(_box(wiring.pin.center().x, wiring.pin.center().y, PIN_ACCESS[0], PIN_ACCESS[1]))
         return wiring
 
     # all nets
@@ -532,15 +545,19 @@ class Router:
         """Pairs of nets whose wiring comes closer than the spacing, with the region where."""
         found = []
         names = sorted(self.wiring)
+        def shapes(net, layer):
+            wiring = self.wiring[net]
+            return wiring.metal[layer] + wiring.reserved if layer == "Metal2" else wiring.metal[layer]
+
         for layer in LAYERS:
-            boxes = {net: self.wiring[net].metal[layer].bbox() for net in names}
+            boxes = {net: shapes(net, layer).bbox() for net in names}
             for index, net in enumerate(names):
-                mine = self.wiring[net].metal[layer]
+                mine = shapes(net, layer)
                 if mine.is_empty():
                     continue
                 reach = boxes[net].enlarged(SPACE[layer], SPACE[layer])
                 for other in names[index + 1:]:
-                    theirs = self.wiring[other].metal[layer]
+                    theirs = shapes(other, layer)
                     if theirs.is_empty() or not reach.overlaps(boxes[other]):
                         continue
                     close = self._close(mine, theirs, SPACE[layer])
@@ -590,6 +607,7 @@ class Router:
             self.trace.append(sorted({(net, other) for _, net, other, _ in clashes}))
             if not clashes:
                 self._close_gaps()
+                self._fill_necks()
                 self._grow_small()
                 return
             for layer, _, _, where in clashes:
@@ -623,6 +641,40 @@ class Router:
             extra = poly.sized(half).sized(-half) - poly
             if not extra.is_empty():
                 wiring.poly += extra
+
+    def _fill_necks(self):
+        """Fill the notch beside each neck narrower than the wire.
+
+        Where one wire steps aside from another by less than its width, two inner corners face
+        each other across a neck narrower than the minimum width. Filling the notch outside one
+        of them, a wire width along and as deep as the step is short of a width, moves that
+        corner a wire width away from the other."""
+        for net, wiring in self.wiring.items():
+            for layer in LAYERS:
+                width = WIRE[layer]
+                for _ in range(20):
+                    pairs = self.metal(layer, net).merged().width_check(width)
+                    if not pairs.count():
+                        break
+                    pair = next(iter(pairs.each()))
+                    ends = [(a, b) for a in (pair.first.p1, pair.first.p2) for b in (pair.second.p1, pair.second.p2)]
+                    one, two = min(ends, key=lambda ends: ends[0].sq_distance(ends[1]))
+                    dx, dy = two.x - one.x, two.y - one.y
+                    deep = width - min(abs(dx), abs(dy))
+                    options = []
+                    for corner, sx, sy in ((one, -1 if dx > 0 else 1, -1 if dy > 0 else 1),
+                                           (two, 1 if dx > 0 else -1, 1 if dy > 0 else -1)):
+                        for along_x in (True, False):
+                            reach_x, reach_y = (width, deep) if along_x else (deep, width)
+                            x1, x2 = sorted((corner.x, corner.x + sx * reach_x))
+                            y1, y2 = sorted((corner.y, corner.y + sy * reach_y))
+                            options.append(db.Box(x1 // 5 * 5, y1 // 5 * 5, -(-x2 // 5) * 5, -(-y2 // 5) * 5))
+                    fitting = [box for box in options if self._clear(layer, net, box)]
+                    if not fitting:
+                        raise RouteError(f"{net}: a {layer} neck at {one} cannot be widened")
+                    wiring.metal[layer].insert(fitting[0])
+                else:
+                    raise RouteError(f"{net}: {layer} necks remain after 20 fills")
 
     def _clear(self, layer, net, box):
         """Whether metal of net at box keeps its spacing from every other net and the cell's sides."""

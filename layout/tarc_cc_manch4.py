@@ -14,9 +14,9 @@ import sys
 from place import PITCH, Placement
 
 NAME = "tarc_cc_manch4"
-WIDTH = 30.24
+WIDTH = 31.2
 UNIT = 13 * PITCH                 # operand columns, five more columns and four breaks
-INVERTERS = 3 * PITCH             # the operand inverters of an inverse bit and their break
+INVERTERS = 4 * PITCH             # the operand inverters of an inverse bit, with room for their pins
 X0 = 1.02
 # The propagate and generate logic drives only gates inside the cell; narrower devices
 # there leak less and leave the lower channel five routing tracks.
@@ -125,11 +125,11 @@ def describe():
     inverter_pair(cell, x1, "upper", ("n1", "c1b"), ("c1b", "C1"))
     # restoring inverter and the C2 buffer above bit 2's operand inverters
     strong_inverter(cell, x2 - INVERTERS, "n2", "m2", single=("m2", "C2"))
-    # C3 buffer and the restoring inverter that drives CO, above bit 3
+    # C3 buffer above bit 2's operand columns, and the restoring inverter that drives CO above bit 3's
     for band, supply in (("UN", "VSS"), ("UP", "VDD")):
-        cell.device(band, x3, "n3", ["C3", supply])
-    cell.gate_column(x3, "n3", ["UP", "UN"], "upper")
-    strong_inverter(cell, x3 + PITCH, "n4", "CO")
+        cell.device(band, x2 + PITCH, "n3", ["C3", supply])
+    cell.gate_column(x2 + PITCH, "n3", ["UP", "UN"], "upper")
+    strong_inverter(cell, x3, "n4", "CO")
     return cell
 
 

@@ -17,3 +17,19 @@ Xbit1 S1 c2 A1 B1 c1 VDD VSS kit_fa
 Xbit2 S2 c3 A2 B2 c2 VDD VSS kit_fa
 Xbit3 S3 CO A3 B3 c3 VDD VSS kit_fa
 .ends
+
+* A carry stage with its propagate output, as the kit adder forms P and the carry.
+.subckt kit_pg P CO A B CI VDD VSS
+Xhalf P A B VDD VSS sg13g2_xor2_1
+Xgenerate_n gn A B VDD VSS sg13g2_nand2_1
+Xgenerate g gn VDD VSS sg13g2_inv_1
+Xcarry_n cn P CI g VDD VSS sg13g2_a21oi_1
+Xcarry CO cn VDD VSS sg13g2_inv_1
+.ends
+
+.subckt kit_manch4 C1 C2 C3 CO P0 P1 P2 P3 A0 A1 A2 A3 B0 B1 B2 B3 CI VDD VSS
+Xbit0 P0 C1 A0 B0 CI VDD VSS kit_pg
+Xbit1 P1 C2 A1 B1 C1 VDD VSS kit_pg
+Xbit2 P2 C3 A2 B2 C2 VDD VSS kit_pg
+Xbit3 P3 CO A3 B3 C3 VDD VSS kit_pg
+.ends

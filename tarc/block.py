@@ -13,7 +13,7 @@ from .corners import corners as project_corners, kit_liberty
 from .tools import pdk_root, require, tail
 
 DESIGN = "tarc_add8"
-TOPOLOGIES = ("kit", "mirror", "ripple")
+TOPOLOGIES = ("kit", "mirror", "ripple", "manchester")
 
 
 def results_dir(project):

@@ -12,12 +12,13 @@ FIXTURE = Path(__file__).parent / "fixtures" / "sta_paths_ss.txt"
 
 def test_paths_from_an_opensta_report():
     paths = corner_paths(FIXTURE.read_text(), "ss")
-    assert set(paths) == {"kit", "mirror", "ripple"}
+    assert set(paths) == {"kit", "mirror", "ripple", "manchester"}
     for figures in paths.values():
         assert figures["required_ns"] - figures["arrival_ns"] == pytest.approx(figures["slack_ns"], abs=1e-3)
     assert paths["kit"]["endpoint"].startswith(("reg_co_kit", "results"))
     assert "mirror" in paths["mirror"]["endpoint"]
     assert "ripple" in paths["ripple"]["endpoint"]
+    assert "manchester" in paths["manchester"]["endpoint"]
 
 
 def test_report_without_slack_fails():
@@ -29,10 +30,10 @@ def test_report_without_slack_fails():
 def test_report_without_a_topology_fails():
     text = FIXTURE.read_text()
     start = text.index("TARC_PATH_BEGIN mirror")
-    with pytest.raises(TarcError, match="no path for mirror, ripple at ss"):
+    with pytest.raises(TarcError, match="no path for mirror, ripple, manchester at ss"):
         corner_paths(text[:start], "ss")
-    start = text.index("TARC_PATH_BEGIN ripple")
-    with pytest.raises(TarcError, match="no path for ripple at ss"):
+    start = text.index("TARC_PATH_BEGIN manchester")
+    with pytest.raises(TarcError, match="no path for manchester at ss"):
         corner_paths(text[:start], "ss")
 
 

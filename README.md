@@ -21,7 +21,7 @@ Main job (rebuild every cell from source and sign off):
 
     python3 -m pip install -e . && make all
 
-Tests (unit tests, then the whole rebuild and `signoff run` on what was just built):
+Tests (unit tests, then the whole rebuild, the tests of what it built, and `signoff run`):
 
     python3 -m pip install -e '.[test]' && make test
 
@@ -50,13 +50,13 @@ never does, so signoff's rebuilt check catches a committed view that no longer m
 
 | path | contents |
 |---|---|
-| `schem/` | xschem schematics and symbols, one per cell (`tarc_mirror_stage` is the mirror core that tarc_cc_rca4 places four times), `functions.toml` with each output's function, and `composites.spice` and `composites.toml`, the kit cells that each datasheet is set against |
-| `layout/` | `template.py` and one generator per cell |
+| `schem/` | xschem schematics and symbols, one per cell (`tarc_mirror_stage` is the mirror core that tarc_cc_rca4 places four times, `tarc_manch_stage` one bit of tarc_cc_manch4), `functions.toml` with each output's function, and `composites.spice` and `composites.toml`, the kit cells that each datasheet is set against; tarc_cc_manch4's schematics are written by `tarc_cc_manch4.py` with `xschem.py` |
+| `layout/` | `template.py`, one generator per cell, and `place.py` and `route.py`, which place a generated cell's devices and wire them (see `doc/template.rst`) |
 | `tarc/` | the Python package behind `tarc` |
 | `block/` | tarc_add8: structural Verilog, ORFS `config.mk`, SDC, floorplan and track hooks, the OpenSTA script |
 | `views/` | committed LEF, Liberty (tt and ss) and Verilog, written only by an explicit `--update-views` |
 | `signoff/` | `tarc.toml`, the locked `tarc.limits.toml` and `pending` |
 | `doc/` | the template, characterisation, the block, the review table, the CI budget, and one generated datasheet per cell in `cells/` |
-| `tests/` | pytest suites; `cases/` for inputs we write, `fixtures/` for files from elsewhere |
+| `tests/` | pytest suites; `cases/` for inputs we write, `fixtures/` for files from elsewhere, `faults/` for planted patches, `built/` for tests that read the rebuilt extraction and Liberty (`make built`) |
 
 Nothing under `build/` is committed.
