@@ -49,8 +49,8 @@ Against kit_fa, the kit's cells for the same function, at tt. Delay is the slowe
 | mean leakage (pW) | 312.0 | 637.8 | 0.49 |
 | worst leakage (pW) | 336.0 | 703.3 | 0.48 |
 
-kit_fa's figures come from the same run, on build/composite/kit_fa.spice, which holds the kit cells as `signoff extract` wrote them: 14 runs in 3 CPU-s at tt. Its area is the sum of the kit cells' LEF areas, with no wiring between them.
+kit_fa's figures come from the same run, on build/composite/kit_fa.spice, which holds the kit cells as `signoff extract` wrote them: 14 runs in 2 CPU-s at tt. Its area is the sum of the kit cells' LEF areas, with no wiring between them.
 
 ![delay against load](tarc_fa_mirror_x1.png)
 
-Figures from `tarc lib` on commit 60cc728: ngspice on build/extracted/tarc_fa_mirror_x1.spice as `signoff extract` wrote it, 182 runs in 59 CPU-s at tt, 182 runs in 68 CPU-s at ss.
+Figures from `tarc lib` on commit dfd162d: ngspice on build/extracted/tarc_fa_mirror_x1.spice as `signoff extract` wrote it, 182 runs in 44 CPU-s at tt, 182 runs in 48 CPU-s at ss.
