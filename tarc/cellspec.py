@@ -36,12 +36,18 @@ class CellSpec:
     ports: list
     area: float
     stages: object
+    _truth: dict = field(default_factory=dict, repr=False, compare=False)
 
     def value(self, output, state):
         """The output's level for a full input state {pin: 0 or 1}."""
-        symbols = self.functions[output].free_symbols
-        result = self.functions[output].subs({symbol: bool(state[symbol.name]) for symbol in symbols})
-        return 1 if bool(result) else 0
+        table = self._truth.setdefault(output, {})
+        names = sorted(symbol.name for symbol in self.functions[output].free_symbols)
+        key = tuple(state[name] for name in names)
+        if key not in table:
+            symbols = self.functions[output].free_symbols
+            result = self.functions[output].subs({symbol: bool(state[symbol.name]) for symbol in symbols})
+            table[key] = 1 if bool(result) else 0
+        return table[key]
 
     def states(self):
         for levels in itertools.product((0, 1), repeat=len(self.inputs)):
@@ -58,8 +64,10 @@ class CellSpec:
     def arcs(self):
         """Every input to every output that it can change, with its sensitising side states.
 
-        The side states vary the candidates; every other input is held at the first
-        levels, in counting order, under which some candidate state sensitises the arc."""
+        The side states vary the candidates. Every other input is held at the levels under which
+        some candidate state sensitises the arc and the most transmission gates of the cell
+        conduct, the first such levels in counting order: a carry that passes through more
+        switches, or drives more of them, is the slower one."""
         arcs = []
         for output in self.outputs:
             cone = self.cone(output)
@@ -68,8 +76,10 @@ class CellSpec:
                     continue
                 side = self.candidates(pin, output)
                 held = [name for name in self.inputs if name not in side and name != pin]
+                best, best_score = None, -1
                 for fixed in itertools.product((0, 1), repeat=len(held)):
                     arc = Arc(pin, output, side)
+                    score = -1
                     for levels in itertools.product((0, 1), repeat=len(side)):
                         state = dict(zip(held, fixed))
                         state.update(zip(side, levels))
@@ -77,9 +87,15 @@ class CellSpec:
                         high = self.value(output, {**state, pin: 1})
                         if low != high:
                             (arc.positive if high else arc.negative).append(state)
-                    if arc.positive or arc.negative:
-                        arcs.append(arc)
+                            score = max(score, self.stages.gates_on({**state, pin: 0}),
+                                        self.stages.gates_on({**state, pin: 1}))
+                    if score > best_score:
+                        best, best_score = arc, score
+                    # Without transmission gates every sensitising choice scores alike.
+                    if best is not None and not self.stages.has_gates():
                         break
+                if best is not None:
+                    arcs.append(best)
         return arcs
 
 
@@ -87,6 +103,9 @@ class Stages:
     """Channel-connected stages of a transistor netlist and the gates that drive them."""
 
     def __init__(self, devices):
+        self.devices = devices
+        self._pairs = None
+        self._on = {}
         self.parent = {}
         for device in devices:
             ends = [net for net in (device["drain"], device["source"]) if net not in SUPPLIES]
@@ -109,6 +128,64 @@ class Stages:
             self.parent[net] = self.parent[self.parent[net]]
             net = self.parent[net]
         return net
+
+    def transmission_gates(self):
+        """Pairs of an n and a p device across the same two signal nets."""
+        if self._pairs is None:
+            ends = {}
+            for device in self.devices:
+                pair = frozenset((device["drain"], device["source"]))
+                if len(pair) == 2 and not pair & set(SUPPLIES):
+                    kind = "n" if "nmos" in device["model"] else "p"
+                    ends.setdefault(pair, {}).setdefault(kind, []).append(device)
+            self._pairs = [(kinds["n"][0], kinds["p"][0]) for kinds in ends.values() if "n" in kinds and "p" in kinds]
+        return self._pairs
+
+    def has_gates(self):
+        return bool(self.transmission_gates())
+
+    def levels(self, state):
+        """Logic level of every net under a full input state, by switch-level evaluation.
+
+        A device conducts when its gate is at its on level; a net takes the level of the supply
+        that conducting devices reach it from, and stays unknown until one does."""
+        values = {"VDD": 1, "VSS": 0, **state}
+        while True:
+            parent = {}
+
+            def find(net):
+                parent.setdefault(net, net)
+                while parent[net] != net:
+                    parent[net] = parent[parent[net]]
+                    net = parent[net]
+                return net
+
+            for device in self.devices:
+                if values.get(device["gate"]) == (1 if "nmos" in device["model"] else 0):
+                    parent[find(device["drain"])] = find(device["source"])
+            reach = {}
+            for supply in SUPPLIES:
+                reach.setdefault(find(supply), set()).add(values[supply])
+            changed = False
+            for device in self.devices:
+                for net in (device["drain"], device["source"]):
+                    levels = reach.get(find(net), set())
+                    if net not in values and len(levels) == 1:
+                        values[net] = next(iter(levels))
+                        changed = True
+            if not changed:
+                return values
+
+    def gates_on(self, state):
+        """How many transmission gates conduct under a full input state."""
+        if not self.has_gates():
+            return 0
+        key = tuple(sorted(state.items()))
+        if key not in self._on:
+            values = self.levels(state)
+            self._on[key] = sum(1 for n, p in self.transmission_gates()
+                                if values.get(n["gate"]) == 1 or values.get(p["gate"]) == 0)
+        return self._on[key]
 
     def single(self, stage):
         """An inverter or buffer stage: one gate net drives it."""

@@ -239,3 +239,58 @@ def test_a_kit_without_the_corners_liberty_fails(tmp_path):
         ch.kit_axes(tmp_path / "nokit", TT)
     with pytest.raises(TarcError, match="no Liberty for corner ff"):
         ch.kit_axes(KIT, Corner("ff", "ff", 1.32, -40))
+
+
+class OnlyNear(Stages):
+    """The case's real stages, with S left out of the candidates so that it is held."""
+
+    def near(self, output, inputs):
+        return {"A"} & set(inputs)
+
+    def own(self, pin, inputs):
+        return set()
+
+
+def tgload(swapped=False):
+    ports, devices = parse(CASES / "tarc_case_tgload.spice", "tarc_case_tgload")
+    if swapped:
+        # The same gate on the other sense: it conducts with S low.
+        for device in devices:
+            if device["name"] in ("XMN3", "XMP3"):
+                device["gate"] = {"S": "sb", "sb": "S"}[device["gate"]]
+    return devices
+
+
+def test_switch_level_levels_and_transmission_gates():
+    stages = Stages(tgload())
+    values = stages.levels({"A": 1, "S": 1})
+    assert (values["n"], values["sb"], values["Y"], values["m"]) == (0, 0, 1, 0)
+    # With the gate off, m is reached from no supply and stays unknown.
+    assert stages.levels({"A": 1, "S": 0}).get("m") is None
+    assert len(stages.transmission_gates()) == 1
+    assert stages.gates_on({"A": 0, "S": 1}) == 1
+    assert stages.gates_on({"A": 0, "S": 0}) == 0
+
+
+@pytest.mark.parametrize("swapped, level", [(False, 1), (True, 0)])
+def test_held_input_turns_the_transmission_gate_on_in_either_sense(swapped, level):
+    cell = spec("tarc_case_tgload", ["A", "S"], {"Y": "A"}, OnlyNear(tgload(swapped)))
+    arc = next(arc for arc in cell.arcs() if arc.pin == "A")
+    assert arc.side == []
+    states = arc.positive + arc.negative
+    assert states and all(state["S"] == level for state in states)
+
+
+def test_without_transmission_gates_the_first_sensitising_level_is_held():
+    ports, devices = parse(CASES / "tarc_case_sidecap.spice", "tarc_case_sidecap")
+
+    class Held(Stages):
+        def near(self, output, inputs):
+            return {"A"}
+
+        def own(self, pin, inputs):
+            return set()
+
+    cell = spec("tarc_case_sidecap", ["A", "E"], {"Y": "A"}, Held(devices))
+    arc = next(arc for arc in cell.arcs() if arc.pin == "A")
+    assert all(state["E"] == 0 for state in arc.positive + arc.negative)
