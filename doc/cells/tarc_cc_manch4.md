@@ -12,86 +12,86 @@ Delays and transitions at an input slew of 0.3294 ns and a load of 64.8 fF, from
 
 | arc | sense | corner | rise (ns) | fall (ns) | rise slew (ns) | fall slew (ns) | energy rise + fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| A0 to C1 | positive unate | tt | 0.661 | 0.635 | 0.379 | 0.304 | 23.98 |
-| A0 to C1 | positive unate | ss | 1.017 | 1.002 | 0.586 | 0.508 | 19.25 |
-| B0 to C1 | positive unate | tt | 0.668 | 0.643 | 0.379 | 0.304 | 24.47 |
-| B0 to C1 | positive unate | ss | 1.025 | 1.011 | 0.586 | 0.508 | 19.63 |
-| CI to C1 | positive unate | tt | 0.549 | 0.504 | 0.379 | 0.304 | 30.96 |
-| CI to C1 | positive unate | ss | 0.836 | 0.793 | 0.586 | 0.508 | 24.74 |
+| A0 to C1 | positive unate | tt | 0.661 | 0.635 | 0.379 | 0.304 | 19.79 |
+| A0 to C1 | positive unate | ss | 1.017 | 1.002 | 0.586 | 0.508 | 15.91 |
+| B0 to C1 | positive unate | tt | 0.668 | 0.643 | 0.379 | 0.304 | 20.09 |
+| B0 to C1 | positive unate | ss | 1.025 | 1.011 | 0.586 | 0.508 | 16.14 |
+| CI to C1 | positive unate | tt | 0.549 | 0.504 | 0.379 | 0.304 | 22.24 |
+| CI to C1 | positive unate | ss | 0.836 | 0.793 | 0.586 | 0.508 | 17.82 |
 | A0 to C2 | positive unate | tt | 0.761 | 0.731 | 0.383 | 0.316 | 19.79 |
 | A0 to C2 | positive unate | ss | 1.182 | 1.161 | 0.594 | 0.526 | 15.91 |
-| A1 to C2 | positive unate | tt | 0.601 | 0.663 | 0.383 | 0.316 | 22.51 |
-| A1 to C2 | positive unate | ss | 0.910 | 1.044 | 0.594 | 0.526 | 18.12 |
+| A1 to C2 | positive unate | tt | 0.698 | 0.675 | 0.383 | 0.316 | 19.84 |
+| A1 to C2 | positive unate | ss | 1.079 | 1.065 | 0.595 | 0.526 | 15.94 |
 | B0 to C2 | positive unate | tt | 0.768 | 0.740 | 0.383 | 0.316 | 20.09 |
 | B0 to C2 | positive unate | ss | 1.190 | 1.171 | 0.594 | 0.526 | 16.14 |
-| B1 to C2 | positive unate | tt | 0.597 | 0.670 | 0.383 | 0.316 | 22.65 |
-| B1 to C2 | positive unate | ss | 0.911 | 1.051 | 0.594 | 0.526 | 18.24 |
+| B1 to C2 | positive unate | tt | 0.706 | 0.682 | 0.383 | 0.316 | 20.22 |
+| B1 to C2 | positive unate | ss | 1.088 | 1.072 | 0.595 | 0.526 | 16.23 |
 | CI to C2 | positive unate | tt | 0.649 | 0.601 | 0.383 | 0.316 | 22.24 |
 | CI to C2 | positive unate | ss | 1.001 | 0.953 | 0.594 | 0.526 | 17.82 |
 | A0 to C3 | positive unate | tt | 0.826 | 0.814 | 0.387 | 0.325 | 19.79 |
 | A0 to C3 | positive unate | ss | 1.291 | 1.294 | 0.600 | 0.539 | 15.91 |
-| A1 to C3 | positive unate | tt | 0.669 | 0.747 | 0.387 | 0.325 | 22.51 |
-| A1 to C3 | positive unate | ss | 1.025 | 1.179 | 0.600 | 0.539 | 18.12 |
-| A2 to C3 | positive unate | tt | 0.659 | 0.716 | 0.383 | 0.324 | 23.98 |
-| A2 to C3 | positive unate | ss | 1.010 | 1.120 | 0.593 | 0.538 | 19.31 |
+| A1 to C3 | positive unate | tt | 0.763 | 0.758 | 0.387 | 0.325 | 19.84 |
+| A1 to C3 | positive unate | ss | 1.189 | 1.199 | 0.600 | 0.539 | 15.94 |
+| A2 to C3 | positive unate | tt | 0.768 | 0.716 | 0.387 | 0.324 | 23.44 |
+| A2 to C3 | positive unate | ss | 1.186 | 1.119 | 0.600 | 0.538 | 18.84 |
 | B0 to C3 | positive unate | tt | 0.833 | 0.823 | 0.387 | 0.325 | 20.09 |
 | B0 to C3 | positive unate | ss | 1.299 | 1.303 | 0.600 | 0.539 | 16.14 |
-| B1 to C3 | positive unate | tt | 0.665 | 0.754 | 0.387 | 0.325 | 22.65 |
-| B1 to C3 | positive unate | ss | 1.026 | 1.186 | 0.600 | 0.539 | 18.24 |
-| B2 to C3 | positive unate | tt | 0.651 | 0.704 | 0.383 | 0.324 | 23.70 |
-| B2 to C3 | positive unate | ss | 1.004 | 1.105 | 0.593 | 0.538 | 19.05 |
+| B1 to C3 | positive unate | tt | 0.771 | 0.765 | 0.387 | 0.325 | 20.22 |
+| B1 to C3 | positive unate | ss | 1.198 | 1.205 | 0.600 | 0.539 | 16.23 |
+| B2 to C3 | positive unate | tt | 0.758 | 0.704 | 0.387 | 0.324 | 23.09 |
+| B2 to C3 | positive unate | ss | 1.173 | 1.105 | 0.600 | 0.538 | 18.53 |
 | CI to C3 | positive unate | tt | 0.714 | 0.683 | 0.387 | 0.325 | 22.24 |
 | CI to C3 | positive unate | ss | 1.110 | 1.086 | 0.600 | 0.539 | 17.82 |
 | A0 to CO | positive unate | tt | 0.725 | 0.735 | 0.204 | 0.181 | 19.79 |
 | A0 to CO | positive unate | ss | 1.137 | 1.160 | 0.317 | 0.296 | 15.91 |
-| A1 to CO | positive unate | tt | 0.570 | 0.668 | 0.203 | 0.181 | 22.51 |
-| A1 to CO | positive unate | ss | 0.872 | 1.045 | 0.316 | 0.296 | 18.12 |
-| A2 to CO | positive unate | tt | 0.559 | 0.638 | 0.199 | 0.180 | 23.98 |
-| A2 to CO | positive unate | ss | 0.858 | 0.987 | 0.309 | 0.295 | 19.31 |
-| A3 to CO | positive unate | tt | 0.601 | 0.580 | 0.198 | 0.177 | 28.33 |
-| A3 to CO | positive unate | ss | 0.919 | 0.892 | 0.307 | 0.291 | 22.73 |
+| A1 to CO | positive unate | tt | 0.663 | 0.679 | 0.204 | 0.181 | 19.84 |
+| A1 to CO | positive unate | ss | 1.036 | 1.065 | 0.317 | 0.296 | 15.94 |
+| A2 to CO | positive unate | tt | 0.668 | 0.638 | 0.203 | 0.180 | 23.44 |
+| A2 to CO | positive unate | ss | 1.032 | 0.986 | 0.316 | 0.295 | 18.84 |
+| A3 to CO | positive unate | tt | 0.615 | 0.580 | 0.202 | 0.177 | 28.74 |
+| A3 to CO | positive unate | ss | 0.942 | 0.892 | 0.313 | 0.291 | 23.06 |
 | B0 to CO | positive unate | tt | 0.733 | 0.744 | 0.204 | 0.181 | 20.09 |
 | B0 to CO | positive unate | ss | 1.145 | 1.169 | 0.317 | 0.296 | 16.14 |
-| B1 to CO | positive unate | tt | 0.566 | 0.675 | 0.203 | 0.181 | 22.65 |
-| B1 to CO | positive unate | ss | 0.874 | 1.052 | 0.316 | 0.296 | 18.24 |
-| B2 to CO | positive unate | tt | 0.552 | 0.625 | 0.199 | 0.180 | 23.70 |
-| B2 to CO | positive unate | ss | 0.851 | 0.972 | 0.309 | 0.295 | 19.05 |
-| B3 to CO | positive unate | tt | 0.592 | 0.568 | 0.198 | 0.177 | 28.31 |
-| B3 to CO | positive unate | ss | 0.907 | 0.878 | 0.307 | 0.291 | 22.66 |
+| B1 to CO | positive unate | tt | 0.671 | 0.687 | 0.204 | 0.181 | 20.22 |
+| B1 to CO | positive unate | ss | 1.045 | 1.072 | 0.317 | 0.296 | 16.23 |
+| B2 to CO | positive unate | tt | 0.658 | 0.625 | 0.203 | 0.180 | 23.09 |
+| B2 to CO | positive unate | ss | 1.020 | 0.972 | 0.316 | 0.295 | 18.53 |
+| B3 to CO | positive unate | tt | 0.605 | 0.568 | 0.202 | 0.177 | 28.31 |
+| B3 to CO | positive unate | ss | 0.931 | 0.878 | 0.313 | 0.291 | 22.66 |
 | CI to CO | positive unate | tt | 0.614 | 0.604 | 0.204 | 0.181 | 22.24 |
 | CI to CO | positive unate | ss | 0.956 | 0.952 | 0.317 | 0.296 | 17.82 |
-| A0 to P0 | non unate | tt | 0.654 | 0.581 | 0.489 | 0.383 | 29.15 |
-| A0 to P0 | non unate | ss | 1.001 | 0.906 | 0.760 | 0.644 | 23.31 |
-| B0 to P0 | non unate | tt | 0.663 | 0.573 | 0.489 | 0.383 | 30.09 |
-| B0 to P0 | non unate | ss | 1.010 | 0.925 | 0.760 | 0.644 | 23.52 |
-| A1 to P1 | non unate | tt | 0.656 | 0.581 | 0.490 | 0.383 | 31.12 |
-| A1 to P1 | non unate | ss | 1.003 | 0.925 | 0.760 | 0.644 | 25.27 |
-| B1 to P1 | non unate | tt | 0.663 | 0.573 | 0.490 | 0.383 | 31.49 |
-| B1 to P1 | non unate | ss | 1.010 | 0.926 | 0.760 | 0.644 | 25.50 |
-| A2 to P2 | non unate | tt | 0.755 | 0.695 | 0.490 | 0.383 | 46.36 |
+| A0 to P0 | non unate | tt | 0.654 | 0.581 | 0.489 | 0.383 | 26.60 |
+| A0 to P0 | non unate | ss | 1.001 | 0.906 | 0.760 | 0.644 | 21.25 |
+| B0 to P0 | non unate | tt | 0.663 | 0.573 | 0.489 | 0.383 | 27.17 |
+| B0 to P0 | non unate | ss | 1.010 | 0.925 | 0.760 | 0.644 | 17.52 |
+| A1 to P1 | non unate | tt | 0.656 | 0.581 | 0.490 | 0.383 | 27.13 |
+| A1 to P1 | non unate | ss | 1.003 | 0.925 | 0.760 | 0.644 | 18.06 |
+| B1 to P1 | non unate | tt | 0.663 | 0.573 | 0.490 | 0.383 | 27.31 |
+| B1 to P1 | non unate | ss | 1.010 | 0.926 | 0.760 | 0.644 | 18.18 |
+| A2 to P2 | non unate | tt | 0.755 | 0.695 | 0.490 | 0.383 | 46.37 |
 | A2 to P2 | non unate | ss | 1.159 | 1.103 | 0.761 | 0.645 | 37.19 |
 | B2 to P2 | non unate | tt | 0.745 | 0.685 | 0.490 | 0.383 | 45.34 |
 | B2 to P2 | non unate | ss | 1.146 | 1.093 | 0.761 | 0.645 | 36.25 |
 | A3 to P3 | non unate | tt | 0.753 | 0.694 | 0.486 | 0.380 | 45.85 |
 | A3 to P3 | non unate | ss | 1.156 | 1.102 | 0.755 | 0.640 | 36.77 |
 | B3 to P3 | non unate | tt | 0.744 | 0.685 | 0.486 | 0.380 | 44.96 |
-| B3 to P3 | non unate | ss | 1.145 | 1.094 | 0.755 | 0.640 | 35.96 |
+| B3 to P3 | non unate | ss | 1.145 | 1.094 | 0.755 | 0.640 | 35.95 |
 
 | pin | corner | rise capacitance (fF) | fall capacitance (fF) |
 |---|---|---|---|
 | A0 | tt | 3.47 | 3.46 |
 | A0 | ss | 3.37 | 3.36 |
-| A1 | tt | 3.60 | 3.53 |
-| A1 | ss | 3.50 | 3.43 |
-| A2 | tt | 1.92 | 1.91 |
-| A2 | ss | 1.86 | 1.86 |
+| A1 | tt | 3.52 | 3.51 |
+| A1 | ss | 3.42 | 3.41 |
+| A2 | tt | 1.91 | 1.91 |
+| A2 | ss | 1.86 | 1.85 |
 | A3 | tt | 1.93 | 1.93 |
 | A3 | ss | 1.88 | 1.87 |
 | B0 | tt | 3.39 | 3.39 |
 | B0 | ss | 3.27 | 3.26 |
-| B1 | tt | 3.38 | 3.37 |
-| B1 | ss | 3.24 | 3.25 |
-| B2 | tt | 1.96 | 1.95 |
+| B1 | tt | 3.39 | 3.38 |
+| B1 | ss | 3.26 | 3.26 |
+| B2 | tt | 1.95 | 1.95 |
 | B2 | ss | 1.89 | 1.89 |
 | B3 | tt | 1.96 | 1.95 |
 | B3 | ss | 1.90 | 1.89 |
@@ -109,12 +109,12 @@ Against kit_manch4, the kit's cells for the same function, at tt. Delay is the s
 |---|---|---|---|
 | area (um2) | 235.87 | 166.92 | 1.41 |
 | worst delay (ns) | 0.835 | 1.974 | 0.42 |
-| energy per transition (fJ) | 13.44 | 10.72 | 1.25 |
+| energy per transition (fJ) | 12.69 | 10.45 | 1.21 |
 | mean leakage (pW) | 1618.6 | 1883.6 | 0.86 |
 | worst leakage (pW) | 1821.2 | 2140.6 | 0.85 |
 
-kit_manch4's figures come from the same run, on build/composite/kit_manch4.spice, which holds the kit cells as `signoff extract` wrote them: 554 runs in 77 CPU-s at tt. Its area is the sum of the kit cells' LEF areas, with no wiring between them.
+kit_manch4's figures come from the same run, on build/composite/kit_manch4.spice, which holds the kit cells as `signoff extract` wrote them: 544 runs in 61 CPU-s at tt. Its area is the sum of the kit cells' LEF areas, with no wiring between them.
 
 ![delay against load](tarc_cc_manch4.png)
 
-Figures from `tarc lib` on commit dfd162d: ngspice on build/extracted/tarc_cc_manch4.spice as `signoff extract` wrote it, 1518 runs in 794 CPU-s at tt, 1518 runs in 846 CPU-s at ss.
+Figures from `tarc lib` on commit 03439aa: ngspice on build/extracted/tarc_cc_manch4.spice as `signoff extract` wrote it, 1368 runs in 673 CPU-s at tt, 1368 runs in 698 CPU-s at ss.

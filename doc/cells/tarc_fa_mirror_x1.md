@@ -53,4 +53,4 @@ kit_fa's figures come from the same run, on build/composite/kit_fa.spice, which 
 
 ![delay against load](tarc_fa_mirror_x1.png)
 
-Figures from `tarc lib` on commit dfd162d: ngspice on build/extracted/tarc_fa_mirror_x1.spice as `signoff extract` wrote it, 182 runs in 44 CPU-s at tt, 182 runs in 48 CPU-s at ss.
+Figures from `tarc lib` on commit 03439aa: ngspice on build/extracted/tarc_fa_mirror_x1.spice as `signoff extract` wrote it, 182 runs in 40 CPU-s at tt, 182 runs in 43 CPU-s at ss.
