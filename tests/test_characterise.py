@@ -25,6 +25,12 @@ class EveryInput:
     def own(self, pin, inputs):
         return set(inputs)
 
+    def has_gates(self):
+        return False
+
+    def gates_on(self, state):
+        return 0
+
 
 def spec(name, inputs, functions, stages=None):
     parsed = {output: parse_boolean_function(text) for output, text in functions.items()}
