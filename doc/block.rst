@@ -16,6 +16,9 @@ topology between them, all reading the same operand registers.
      - one tarc_fa_mirror_x1
    * - ripple
      - a quarter of tarc_cc_rca4: two slices, the lower one's CO driving the upper one's CI
+   * - manchester
+     - a quarter of tarc_cc_manch4 (two slices chained the same way) and one sg13g2_xor2_1 for the
+       sum, S = P xor C, until tarc_sum4 exists
 
 ``tarc block`` runs OpenROAD-flow-scripts on ``block/config.mk`` in ``build/block``, with the
 tarc LEF, Liberty and GDS taken from ``build/``, then times each topology's worst
@@ -44,8 +47,8 @@ The clock period is 10 ns, and every path meets it at ss.
 Results
 -------
 
-From ``tarc block`` on commit 60cc728, 8 cores, run beside a ``tarc lib`` (so its time, 197 s wall
-and 4.62 CPU-minutes in the flow, is longer than the block alone takes):
+From ``tarc block`` on commit e313907, 8 cores, alone on the machine: 126 s wall and 2.88
+CPU-minutes in the flow.
 
 .. list-table::
    :header-rows: 1
@@ -57,41 +60,59 @@ and 4.62 CPU-minutes in the flow, is longer than the block alone takes):
      - endpoint
    * - kit
      - tt
-     - 1.823
-     - 8.289
-     - reg_co_kit
+     - 1.847
+     - 8.261
+     - results[7].reg_s_kit
    * - mirror
      - tt
-     - 1.846
-     - 8.260
+     - 1.842
+     - 8.266
      - results[7].reg_s_mirror
    * - ripple
      - tt
-     - 1.876
-     - 8.237
+     - 1.898
+     - 8.221
      - results[7].reg_s_ripple
+   * - manchester
+     - tt
+     - 1.566
+     - 8.541
+     - results[7].reg_s_manchester
    * - kit
      - ss
-     - 2.880
-     - 7.283
-     - reg_co_kit
+     - 2.921
+     - 7.231
+     - results[7].reg_s_kit
    * - mirror
      - ss
-     - 2.958
-     - 7.199
+     - 2.948
+     - 7.211
      - results[7].reg_s_mirror
    * - ripple
      - ss
-     - 2.995
-     - 7.168
+     - 3.025
+     - 7.148
      - results[7].reg_s_ripple
+   * - manchester
+     - ss
+     - 2.529
+     - 7.623
+     - results[7].reg_s_manchester
 
-The arrival includes the clock network (0.36 ns at ss) and the operand register's clock to Q
-(0.42 to 0.45 ns at ss). From the register's Q to the result register's D at ss, the kit's adder
-takes 2.07 ns, tarc_fa_mirror_x1's 2.18 ns and the two tarc_cc_rca4 slices 2.19 ns, of which 1.05 ns
-is the lower slice from its operands to CO (``tests/fixtures/sta_paths_ss.txt`` holds that run's ss
-report). signoff's routed check passes on this block (``signoff run`` on the same build): KLayout's
-DRC finds no violation and LVS matches 2,480 devices, with both tarc cells as now drawn.
+The arrival includes the clock network (0.37 ns at ss) and the operand register's clock to Q
+(0.42 to 0.46 ns at ss). From the register's Q to the result register's D at ss, the kit's adder
+takes 2.10 ns, tarc_fa_mirror_x1's 2.16 ns, the two tarc_cc_rca4 slices 2.20 ns and the Manchester
+adder 1.71 ns: 0.92 ns from A0 to the lower slice's CO, 0.61 ns from the upper slice's CI to C3 and
+0.18 ns in the sum cell (``tests/fixtures/sta_paths_ss.txt`` holds that run's ss report).
+
+The first run with tarc_cc_manch4 stopped in detailed routing with no access point for its CI
+pin: the slice's own Metal2 came within a space of where the block's router lands Metal2 on the
+pin's via point. With only that 0.20 by 0.29 um landing kept clear, a run finished but spent
+34 CPU-minutes in detailed routing before its last violation cleared, and another again found no
+access point for a pin. The landing alone is under Metal2's minimum area, so the router grows it
+along the pin's vertical track. The cell's router now keeps every other net's Metal2 a space clear
+of 0.84 um of each pin's track, centred on its via point, and detailed routing takes about a minute
+again.
 
 .. image:: tarc_add8.png
 

@@ -36,8 +36,9 @@ row says which part of the library brings it, and ``signoff/pending`` holds a ro
        worst-state leakage rose to 21 nA.
      - The carry switch is a transmission gate on P and its complement, and every output is
        buffered inside the cell.
-     - Not built yet: signoff logic at ss on tarc_cc_manch4, add time from ``tarc sim``, and the
-       leakage sweep.
+     - tarc_cc_manch4 is built this way: signoff logic passes on it at tt and ss, and ``tarc lib``
+       finds every one of its 512 input states on the function at both corners. Not built yet: add
+       time from ``tarc sim`` and the leakage sweep.
    * - R3
      - high
      - Characterisation counted from the cells' functions needs about 8,500 separate ngspice runs
@@ -57,8 +58,10 @@ row says which part of the library brings it, and ``signoff/pending`` holds a ro
      - The candidate side inputs of an output are the inputs that reach it through its
        channel-connected stages and their gates, logic cone or not. ``tests/test_characterise.py``
        checks this on a buffer whose inner node a switch outside the cone loads (more than 10 %
-       slower, and chosen). signoff arcs passes on tarc_fa_mirror_x1; the P1 on and off pair and
-       signoff arcs on tarc_cc_manch4 come with that cell.
+       slower, and chosen). On tarc_cc_manch4, ``tests/built/test_manch4.py`` checks that A1 and B1
+       are candidates of CI to C1, that CI to C1 at mid-table and tt takes 0.549 ns with bit 1's
+       transmission gate on against 0.519 ns with it off (6 % slower), and that the Liberty table
+       holds the slower; signoff arcs passes on the slice.
    * - R5
      - high
      - A characteriser that writes into the committed views lets CI regenerate them before
@@ -81,7 +84,12 @@ row says which part of the library brings it, and ``signoff/pending`` holds a ro
      - Manchester pins taken straight from the chain: loading C1, C2 and P with the sum row slowed CI
        to CO by 26 to 40 %, which a Liberty arc does not show.
      - Every output of the slice is buffered inside the cell.
-     - Not built yet: the Liberty add time summed by hand against ``tarc sim``, within 10 %.
+     - ``tests/built/test_manch4.py``: two chained slices loaded as in tarc_add8 (a sg13g2_xor2_1 on
+       every C and P pin, the lower CO also on the upper CI, the upper CO on a register), CI to CO
+       in one transient of the extracted netlists against the two Liberty arcs summed at the loads
+       that the Liberty pins give, within 10 %. At tt and an input slew of 0.3294 ns the sums were
+       0.875 ns rising and 0.865 ns falling, the transients 0.880 and 0.870 ns. Not built yet: the
+       same sum against ``tarc sim``.
    * - R8
      - medium
      - A 2.96 um footer slowed the carry-out fall by 32 % and left 16 % of the ungated standby
@@ -186,11 +194,58 @@ row says which part of the library brings it, and ``signoff/pending`` holds a ro
        60cc728 passes (2,480 devices match). The slice grew to 217.73 um2, 5 % more than before the
        change, and its worst delay is 1.069 ns against the kit composite's 0.957 ns (its datasheet,
        from ``tarc lib`` on 60cc728).
+   * - B3
+     - medium
+     - tarc_cc_manch4's first routing. Every inverter in the propagate logic has its output strap
+       0.255 um from its own gate column, so a poly contact centred on the column leaves 0.045 um of
+       Metal1 space to the strap, and the router's passes kept two nets in one clash per bit (the P
+       buffer's output against the contact of its input, for one) until its pass limit.
+     - The router may place a contact 0.11 um to either side of its column, with its Metal1 endcaps
+       along y, and it keeps the poly pads of two contacts of one net 0.18 um apart. Each bit also
+       got a break between its G inverter and the NOR of G and K, one pitch wider (6.63 um a bit).
+     - signoff drc, lvs, lef, abutment and original pass on tarc_cc_manch4; ``tests/test_route.py``
+       covers two contacts of one net.
+   * - B4
+     - medium
+     - The layout of the planted P and G swap. Two Metal2 pieces of one net, one grid cell (85 nm)
+       apart and overlapping by less than a width, left a neck of 0.197 um across the step (M2.a),
+       which the router's spacing checks do not see because both pieces are one net.
+     - After routing, every neck under the minimum width is widened by filling the notch outside
+       one of its inner corners, where that keeps the spacing to other nets; where neither fits,
+       the build stops.
+     - ``tests/test_route.py`` (a neck that is filled, and one with no room, which fails); signoff drc
+       on the patched layout, run by hand on a copy of the tree.
+   * - B5
+     - high
+     - tarc_cc_manch4's first Liberty at tt and ss. Inputs outside an arc's candidates were held at the
+       first sensitising levels in counting order, which for A1 to C2 meant A0 = B0 = 0: bit 0
+       kills the carry, so C2 can only rise through bit 1's pull-up. The slowest state passes the
+       carry from CI through bits 0 and 1 and loads the restored node with bits 2 and 3, and
+       signoff's arcs check found 45 rising delays from A1, B1, A2 and B2 to C2, C3 and CO up to
+       31 % fast (``signoff run`` on the views of commit f59083b).
+     - The held inputs take the sensitising levels under which the most transmission gates of the
+       cell conduct, from a switch-level evaluation of the schematic netlist; a cell without
+       transmission gates keeps the first levels in counting order, so the mirror cells' tables did
+       not move.
+     - ``tests/test_characterise.py`` (the levels and gate count of a case cell, and the held level
+       chosen with the gate in either sense); signoff arcs passes on all three cells (1,252 items,
+       ``signoff run`` on the views of commit 6a67aa9).
+   * - B6
+     - high
+     - tarc_add8 with tarc_cc_manch4 whose pin pads kept only Metal1 spacing. The block's detailed
+       router found no access point for a slice's CI; with just a Via1 landing kept clear, it
+       needed 34 CPU-minutes before its last violation cleared.
+     - The cell's router keeps every other net's Metal2 a space clear of 0.84 um of each pin's
+       vertical track, centred on its via point, and the pins that share an operand's inverters got
+       more room (a pitch more for each inverse bit's operand inverters).
+     - ``tarc block`` on commit e313907: detailed routing in about a minute, 2.88 CPU-minutes for the
+       flow, and signoff routed passes on that block.
 
 Cases S1 to S3 were checked against the plan by reading. S1's static half is now run on every
 build; its dynamic half, S2 and S3 concern parts that do not exist yet, so no simulation could show
 them. Each is held as a rule in the description above and as a row of ``signoff/pending``.
 
-With tarc_fa_mirror_x1 drawn and characterised, R3 and R5 are covered, and R4 is covered by its unit
-test and by signoff arcs on the full adder, whose outputs have no switch outside their logic cone.
-Every other row waits for the part named in its last column.
+R3 and R5 are covered. R4 is covered by its unit test, by the pair of runs on tarc_cc_manch4 and by
+signoff arcs on all three cells. R2 and R7 are covered for the slice as drawn; their add-time and
+leakage halves wait for ``tarc sim`` and ``tarc leak``. Every other row waits for the part named in
+its last column.
