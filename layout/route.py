@@ -64,6 +64,15 @@ class RouteError(Exception):
     pass
 
 
+def _all_but(shapes, net):
+    """The union of every net's region in shapes but net's own."""
+    region = db.Region()
+    for name, shape in shapes.items():
+        if name != net:
+            region += shape
+    return region
+
+
 def _box(x, y, width, height):
     return db.Box(x - width // 2, y - height // 2, x + width - width // 2, y + height - height // 2)
 
@@ -183,15 +192,7 @@ class Router:
             masks[kind] = {}
             for layer in LAYERS:
                 half = halves[layer] // 2
-                others = db.Region()
-                for name, region in self.fixed[layer].items():
-                    if name != net:
-                        others += region
-                wide = db.Region()
-                for name, region in self.wide.items():
-                    if name != net:
-                        wide += region
-                grown = self._grown(layer, others, half, wide)
+                grown = self._grown(layer, _all_but(self.fixed[layer], net), half, _all_but(self.wide, net))
                 edge = EDGE[layer] + half
                 grown.insert(db.Box(-10 * self.width, -10 * self.height, edge, 10 * self.height))
                 grown.insert(db.Box(self.width - edge, -10 * self.height, 10 * self.width, 10 * self.height))
@@ -368,18 +369,7 @@ class Router:
         if box.left < EDGE["Metal1"] or box.right > self.width - EDGE["Metal1"]:
             return False
         if net not in self._others:
-            others, wide = db.Region(), db.Region()
-            for name, region in self.fixed["Metal1"].items():
-                if name != net:
-                    others += region
-            for name, region in self.wide.items():
-                if name != net:
-                    wide += region
-            poly = db.Region()
-            for name, region in self.poly.items():
-                if name != net:
-                    poly += region
-            self._others[net] = (others.merged(), wide.merged(), poly.merged())
+            self._others[net] = tuple(_all_but(shapes, net).merged() for shapes in (self.fixed["Metal1"], self.wide, self.poly))
         others, wide, poly = self._others[net]
         if not (db.Region(box).sized(SPACE["Metal1"]) & others).is_empty():
             return False
