@@ -1,56 +1,66 @@
 CI budget
 =========
 
-CI must finish within 60 minutes on 8 cores and within the 120-minute hard limit on 2 cores, so the
-budget is kept in CPU-minutes, 200 for the whole core library. ``make test`` prints each stage's wall
-and CPU time (user plus system, children included).
+CI must finish within 60 minutes on whatever machine it gets, and a machine may have only 2 cores,
+so the budget is kept in CPU-minutes: 120 in all, which 2 cores can just run in an hour. ``make
+test`` prints each stage's wall and CPU time (user plus system, children included).
 
 .. list-table::
    :header-rows: 1
 
    * - stage
-     - plan's CPU-minutes
-     - measured, tarc_fa_mirror_x1 and tarc_cc_rca4
-     - corrected share for the first release
+     - share
+     - measured, three cells
+     - measured before, two cells
    * - unit tests
      - 2
-     - 0.49 (23 s wall)
-     - 2
+     - 0.35 (17 s wall)
+     - 0.49
    * - netlist, build, extract
-     - 6
-     - 0.12 (5 s wall)
      - 2
+     - 0.73 (40 s wall)
+     - 0.12
    * - characterisation, both corners
-     - 60
-     - 61.5 (515 s wall, 4,162 ngspice runs)
-     - 125
+     - 50
+     - 56.8 (449 s wall, 7,442 ngspice runs)
+     - 61.5
+   * - tests of the built cells
+     - 1
+     - 0.33 (19 s wall)
+     - not built then
    * - leakage sweep and short add simulation
-     - 20
+     - 10
      - not built yet
-     - 20
+     - not built yet
    * - block
-     - 20
-     - 3.2 (132 s wall)
-     - 6
+     - 5
+     - 2.98 (130 s wall)
+     - 3.2
    * - signoff run
-     - 90
-     - 46.2 (426 s wall)
-     - 65
+     - 50
+     - 74.9 (644 s wall)
+     - 46.2
 
-The measured column comes from ``.ci/run`` on a clean clone of commit 259d29f with an empty HOME,
-on 8 cores: 18 minutes 30 seconds wall and 111.7 CPU-minutes in all (user plus system).
+The measured column comes from ``.ci/run`` on a clean clone of commit 4e044a0 with an empty HOME, on
+8 cores: 21 minutes 48 seconds wall and 136.2 CPU-minutes in all, which is over the budget. On
+2 cores it would take at least 68 minutes. The column before is from the same kind of run on commit
+259d29f (111.7 CPU-minutes), on a slower machine: its tarc_cc_rca4 took 3,358 CPU-s to characterise
+at both corners against 1,936 here, so the two columns are not a like-for-like growth.
 
-Characterisation is where the plan was wrong. ``tarc lib`` reported, per corner, 182 runs in about
-60 CPU-s for tarc_fa_mirror_x1 and 1,612 runs in 1,631 CPU-s (tt) and 1,727 CPU-s (ss) for
-tarc_cc_rca4, whose 33 arcs need 48 grids even with grids shared within 2 % and 5 by 3 tables; a
-run on the extracted slice costs about 1 CPU-s against 0.33 on the full adder. The kit composites
-that the datasheets are set against add 574 runs and 3 CPU-minutes. tarc_cc_manch4 has the same
-pins as tarc_cc_rca4, so the first release is expected to need about twice today's figure, which is
-the corrected share above. signoff's logic and arcs checks grow the same way: on tarc_cc_rca4 they
-took 358 s and 422 s of wall time, most of the signoff stage.
+Characterisation is the one large stage that the project controls. ``tarc lib`` reported, per
+corner, 182 runs for tarc_fa_mirror_x1, 1,612 for tarc_cc_rca4 and 1,368 for tarc_cc_manch4, which
+took 32 and 21 CPU-minutes at both corners together; the kit composites add 1,118 runs and 2.4
+CPU-minutes at tt. The planned repair of the characteriser's time step, reported at 0.67 times
+today's CPU per table run on 40 of tarc_cc_rca4's transients and not yet run here, would take the
+stage to roughly 40 CPU-minutes.
 
-The corrected shares add up to 220 CPU-minutes, more than the plan's 200. On 8 cores that is about
-30 minutes of wall time, inside the 60-minute limit; on 2 cores it is about 110 minutes, close to
-the 120-minute hard limit, so the next slice's characterisation has to come in under its share or
-the stage has to be cut (fewer grids, not looser tables). The block and the early stages are well
-inside their shares.
+signoff's share grew most with tarc_cc_manch4: its logic check took 256 s and its arcs check 606 s
+of the stage's 644 s of wall time, and arcs on the Manchester slice alone took 37 CPU-minutes in a
+run of its own. That share is signoff's, so the project can only keep it from growing by the cells
+it adds. The P and G swap fault is planted in the layout alone, so signoff's lvs catches it in
+seconds; planted in the schematic as well, it needed a whole logic run (about 300 s on 8 cores).
+
+The whole core (four 4-bit slices and six small cells) therefore projects to more than twice the
+budget at today's cost per run. Until it fits, ``signoff/pending`` holds the budget as an unmet
+figure; the next cuts are the characteriser's time step, then fewer candidate side states or grids,
+measured, never a looser table or tolerance.
