@@ -39,10 +39,14 @@ schematic netlist, as channel-connected stages and the gates of their devices:
 
 where an inverter or buffer stage is passed through without counting. A switch that loads the
 output's node is so a candidate even when the function does not depend on it (the case cell
-``tarc_case_sidecap`` is built for this). Every other input is held at the first levels, in counting
-order, under which some candidate state lets the input change the output. In a ripple-carry block
-this keeps the candidates of an arc from A0 to CO to the bits next to either end, where the far
-bits only set which way the carry goes; the held levels are in each table's side-state comment.
+``tarc_case_sidecap`` is built for this). Every other input is held at levels under which some
+candidate state lets the input change the output. Where the cell has transmission gates (an n and a
+p device across the same two nets), these are the levels under which the most of them conduct, found
+by a switch-level evaluation of the schematic netlist, and the first such levels in counting order;
+in a cell without them, simply the first levels in counting order. In a ripple-carry block this
+keeps the candidates of an arc from A0 to CO to the bits next to either end, where the far bits
+only set which way the carry goes. In the Manchester slice the far bits then propagate: a carry
+that passes through more switches, or drives more of them, is the slower one.
 
 The first pass simulates every sensitising candidate state, both edges, at the middle of the table
 (0.3294 ns, 64.8 fF). For each arc and output edge the slowest state is kept, whatever its sense, and

@@ -21,7 +21,7 @@ class Arc:
     output: str
     side: list
     # side states as {input: 0 or 1} over every input but pin, grouped by sense;
-    # inputs outside side are held at 0
+    # inputs outside side keep the levels that arcs() holds them at
     positive: list = field(default_factory=list)
     negative: list = field(default_factory=list)
 
