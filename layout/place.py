@@ -66,7 +66,7 @@ class Placement:
         self.name = name
         self.width = width
         self.devices = []
-        self.polys = []             # (x, y1, y2) of gate poly that the devices do not draw
+        self.polys = []             # (x, y1, y2, net) of gate poly that the devices do not draw
         self.columns = []           # (net, x, channel) where a contact may go
 
     def device(self, band, x, gate, nets, width=None):
@@ -109,6 +109,7 @@ class Placement:
             if y1 < t.ROW_HEIGHT < y2:
                 gaps.append((x - 0.065 - 0.07, x + 0.065 + 0.07))
         gaps.sort()
+        # Gaps closer than the shortest tie piece (a contact and its Activ enclosure) are joined.
         merged = []
         for start, end in gaps:
             if merged and start <= merged[-1][1] + 0.16 + 2 * 0.07:
@@ -117,8 +118,9 @@ class Placement:
                 merged.append((start, end))
         return merged
 
-    def draw(self, nets, pins, order=None):
-        """Draw the template, devices and poly, route the nets, and return the template cell."""
+    def draw(self, order, pins):
+        """Draw the template, devices and poly, route the nets (those in order first), and return
+        the template cell and the router."""
         t.load_pcells()
         layout = t.new_layout()
         cell = t.Cell(layout, self.name, self.width)
@@ -143,7 +145,7 @@ class Placement:
             router.column(net, nm(x), nm(y_low), nm(y_high))
 
         try:
-            router.route(order or nets, pins=pins)
+            router.route(order, pins=pins)
         finally:
             router.draw(cell.cell, cell.layers)
         for net, box in router.pins.items():

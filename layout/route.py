@@ -52,8 +52,8 @@ POLY_SPACE = 180
 CONTACT_SPACE = (POLY_PAD, 180)
 VIA_SPACE = (LANDING, 220)
 MIN_AREA = {"Metal1": 90000, "Metal2": 144000}   # nm2 (M1.d, M2.d)
-PAD_WEIGHT = 10
-WINDOW = 48            # cells beyond the ends of a connection that its search may use        # a contact or pin pad costs as much as this many contested wire steps
+PAD_WEIGHT = 10        # a contact or pin pad costs as much as this many contested wire steps
+WINDOW = 48            # cells beyond the ends of a connection that its search may use
 NEIGHBOURHOOD = 1500   # nets with wires this close to a clash are routed again with it
 GREED = 1.5            # weight of the distance estimate: faster searches, slightly longer wires
 LAYERS = ("Metal1", "Metal2")
@@ -86,7 +86,6 @@ class Wiring:
         self.vias = []
         self.contacts = []     # (x, y)
         self.pin = None
-        self.paths = []
         # Metal2 kept free over the pin's via point for the block's router; never drawn.
         self.reserved = db.Region()
 
@@ -107,13 +106,11 @@ class Router:
         self.rails = list(rails)         # rail centres
         self.columns = {}                # net -> [(x, y_low, y_high)] poly columns to contact
         self.wiring = {}
-        self.passes = 0
         self._hard = {}
         self._halo = {}
         self._others = {}
         self._contact_cache = {}
         self._pin_cache = {}
-        self.trace = []
 
     # what the generator drew
 
@@ -326,7 +323,6 @@ class Router:
 
     def _draw(self, wiring, path):
         """Boxes of a path: straight runs of wire with square ends, and vias with landings."""
-        wiring.paths.append(path)
         start = 0
         for k in range(1, len(path) + 1):
             if k < len(path) and path[k][0] == path[start][0]:
@@ -378,7 +374,7 @@ class Router:
         return (db.Region(box).sized(WIDE_SPACE) & wide).is_empty()
 
     def _contact_goals(self, net, columns, hard):
-        """Cells on the net's open columns where a poly contact's pad fits: state -> (x, y)."""
+        """Cells on the net's open columns where a poly contact's pad fits: state -> (x, y, pad)."""
         goals = {}
         for column in columns:
             key = (net,) + column
@@ -579,9 +575,9 @@ class Router:
     def route(self, nets, pins=(), fixed=("VDD", "VSS"), passes=PASSES):
         """Route nets in the order given, then every other net, until no two come too close.
 
-        Every pass routes each net again against the others' wires, at a cost that grows with
-        the pass and with how often a place was contested before. The number of passes is fixed,
-        so a run always gives the same wires."""
+        The first pass routes every net; each later one routes again the nets near a clash,
+        against the others' wires, at a cost that grows with the pass and with how often a place
+        was contested before. The number of passes is fixed, so a run always gives the same wires."""
         order = list(nets) + sorted(net for net in self.nets() if net not in nets and net not in fixed)
         history = {kind: {layer: np.zeros((self.nx, self.ny)) for layer in LAYERS} for kind in ("wire", "land")}
         again = order
@@ -592,9 +588,7 @@ class Router:
                 self._halo.pop(net, None)
                 self.wiring[net] = self._route_net(net, net in pins, history, present)
                 self._halo.pop(net, None)
-            self.passes = number + 1
             clashes = self.conflicts()
-            self.trace.append(sorted({(net, other) for _, net, other, _ in clashes}))
             if not clashes:
                 self._close_gaps()
                 self._fill_necks()

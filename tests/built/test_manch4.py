@@ -85,10 +85,10 @@ def simulate(folder, lines, measures):
     return values
 
 
-def ramp(node, slew, rising, start=0.5):
+def ramp(node, slew):
+    """A straight rising ramp of the given 20 to 80 % time, starting at 0.5 ns."""
     full = slew / 0.6
-    low, high = (0.0, TT.vdd) if rising else (TT.vdd, 0.0)
-    return f"v{node} {node} 0 pwl(0 {low} {start}n {low} {start + full}n {high})"
+    return f"v{node} {node} 0 pwl(0 0 0.5n 0 {0.5 + full}n {TT.vdd})"
 
 
 def test_next_switch_on_is_the_slower_side_state_for_ci_to_c1(tmp_path):
@@ -104,7 +104,7 @@ def test_next_switch_on_is_the_slower_side_state_for_ci_to_c1(tmp_path):
     delays = {}
     for name, levels in (("on", {"A0": 1, "A1": 1}), ("off", {"A0": 1})):
         lines = [f".include {netlist}", f"xdut {' '.join(port.lower() for port in ports)} {CELL}",
-                 f"vvdd vdd 0 {TT.vdd}", "vvss vss 0 0", ramp("ci", MID_SLEW, True)]
+                 f"vvdd vdd 0 {TT.vdd}", "vvss vss 0 0", ramp("ci", MID_SLEW)]
         lines += [f"v{pin.lower()} {pin.lower()} 0 {TT.vdd * levels.get(pin, 0)}" for pin in spec.inputs if pin != "CI"]
         lines += [f"c{output.lower()} {output.lower()} 0 {MID_LOAD}p" for output in spec.outputs]
         lines += [".tran 2p 4n"]
@@ -149,9 +149,10 @@ def test_liberty_carry_chain_against_a_transient_of_two_slices(tmp_path):
     for bit in range(8):
         lines += [f"xsum{bit} s{bit} p{bit} {carries[bit]} vdd vss sg13g2_xor2_1",
                   f"va{bit} a{bit} 0 {TT.vdd}", f"vb{bit} b{bit} 0 0"]
-    lines += [f"cd co 0 {register_d}p", ramp("ci", slew, True, 0.5), ".tran 5p 8n"]
-    lines[-2] = (f"vci ci 0 pwl(0 0 0.5n 0 {0.5 + slew / 0.6}n {TT.vdd} 4n {TT.vdd} "
-                 f"{4 + slew / 0.6}n 0)")
+    # CI rises at 0.5 ns and falls at 4 ns, both as straight ramps of the table's slew.
+    full = slew / 0.6
+    lines += [f"cd co 0 {register_d}p",
+              f"vci ci 0 pwl(0 0 0.5n 0 {0.5 + full}n {TT.vdd} 4n {TT.vdd} {4 + full}n 0)", ".tran 5p 8n"]
     half = TT.vdd / 2
     direct = simulate(tmp_path / "chain", lines, {
         "rise": f"trig v(ci) val={half} rise=1 targ v(co) val={half} rise=1",
