@@ -9,11 +9,11 @@ CONFIG := signoff/tarc.toml
 
 stage = TIMEFORMAT="stage $(1): %R s wall, %U s user, %S s system"; time { $(2); }
 
-.PHONY: all test unit built netlist build extract lib block block-picture signoff pending views clean
+.PHONY: all test unit built netlist build extract lib leak block block-picture signoff pending views clean
 
-all: signoff pending
+all: leak signoff pending
 
-test: unit built signoff pending
+test: unit built leak signoff pending
 
 unit:
 	@$(call stage,unit,$(PYTHON) -m pytest -q tests --ignore=tests/built)
@@ -33,6 +33,10 @@ extract: build
 
 lib: extract
 	@$(call stage,characterisation,$(TARC) lib)
+
+# Leakage of every input state of each cell and 4-bit topology, at both corners.
+leak: extract
+	@$(call stage,leak,$(TARC) leak --states all --corner tt && $(TARC) leak --states all --corner ss)
 
 block: lib
 	@$(call stage,block,$(TARC) block)

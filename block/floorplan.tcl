@@ -12,3 +12,9 @@ add_global_connection -net {VSS} -pin_pattern {^VSS$} -ground
 global_connect
 set_dont_touch $adders
 puts "tarc: dont_touch on [llength $adders] adder cells"
+# The footer drives nothing that timing sees, so repair would otherwise remove it.
+set footer [get_cells footer]
+if {[llength $footer] != 1} {
+  error "expected the footer tarc_sleep_ft_x4, found [llength $footer] cells named footer"
+}
+set_dont_touch $footer

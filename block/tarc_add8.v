@@ -8,6 +8,7 @@ module tarc_add8 (
     input  [7:0] a,
     input  [7:0] b,
     input        ci,
+    input        sleep_n,
     output [7:0] s_kit,
     output       co_kit,
     output [7:0] s_mirror,
@@ -32,6 +33,12 @@ module tarc_add8 (
     end
   endgenerate
   sg13g2_dfrbp_1 reg_ci (.CLK(clk), .RESET_B(rst_n), .D(ci), .Q(ci_q), .Q_N());
+
+  // The footer, on a VGND net of its own until a gated adder shares it. Its enable comes from a
+  // register, as the gated adder's will; nothing reads the footer, so it is kept by name.
+  wire en_q, vgnd;
+  sg13g2_dfrbp_1 reg_en (.CLK(clk), .RESET_B(rst_n), .D(sleep_n), .Q(en_q), .Q_N());
+  (* keep *) tarc_sleep_ft_x4 footer (.EN(en_q), .VGND(vgnd));
 
   // adders
   kit_add8 kit (.a(a_q), .b(b_q), .ci(ci_q), .s(sum_kit), .co(carry_kit));

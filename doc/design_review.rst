@@ -27,8 +27,10 @@ row says which part of the library brings it, and ``signoff/pending`` holds a ro
      - No pin of a gated cell touches a switch channel (CI enters through an inverter pair), every
        output leaves through an always-on AND with EN, and ``tarc leak`` fails a gated output that
        sits more than 10 % of VDD from a rail in standby.
-     - Not built yet: ``tarc leak`` over all 512 states at tt and ss with the state A = 0001,
-       B = 0001, CI = 0 kept in ``tests/cases/``, and signoff logic on tarc_cc_manch4_gated.
+     - ``tarc leak`` has both checks, and ``tests/test_leak.py`` runs them on case cells: a gated
+       cell with isolation passes, and one without it, whose VGND sits near mid-rail, fails on its
+       outputs. Not built yet: tarc_cc_manch4_gated, its 512 states at tt and ss with the state
+       A = 0001, B = 0001, CI = 0 kept in ``tests/cases/``, and signoff logic on it.
    * - R2
      - high
      - NMOS-only pass switches in the Manchester chain: at ss the restoring inverter's input reached
@@ -105,7 +107,9 @@ row says which part of the library brings it, and ``signoff/pending`` holds a ro
      - The 8-bit worst and least are composed from the 4-bit tables and checked by one direct 8-bit
        ``.op`` at each; all states of a cell share one session; one add deck per topology runs in
        the pool.
-     - Not built yet: the composition check in ``tarc leak`` and the stage times in CI.
+     - ``tarc leak`` composes each topology's 8-bit worst and least from its 4-bit table and checks
+       them by direct operating points (unit tests in both orders and just past the 5 % band; the
+       four topologies agreed within 0.001 % at tt). The add decks wait for ``tarc sim``.
    * - R10
      - medium
      - ``.op`` leakage of 13.8 nA against a transient tail of 219 nA at 1 us and 36 nA at 10 us; a
@@ -113,7 +117,9 @@ row says which part of the library brings it, and ``signoff/pending`` holds a ro
      - Start from the previous state's ``.op``, apply the real edge, use ``method=gear`` with a
        0.1 us maximum step, and run until the supply current moves less than 5 % over the last
        decade, in the state that holds the slowest node.
-     - Not built yet: spec row leak_op_vs_tran at tt and ss.
+     - ``bench/leak.py``, run by signoff at tt and ss for tarc_fa_mirror_x1, tarc_cc_rca4 and
+       tarc_cc_manch4 against spec row leak_op_vs_tran; ``tests/test_leak.py`` holds the settle
+       rule just past 5 % and a tail that never settles.
    * - R11
      - medium
      - A partial-swing carry node crossing 55 to 60 % of VDD only after 4.9 to 9.3 ns at ss is never
@@ -241,11 +247,35 @@ row says which part of the library brings it, and ``signoff/pending`` holds a ro
      - ``tarc block`` on commit e313907: detailed routing in about a minute, 2.88 CPU-minutes for the
        flow, and signoff routed passes on that block.
 
+   * - B7
+     - medium
+     - ``tarc leak`` with one ``op`` per state: 247 CPU-s for the 512 states of tarc_cc_manch4 at
+       tt, and the characteriser spent the same on its Liberty leakage states, at both corners and
+       for the kit composites too.
+     - All states of a cell run as one ``dc`` sweep in Gray order, each point starting from the one
+       before: 10 CPU-s for the same 512 states, with VDD currents within 0.07 % of the separate
+       runs. ``tarc lib`` takes its leakage states the same way.
+     - ``tests/test_leak.py`` (Gray order, the rank of each state, results returned to the
+       session's order, missing and garbled rows); ``tests/test_characterise.py`` on the case cells.
+   * - B8
+     - medium
+     - ``tarc build`` of one cell wrote ``build/cells.gds`` with that cell alone, so a block built
+       after it would lose the other cells' layouts.
+     - The merged GDS keeps every cell of the library whose GDS is built.
+     - ``tests/test_commands.py`` (one cell built beside another already built).
+   * - B9
+     - low
+     - A footer split over both rows needs VGND to cross the VDD rail, which Metal1 cannot, and
+       Metal2 must stay clear of the rails for the block's power grid.
+     - tarc_sleep_ft_x4 has all four fingers in the lower row and leaves the upper row empty.
+     - signoff drc, lvs, lef and abutment on the cell, and the footer bench's four rows.
+
 Cases S1 to S3 were checked against the plan by reading. S1's static half is now run on every
 build; its dynamic half, S2 and S3 concern parts that do not exist yet, so no simulation could show
 them. Each is held as a rule in the description above and as a row of ``signoff/pending``.
 
-R3 and R5 are covered. R4 is covered by its unit test, by the pair of runs on tarc_cc_manch4 and by
-signoff arcs on all three cells. R2 and R7 are covered for the slice as drawn; their add-time and
-leakage halves wait for ``tarc sim`` and ``tarc leak``. Every other row waits for the part named in
-its last column.
+R3, R5 and R10 are covered. R4 is covered by its unit test, by the pair of runs on tarc_cc_manch4 and
+by signoff arcs on all three cells. R2 and R7 are covered for the slice as drawn; their add-time
+halves wait for ``tarc sim``, and R2's leakage half is the sweep of tarc_cc_manch4 in ``tarc leak``.
+R1's checks and R9's composition are built, and wait for the gated slice and ``tarc sim``. Every
+other row waits for the part named in its last column.

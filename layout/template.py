@@ -172,10 +172,12 @@ class Cell:
 
     # devices
 
-    def mos(self, kind, x_gate, y_bottom, width, flip=False):
-        """Place an SG13_dev nmos or pmos with its gate centred at x_gate and its Activ from y_bottom."""
+    def mos(self, kind, x_gate, y_bottom, width, flip=False, fingers=1):
+        """Place an SG13_dev nmos or pmos with its first gate centred at x_gate and its Activ from y_bottom.
+
+        width is one finger's; the fingers follow at the PCell's own gate pitch to the right."""
         pcell = self.layout.create_cell(kind, "SG13_dev", {
-            "w": f"{width:.3f}u", "l": "0.13u", "ng": "1", "m": "1"})
+            "w": f"{width * fingers:.3f}u", "l": "0.13u", "ng": str(fingers), "m": "1"})
         if pcell is None:
             raise RuntimeError(f"SG13_dev has no PCell {kind}")
         # The PCell's gate is centred 0.405 um from its origin in x.

@@ -8,6 +8,7 @@ from concurrent.futures import ProcessPoolExecutor
 import klayout.db as db
 
 from . import TarcError, lef
+from .project import cells as project_cells
 from .tools import pdk_root, run, tail
 
 
@@ -59,7 +60,10 @@ def build(project, cells, update_views=False, workers=None):
     else:
         with ProcessPoolExecutor(max_workers=workers or min(len(jobs), os.cpu_count() or 1)) as pool:
             list(pool.map(_generate, jobs))
-    _merge(project, cells)
+    # build/cells.gds is the block's view of the library, so a build of one cell keeps the others.
+    merged = [cell for cell in project_cells(project)
+              if cell in cells or (project / "build" / "gds" / f"{cell}.gds").is_file()]
+    _merge(project, merged)
 
     lef_dir = project / "build" / "lef"
     (lef_dir / "tarc_site.lef").write_text(lef.site_lef())
@@ -67,7 +71,7 @@ def build(project, cells, update_views=False, workers=None):
         text = lef.write(project / "build" / "gds" / f"{cell}.gds", cell, project / "schem" / f"{cell}.sym")
         (lef_dir / f"{cell}.lef").write_text(text)
         print(f"build {cell}: build/gds/{cell}.gds, build/lef/{cell}.lef")
-    print(f"build: build/cells.gds with {len(cells)} cells")
+    print(f"build: build/cells.gds with {len(merged)} cells")
 
     if update_views:
         views = project / "views" / "lef"

@@ -8,6 +8,7 @@ from pathlib import Path
 from . import TarcError
 from .corners import kit_liberty
 from .spice import START, Session, Transient, run
+from .sweep import operating_points
 
 # Table axes: five of the kit's seven points on each axis, the ends included.
 SLEWS = (0.0186, 0.0966, 0.3294, 1.263, 2.5074)     # ns, 20 to 80 %
@@ -17,7 +18,6 @@ MID = (2, 2)                                        # 0.3294 ns, 64.8 fF on the 
 TABLE_RUNS = 600        # past this many table runs at 5 by 5, a cell gets 5 by 3 tables
 SHARE = 0.02            # a grid serves an arc whose slowest mid-table delay it is within 2 % of
 ATTEMPTS = 3
-LEAKAGE_STATES = 64     # input states per leakage session
 SETTLED = 0.1   # an output within 10 % of VDD of its rail has settled
 
 
@@ -185,11 +185,9 @@ class Plan:
     def first(self):
         """Leakage over every input state, and every candidate side state at mid-table."""
         sessions = []
-        states = list(self.spec.states())
-        for start in range(0, len(states), LEAKAGE_STATES):
-            leakage = self.session(f"leakage_{start // LEAKAGE_STATES}")
-            leakage.states = states[start:start + LEAKAGE_STATES]
-            sessions.append(leakage)
+        leakage = self.session("leakage")
+        leakage.states = list(self.spec.states())
+        sessions.append(leakage)
         for pin in self.spec.inputs:
             states = {}
             for arc in self.arcs:
@@ -341,8 +339,9 @@ class Plan:
 
 def _work(args):
     session, pdk_root = args
-    values, cpu = run(session, pdk_root)
-    return values, cpu
+    if session.states and not session.transients:
+        return operating_points(session, pdk_root)
+    return run(session, pdk_root)
 
 
 def _pool(jobs, workers):

@@ -51,6 +51,14 @@ def cmd_block(args):
     block(project, proj.cells(project), workers=args.jobs)
 
 
+def cmd_leak(args):
+    from .leak import leak
+    if args.states != "all":
+        raise TarcError(f"--states takes only all, not {args.states}")
+    project = proj.root()
+    leak(project, args.names, args.corner, workers=args.jobs)
+
+
 def parser():
     top = argparse.ArgumentParser(prog="tarc", description="Build, sign off and characterise the tarc cells.")
     top.add_argument("--version", action="version", version=f"tarc {__version__}")
@@ -84,6 +92,13 @@ def parser():
     sub = commands.add_parser("block", help="tarc_add8 through ORFS and OpenSTA's paths at tt and ss")
     sub.add_argument("--jobs", type=int, help="cores for the flow (default: every core)")
     sub.set_defaults(run=cmd_block)
+
+    sub = commands.add_parser("leak", help="operating point of every input state, build/leak/CORNER.json")
+    sub.add_argument("names", nargs="*", metavar="NAME", help="a cell or topology (default: every one)")
+    sub.add_argument("--states", required=True, help="all: every input state")
+    sub.add_argument("--corner", required=True, help="a corner of the specification")
+    sub.add_argument("--jobs", type=int, help="ngspice sessions at once (default: every core)")
+    sub.set_defaults(run=cmd_leak)
 
     sub = commands.add_parser("pex", help="extracted netlists through signoff extract")
     with_cells(sub)

@@ -17,14 +17,16 @@ def mapping(project):
     return read_toml(project / COMPOSITES, COMPOSITES)
 
 
-def _blocks(project):
-    try:
-        text = (project / NETLISTS).read_text()
-    except FileNotFoundError:
-        raise TarcError(f"{NETLISTS} is missing") from None
+def _blocks(project, sources=(NETLISTS,)):
+    """The .subckt blocks of the netlist files, by name; the first file that defines a name wins."""
     blocks = {}
-    for match in re.finditer(r"^\.subckt\s+(\S+)(.*?)^\.ends", text, re.M | re.S | re.I):
-        blocks[match.group(1)] = match.group(0)
+    for source in sources:
+        try:
+            text = (project / source).read_text()
+        except FileNotFoundError:
+            raise TarcError(f"{source} is missing") from None
+        for match in re.finditer(r"^\.subckt\s+(\S+)(.*?)^\.ends", text, re.M | re.S | re.I):
+            blocks.setdefault(match.group(1), match.group(0))
     return blocks
 
 
@@ -56,15 +58,22 @@ def kit_area(pdk_root, cells):
     return sum(sizes[cell] for cell in cells)
 
 
-def netlist(project, pdk_root, name):
-    """build/composite/NAME.spice with the extracted kit cells it needs; returns it and its area."""
-    blocks = _blocks(project)
+def netlist(project, pdk_root, name, sources=(NETLISTS,), ours=()):
+    """build/composite/NAME.spice with the extracted cells it needs; returns it and the kit cells' area.
+
+    sources are the netlist files that hold NAME and the blocks it uses. Cells in ours are the
+    library's own, which tarc pex must have extracted; every other cell is the kit's and is
+    extracted here when missing."""
+    blocks = _blocks(project, sources)
     if name not in blocks:
-        raise TarcError(f"{NETLISTS} has no .subckt {name}")
+        raise TarcError(f"{' or '.join(str(source) for source in sources)} has no .subckt {name}")
     order = []
     cells = _expand(name, blocks, order)
-    kit_cells = set(cells)
     extracted = project / "build" / "extracted"
+    own = sorted(cell for cell in set(cells) & set(ours) if not (extracted / f"{cell}.spice").is_file())
+    if own:
+        raise TarcError(f"{name} needs build/extracted/{own[0]}.spice; run tarc pex --tool magic --all")
+    kit_cells = set(cells) - set(ours)
     missing = sorted(cell for cell in kit_cells if not (extracted / f"{cell}.spice").is_file())
     if missing:
         result = subprocess.run(["signoff", "extract", str(CONFIG), *missing], cwd=project,
@@ -77,11 +86,11 @@ def netlist(project, pdk_root, name):
     folder = project / "build" / "composite"
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.spice"
-    lines = [f"* {name}: kit composite from {NETLISTS}, written by tarc lib"]
-    lines += [f".include {extracted / cell}.spice" for cell in sorted(kit_cells)]
+    lines = [f"* {name}: from {' and '.join(str(source) for source in sources)}, written by tarc"]
+    lines += [f".include {extracted / cell}.spice" for cell in sorted(set(cells))]
     lines += [blocks[block] for block in order]
     path.write_text("\n".join(lines) + "\n")
-    return path, kit_area(pdk_root, cells)
+    return path, kit_area(pdk_root, [cell for cell in cells if cell in kit_cells])
 
 
 class ComparePlan(Plan):

@@ -111,3 +111,48 @@ def write(project, spec, results, folder, comparison=None):
               "as `signoff extract` wrote it, "
               + ", ".join(f"{r.runs} runs in {r.cpu:.0f} CPU-s at {r.corner.name}" for r in results) + ".", ""]
     (folder / f"{spec.name}.md").write_text("\n".join(lines))
+
+
+def write_switch(project, switch, results, folder):
+    """build/doc/CELL.md for a power switch; results are its SwitchResults, one per corner."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = [
+        HEADER.rstrip("\n"),
+        f"# {switch.name}",
+        "",
+        "| item | value |",
+        "|---|---|",
+        f"| function | {switch.rail} is joined to VSS while {switch.enable} is high |",
+        f"| area | {switch.area:.2f} um2 |",
+        f"| input | {switch.enable} |",
+        f"| switched rail | {switch.rail} |",
+        "",
+        f"The footer bench ({switch.bench.relative_to(project)}) on the extracted cell. On-resistance is taken "
+        f"with {switch.rail} held at 50 mV and {switch.enable} high, off current with {switch.rail} held at VDD and "
+        f"{switch.enable} low, and wake-up from {switch.enable} rising through half VDD to {switch.rail} falling "
+        f"below 5 % of VDD, with 50 fF on {switch.rail} charged to VDD.",
+        "",
+        "| corner | on-resistance (ohm) | off current (nA) | wake-up (ns) |",
+        "|---|---|---|---|",
+    ]
+    for result in results:
+        figures = result.bench
+        lines.append(f"| {result.corner.name} | {figures['ron_ohm']:.1f} | {figures['ioff_na']:.3f} "
+                     f"| {figures['wake_ns']:.3f} |")
+    lines += ["", "| pin | corner | rise capacitance (fF) | fall capacitance (fF) |", "|---|---|---|---|"]
+    for pin in (switch.enable, switch.rail):
+        for result in results:
+            rise, fall = result.capacitance[pin]
+            lines.append(f"| {pin} | {result.corner.name} | {rise * 1000:.2f} | {fall * 1000:.2f} |")
+    lines += ["", f"Leakage with {switch.enable} low is taken with {switch.rail} held at VDD, and with "
+              f"{switch.enable} high with {switch.rail} at 0 V, where it is the gate's own leakage.", "",
+              f"| corner | {switch.enable} low (pW) | {switch.enable} high (pW) |", "|---|---|---|"]
+    for result in results:
+        lines.append(f"| {result.corner.name} | {result.leakage[0]:.1f} | {result.leakage[1]:.1f} |")
+    lines += ["", "The kit has no footer cell to compare with.", "",
+              f"Figures from `tarc lib` on {revision(project)}: ngspice on build/extracted/{switch.name}.spice "
+              "as `signoff extract` wrote it, "
+              + ", ".join(f"{r.runs} runs and the bench in {r.cpu:.1f} CPU-s at {r.corner.name}" for r in results)
+              + ".", ""]
+    (folder / f"{switch.name}.md").write_text("\n".join(lines))

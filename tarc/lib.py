@@ -3,8 +3,9 @@
 import shutil
 import time
 
-from . import TarcError, cellspec, characterise, composite, datasheet, liberty, verilog
+from . import TarcError, cellspec, characterise, composite, datasheet, liberty, switch, verilog
 from .corners import corners as project_corners
+from .sweep import vector
 from .tools import pdk_root, require
 
 
@@ -16,11 +17,12 @@ def lib(project, cells, only_corner=None, update_views=False, workers=None):
         corners = [corner for corner in corners if corner.name == only_corner]
         if not corners:
             raise TarcError(f"no corner named {only_corner} in the specification")
-    specs = [cellspec.load(project, cell) for cell in cells]
-    for spec in specs:
-        netlist = project / "build" / "extracted" / f"{spec.name}.spice"
+    switches = [switch.load(project, cell) for cell in cells if switch.is_switch(project, cell)]
+    specs = [cellspec.load(project, cell) for cell in cells if not switch.is_switch(project, cell)]
+    for name in cells:
+        netlist = project / "build" / "extracted" / f"{name}.spice"
         if not netlist.is_file():
-            raise TarcError(f"{spec.name}: {netlist.relative_to(project)} is missing; run tarc pex first")
+            raise TarcError(f"{name}: {netlist.relative_to(project)} is missing; run tarc pex first")
     for corner in corners:
         characterise.check_axes(characterise.SLEWS, characterise.LOADS, *characterise.kit_axes(kit, corner))
 
@@ -38,7 +40,15 @@ def lib(project, cells, only_corner=None, update_views=False, workers=None):
         return [(other, session) for _, other, _ in pairs for session in other.first()]
 
     start = time.monotonic()
-    results = characterise.characterise(plans, kit, workers, companions)
+    results = characterise.characterise(plans, kit, workers, companions) if plans else []
+    switched = {}
+    for corner in corners:
+        for cell in switches:
+            folder = project / "build" / "lib" / "runs" / cell.name / corner.name
+            if folder.exists():
+                shutil.rmtree(folder)
+            netlist = project / "build" / "extracted" / f"{cell.name}.spice"
+            switched.setdefault(corner.name, []).append((cell, switch.characterise(cell, netlist, corner, kit, folder)))
     wall = time.monotonic() - start
 
     _logic(project, results)
@@ -48,22 +58,26 @@ def lib(project, cells, only_corner=None, update_views=False, workers=None):
     for plan, result in zip(plans, results):
         by_corner.setdefault(plan.corner.name, []).append((plan.spec, result))
         print(f"lib {plan.spec.name} {plan.corner.name}: {result.runs} runs, {result.cpu:.1f} CPU-s")
+    for corner in corners:
+        for cell, result in switched.get(corner.name, []):
+            print(f"lib {cell.name} {corner.name}: {result.runs} runs and its bench, {result.cpu:.1f} CPU-s")
     every = results + [other.result for _, other, _ in pairs]
+    every += [result for found in switched.values() for _, result in found]
     print(f"lib: {sum(r.runs for r in every)} runs, {sum(r.cpu for r in every) / 60:.2f} CPU-min, {wall:.1f} s wall, "
           "kit composites included")
 
     written = []
     for corner in corners:
         path = project / "build" / "lib" / f"{corner.library}.lib"
-        liberty.write(corner, by_corner[corner.name], path)
+        liberty.write(corner, by_corner.get(corner.name, []), path, switched.get(corner.name, []))
         liberty.read(path)
         written.append(path)
         print(f"lib: {path.relative_to(project)}")
 
     names = {corner.name for corner in corners}
     if {"tt", "ss"} <= names:
-        typical = dict((spec.name, result) for spec, result in by_corner["tt"])
-        worst = dict((spec.name, result) for spec, result in by_corner["ss"])
+        typical = dict((spec.name, result) for spec, result in by_corner.get("tt", []))
+        worst = dict((spec.name, result) for spec, result in by_corner.get("ss", []))
         for spec in specs:
             path = project / "build" / "verilog" / f"{spec.name}.v"
             path.parent.mkdir(parents=True, exist_ok=True)
@@ -72,6 +86,14 @@ def lib(project, cells, only_corner=None, update_views=False, workers=None):
                             comparisons.get(spec.name))
             written += [path, project / "build" / "doc" / f"{spec.name}.md"]
             print(f"lib: build/verilog/{spec.name}.v, build/doc/{spec.name}.md")
+        for cell in switches:
+            path = project / "build" / "verilog" / f"{cell.name}.v"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(verilog.switch_model(cell))
+            figures = [dict((c.name, r) for c, r in switched[name])[cell.name] for name in ("tt", "ss")]
+            datasheet.write_switch(project, cell, figures, project / "build" / "doc")
+            written += [path, project / "build" / "doc" / f"{cell.name}.md"]
+            print(f"lib: build/verilog/{cell.name}.v, build/doc/{cell.name}.md")
     elif update_views:
         raise TarcError("--update-views needs both tt and ss")
 
@@ -85,7 +107,7 @@ def lib(project, cells, only_corner=None, update_views=False, workers=None):
                 target = project / "doc" / "cells" / path.name
             target.parent.mkdir(parents=True, exist_ok=True)
             shutil.copyfile(path, target)
-            if path.suffix == ".md":
+            if path.suffix == ".md" and path.with_suffix(".png").is_file():
                 shutil.copyfile(path.with_suffix(".png"), target.with_suffix(".png"))
             print(f"update {target.relative_to(project)}")
 
@@ -117,10 +139,6 @@ def _compare(pairs):
         comparisons[plan.spec.name] = {"cell": ours, "composite": theirs, "name": other.spec.name}
         print(f"lib {other.spec.name} tt: {other.result.runs} runs, {other.result.cpu:.1f} CPU-s")
     return comparisons
-
-
-def vector(state):
-    return "".join(f"{name}{level}" for name, level in state.items())
 
 
 def _logic(project, results):

@@ -130,12 +130,37 @@ def _cell(spec, result):
     return cell
 
 
-def write(corner, pairs, path):
-    """Write one corner's library for (spec, result) pairs, in the order given."""
+def _switch(switch, result):
+    """A power switch: its pins, and leakage by the enable's level; no arc, and never chosen by synthesis."""
+    cell = Group("cell", [switch.name])
+    cell.attributes.append(Attribute("area", round(switch.area, 4)))
+    cell.attributes.append(Attribute("dont_use", "true"))
+    cell.attributes.append(Attribute("dont_touch", "true"))
+    leakage = result.leakage
+    cell.attributes.append(Attribute("cell_leakage_power", round(sum(leakage.values()) / len(leakage), 4)))
+    for level in sorted(leakage):
+        when = switch.enable if level else f"!{switch.enable}"
+        cell.groups.append(Group("leakage_power", [], attributes=[
+            Attribute("value", round(leakage[level], 4)), Attribute("when", _q(when))]))
+    for name, direction in ((switch.rail, "inout"), (switch.enable, "input")):
+        rise, fall = result.capacitance[name]
+        cell.groups.append(Group("pin", [name], attributes=[
+            Attribute("direction", direction),
+            Attribute("capacitance", round((rise + fall) / 2, 6)),
+            Attribute("rise_capacitance", round(rise, 6)),
+            Attribute("fall_capacitance", round(fall, 6)),
+        ]))
+    return cell
+
+
+def write(corner, pairs, path, switches=()):
+    """Write one corner's library for (spec, result) pairs, in the order given, then the switches."""
     shapes = sorted({tuple(result.slews) for _, result in pairs}, key=len, reverse=True)
     library = _header(corner, shapes)
     for spec, result in pairs:
         library.groups.append(_cell(spec, result))
+    for switch, result in switches:
+        library.groups.append(_switch(switch, result))
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text(HEADER + str(library) + "\n")
 

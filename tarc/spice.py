@@ -177,12 +177,17 @@ def parse(text):
     return results
 
 
-def run(session, pdk_root):
-    """Run one session in its own folder; return its results and the CPU seconds it took."""
-    folder = Path(session.folder)
+FAILURES = ("simulation(s) aborted", "Timestep too small", "singular matrix", "Error on line")
+
+
+def ngspice(folder, text, pdk_root, label):
+    """Run one deck in its own folder; return ngspice's output and the CPU seconds it took.
+
+    A non-zero exit or any of FAILURES in the output stops the command."""
+    folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit(pdk_root))
-    (folder / "deck.sp").write_text(deck(session, pdk_root))
+    (folder / "deck.sp").write_text(text)
     log = folder / "ngspice.log"
     errors = folder / "ngspice.err"
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -192,14 +197,20 @@ def run(session, pdk_root):
             result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=out, stderr=err,
                                     env=dict(os.environ, OMP_NUM_THREADS="1"))
         except FileNotFoundError:
-            raise TarcError("ngspice is not on PATH; tarc lib needs it") from None
+            raise TarcError("ngspice is not on PATH; tarc needs it") from None
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     text = log.read_text(errors="replace")
     both = (text + errors.read_text(errors="replace")).lower()
     if result.returncode != 0:
-        raise TarcError(f"{session.label}: ngspice exited {result.returncode}; see {log}")
-    for marker in ("simulation(s) aborted", "Timestep too small", "singular matrix", "Error on line"):
+        raise TarcError(f"{label}: ngspice exited {result.returncode}; see {log}")
+    for marker in FAILURES:
         if marker.lower() in both:
-            raise TarcError(f"{session.label}: ngspice reported '{marker}'; see {folder}")
+            raise TarcError(f"{label}: ngspice reported '{marker}'; see {folder}")
+    return text, cpu
+
+
+def run(session, pdk_root):
+    """Run one session in its own folder; return its results and the CPU seconds it took."""
+    text, cpu = ngspice(session.folder, deck(session, pdk_root), pdk_root, session.label)
     return parse(text), cpu

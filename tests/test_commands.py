@@ -196,3 +196,27 @@ def test_lib_without_a_corner_fails(monkeypatch, tmp_path, capsys):
     folder = lib_project(tmp_path, '[tarc_fa_mirror_x1]\nS = "A^B^CI"\nCO = "A&B"\n')
     assert run(monkeypatch, folder, "lib") == 1
     assert "names no corner" in capsys.readouterr().err
+
+
+def test_building_one_cell_keeps_the_others_in_the_merged_gds(monkeypatch, tmp_path):
+    import klayout.db as db
+
+    from tarc import build as builder
+
+    folder = project(tmp_path, ["tarc_first_x1", "tarc_second_x1"])
+    gds = folder / "build" / "gds"
+    gds.mkdir(parents=True)
+
+    def draw(name):
+        layout = db.Layout()
+        layout.create_cell(name).shapes(layout.layer(8, 0)).insert(db.Box(0, 0, 480, 480))
+        layout.write(str(gds / f"{name}.gds"))
+
+    draw("tarc_first_x1")
+    monkeypatch.setattr(builder, "_generate", lambda job: draw(job[1]))
+    monkeypatch.setattr(builder.lef, "write", lambda gds_path, cell, symbol: "")
+    builder.build(folder, ["tarc_second_x1"])
+
+    merged = db.Layout()
+    merged.read(str(folder / "build" / "cells.gds"))
+    assert sorted(cell.name for cell in merged.each_cell()) == ["tarc_first_x1", "tarc_second_x1"]

@@ -1,0 +1,116 @@
+Power gating and leakage
+========================
+
+The study decides on standby leakage, so every cell and adder topology gets its leakage from the
+extracted netlist in every input state, and the library has a footer that gated cells share.
+
+The footer
+----------
+
+tarc_sleep_ft_x4 joins VGND to VSS while EN is high. It is one ``sg13_lv_nmos`` of four 0.74 um
+fingers (2.96 um, four times the kit's unit NMOS) at the minimum length of 0.13 um, because a longer
+device leaks more in this process. EN drives the gates directly.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - use
+   * - EN
+     - input
+     - footer on while high
+   * - VGND
+     - inout
+     - the gated domain's ground, joined to the VGND pins of gated cells in a block
+   * - VDD, VSS
+     - supplies
+     - rails of the template
+
+All four fingers sit in the lower row. VGND would have to cross the VDD rail to reach a device in
+the upper row, and neither Metal1 (the rail itself) nor Metal2 (kept clear of the rails for the
+block's power grid) can do that, so the upper row holds only the template. The substrate ties are
+the template's VSS strips, and nothing ties to VGND: a tie there would short VGND to VSS through the
+substrate. The cell is 3.36 by 7.56 um (25.40 um2).
+
+The footer has no logic function, so signoff's logic and arcs checks have nothing to judge on it.
+Its ``[[cell]]`` entry names the footer bench instead, and the bench's rows stand in for them. The
+Liberty entry carries EN's and VGND's capacitance and the leakage in both EN states, has no arc, and
+is ``dont_use`` so that synthesis never picks the footer. The Verilog model drives VGND low through
+a ``bufif1`` while EN is high and leaves it floating otherwise.
+
+The footer bench
+----------------
+
+``bench/footer.sp`` instantiates three footers, one per figure, and signoff runs it at tt and ss on
+the extracted cell. ``tarc lib`` runs the same deck with our own model lines for the datasheet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - set-up
+     - limit
+   * - ``footer.ron_ohm``
+     - EN high, VGND held at 50 mV
+     - 450 ohm
+   * - ``footer.ioff_na``
+     - EN low, VGND held at VDD
+     - 0.25 nA at tt, 2.0 nA at ss
+   * - ``footer.wake_ns``
+     - 50 fF on VGND charged to VDD, EN rising in 100 ps, from EN at half VDD to VGND below 5 % of VDD
+     - 0.5 ns
+
+The leakage sweep
+-----------------
+
+``tarc leak --states all --corner tt`` (or ``ss``) takes the operating point of every input state of
+each cell and of each 4-bit adder topology (kit, mirror, ripple and manchester, as in
+``schem/topologies.spice``) on the extracted netlists. A state's leakage is the current drawn from
+VDD plus the current that the inputs held high draw from their drivers, because those drivers feed
+the gates' own leakage. For every cell or topology it prints the worst and the least state with
+their currents, the mean, and each output's settled levels (the highest level where the function
+gives 0 and the lowest where it gives 1), and it writes all of it with the whole table to
+``build/leak/CORNER.json``.
+
+All states of a cell run in one ngspice session, as one ``dc`` sweep of an index source. Every
+input is a B-source that looks its level up from the index, and the states are in Gray order, so
+one input flips per step and each operating point starts from the one before. On tarc_cc_manch4
+that took 10 CPU-s for 512 states, against 247 CPU-s for 512 separate ``op`` runs, and the VDD
+currents agreed within 0.07 %. ``tarc lib`` takes its Liberty leakage states the same way. On
+tarc_cc_rca4 and the kit adder some points still fall back to gmin stepping, and the sweep is only
+about twice as fast as separate runs there.
+
+The footer runs in two states: EN low with VGND held at VDD, where the current that VGND's source
+delivers is its off current, and EN high with VGND at 0 V. A gated cell (none is drawn yet) runs
+every state with EN low and with EN high, and its counterpart without ``_gated`` runs beside it.
+
+``tarc leak`` exits non-zero, with a line naming the cell, the corner and the state, when
+
+* a footer's off current is over the footer_ioff row of that corner,
+* a gated cell's worst standby state draws more than the gated_leak_ratio share of its ungated
+  counterpart's worst state, or
+* an output of a gated cell lies more than 10 % of VDD from either rail in standby.
+
+An 8-bit adder is two 4-bit adders with the upper one's CI on the lower one's CO, so its worst state
+is the lower slice's state that, added to the worst upper state at its carry-out, draws the most,
+and the least likewise. A direct sweep of all 2^17 states is out of the CI budget, so ``tarc leak``
+composes the two from the 4-bit table and checks each with one direct 8-bit operating point, which
+must agree within 5 %. The direct points are one sweep that walks from the worst state to the least,
+one input at a time.
+
+The transient cross-check
+-------------------------
+
+An operating point says nothing about how long a node takes to get there, and a transient that
+starts from that same solution cannot disagree with it. ``bench/leak.py`` therefore enters one state
+of each cell by a real edge and waits for the supply current to settle. The state is the one that
+draws the most among those in which every bit propagates, because CI then moves every carry node
+and the nodes inside the chain are left to settle by leakage alone. The transient starts from the
+operating point with CI inverted, ramps CI over the characterisation's mid-table slew, runs with
+``method=gear`` and a 0.1 us maximum step, and is settled when the supply current at the end differs
+from that at a tenth of the run by less than 5 %. Runs of 10 us, 100 us, 1 ms and 10 ms are tried in
+turn, and a tail that has not settled after 10 ms fails the bench. The bench prints
+``op_over_tran``, the operating point's current over the settled tail, for each cell, and signoff
+holds it to the leak_op_vs_tran row (0.8 to 1.25) at tt and ss. The footer is left out, because its
+only node is held by a source in both of its states.

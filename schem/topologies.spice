@@ -1,0 +1,47 @@
+* Carry-path topologies as 4-bit and 8-bit adders of extracted cells, as tarc_add8 wires them.
+* The kit adder uses kit_rca4 from schem/composites.spice.
+
+.subckt kit_add4 A0 A1 A2 A3 B0 B1 B2 B3 CI S0 S1 S2 S3 CO VDD VSS
+Xadder S0 S1 S2 S3 CO A0 A1 A2 A3 B0 B1 B2 B3 CI VDD VSS kit_rca4
+.ends
+
+.subckt mirror_add4 A0 A1 A2 A3 B0 B1 B2 B3 CI S0 S1 S2 S3 CO VDD VSS
+Xbit0 S0 c1 A0 B0 CI VDD VSS tarc_fa_mirror_x1
+Xbit1 S1 c2 A1 B1 c1 VDD VSS tarc_fa_mirror_x1
+Xbit2 S2 c3 A2 B2 c2 VDD VSS tarc_fa_mirror_x1
+Xbit3 S3 CO A3 B3 c3 VDD VSS tarc_fa_mirror_x1
+.ends
+
+.subckt ripple_add4 A0 A1 A2 A3 B0 B1 B2 B3 CI S0 S1 S2 S3 CO VDD VSS
+Xslice S0 S1 S2 S3 CO A0 A1 A2 A3 B0 B1 B2 B3 CI VDD VSS tarc_cc_rca4
+.ends
+
+* Sum row of the kit's sg13g2_xor2_1: S[i] = P[i] xor C[i], with C[0] the carry-in.
+.subckt manchester_add4 A0 A1 A2 A3 B0 B1 B2 B3 CI S0 S1 S2 S3 CO VDD VSS
+Xslice c1 c2 c3 CO p0 p1 p2 p3 A0 A1 A2 A3 B0 B1 B2 B3 CI VDD VSS tarc_cc_manch4
+Xsum0 S0 p0 CI VDD VSS sg13g2_xor2_1
+Xsum1 S1 p1 c1 VDD VSS sg13g2_xor2_1
+Xsum2 S2 p2 c2 VDD VSS sg13g2_xor2_1
+Xsum3 S3 p3 c3 VDD VSS sg13g2_xor2_1
+.ends
+
+* 8 bits: two 4-bit adders with the carry chained.
+.subckt kit_add8 A0 A1 A2 A3 A4 A5 A6 A7 B0 B1 B2 B3 B4 B5 B6 B7 CI S0 S1 S2 S3 S4 S5 S6 S7 CO VDD VSS
+Xlow A0 A1 A2 A3 B0 B1 B2 B3 CI S0 S1 S2 S3 c4 VDD VSS kit_add4
+Xhigh A4 A5 A6 A7 B4 B5 B6 B7 c4 S4 S5 S6 S7 CO VDD VSS kit_add4
+.ends
+
+.subckt mirror_add8 A0 A1 A2 A3 A4 A5 A6 A7 B0 B1 B2 B3 B4 B5 B6 B7 CI S0 S1 S2 S3 S4 S5 S6 S7 CO VDD VSS
+Xlow A0 A1 A2 A3 B0 B1 B2 B3 CI S0 S1 S2 S3 c4 VDD VSS mirror_add4
+Xhigh A4 A5 A6 A7 B4 B5 B6 B7 c4 S4 S5 S6 S7 CO VDD VSS mirror_add4
+.ends
+
+.subckt ripple_add8 A0 A1 A2 A3 A4 A5 A6 A7 B0 B1 B2 B3 B4 B5 B6 B7 CI S0 S1 S2 S3 S4 S5 S6 S7 CO VDD VSS
+Xlow A0 A1 A2 A3 B0 B1 B2 B3 CI S0 S1 S2 S3 c4 VDD VSS ripple_add4
+Xhigh A4 A5 A6 A7 B4 B5 B6 B7 c4 S4 S5 S6 S7 CO VDD VSS ripple_add4
+.ends
+
+.subckt manchester_add8 A0 A1 A2 A3 A4 A5 A6 A7 B0 B1 B2 B3 B4 B5 B6 B7 CI S0 S1 S2 S3 S4 S5 S6 S7 CO VDD VSS
+Xlow A0 A1 A2 A3 B0 B1 B2 B3 CI S0 S1 S2 S3 c4 VDD VSS manchester_add4
+Xhigh A4 A5 A6 A7 B4 B5 B6 B7 c4 S4 S5 S6 S7 CO VDD VSS manchester_add4
+.ends

@@ -1,0 +1,151 @@
+"""Operating points of many input states in one ngspice session.
+
+A dc sweep of an index source walks the states, with every driven node a B-source of the index.
+In Gray order one input flips per step, so each point starts from the one before; on
+tarc_cc_manch4 that took 10 CPU-s for 512 states against 247 CPU-s for 512 separate .op runs,
+with the same VDD current within 0.07 %."""
+
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import TarcError
+from .spice import _lib_lines, ngspice
+
+ROWS = "rows.txt"
+
+
+def vector(state):
+    return "".join(f"{name}{level}" for name, level in state.items())
+
+
+@dataclass
+class Sweep:
+    """Operating points of one subcircuit over a list of states, in one ngspice session."""
+
+    label: str
+    cell: str
+    netlist: Path
+    ports: list
+    driven: list           # nodes that each state sets: the inputs, and a footer's VGND
+    outputs: list
+    states: list           # {node: 0 or 1} over driven, in sweep order
+    vdd: float
+    models: list           # deck lines that bring the models and the temperature
+    folder: Path
+
+
+def gray(inputs):
+    """Every state of the inputs, each one input away from the one before; the last input flips fastest."""
+    count = len(inputs)
+    states = []
+    for index in range(2 ** count):
+        code = index ^ (index >> 1)
+        states.append({name: (code >> (count - 1 - position)) & 1 for position, name in enumerate(inputs)})
+    return states
+
+
+def deck(sweep):
+    vdd = sweep.vdd
+    lines = [f"* tarc leak: {sweep.label}"]
+    lines += sweep.models
+    # Only the first state starts from nothing; its operating point ends in gmin stepping anyway.
+    lines += [".option noopiter", f".include {sweep.netlist}"]
+    lines.append(f"xdut {' '.join(port.lower() for port in sweep.ports)} {sweep.cell}")
+    lines += [f"vvdd vdd 0 {vdd:g}", "vvss vss 0 0", "vsweep sweep 0 0"]
+    # Each node follows the sweep index through a table; the last point is repeated so that a
+    # one-state sweep still has a table of two.
+    count = len(sweep.states)
+    for node in sweep.driven:
+        name = node.lower()
+        levels = [vdd if state[node] else 0.0 for state in sweep.states]
+        points = ", ".join(f"{index}, {level:g}" for index, level in enumerate(levels + levels[-1:]))
+        lines += [f"v{name} {name} {name}_drive 0", f"b{name} {name}_drive 0 v = pwl(v(sweep), {points})"]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"dc vsweep 0 {count - 1} 1",
+              f"wrdata {ROWS} {' '.join(columns(sweep))}", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def columns(sweep):
+    return (["i(vvdd)"] + [f"i(v{node.lower()})" for node in sweep.driven]
+            + [f"v({output.lower()})" for output in sweep.outputs])
+
+
+def session(folder, text, pdk_root, label):
+    """Run one deck in its own folder, with no table left from an earlier run."""
+    (Path(folder) / ROWS).unlink(missing_ok=True)
+    return ngspice(folder, text, pdk_root, label)
+
+
+def read_rows(text, names, states, label):
+    """One {column: value} per state from wrdata's table; anything short, garbled or not finite fails."""
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    if not lines or lines[0][1:] != names:
+        raise TarcError(f"{label}: the operating points' columns are not {' '.join(names)}")
+    rows = []
+    for index, words in enumerate(lines[1:]):
+        try:
+            numbers = [float(word) for word in words]
+        except ValueError:
+            raise TarcError(f"{label}: unreadable operating point: {' '.join(words)}") from None
+        if len(numbers) != len(names) + 1 or index >= len(states) or abs(numbers[0] - index) > 1e-6:
+            raise TarcError(f"{label}: operating point {index} does not fit the sweep: {' '.join(words)}")
+        if not all(math.isfinite(number) for number in numbers):
+            raise TarcError(f"{label}: state {vector(states[index])} has no finite result")
+        rows.append(dict(zip(names, numbers[1:])))
+    if len(rows) != len(states):
+        missing = states[len(rows)]
+        raise TarcError(f"{label}: {len(rows)} operating points for {len(states)} states; "
+                        f"none for {vector(missing)}")
+    return rows
+
+
+def simulate(sweep, pdk_root):
+    """The sweep's operating points, one {column: value} per state, and the CPU seconds."""
+    _, cpu = session(sweep.folder, deck(sweep), pdk_root, sweep.label)
+    try:
+        text = (Path(sweep.folder) / ROWS).read_text()
+    except FileNotFoundError:
+        raise TarcError(f"{sweep.label}: ngspice wrote no operating points; see {sweep.folder}") from None
+    return read_rows(text, columns(sweep), sweep.states, sweep.label), cpu
+
+
+def supply(row, state, driven):
+    """Current in A that a state draws: VDD's, and what every node held high draws from its driver."""
+    current = -row["i(vvdd)"]
+    for node in driven:
+        if state[node]:
+            current -= row[f"i(v{node.lower()})"]
+    return current
+
+
+
+
+def rank(state, inputs):
+    """A state's place in the Gray sequence of gray(inputs)."""
+    code = 0
+    for name in inputs:
+        code = (code << 1) | state[name]
+    position, shift = code, code >> 1
+    while shift:
+        position ^= shift
+        shift >>= 1
+    return position
+
+
+def operating_points(session, pdk_root):
+    """A characterisation session's states as one Gray-ordered sweep, with results as tarc.spice.run gives them."""
+    order = sorted(range(len(session.states)), key=lambda index: rank(session.states[index], session.inputs))
+    corner = session.corner
+    planned = Sweep(label=session.label, cell=session.cell, netlist=Path(session.netlist), ports=session.ports,
+                    driven=session.inputs, outputs=session.outputs,
+                    states=[session.states[index] for index in order], vdd=corner.vdd,
+                    models=_lib_lines(pdk_root, corner) + [f".temp {corner.temp:g}"], folder=Path(session.folder))
+    rows, cpu = simulate(planned, pdk_root)
+    values = {}
+    for row, index in zip(rows, order):
+        entry = {"ivdd": row["i(vvdd)"]}
+        entry.update({f"i{pin.lower()}": row[f"i(v{pin.lower()})"] for pin in session.inputs})
+        entry.update({f"o{output.lower()}": row[f"v({output.lower()})"] for output in session.outputs})
+        values[index] = entry
+    return values, cpu

@@ -1,0 +1,331 @@
+import math
+import os
+from pathlib import Path
+
+import pytest
+
+from tarc import TarcError
+from tarc import leak, sweep
+from tarc.cli import main
+from tarc.corners import Corner
+from tarc.spice import _lib_lines, parse
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+TT = Corner("tt", "tt", 1.2, 25)
+KIT = os.environ.get("PDK_ROOT", "")
+MODELS = _lib_lines(KIT, TT) + [".temp 25"]
+
+
+def inverter(name, kind="cell", plain=""):
+    """A case cell with input A and output Y; gated ones also have EN and VGND."""
+    if kind == "gated":
+        return leak.Subject(name, kind, CASES / f"{name}.spice", name, ["Y", "A", "EN", "VGND", "VDD", "VSS"],
+                            ["EN", "A"], ["Y"], ["EN", "A"], lambda output, state: state["EN"] & (1 - state["A"]),
+                            plain=plain or name.replace("_gated", ""))
+    return leak.Subject(name, kind, CASES / f"{name}.spice", name, ["Y", "A", "VDD", "VSS"], ["A"], ["Y"], ["A"],
+                        lambda output, state: 1 - state["A"])
+
+
+def tables(subjects, tmp_path):
+    return leak.run_tables(subjects, TT.vdd, MODELS, tmp_path, KIT, 1)
+
+
+# states
+
+def test_gray_order_visits_every_state_once_one_flip_apart():
+    states = leak.gray(["A", "B", "CI"])
+    assert states[:4] == [{"A": 0, "B": 0, "CI": 0}, {"A": 0, "B": 0, "CI": 1},
+                          {"A": 0, "B": 1, "CI": 1}, {"A": 0, "B": 1, "CI": 0}]
+    assert len({tuple(state.values()) for state in states}) == 8
+    for before, after in zip(states, states[1:]):
+        assert sum(before[name] != after[name] for name in before) == 1
+    assert [state["A"] for state in states] == [0] * 4 + [1] * 4
+
+
+def test_walk_flips_one_input_at_a_time():
+    states = leak.walk({"A": 0, "B": 1, "CI": 0}, {"A": 1, "B": 1, "CI": 1})
+    assert states == [{"A": 0, "B": 1, "CI": 0}, {"A": 1, "B": 1, "CI": 0}, {"A": 1, "B": 1, "CI": 1}]
+
+
+def test_propagating_states_hold_a_xor_b_with_en_first():
+    states = leak.propagating(["A0", "A1", "B0", "B1", "CI", "EN"])
+    assert len(states) == 16
+    assert all(state["A0"] != state["B0"] and state["A1"] != state["B1"] for state in states)
+    assert [state["EN"] for state in states] == [0] * 8 + [1] * 8
+
+
+# worst, least and the 8-bit composition
+
+def test_worst_and_least_in_both_orders():
+    assert leak.extremes([1.0, 3.0, 2.0]) == (1, 0)
+    assert leak.extremes([2.0, 3.0, 1.0]) == (1, 2)
+
+
+def slice_table():
+    """Every 4-bit state at 1 nA, except three: X (CI = 1, carry-out 0) draws most, Y (carry-out 1) and
+    Z (CI = 0, carry-out 0) next, and W (CI = 0) least."""
+    states = leak.gray(leak.adder_inputs(4))
+    zero = {name: 0 for name in leak.adder_inputs(4)}
+    marked = {
+        "X": ({**zero, "CI": 1}, 5.0),
+        "Y": ({**{name: 1 for name in zero}, "CI": 0}, 4.0),
+        "Z": (zero, 4.5),
+        "W": ({**zero, "A3": 1}, 0.2),
+    }
+    currents = []
+    for state in states:
+        currents.append(next((current for marked_state, current in marked.values() if marked_state == state), 1.0))
+    return states, currents, {name: entry[0] for name, entry in marked.items()}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_composition_follows_the_carry_in_both_orders(reverse):
+    states, currents, marked = slice_table()
+    if reverse:
+        states, currents = states[::-1], currents[::-1]
+    worst, least = leak.compose(states, currents)
+    # X twice would be 10 nA, but X's carry-out is 0, so the upper slice is the best state with CI = 0.
+    assert worst == (9.5, marked["X"], marked["Z"])
+    assert least[0] == pytest.approx(0.4)
+    assert least[1] == marked["W"] and least[2] == marked["W"]
+    joined = leak.join(marked["X"], marked["Z"])
+    assert joined["CI"] == 1 and joined["A3"] == 0 and len(joined) == 17
+
+
+def test_adder_sums_and_carry():
+    state = {"A0": 1, "A1": 1, "A2": 0, "A3": 1, "B0": 1, "B1": 0, "B2": 0, "B3": 1, "CI": 1}
+    # 0b1011 + 0b1001 + 1 = 0b10101
+    assert leak.adder(state, 4) == {"S0": 1, "S1": 0, "S2": 1, "S3": 0, "CO": 1}
+
+
+def test_direct_8_bit_just_past_the_composed_band_fails():
+    near = {"worst": {"state": "v", "composed_na": 10.0, "direct_na": 10.0 * (1 + leak.COMPOSED) * 0.999}}
+    assert leak.composition_failures("kit", "tt", near) == []
+    far = {"worst": {"state": "v", "composed_na": 10.0, "direct_na": 10.0 * (1 + leak.COMPOSED) * 1.001}}
+    assert "kit 8-bit tt v" in leak.composition_failures("kit", "tt", far)[0]
+
+
+# limits, read from the specification
+
+def test_footer_off_current_just_past_each_corner_limit():
+    rows = leak.spec_rows(ROOT)
+    for corner in ("tt", "ss"):
+        limit = leak.limits(rows, "footer.ioff_na", corner)[0]["max"]
+        assert leak.footer_failures("tarc_sleep_ft_x4", corner, "EN0VGND1", limit * 0.999, rows) == []
+        failures = leak.footer_failures("tarc_sleep_ft_x4", corner, "EN0VGND1", limit * 1.001, rows)
+        assert len(failures) == 1 and failures[0].startswith(f"tarc_sleep_ft_x4 {corner} EN0VGND1:")
+
+
+def test_a_corner_without_a_row_fails():
+    with pytest.raises(TarcError, match="no row for footer.ioff_na at corner nokit"):
+        leak.footer_failures("tarc_sleep_ft_x4", "nokit", "EN0VGND1", 0.1, leak.spec_rows(ROOT))
+
+
+def test_standby_share_just_past_the_limit():
+    rows = leak.spec_rows(ROOT)
+    limit = leak.limits(rows, "gating.leak_ratio", "tt")[0]["max"]
+    states = [{"EN": 0, "A": 0}, {"EN": 0, "A": 1}]
+    levels = [{"Y": 0.0}, {"Y": 0.0}]
+    under = leak.gated_failures("g", "tt", 1.2, states, [1e-10, limit * 0.999e-9], levels, 1e-9, rows)
+    assert under == []
+    over = leak.gated_failures("g", "tt", 1.2, states, [1e-10, limit * 1.001e-9], levels, 1e-9, rows)
+    assert len(over) == 1 and over[0].startswith("g tt EN0A1: standby share")
+
+
+def test_standby_output_just_past_a_tenth_of_vdd_from_a_rail():
+    rows = leak.spec_rows(ROOT)
+    states = [{"EN": 0, "A": 0}, {"EN": 0, "A": 1}]
+    near = [{"Y": 0.12 * 0.999}, {"Y": 1.2 - 0.12 * 0.999}]
+    assert leak.gated_failures("g", "tt", 1.2, states, [1e-10, 1e-10], near, 1e-9, rows) == []
+    far = [{"Y": 0.12 * 1.001}, {"Y": 1.2 - 0.12 * 1.001}]
+    failures = leak.gated_failures("g", "tt", 1.2, states, [1e-10, 1e-10], far, 1e-9, rows)
+    assert [failure.split(":")[0] for failure in failures] == ["g tt EN0A0", "g tt EN0A1"]
+
+
+# the transient's settle rule
+
+def test_settle_rule_at_five_percent():
+    assert leak.settled(1.0499, 1.0) and leak.settled(0.9501, 1.0)
+    assert not leak.settled(1.0501, 1.0) and not leak.settled(0.9499, 1.0)
+
+
+def trace(tau, step):
+    """A tail current of 1 nA plus a decay that starts step above it, sampled as a run of length end reads it."""
+    current = lambda time: 1e-9 * (1 + step * math.exp(-time / tau))
+    return lambda end: (current(end / 10), current(end))
+
+
+def test_settle_runs_until_the_last_decade_is_flat():
+    tried = leak.settle(trace(10e-6, 10.0))
+    assert [entry[0] for entry in tried] == [10e-6, 100e-6, 1e-3]
+    assert leak.settled(*tried[-1][1:])
+    assert len(leak.settle(trace(1e-7, 10.0))) == 1
+
+
+def test_a_tail_that_never_settles_stops_after_four_runs():
+    tried = leak.settle(lambda end: (2e-9, 1e-9))
+    assert len(tried) == 4 and not leak.settled(*tried[-1][1:])
+
+
+def test_a_tail_just_past_five_percent_is_not_settled():
+    tried = leak.settle(lambda end: (1.0501e-9, 1e-9) if end < 1e-3 else (1.0499e-9, 1e-9))
+    assert [entry[0] for entry in tried] == [10e-6, 100e-6, 1e-3]
+
+
+# results that are missing or garbled
+
+NAMES = ["i(vvdd)", "i(va)", "v(y)"]
+STATES = [{"A": 0}, {"A": 1}]
+
+
+def test_rows_are_read():
+    text = " v-sweep i(vvdd) i(va) v(y)\n 0 -1e-11 2e-12 1.2\n 1 -2e-11 -3e-12 1e-7\n"
+    rows = leak.read_rows(text, NAMES, STATES, "case")
+    assert rows[1] == {"i(vvdd)": -2e-11, "i(va)": -3e-12, "v(y)": 1e-7}
+    assert leak.supply(rows[1], STATES[1], ["A"]) == pytest.approx(2.3e-11)
+    assert leak.supply(rows[0], STATES[0], ["A"]) == pytest.approx(1e-11)
+
+
+@pytest.mark.parametrize("text, message", [
+    (" v-sweep i(vvdd) i(va) v(y)\n 0 -1e-11 2e-12 1.2\n", "1 operating points for 2 states; none for A1"),
+    (" v-sweep i(vvdd) i(va) v(y)\n 0 -1e-11 2e-12 1.2\n 1 nan 2e-12 1.2\n", "state A1 has no finite result"),
+    (" v-sweep i(vvdd) i(va) v(y)\n 0 -1e-11 2e-12 1.2\n 1 -1e-11 x 1.2\n", "unreadable"),
+    (" v-sweep i(vvdd) i(va) v(y)\n 0 -1e-11 2e-12 1.2\n 1 -1e-11 1.2\n", "does not fit"),
+    (" v-sweep i(vvdd) v(y)\n 0 -1e-11 1.2\n 1 -1e-11 1.2\n", "columns are not"),
+    ("", "columns are not"),
+])
+def test_missing_or_garbled_rows_fail(text, message):
+    with pytest.raises(TarcError, match=message.replace("(", r"\(")):
+        leak.read_rows(text, NAMES, STATES, "case")
+
+
+def test_a_run_without_rows_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(sweep, "session", lambda folder, text, root, label: ("", 0.0))
+    planned = leak.sweep_of(inverter("tarc_case_inv"), 1.2, MODELS, tmp_path)
+    with pytest.raises(TarcError, match="tarc_case_inv: ngspice wrote no operating points"):
+        leak.simulate(planned, KIT)
+
+
+def test_a_run_without_an_operating_point_fails(tmp_path):
+    with pytest.raises(TarcError, match="tarc_case_unsolvable: ngspice reported 'simulation"):
+        tables([inverter("tarc_case_unsolvable")], tmp_path)
+
+
+def test_garbled_netlist_fails(tmp_path):
+    with pytest.raises(TarcError, match="tarc_case_garbled: ngspice"):
+        tables([inverter("tarc_case_garbled")], tmp_path)
+
+
+# simulated cases
+
+def test_inverter_leakage_against_the_lone_devices(tmp_path):
+    table = tables([inverter("tarc_case_inv")], tmp_path)["tarc_case_inv"]
+    low = table.currents[table.states.index({"A": 0})]
+
+    # With A low the off NMOS holds VDD across drain and source, and the on PMOS holds VDD across
+    # its gate oxide, so the supply feeds both: the NMOS drain at Vgs = 0, Vds = VDD, and the PMOS
+    # with its gate at 0 and everything else at VDD.
+    deck = MODELS + [
+        "vd drain 0 1.2", "XN drain 0 0 0 sg13_lv_nmos w=0.74u l=0.13u",
+        "vs supply 0 1.2", "XP supply 0 supply supply sg13_lv_pmos w=1.12u l=0.13u",
+        ".control", "op", "let n = -i(vd)", "let p = -i(vs)",
+        'echo "TARC 0 n $&n"', 'echo "TARC 0 p $&p"', "quit", ".endc", ".end"]
+    log, _ = leak.session(tmp_path / "lone", "* lone devices\n" + "\n".join(deck) + "\n", KIT, "lone devices")
+    lone = parse(log)[0]
+    assert lone["n"] > 0 and lone["p"] > 0
+    assert low == pytest.approx(lone["n"] + lone["p"], rel=0.25)
+    assert table.currents[table.states.index({"A": 1})] > 0
+
+
+def footer(name):
+    return leak.Subject(name, "footer", CASES / f"{name}.spice", name, ["VGND", "EN", "VDD", "VSS"], ["EN"], [],
+                        ["EN", "VGND"])
+
+
+def test_footer_off_current_in_standby(tmp_path):
+    found = tables([footer("tarc_case_footer"), footer("tarc_case_footer_on")], tmp_path)
+    for table in found.values():
+        table.summary = leak.summarise(table)
+    summary = found["tarc_case_footer"].summary
+    assert summary["ioff_state"] == "EN0VGND1"
+    assert 0 < summary["ioff_na"] <= summary["groups"]["standby"]["worst"]["current_na"]
+    failures = leak.check_tables(found, "tt", 1.2, leak.spec_rows(ROOT))
+    assert len(failures) == 1
+    assert failures[0].startswith("tarc_case_footer_on tt EN0VGND1: footer off current")
+
+
+def test_gated_cells_with_and_without_isolation(tmp_path):
+    subjects = [inverter("tarc_case_load"), inverter("tarc_case_load_gated", "gated"),
+                inverter("tarc_case_leaky_gated", "gated", plain="tarc_case_load")]
+    found = tables(subjects, tmp_path)
+    for table in found.values():
+        table.summary = leak.summarise(table)
+    plain = found["tarc_case_load"].summary["groups"]["all"]
+    assert plain["worst"]["current_na"] == pytest.approx(12.0, rel=0.05)
+    gated = found["tarc_case_load_gated"].summary["groups"]
+    assert gated["standby"]["worst"]["current_na"] < 0.1 * plain["worst"]["current_na"]
+    assert gated["standby"]["settled"]["Y"]["high_at_0_v"] < 0.01
+    failures = leak.check_tables(found, "tt", 1.2, leak.spec_rows(ROOT))
+    assert len(failures) == 1
+    assert failures[0].startswith("tarc_case_leaky_gated tt EN0A1: Y at 0.")
+
+
+def test_transient_tail_of_a_gated_case(tmp_path):
+    subject = inverter("tarc_case_load_gated", "gated")
+    result = leak.cross_check(subject.cell, subject.netlist, subject.ports, ["A", "EN"], 1.2, MODELS, tmp_path, KIT)
+    assert result["edge"] == "EN" and result["state"].startswith("A") and "EN0" in result["state"]
+    assert result["before"] == result["state"].replace("EN0", "EN1")
+    assert 0.8 < result["ratio"] < 1.25
+    assert result["end_s"] == 10e-6 and result["runs"] == 2
+
+
+# the command
+
+def test_states_other_than_all_fail(monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+    assert main(["leak", "--states", "worst", "--corner", "tt"]) == 1
+    assert "--states takes only all" in capsys.readouterr().err
+
+
+def test_a_cell_without_its_extraction_fails(monkeypatch, tmp_path, capsys):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "tarc.toml").write_text(
+        '[library]\ncells = ["tarc_lost_x1"]\n\n[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.2\ntemp = 25\n')
+    monkeypatch.chdir(tmp_path)
+    assert main(["leak", "--states", "all", "--corner", "tt", "tarc_lost_x1"]) == 1
+    assert "tarc_lost_x1: build/extracted/tarc_lost_x1.spice is missing" in capsys.readouterr().err
+
+
+def test_an_unknown_name_fails(monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+    assert main(["leak", "--states", "all", "--corner", "tt", "nokit"]) == 1
+    assert "neither a cell nor a topology: nokit" in capsys.readouterr().err
+
+
+def test_the_bench_needs_signoff_environment():
+    with pytest.raises(TarcError, match="SIGNOFF_HEADER is not set"):
+        leak.bench({}, ROOT)
+
+
+def test_rank_is_the_place_in_the_gray_sequence():
+    inputs = ["A", "B", "C"]
+    for index, state in enumerate(sweep.gray(inputs)):
+        assert sweep.rank(state, inputs) == index
+
+
+def test_operating_points_come_back_in_the_session_order(monkeypatch, tmp_path):
+    """The characteriser's states run in Gray order, and each result goes back to its own state."""
+    from tarc.spice import Session
+
+    def fake(planned, root):
+        rows = [{"i(vvdd)": -float(state["A"] * 2 + state["B"]), "i(va)": 0.0, "i(vb)": 0.0, "v(y)": 0.0}
+                for state in planned.states]
+        return rows, 0.0
+
+    monkeypatch.setattr(sweep, "simulate", fake)
+    states = [{"A": 1, "B": 1}, {"A": 0, "B": 0}, {"A": 1, "B": 0}, {"A": 0, "B": 1}]
+    session = Session(label="case", cell="case", netlist=tmp_path / "case.spice", ports=["Y", "A", "B", "VDD", "VSS"],
+                      inputs=["A", "B"], outputs=["Y"], corner=TT, folder=tmp_path, states=states)
+    values, _ = sweep.operating_points(session, KIT)
+    assert [-values[index]["ivdd"] for index in range(len(states))] == [3.0, 0.0, 2.0, 1.0]

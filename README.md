@@ -36,11 +36,14 @@ Tests (unit tests, then the whole rebuild, the tests of what it built, and `sign
 | `tarc pex --tool magic CELL` or `--all` | the built GDS | `build/extracted/CELL.spice` through `signoff extract` |
 | `tarc lib [CELL ...] [--corner tt]` | `build/extracted/`, `schem/functions.toml`, `schem/composites.*` | `build/lib/*.lib`, `build/verilog/CELL.v`, `build/doc/CELL.md`, `build/composite/` |
 | `tarc lib --update-views` | the same | also `views/lib/`, `views/verilog/` and `doc/cells/` |
+| `tarc leak --states all --corner tt` (or `ss`) [NAME ...] | `build/extracted/`, `schem/topologies.spice` | `build/leak/CORNER.json` |
 | `tarc block` | `block/`, `build/lef`, `build/lib`, `build/gds`, the kit | `build/block/` (ORFS), `build/block/paths.json` |
 | `make block-picture` | the last routed block | `build/tarc_add8.png` |
 
 `tarc lib` also checks every input state of each extracted cell against its function at tt and
 ss, and stops on a miss that `signoff/pending` does not list (see `doc/characterisation.rst`).
+`tarc leak` takes the leakage of every input state of each cell and 4-bit adder topology, and
+stops on a footer or gated cell over the specification's limits (see `doc/power.rst`).
 
 Every command stops with a one-line message and a non-zero exit when a tool, an input file or a
 report section is missing. `make views` rebuilds everything and rewrites the committed views; CI
@@ -50,13 +53,14 @@ never does, so signoff's rebuilt check catches a committed view that no longer m
 
 | path | contents |
 |---|---|
-| `schem/` | xschem schematics and symbols, one per cell (`tarc_mirror_stage` is the mirror core that tarc_cc_rca4 places four times, `tarc_manch_stage` one bit of tarc_cc_manch4), `functions.toml` with each output's function, and `composites.spice` and `composites.toml`, the kit cells that each datasheet is set against; tarc_cc_manch4's schematics are written by `tarc_cc_manch4.py` with `xschem.py` |
+| `schem/` | xschem schematics and symbols, one per cell (`tarc_mirror_stage` is the mirror core that tarc_cc_rca4 places four times, `tarc_manch_stage` one bit of tarc_cc_manch4), `functions.toml` with each output's function, and `composites.spice` and `composites.toml`, the kit cells that each datasheet is set against, `topologies.spice` with the 4-bit and 8-bit adders that `tarc leak` sweeps; tarc_cc_manch4's schematics are written by `tarc_cc_manch4.py` with `xschem.py` |
 | `layout/` | `template.py`, one generator per cell, and `place.py` and `route.py`, which place a generated cell's devices and wire them (see `doc/template.rst`) |
 | `tarc/` | the Python package behind `tarc` |
+| `bench/` | our own ngspice benches that signoff runs against the specification's rows: `footer.sp` and `leak.py` |
 | `block/` | tarc_add8: structural Verilog, ORFS `config.mk`, SDC, floorplan and track hooks, the OpenSTA script |
 | `views/` | committed LEF, Liberty (tt and ss) and Verilog, written only by an explicit `--update-views` |
 | `signoff/` | `tarc.toml`, the locked `tarc.limits.toml` and `pending` |
-| `doc/` | the template, characterisation, the block, the review table, the CI budget, and one generated datasheet per cell in `cells/` |
+| `doc/` | the template, characterisation, power gating and leakage, the block, the review table, the CI budget, and one generated datasheet per cell in `cells/` |
 | `tests/` | pytest suites; `cases/` for inputs we write, `fixtures/` for files from elsewhere, `faults/` for planted patches, `built/` for tests that read the rebuilt extraction and Liberty (`make built`) |
 
 Nothing under `build/` is committed.
