@@ -14,6 +14,7 @@ from .corners import corners as project_corners
 from .lef import symbol_directions
 from .project import build_dir, cells as library_cells, config, read_toml
 from .spice import START, _lib_lines, parse
+from .switch import is_switch
 from .sweep import Sweep, gray, read_rows, session, simulate, supply, vector  # noqa: F401  (read_rows for tests)
 from .tools import pdk_root, require
 
@@ -109,12 +110,16 @@ def pool(sweeps, root, workers):
 
 # subjects
 
-def subckt_ports(path, cell):
-    """Port order of .subckt cell in a netlist file."""
+def _read(path):
     try:
-        text = Path(path).read_text()
+        return Path(path).read_text()
     except FileNotFoundError:
         raise TarcError(f"{path} is missing") from None
+
+
+def subckt_ports(path, cell):
+    """Port order of .subckt cell in a netlist file."""
+    text = _read(path)
     match = re.search(rf"^\.subckt\s+{re.escape(cell)}[ \t]((?:.*\n\+.*)*.*)$", text, re.M | re.I)
     if not match:
         raise TarcError(f"{path} holds no .subckt {cell}")
@@ -130,11 +135,11 @@ def cell_subject(project, cell):
     directions = symbol_directions(project / "schem" / f"{cell}.sym")
     if sorted(ports) != sorted(directions):
         raise TarcError(f"{cell}: the extracted ports {ports} are not the symbol's {list(directions)}")
-    outputs = [pin for pin, way in directions.items() if way == "out"]
-    if "VGND" in directions and not outputs:
+    if is_switch(project, cell):
         inputs = [pin for pin, way in directions.items() if way == "in"]
-        if inputs != ["EN"]:
-            raise TarcError(f"{cell}: a footer has the one input EN, its symbol has {inputs}")
+        if inputs != ["EN"] or "VGND" not in directions:
+            raise TarcError(f"{cell}: a footer has the input EN and the rail VGND, "
+                            f"its symbol has {list(directions)}")
         return Subject(cell, "footer", netlist, cell, ports, inputs, [], ["EN", "VGND"])
     spec = cellspec.load(project, cell)
     if "EN" in spec.inputs:
@@ -555,11 +560,7 @@ def cross_check(cell, netlist, ports, inputs, vdd, models, folder, root, label=N
 
 def bench_cells(netlist):
     """Names of the .subckt blocks in signoff's netlist, in order."""
-    try:
-        text = Path(netlist).read_text()
-    except FileNotFoundError:
-        raise TarcError(f"{netlist} is missing") from None
-    names = re.findall(r"^\.subckt\s+(\S+)", text, re.M | re.I)
+    names = re.findall(r"^\.subckt\s+(\S+)", _read(netlist), re.M | re.I)
     if not names:
         raise TarcError(f"{netlist} holds no .subckt")
     return names
@@ -582,8 +583,7 @@ def bench(environ, project):
     for cell in bench_cells(netlist):
         directions = symbol_directions(Path(project) / "schem" / f"{cell}.sym")
         inputs = [pin for pin, way in directions.items() if way == "in"]
-        outputs = [pin for pin, way in directions.items() if way == "out"]
-        if "VGND" in directions and not outputs:
+        if is_switch(project, cell):
             print(f"# {cell} {corner}: a footer, whose VGND is held by a source, so no tail to check")
             continue
         result = cross_check(cell, netlist, subckt_ports(netlist, cell), inputs, vdd, [f".include {header.resolve()}"],
