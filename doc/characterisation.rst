@@ -87,7 +87,8 @@ One transient serves one input edge, side state and table point, and measures ev
 edge moves: delay, slew, the final level of every output, the charge drawn from VDD and the charge
 drawn from the switching input. Many transients share one ngspice session through ``alter``, and
 sessions run in a process pool with one thread each, each in its own folder under
-``build/lib/runs``, in a fixed order.
+``build/lib/runs``, in a fixed order. The leakage states of a cell are one session of their own, a
+``dc`` sweep through every state in Gray order, as ``tarc leak`` runs them (see ``doc/power.rst``).
 
 A mid-table transient lasts for the ramp plus 0.5 ns plus 20 ns per pF of load, doubled at ss; a
 grid transient adds the slowest delay that its state showed at mid-table. The time step is a

@@ -61,6 +61,35 @@ the extracted cell. ``tarc lib`` runs the same deck with our own model lines for
      - 50 fF on VGND charged to VDD, EN rising in 100 ps, from EN at half VDD to VGND below 5 % of VDD
      - 0.5 ns
 
+From ``tarc lib`` on commit 0a5468c, which runs the same deck (``doc/cells/tarc_sleep_ft_x4.md``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - on-resistance (ohm)
+     - off current (nA)
+     - wake-up (ns)
+     - EN capacitance (fF)
+   * - tt
+     - 253.6
+     - 0.064
+     - 0.101
+     - 4.43
+   * - ss
+     - 397.9
+     - 0.469
+     - 0.148
+     - 4.22
+
+The on-resistance matches the plan's figures for a lone 2.96 um device (254 and 398 ohm). The off
+current at tt is lower than the plan's 0.11 nA (at 27 C) because of the fingers: a lone
+``sg13_lv_nmos`` with l = 0.13u at V_DS = 1.2 V and 25 C leaked 0.099 nA as one 2.96 um finger and
+0.065 nA as four (``ng=4``), with or without drain areas, so the narrower fingers leak less per um
+in the model and the drain junctions play no part. EN's capacitance is checked against a
+small-signal simulation averaged over the swing, and the EN-low leakage against VDD times the off
+current, in ``tests/built/test_footer.py``.
+
 The leakage sweep
 -----------------
 
@@ -98,6 +127,75 @@ and the least likewise. A direct sweep of all 2^17 states is out of the CI budge
 composes the two from the 4-bit table and checks each with one direct 8-bit operating point, which
 must agree within 5 %. The direct points are one sweep that walks from the worst state to the least,
 one input at a time.
+
+From ``tarc leak`` at tt and ss on commit 0364ac5, in nA over every input state:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell or topology
+     - tt worst
+     - tt least
+     - tt mean
+     - ss worst
+     - ss least
+     - ss mean
+   * - tarc_fa_mirror_x1
+     - 0.280
+     - 0.236
+     - 0.260
+     - 1.538
+     - 0.885
+     - 1.239
+   * - tarc_cc_rca4
+     - 1.236
+     - 1.064
+     - 1.168
+     - 6.774
+     - 4.581
+     - 5.700
+   * - tarc_cc_manch4
+     - 1.518
+     - 1.234
+     - 1.349
+     - 9.227
+     - 6.990
+     - 8.009
+   * - kit (4 bits)
+     - 2.311
+     - 1.927
+     - 2.126
+     - 14.08
+     - 9.231
+     - 11.85
+   * - mirror (4 bits)
+     - 1.120
+     - 0.944
+     - 1.040
+     - 6.155
+     - 3.538
+     - 4.956
+   * - ripple (4 bits)
+     - 1.236
+     - 1.064
+     - 1.168
+     - 6.774
+     - 4.581
+     - 5.700
+   * - manchester (4 bits)
+     - 2.065
+     - 1.829
+     - 1.905
+     - 12.14
+     - 10.22
+     - 11.16
+
+Every output settled at 0 V or VDD in every state. The 8-bit worst and least, composed and then
+simulated directly, agreed within 0.005 % for every topology at both corners; at tt they were 4.611
+and 3.854 nA (kit), 2.240 and 1.887 nA (mirror), 2.471 and 2.129 nA (ripple) and 4.130 and 3.658 nA
+(manchester). The Manchester adder's figures include its sum row of four kit XOR gates, which adds
+0.56 nA to the slice's mean at tt. The run took 244 CPU-s at tt and 208 CPU-s at ss, with two ngspice sessions
+at a time, and ripple repeats the sweep of tarc_cc_rca4, which it is.
 
 The transient cross-check
 -------------------------

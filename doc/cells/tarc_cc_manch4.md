@@ -100,8 +100,8 @@ Delays and transitions at an input slew of 0.3294 ns and a load of 64.8 fF, from
 
 | corner | mean leakage (pW) | least (pW) | worst (pW) |
 |---|---|---|---|
-| tt | 1618.6 | 1481.3 | 1821.2 |
-| ss | 8649.5 | 7549.4 | 9964.9 |
+| tt | 1618.5 | 1481.3 | 1821.2 |
+| ss | 8649.3 | 7549.4 | 9964.8 |
 
 Against kit_manch4, the kit's cells for the same function, at tt. Delay is the slowest arc at mid-table and energy the mean internal energy per output transition, both at the side states chosen for this cell's tables; leakage is over every input state.
 
@@ -110,11 +110,11 @@ Against kit_manch4, the kit's cells for the same function, at tt. Delay is the s
 | area (um2) | 235.87 | 166.92 | 1.41 |
 | worst delay (ns) | 0.835 | 1.974 | 0.42 |
 | energy per transition (fJ) | 12.69 | 10.45 | 1.21 |
-| mean leakage (pW) | 1618.6 | 1883.6 | 0.86 |
+| mean leakage (pW) | 1618.5 | 1883.6 | 0.86 |
 | worst leakage (pW) | 1821.2 | 2140.6 | 0.85 |
 
-kit_manch4's figures come from the same run, on build/composite/kit_manch4.spice, which holds the kit cells as `signoff extract` wrote them: 544 runs in 61 CPU-s at tt. Its area is the sum of the kit cells' LEF areas, with no wiring between them.
+kit_manch4's figures come from the same run, on build/composite/kit_manch4.spice, which holds the kit cells as `signoff extract` wrote them: 544 runs in 39 CPU-s at tt. Its area is the sum of the kit cells' LEF areas, with no wiring between them.
 
 ![delay against load](tarc_cc_manch4.png)
 
-Figures from `tarc lib` on commit 03439aa: ngspice on build/extracted/tarc_cc_manch4.spice as `signoff extract` wrote it, 1368 runs in 673 CPU-s at tt, 1368 runs in 698 CPU-s at ss.
+Figures from `tarc lib` on commit 0a5468c: ngspice on build/extracted/tarc_cc_manch4.spice as `signoff extract` wrote it, 1368 runs in 1016 CPU-s at tt, 1368 runs in 1142 CPU-s at ss.

@@ -37,7 +37,7 @@ Delays and transitions at an input slew of 0.3294 ns and a load of 64.8 fF, from
 | corner | mean leakage (pW) | least (pW) | worst (pW) |
 |---|---|---|---|
 | tt | 312.0 | 283.1 | 336.0 |
-| ss | 1338.0 | 955.4 | 1661.8 |
+| ss | 1338.0 | 955.4 | 1661.6 |
 
 Against kit_fa, the kit's cells for the same function, at tt. Delay is the slowest arc at mid-table and energy the mean internal energy per output transition, both at the side states chosen for this cell's tables; leakage is over every input state.
 
@@ -49,8 +49,8 @@ Against kit_fa, the kit's cells for the same function, at tt. Delay is the slowe
 | mean leakage (pW) | 312.0 | 637.8 | 0.49 |
 | worst leakage (pW) | 336.0 | 703.3 | 0.48 |
 
-kit_fa's figures come from the same run, on build/composite/kit_fa.spice, which holds the kit cells as `signoff extract` wrote them: 14 runs in 2 CPU-s at tt. Its area is the sum of the kit cells' LEF areas, with no wiring between them.
+kit_fa's figures come from the same run, on build/composite/kit_fa.spice, which holds the kit cells as `signoff extract` wrote them: 14 runs in 3 CPU-s at tt. Its area is the sum of the kit cells' LEF areas, with no wiring between them.
 
 ![delay against load](tarc_fa_mirror_x1.png)
 
-Figures from `tarc lib` on commit 03439aa: ngspice on build/extracted/tarc_fa_mirror_x1.spice as `signoff extract` wrote it, 182 runs in 40 CPU-s at tt, 182 runs in 43 CPU-s at ss.
+Figures from `tarc lib` on commit 0a5468c: ngspice on build/extracted/tarc_fa_mirror_x1.spice as `signoff extract` wrote it, 182 runs in 53 CPU-s at tt, 182 runs in 63 CPU-s at ss.
