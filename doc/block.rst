@@ -20,6 +20,11 @@ topology between them, all reading the same operand registers.
      - a quarter of tarc_cc_manch4 (two slices chained the same way) and one sg13g2_xor2_1 for the
        sum, S = P xor C, until tarc_sum4 exists
 
+The block also holds the footer tarc_sleep_ft_x4 (instance ``footer``). Its EN comes from a
+register of its own (``reg_en``, fed by the input ``sleep_n``), as the gated adder's will, and its
+VGND is a net that nothing else joins until a gated adder exists. Nothing reads the footer, so the
+Verilog marks it ``keep`` for synthesis and the floorplan hook marks it dont_touch for repair.
+
 ``tarc block`` runs OpenROAD-flow-scripts on ``block/config.mk`` in ``build/block``, with the
 tarc LEF, Liberty and GDS taken from ``build/``, then times each topology's worst
 register-to-register path in OpenSTA at tt and ss, with the kit's Liberty, ours and the flow's
@@ -47,8 +52,8 @@ The clock period is 10 ns, and every path meets it at ss.
 Results
 -------
 
-From ``tarc block`` on commit e313907, 8 cores, alone on the machine: 126 s wall and 2.88
-CPU-minutes in the flow.
+From ``tarc block`` in ``.ci/run`` on a clean clone of commit 4229f4f, 8 cores: 165 s wall and
+3.83 CPU-minutes in the flow.
 
 .. list-table::
    :header-rows: 1
@@ -60,50 +65,51 @@ CPU-minutes in the flow.
      - endpoint
    * - kit
      - tt
-     - 1.847
-     - 8.261
+     - 1.821
+     - 8.279
      - results[7].reg_s_kit
    * - mirror
      - tt
-     - 1.842
-     - 8.266
+     - 1.854
+     - 8.259
      - results[7].reg_s_mirror
    * - ripple
      - tt
-     - 1.898
-     - 8.221
+     - 1.902
+     - 8.211
      - results[7].reg_s_ripple
    * - manchester
      - tt
-     - 1.566
-     - 8.541
+     - 1.578
+     - 8.524
      - results[7].reg_s_manchester
    * - kit
      - ss
-     - 2.921
-     - 7.231
+     - 2.882
+     - 7.257
      - results[7].reg_s_kit
    * - mirror
      - ss
-     - 2.948
-     - 7.211
+     - 2.972
+     - 7.194
      - results[7].reg_s_mirror
    * - ripple
      - ss
-     - 3.025
-     - 7.148
+     - 3.037
+     - 7.127
      - results[7].reg_s_ripple
    * - manchester
      - ss
-     - 2.529
-     - 7.623
+     - 2.551
+     - 7.593
      - results[7].reg_s_manchester
 
-The arrival includes the clock network (0.37 ns at ss) and the operand register's clock to Q
-(0.42 to 0.46 ns at ss). From the register's Q to the result register's D at ss, the kit's adder
-takes 2.10 ns, tarc_fa_mirror_x1's 2.16 ns, the two tarc_cc_rca4 slices 2.20 ns and the Manchester
-adder 1.71 ns: 0.92 ns from A0 to the lower slice's CO, 0.61 ns from the upper slice's CI to C3 and
-0.18 ns in the sum cell (``tests/fixtures/sta_paths_ss.txt`` holds that run's ss report).
+The arrival includes the clock network and the operand register's clock to Q. In the earlier run on
+commit e313907, whose ss report ``tests/fixtures/sta_paths_ss.txt`` holds and whose arrivals were
+within 0.04 ns of these, the clock network took 0.37 ns and clock to Q 0.42 to 0.46 ns at ss. From
+the register's Q to the result register's D at ss, the kit's adder took 2.10 ns, tarc_fa_mirror_x1's
+2.16 ns, the two tarc_cc_rca4 slices 2.20 ns and the Manchester adder 1.71 ns: 0.92 ns from A0 to the
+lower slice's CO, 0.61 ns from the upper slice's CI to C3 and 0.18 ns in the sum cell.
 
 The first run with tarc_cc_manch4 stopped in detailed routing with no access point for its CI
 pin: the slice's own Metal2 came within a space of where the block's router lands Metal2 on the

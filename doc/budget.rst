@@ -10,53 +10,61 @@ test`` prints each stage's wall and CPU time (user plus system, children include
 
    * - stage
      - share
-     - measured, three cells
-     - measured before, two cells
+     - measured, first release
+     - measured before, three cells
    * - unit tests
      - 2
-     - 0.35 (17 s wall)
-     - 0.49
+     - 0.42 (22 s wall)
+     - 0.35
    * - netlist, build, extract
      - 2
-     - 0.73 (40 s wall)
-     - 0.12
+     - 0.72 (38 s wall)
+     - 0.73
    * - characterisation, both corners
      - 50
-     - 56.8 (449 s wall, 7,442 ngspice runs)
-     - 61.5
+     - 87.4 (706 s wall, 7,454 ngspice runs)
+     - 56.8
    * - tests of the built cells
      - 1
-     - 0.33 (19 s wall)
-     - not built then
-   * - leakage sweep and short add simulation
+     - 0.40 (23 s wall)
+     - 0.33
+   * - leakage sweep (and later the short add simulation)
      - 10
-     - not built yet
-     - not built yet
+     - 6.06 (83 s wall)
+     - not built then
    * - block
      - 5
-     - 2.98 (130 s wall)
-     - 3.2
+     - 3.84 (166 s wall)
+     - 2.98
    * - signoff run
      - 50
-     - 74.9 (644 s wall)
-     - 46.2
+     - 131.5 (1,072 s wall)
+     - 74.9
 
-The measured column comes from ``.ci/run`` on a clean clone of commit 4e044a0 with an empty HOME, on
-8 cores: 21 minutes 48 seconds wall and 136.2 CPU-minutes in all, which is over the budget. On
-2 cores it would take at least 68 minutes. The column before is from the same kind of run on commit
-259d29f (111.7 CPU-minutes), on a slower machine: its tarc_cc_rca4 took 3,358 CPU-s to characterise
-at both corners against 1,936 here, so the two columns are not a like-for-like growth.
+The first column comes from ``.ci/run`` on a clean clone of commit 4229f4f with an empty HOME, on
+8 cores: 35 minutes 20 seconds wall and 230.5 CPU-minutes in all, almost twice the budget. On
+2 cores it would take about two hours. The column before is from the same kind of run on commit
+4e044a0 (136.2 CPU-minutes) on another machine. The two are not a like-for-like growth: the same
+1,612 transients of tarc_cc_rca4 took 3,194 CPU-s at both corners here against 1,936 there, and
+signoff's arcs check on the same three logic cells took 1,014 s of wall time against 606 s, so
+this machine ran the same work about 1.6 to 1.7 times slower.
+
+What the first release added costs little: the footer's Liberty entry and bench take 2 CPU-s in
+``tarc lib``, ``tarc leak`` 3.2 CPU-minutes per corner, and signoff's footer and leak benches and
+the footer fault about a minute. The leakage states of ``tarc lib`` now run as one sweep per cell
+(``doc/power.rst``). That took the kit composites at tt from 234 CPU-s, in a ``tarc lib`` run on
+this machine before the change (with other runs sharing it), to 106 CPU-s in this CI run.
 
 Characterisation is the one large stage that the project controls. ``tarc lib`` reported, per
 corner, 182 runs for tarc_fa_mirror_x1, 1,612 for tarc_cc_rca4 and 1,368 for tarc_cc_manch4, which
-took 32 and 21 CPU-minutes at both corners together; the kit composites add 1,118 runs and 2.4
-CPU-minutes at tt. The planned repair of the characteriser's time step, reported at 0.67 times
-today's CPU per table run on 40 of tarc_cc_rca4's transients and not yet run here, would take the
-stage to roughly 40 CPU-minutes.
+took 1.7, 53.2 and 30.4 CPU-minutes at both corners together in the CI run above; the kit composites
+add 1,118 runs and 1.8 CPU-minutes at tt. The planned repair of the characteriser's time step,
+reported at 0.67 times today's CPU per table run on 40 of tarc_cc_rca4's transients and not yet run
+here, would take the stage to roughly 60 CPU-minutes on this machine.
 
-signoff's share grew most with tarc_cc_manch4: its logic check took 256 s and its arcs check 606 s
-of the stage's 644 s of wall time, and arcs on the Manchester slice alone took 37 CPU-minutes in a
-run of its own. That share is signoff's, so the project can only keep it from growing by the cells
+signoff's share grew most with tarc_cc_manch4. In the CI run above its logic check took 392 s and
+its arcs check 1,014 s of the stage's 1,072 s of wall time (checks run side by side); at 4e044a0,
+arcs on the Manchester slice alone took 37 CPU-minutes in a run of its own. That share is signoff's, so the project can only keep it from growing by the cells
 it adds. The P and G swap fault is planted in the layout alone, so signoff's lvs catches it in
 seconds; planted in the schematic as well, it needed a whole logic run (about 300 s on 8 cores).
 
