@@ -59,6 +59,16 @@ def cmd_leak(args):
     leak(project, args.names, args.corner, workers=args.jobs)
 
 
+def cmd_operands(args):
+    from .operands import mean_run, natural, write
+    seed = natural(args.seed, "seed")
+    count = natural(args.count, "count")
+    made = write(args.out_dir, seed, count)
+    random_mean, longcarry_mean = mean_run(made["random"]), mean_run(made["longcarry"])
+    print(f"mean longest propagate run: random {random_mean:.3f}, longcarry {longcarry_mean:.3f}, "
+          f"ratio {longcarry_mean / random_mean:.3f}")
+
+
 def parser():
     top = argparse.ArgumentParser(prog="tarc", description="Build, sign off and characterise the tarc cells.")
     top.add_argument("--version", action="version", version=f"tarc {__version__}")
@@ -99,6 +109,12 @@ def parser():
     sub.add_argument("--corner", required=True, help="a corner of the specification")
     sub.add_argument("--jobs", type=int, help="ngspice sessions at once (default: every core)")
     sub.set_defaults(run=cmd_leak)
+
+    sub = commands.add_parser("operands", help="random and long-carry operand lists for the adder simulations")
+    sub.add_argument("--seed", required=True, help="seed of both lists, a non-negative integer")
+    sub.add_argument("--count", required=True, help="operations in each list")
+    sub.add_argument("--out-dir", required=True, help="folder for operands_random.txt and operands_longcarry.txt")
+    sub.set_defaults(run=cmd_operands)
 
     sub = commands.add_parser("pex", help="extracted netlists through signoff extract")
     with_cells(sub)

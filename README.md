@@ -37,6 +37,7 @@ Tests (unit tests, then the whole rebuild, the tests of what it built, and `sign
 | `tarc lib [CELL ...] [--corner tt]` | `build/extracted/`, `schem/functions.toml`, `schem/composites.*` | `build/lib/*.lib`, `build/verilog/CELL.v`, `build/doc/CELL.md`, `build/composite/` |
 | `tarc lib --update-views` | the same | also `views/lib/`, `views/verilog/` and `doc/cells/` |
 | `tarc leak --states all --corner tt` (or `ss`) [NAME ...] | `build/extracted/`, `schem/topologies.spice` | `build/leak/CORNER.json` |
+| `tarc operands --seed 1 --count 200 --out-dir tests/cases` | nothing | `operands_random.txt` and `operands_longcarry.txt`, the operand lists of the add simulations |
 | `tarc block` | `block/`, `build/lef`, `build/lib`, `build/gds`, the kit | `build/block/` (ORFS), `build/block/paths.json` |
 | `make block-picture` | the last routed block | `build/tarc_add8.png` |
 
