@@ -45,3 +45,66 @@ Xhigh A4 A5 A6 A7 B4 B5 B6 B7 c4 S4 S5 S6 S7 CO VDD VSS ripple_add4
 Xlow A0 A1 A2 A3 B0 B1 B2 B3 CI S0 S1 S2 S3 c4 VDD VSS manchester_add4
 Xhigh A4 A5 A6 A7 B4 B5 B6 B7 c4 S4 S5 S6 S7 CO VDD VSS manchester_add4
 .ends
+
+* Operand driver and output load of tarc sim.
+.subckt sim_driver X A VDD VSS
+Xbuffer X A VDD VSS sg13g2_buf_1
+.ends
+
+.subckt sim_load A VDD VSS
+Xload y A VDD VSS sg13g2_inv_1
+.ends
+
+* Each 8-bit adder with its output loads, as tarc sim's deck has them, for the node capacitances
+* of the node-count estimate.
+.subckt study_kit A0 A1 A2 A3 A4 A5 A6 A7 B0 B1 B2 B3 B4 B5 B6 B7 CI S0 S1 S2 S3 S4 S5 S6 S7 CO VDD VSS
+Xadd A0 A1 A2 A3 A4 A5 A6 A7 B0 B1 B2 B3 B4 B5 B6 B7 CI S0 S1 S2 S3 S4 S5 S6 S7 CO VDD VSS kit_add8
+Xload0 S0 VDD VSS sim_load
+Xload1 S1 VDD VSS sim_load
+Xload2 S2 VDD VSS sim_load
+Xload3 S3 VDD VSS sim_load
+Xload4 S4 VDD VSS sim_load
+Xload5 S5 VDD VSS sim_load
+Xload6 S6 VDD VSS sim_load
+Xload7 S7 VDD VSS sim_load
+Xload8 CO VDD VSS sim_load
+.ends
+
+.subckt study_mirror A0 A1 A2 A3 A4 A5 A6 A7 B0 B1 B2 B3 B4 B5 B6 B7 CI S0 S1 S2 S3 S4 S5 S6 S7 CO VDD VSS
+Xadd A0 A1 A2 A3 A4 A5 A6 A7 B0 B1 B2 B3 B4 B5 B6 B7 CI S0 S1 S2 S3 S4 S5 S6 S7 CO VDD VSS mirror_add8
+Xload0 S0 VDD VSS sim_load
+Xload1 S1 VDD VSS sim_load
+Xload2 S2 VDD VSS sim_load
+Xload3 S3 VDD VSS sim_load
+Xload4 S4 VDD VSS sim_load
+Xload5 S5 VDD VSS sim_load
+Xload6 S6 VDD VSS sim_load
+Xload7 S7 VDD VSS sim_load
+Xload8 CO VDD VSS sim_load
+.ends
+
+.subckt study_ripple A0 A1 A2 A3 A4 A5 A6 A7 B0 B1 B2 B3 B4 B5 B6 B7 CI S0 S1 S2 S3 S4 S5 S6 S7 CO VDD VSS
+Xadd A0 A1 A2 A3 A4 A5 A6 A7 B0 B1 B2 B3 B4 B5 B6 B7 CI S0 S1 S2 S3 S4 S5 S6 S7 CO VDD VSS ripple_add8
+Xload0 S0 VDD VSS sim_load
+Xload1 S1 VDD VSS sim_load
+Xload2 S2 VDD VSS sim_load
+Xload3 S3 VDD VSS sim_load
+Xload4 S4 VDD VSS sim_load
+Xload5 S5 VDD VSS sim_load
+Xload6 S6 VDD VSS sim_load
+Xload7 S7 VDD VSS sim_load
+Xload8 CO VDD VSS sim_load
+.ends
+
+.subckt study_manchester A0 A1 A2 A3 A4 A5 A6 A7 B0 B1 B2 B3 B4 B5 B6 B7 CI S0 S1 S2 S3 S4 S5 S6 S7 CO VDD VSS
+Xadd A0 A1 A2 A3 A4 A5 A6 A7 B0 B1 B2 B3 B4 B5 B6 B7 CI S0 S1 S2 S3 S4 S5 S6 S7 CO VDD VSS manchester_add8
+Xload0 S0 VDD VSS sim_load
+Xload1 S1 VDD VSS sim_load
+Xload2 S2 VDD VSS sim_load
+Xload3 S3 VDD VSS sim_load
+Xload4 S4 VDD VSS sim_load
+Xload5 S5 VDD VSS sim_load
+Xload6 S6 VDD VSS sim_load
+Xload7 S7 VDD VSS sim_load
+Xload8 CO VDD VSS sim_load
+.ends

@@ -59,6 +59,12 @@ def cmd_leak(args):
     leak(project, args.names, args.corner, workers=args.jobs)
 
 
+def cmd_sim(args):
+    from .sim import sim
+    project = proj.root()
+    sim(project, args.topologies, args.corner, args.ops, args.n, workers=args.jobs)
+
+
 def cmd_operands(args):
     from .operands import mean_run, natural, write
     seed = natural(args.seed, "seed")
@@ -109,6 +115,14 @@ def parser():
     sub.add_argument("--corner", required=True, help="a corner of the specification")
     sub.add_argument("--jobs", type=int, help="ngspice sessions at once (default: every core)")
     sub.set_defaults(run=cmd_leak)
+
+    sub = commands.add_parser("sim", help="add simulations of the 8-bit topologies, build/sim/CORNER/*.json")
+    sub.add_argument("topologies", nargs="*", metavar="TOPOLOGY", help="default: every topology")
+    sub.add_argument("--corner", required=True, help="a corner of the specification (tt or ss)")
+    sub.add_argument("--ops", required=True, help="operand list: random or longcarry")
+    sub.add_argument("--n", required=True, help="operations from the list, 1 to 200")
+    sub.add_argument("--jobs", type=int, help="ngspice sessions at once (default: every core)")
+    sub.set_defaults(run=cmd_sim)
 
     sub = commands.add_parser("operands", help="random and long-carry operand lists for the adder simulations")
     sub.add_argument("--seed", required=True, help="seed of both lists, a non-negative integer")

@@ -1,0 +1,592 @@
+"""tarc sim: energy, transitions and add time of the 8-bit adders on their extracted netlists."""
+
+import json
+import math
+import os
+import re
+import resource
+import subprocess
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import TarcError, composite, study
+from .block import TOPOLOGIES
+from .corners import corners as project_corners
+from .leak import TOPOLOGY_NETLISTS
+from .nodecap import capacitances
+from .operands import read as read_operands
+from .project import build_dir, cells as library_cells
+from .spice import _lib_lines, ngspice
+from .tools import pdk_root, require
+
+BITS = 8
+LISTS = {"random": "operands_random.txt", "longcarry": "operands_longcarry.txt"}
+LISTED = 200            # operations in each list file
+INPUTS = [f"a{bit}" for bit in range(BITS)] + [f"b{bit}" for bit in range(BITS)] + ["ci"]
+OUTPUTS = [f"s{bit}" for bit in range(BITS)] + ["co"]
+CURRENTS = ["i(vvdd)", "i(vvdrive)", "i(vvcopy)"]
+WAVES = "waves.txt"
+
+# One period serves both corners, so tt and ss energies cover the same windows. Every run
+# reports its slowest settling and fails when a carry or sum node has not settled by the
+# end of a window.
+PERIOD = 10e-9          # s
+EDGE = 50e-12           # s, ramp of the ideal sources into the drivers
+SETTLE = 0.1            # share of a node's own swing within which it must end each window
+
+# With ngspice's defaults (trapezoidal, trtol 7) energies and delays moved by 5 % with the
+# maximum step. Gear at trtol 1 with steps up to 2 ns came within 2 % of gear at reltol 1e-4
+# with a 20 ps step on every figure (mirror at tt, kit, ripple and manchester at ss, five
+# operations each).
+OPTIONS = [".option method=gear trtol=1"]
+MAX_STEP = 2e-9         # s
+
+# Carry nodes, one per bit (the carry out of that bit), as the deck names them, each with
+# True where the node holds the carry inverted. Ripple and Manchester chains alternate
+# polarity inside their slices.
+CARRIES = {
+    "kit": [
+        ("xdut.xlow.xadder.c1", False), ("xdut.xlow.xadder.c2", False), ("xdut.xlow.xadder.c3", False),
+        ("xdut.c4", False),
+        ("xdut.xhigh.xadder.c1", False), ("xdut.xhigh.xadder.c2", False), ("xdut.xhigh.xadder.c3", False),
+        ("co", False),
+    ],
+    "mirror": [
+        ("xdut.xlow.c1", False), ("xdut.xlow.c2", False), ("xdut.xlow.c3", False),
+        ("xdut.c4", False),
+        ("xdut.xhigh.c1", False), ("xdut.xhigh.c2", False), ("xdut.xhigh.c3", False),
+        ("co", False),
+    ],
+    "ripple": [
+        ("xdut.xlow.xslice.c1b", True), ("xdut.xlow.xslice.c2", False),
+        ("xdut.xlow.xslice.c3b", True), ("xdut.xlow.xslice.c4", False),
+        ("xdut.xhigh.xslice.c1b", True), ("xdut.xhigh.xslice.c2", False),
+        ("xdut.xhigh.xslice.c3b", True), ("xdut.xhigh.xslice.c4", False),
+    ],
+    "manchester": [
+        ("xdut.xlow.xslice.n1", False), ("xdut.xlow.xslice.n2", False),
+        ("xdut.xlow.xslice.n3", True), ("xdut.xlow.xslice.n4", True),
+        ("xdut.xhigh.xslice.n1", False), ("xdut.xhigh.xslice.n2", False),
+        ("xdut.xhigh.xslice.n3", True), ("xdut.xhigh.xslice.n4", True),
+    ],
+}
+SUMS = [f"s{bit}" for bit in range(BITS)]
+
+# Full-propagate vectors (A, B, CI), each held for one period after the operations; the edge
+# into a marked vector is timed. They carry through all eight bits from CI and from bit 0's
+# generate, both ways, and turn the whole chain on from all zero and off again.
+PROPAGATE = [
+    ((0x00, 0x00, 0), False),
+    ((0xFF, 0x00, 0), False),
+    ((0xFF, 0x00, 1), True),
+    ((0xFF, 0x00, 0), True),
+    ((0xFF, 0x01, 0), True),
+    ((0xFF, 0x00, 0), True),
+    ((0x00, 0xFF, 0), False),
+    ((0x00, 0xFF, 1), True),
+    ((0x00, 0xFF, 0), True),
+    ((0x01, 0xFF, 0), True),
+    ((0x00, 0xFF, 0), True),
+    ((0x00, 0x00, 0), False),
+    ((0xFF, 0x01, 0), True),
+    ((0x00, 0x00, 0), True),
+]
+
+
+@dataclass
+class Deck:
+    label: str
+    topology: str
+    corner: object
+    ops: str
+    seed: int
+    operations: list       # (A, B, CI), the warm-up operation first
+    netlists: list         # the topology's, the driver's and the load's
+    loaded: Path           # the topology with its loads, for the node capacitances
+    models: list
+    folder: Path
+    pdk_root: str
+
+    @property
+    def count(self):
+        return len(self.operations) - 1
+
+
+# logic
+
+def logic(a, b, carry_in):
+    """Carries out of every bit and the sums of an 8-bit add."""
+    carries, sums = [], []
+    carry = carry_in
+    for bit in range(BITS):
+        x, y = a >> bit & 1, b >> bit & 1
+        sums.append(x ^ y ^ carry)
+        carry = (x & y) | (carry & (x ^ y))
+        carries.append(carry)
+    return carries, sums
+
+
+def inputs_of(operation):
+    a, b, carry = operation
+    state = {f"a{bit}": a >> bit & 1 for bit in range(BITS)}
+    state.update({f"b{bit}": b >> bit & 1 for bit in range(BITS)})
+    state["ci"] = carry
+    return state
+
+
+def outputs_of(operation):
+    carries, sums = logic(*operation)
+    return {**dict(zip(SUMS, sums)), "co": carries[-1]}
+
+
+def expected(topology, operation):
+    """The level (0 or 1) at which every carry and sum node settles in an operation."""
+    carries, _ = logic(*operation)
+    found = {node: carry ^ inverted for (node, inverted), carry in zip(CARRIES[topology], carries)}
+    found.update({node: level for node, level in outputs_of(operation).items() if node in SUMS})
+    return found
+
+
+def nodes(topology):
+    """The topology's carry nodes, then its sum nodes."""
+    return [node for node, _ in CARRIES[topology]] + SUMS
+
+
+# netlists
+
+def _blocks(paths):
+    """Nets and instances of every .subckt in the files: {name: (nets, {instance: model})}."""
+    blocks = {}
+    for path in paths:
+        try:
+            text = Path(path).read_text()
+        except FileNotFoundError:
+            raise TarcError(f"{path} is missing") from None
+        text = re.sub(r"\n\+", " ", text)
+        for match in re.finditer(r"^\.subckt\s+(\S+)([^\n]*)\n(.*?)^\.ends", text, re.M | re.S | re.I):
+            nets = {word.lower() for word in match.group(2).split() if "=" not in word}
+            instances = {}
+            for line in match.group(3).splitlines():
+                words = [word.lower() for word in line.split() if "=" not in word]
+                if not words or words[0][0] in "*.":
+                    continue
+                if words[0][0] == "x":
+                    instances[words[0]] = words[-1]
+                    nets.update(words[1:-1])
+                else:
+                    nets.update(words[1:5 if words[0][0] == "m" else 3])
+            blocks[match.group(1).lower()] = (nets, instances)
+    return blocks
+
+
+def included(path):
+    """A netlist file and the files that it includes."""
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise TarcError(f"{path} is missing") from None
+    return [Path(path)] + [Path(word) for word in re.findall(r"^\.include\s+(\S+)", text, re.M | re.I)]
+
+
+def missing_nodes(topology, netlist):
+    """Nodes of the table that the topology's netlist does not hold, followed down from xdut."""
+    blocks = _blocks(included(netlist))
+    absent = []
+    for node in nodes(topology):
+        *path, net = node.split(".")
+        if not path:
+            if net not in OUTPUTS:
+                absent.append(node)
+            continue
+        model = f"{topology}_add{BITS}" if path[0] == "xdut" else None
+        for instance in path[1:]:
+            model = blocks.get(model, (set(), {}))[1].get(instance)
+        if model not in blocks or net not in blocks[model][0]:
+            absent.append(node)
+    return absent
+
+
+# deck
+
+def timeline(plan):
+    """The input states of the run: the operations, then the full-propagate vectors."""
+    return [inputs_of(operation) for operation in plan.operations] + [inputs_of(vector) for vector, _ in PROPAGATE]
+
+
+def pwl(net, states, vdd):
+    """Points of a net's source: each state's level from the start of its period, after a ramp."""
+    points = [(0.0, states[0][net] * vdd)]
+    for index, state in enumerate(states[1:], start=1):
+        level = state[net] * vdd
+        if level != points[-1][1]:
+            points += [(index * PERIOD, points[-1][1]), (index * PERIOD + EDGE, level)]
+    return points + [((len(states) + 1) * PERIOD, points[-1][1])]
+
+
+def columns(topology):
+    return CURRENTS + [f"v({net})" for net in INPUTS + OUTPUTS] + [
+        f"v({node})" for node in nodes(topology) if node not in OUTPUTS]
+
+
+def deck(plan):
+    vdd = plan.corner.vdd
+    cell = f"{plan.topology}_add{BITS}"
+    states = timeline(plan)
+    lines = [f"* tarc sim: {cell} at {plan.corner.name}, {plan.count} {plan.ops} operations"]
+    lines += list(plan.models) + OPTIONS
+    lines += [f".include {path}" for path in plan.netlists]
+    lines.append(f"xdut {' '.join(INPUTS + OUTPUTS)} vdd vss {cell}")
+
+    # supplies
+    lines += [f"vvdd vdd 0 {vdd:g}", f"vvdrive vdrive 0 {vdd:g}", f"vvcopy vcopy 0 {vdd:g}",
+              f"vvload vload 0 {vdd:g}", "vvss vss 0 0"]
+
+    # drivers, their unloaded copies and the loads
+    for net in INPUTS:
+        points = " ".join(f"{time:.6g} {level:g}" for time, level in pwl(net, states, vdd))
+        lines.append(f"v{net}_in {net}_in 0 pwl({points})")
+        lines.append(f"xdrive_{net} {net} {net}_in vdrive vss sim_driver")
+        lines.append(f"xcopy_{net} {net}_copy {net}_in vcopy vss sim_driver")
+    for net in OUTPUTS:
+        lines.append(f"xload_{net} {net} vload vss sim_load")
+
+    saved = " ".join(columns(plan.topology))
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"save {saved}",
+              f"tran {EDGE / 5:.6g} {stop(len(states)):.6g} 0 {MAX_STEP:.6g}",
+              f"wrdata {WAVES} {saved}", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def stop(count):
+    """End of a run of count states, a little after the last window, because the last time
+    point can fall a rounding error short of the stop time."""
+    return count * PERIOD + PERIOD / 100
+
+
+# waveforms
+
+def read_waves(path, names, label):
+    """Times and {column: values} of a wrdata table; a missing, short, garbled or foreign table fails."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise TarcError(f"{label}: ngspice wrote no {path.name}; see {path.parent}") from None
+    header = lines[0].split() if lines else []
+    if header != ["time"] + list(names):
+        absent = [name for name in names if name not in header[1:]]
+        if absent:
+            raise TarcError(f"{label}: {path.name} has no column {absent[0]}")
+        raise TarcError(f"{label}: {path.name} does not have exactly the columns time {' '.join(names)}")
+    times, values = [], [[] for _ in names]
+    for number, line in enumerate(lines[1:], start=2):
+        try:
+            row = [float(word) for word in line.split()]
+        except ValueError:
+            row = []
+        if len(row) != len(names) + 1 or not all(math.isfinite(value) for value in row):
+            raise TarcError(f"{label}: {path.name}:{number} is not a row of {len(names) + 1} finite numbers")
+        times.append(row[0])
+        for column, value in zip(values, row[1:]):
+            column.append(value)
+    if len(times) < 2 or any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise TarcError(f"{label}: the times in {path.name} do not rise")
+    return times, dict(zip(names, values))
+
+
+def crossings(times, values, level, start, end):
+    """Moments from start to end at which the waveform crosses level, by linear interpolation."""
+    found = []
+    for index in range(1, len(times)):
+        t0, t1 = times[index - 1], times[index]
+        if t1 < start or t0 > end:
+            continue
+        v0, v1 = values[index - 1], values[index]
+        if (v0 < level) != (v1 < level):
+            moment = t0 + (level - v0) / (v1 - v0) * (t1 - t0)
+            if start <= moment <= end:
+                found.append(moment)
+    return found
+
+
+# figures
+
+def settled_levels(label, node, times, values, ends):
+    """A node's settled low and high, read at the window ends [(moment, 0 or 1)].
+
+    The node must end every window on the side of the level that it should hold, and within
+    SETTLE of its swing of the farthest level at which it ends on that side."""
+    bounds = {}
+    for level in (0, 1):
+        moments = [moment for moment, wanted in ends if wanted == level]
+        if not moments:
+            raise TarcError(f"{label}: {node} never ends a window {'high' if level else 'low'}, so it has no swing")
+        bounds[level] = study.settled(times, values, moments, f"{label}: {node}")
+    low, high = bounds[0][0], bounds[1][1]
+    if not bounds[0][1] < bounds[1][0]:
+        raise TarcError(f"{label}: {node} ends a window low at {bounds[0][1]:.3f} V and another high at "
+                        f"{bounds[1][0]:.3f} V, so it does not follow its logic")
+    limit = SETTLE * (high - low)
+    for level, target in ((0, low), (1, high)):
+        if abs(bounds[level][1 - level] - target) <= limit:
+            continue
+        moment, reading = max(((moment, study.at(times, values, moment)) for moment, wanted in ends if wanted == level),
+                              key=lambda entry: abs(entry[1] - target))
+        raise TarcError(f"{label}: {node} ends the window at {moment * 1e9:.4g} ns at {reading:.3f} V, more than "
+                        f"{SETTLE:.0%} of its swing from its settled {'high' if level else 'low'} {target:.3f} V, "
+                        f"so it has not settled within {PERIOD * 1e9:g} ns")
+    return low, high
+
+
+def settling(times, values, swing, windows):
+    """The longest time from a window's start until the node stays within SETTLE of its swing of
+    where it ends that window."""
+    longest = 0.0
+    index = 0
+    for start, end in windows:
+        final = study.at(times, values, end)
+        last = start
+        while index < len(times) and times[index] <= end:
+            if times[index] >= start and abs(values[index] - final) > SETTLE * swing:
+                last = times[index]
+            index += 1
+        longest = max(longest, last - start)
+    return longest
+
+
+def add_times(label, times, waves, vdd, first):
+    """Delay of every timed vector, from the first moving input's 50 % point to the last 50 %
+    crossing of any sum or the carry-out in its period; the vectors start at state first."""
+    half = vdd / 2
+    results = []
+    for index in range(1, len(PROPAGATE)):
+        (before, _), (after, timed) = PROPAGATE[index - 1], PROPAGATE[index]
+        if not timed:
+            continue
+        start, end = (first + index) * PERIOD, (first + index + 1) * PERIOD
+        name = "A={:02x} B={:02x} CI={} to A={:02x} B={:02x} CI={}".format(*before, *after)
+        old, new = inputs_of(before), inputs_of(after)
+        moving = [net for net in INPUTS if old[net] != new[net]]
+        applied = []
+        for net in moving:
+            found = crossings(times, waves[f"v({net})"], half, start, end)
+            if not found:
+                raise TarcError(f"{label}: input {net} never crosses {half:.3f} V in {name}")
+            applied.append(found[0])
+        changed = [net for net in OUTPUTS if outputs_of(before)[net] != outputs_of(after)[net]]
+        last, output = None, None
+        for net in OUTPUTS:
+            found = crossings(times, waves[f"v({net})"], half, start, end)
+            if net in changed and not found:
+                raise TarcError(f"{label}: {net} never crosses {half:.3f} V in {name}")
+            if found and (last is None or found[-1] > last):
+                last, output = found[-1], net
+        if last is None:
+            raise TarcError(f"{label}: no sum or carry-out crosses {half:.3f} V in {name}")
+        results.append({"vector": name, "inputs": moving, "output": output,
+                        "delay_ns": (last - min(applied)) * 1e9})
+    return results
+
+
+def figures(plan, times, waves):
+    """Every figure of one deck from its waveforms."""
+    label, vdd, count = plan.label, plan.corner.vdd, plan.count
+    first = len(plan.operations)
+    vectors = [vector for vector, _ in PROPAGATE]
+    edges = [index * PERIOD for index in range(1, first + 1)]
+
+    # energies per add
+    topology = study.charges(times, waves["i(vvdd)"], edges, f"{label}: VDD")
+    drivers = study.charges(times, waves["i(vvdrive)"], edges, f"{label}: drivers' supply")
+    copies = study.charges(times, waves["i(vvcopy)"], edges, f"{label}: unloaded drivers' supply")
+    energies = [charge * vdd * 1e15 for charge in topology]
+    inputs = [(loaded - unloaded) * vdd * 1e15 for loaded, unloaded in zip(drivers, copies)]
+
+    # settled levels, settling and transitions
+    states = plan.operations + vectors
+    windows = [(index * PERIOD, (index + 1) * PERIOD) for index in range(len(states))]
+    span = [index for index, moment in enumerate(times) if edges[0] <= moment <= edges[-1]]
+    inverted = dict(CARRIES[plan.topology])
+    table = []
+    slowest = (0.0, None)
+    for node in nodes(plan.topology):
+        values = waves[f"v({node})"]
+        ends = [(end, expected(plan.topology, state)[node]) for (_, end), state in zip(windows, states)]
+        low, high = settled_levels(label, node, times, values, ends)
+        moves = study.transitions([values[index] for index in span], low, high)
+        table.append({"node": node, "kind": "carry" if node in inverted else "sum",
+                      "inverted": inverted.get(node, False), "transitions": moves, "per_add": moves / count,
+                      "low_v": low, "high_v": high})
+        slowest = max(slowest, (settling(times, values, high - low, windows), node), key=lambda entry: entry[0])
+
+    # add time
+    delays = add_times(label, times, waves, vdd, first)
+    worst = max(delays, key=lambda entry: entry["delay_ns"])
+    energy = sum(energies) / count
+
+    def mean(kind):
+        chosen = [row["per_add"] for row in table if row["kind"] == kind]
+        return sum(chosen) / len(chosen)
+
+    return {
+        "energy_per_add_fj": energy,
+        "input_energy_fj": sum(inputs) / count,
+        "add_time_ns": worst["delay_ns"],
+        "add_time_vector": worst["vector"],
+        "edp_fj_ns": energy * worst["delay_ns"],
+        "transitions_per_add": {"carry": mean("carry"), "sum": mean("sum")},
+        "settling_ns": slowest[0] * 1e9,
+        "settling_node": slowest[1],
+        "nodes": table,
+        "add_times": delays,
+        "energies_fj": energies,
+        "input_energies_fj": inputs,
+    }
+
+
+# running
+
+def capacitance_name(node):
+    """A deck's node as it is named inside study_TOPOLOGY, whose adder is the instance xadd."""
+    return "xdut.xadd." + node[len("xdut."):] if node.startswith("xdut.") else node.upper()
+
+
+def estimate(plan, result):
+    """The node-count estimate: each node's transitions per add times its whole capacitance, VDD
+    and its own swing, over two, summed over the carry and sum nodes; the capacitances come from
+    tarc/nodecap.py with every input low, where no pass switch joins two nodes."""
+    rows = result["nodes"]
+    ports = [net.upper() for net in INPUTS + OUTPUTS] + ["VDD", "VSS"]
+    state = {net.upper(): 0 for net in INPUTS}
+    names = [capacitance_name(row["node"]) for row in rows]
+    found = capacitances(plan.loaded, f"study_{plan.topology}", ports, names, plan.corner, state, plan.pdk_root,
+                         Path(plan.folder) / "capacitance")
+    vdd = plan.corner.vdd
+    total = 0.0
+    for row, name in zip(rows, names):
+        row["capacitance_ff"] = found[name] * 1e15
+        row["estimate_fj"] = row["per_add"] * found[name] * vdd * (row["high_v"] - row["low_v"]) / 2 * 1e15
+        total += row["estimate_fj"]
+    return total
+
+
+def simulate(plan):
+    """Run one deck in its own folder; its figures and CPU seconds."""
+    folder = Path(plan.folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / WAVES).unlink(missing_ok=True)
+    _, cpu = ngspice(folder, deck(plan), plan.pdk_root, plan.label)
+    times, waves = read_waves(folder / WAVES, columns(plan.topology), plan.label)
+    result = figures(plan, times, waves)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result["estimate_fj"] = estimate(plan, result)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spent = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return {**result, "cpu_s": cpu + spent}
+
+
+def commit(project):
+    """The short commit, with + when the work tree has local changes."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=project, capture_output=True,
+                              text=True, check=True).stdout.strip()
+        changes = subprocess.run(["git", "status", "--porcelain"], cwd=project, capture_output=True,
+                                 text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unversioned"
+    return head + ("+" if changes else "")
+
+
+def count_of(text):
+    if not re.fullmatch(r"[0-9]+", str(text)) or not 1 <= int(text) <= LISTED:
+        raise TarcError(f"--n takes a whole number from 1 to {LISTED}, not {text!r}")
+    return int(text)
+
+
+def plans(project, root, topologies, corner_name, ops, count):
+    """One deck per topology, with its netlists written and its node table checked."""
+    count = count_of(count)
+    if ops not in LISTS:
+        raise TarcError(f"--ops takes {' or '.join(LISTS)}, not {ops!r}")
+    unknown = [name for name in topologies if name not in CARRIES]
+    if unknown:
+        raise TarcError(f"not a topology: {', '.join(unknown)} (known: {', '.join(CARRIES)})")
+    corner = next((corner for corner in project_corners(project) if corner.name == corner_name), None)
+    if corner is None:
+        raise TarcError(f"no corner named {corner_name} in the specification")
+    operations, seed = read_operands(project / "tests" / "cases" / LISTS[ops], LISTED)
+
+    sources = (TOPOLOGY_NETLISTS, composite.NETLISTS)
+    ours = library_cells(project)
+    helpers = [composite.netlist(project, root, name, sources=sources, ours=ours)[0]
+               for name in ("sim_driver", "sim_load")]
+    models = _lib_lines(root, corner) + [f".temp {corner.temp:g}"]
+    made = []
+    for topology in topologies or [name for name in TOPOLOGIES if name in CARRIES]:
+        netlist, _ = composite.netlist(project, root, f"{topology}_add{BITS}", sources=sources, ours=ours)
+        absent = missing_nodes(topology, netlist)
+        if absent:
+            raise TarcError(f"{topology}: {netlist} has no node {', '.join(absent)} of the node table")
+        loaded, _ = composite.netlist(project, root, f"study_{topology}", sources=sources, ours=ours)
+        made.append(Deck(label=f"{topology} {corner.name} {ops}", topology=topology, corner=corner, ops=ops,
+                         seed=seed, operations=[(0, 0, 0)] + operations[:count], netlists=[netlist] + helpers,
+                         loaded=loaded, models=models, folder=project / "build" / "sim" / "runs" / corner.name / ops / topology,
+                         pdk_root=root))
+    return made
+
+
+def record(plan, result, revision):
+    return {"topology": plan.topology, "cell": f"{plan.topology}_add{BITS}", "corner": plan.corner.name,
+            "vdd": plan.corner.vdd, "temp": plan.corner.temp, "ops": plan.ops, "seed": plan.seed,
+            "operations": plan.count, "period_ns": PERIOD * 1e9, "edge_ps": EDGE * 1e12, "commit": revision,
+            **result}
+
+
+def show(plan, result):
+    print(f"sim {plan.label} n={plan.count}: {result['energy_per_add_fj']:.2f} fJ per add, "
+          f"add time {result['add_time_ns']:.3f} ns, {result['cpu_s']:.1f} CPU-s", flush=True)
+    print(f"  node-count estimate {result['estimate_fj']:.2f} fJ per add, over the carry and sum nodes")
+    print(f"  input energy {result['input_energy_fj']:.2f} fJ per add, energy-delay {result['edp_fj_ns']:.1f} fJ ns, "
+          f"settled within {result['settling_ns']:.2f} ns ({result['settling_node']})")
+    for row in result["nodes"]:
+        low, high = (round(row[key], 3) + 0.0 for key in ("low_v", "high_v"))
+        print(f"  {row['kind']:5} {row['node']:24} {row['per_add']:5.2f} per add, settled {low:.3f} V and {high:.3f} V, "
+              f"{row['capacitance_ff']:.2f} fF")
+    means = result["transitions_per_add"]
+    print(f"  mean  carry {means['carry']:.3f}, sum {means['sum']:.3f} per add", flush=True)
+
+
+def sim(project, topologies, corner_name, ops, count, workers=None):
+    """Run the decks in the process pool and write build/sim/CORNER/TOPOLOGY_OPS.json for each."""
+    require("ngspice")
+    root = pdk_root()
+    if workers is not None and workers < 1:
+        raise TarcError(f"--jobs takes a positive number, not {workers}")
+    chosen = plans(project, root, topologies, corner_name, ops, count)
+    workers = workers or os.cpu_count() or 1
+    revision = commit(project)
+    folder = build_dir(project, "sim", chosen[0].corner.name)
+    paths = {plan.topology: folder / f"{plan.topology}_{plan.ops}.json" for plan in chosen}
+    for path in paths.values():
+        path.unlink(missing_ok=True)
+
+    failures = []
+    spent = 0.0
+    with ProcessPoolExecutor(max_workers=min(workers, len(chosen))) as executor:
+        futures = {executor.submit(simulate, plan): plan for plan in chosen}
+        for future in as_completed(futures):
+            plan = futures[future]
+            try:
+                result = future.result()
+            except TarcError as error:
+                print(f"sim {plan.label}: failed", flush=True)
+                failures.append(str(error))
+                continue
+            paths[plan.topology].write_text(json.dumps(record(plan, result, revision), indent=1) + "\n")
+            show(plan, result)
+            spent += result["cpu_s"]
+    print(f"sim {chosen[0].corner.name} {ops}: {len(chosen) - len(failures)} of {len(chosen)} decks, "
+          f"{spent:.1f} CPU-s, build/sim/{chosen[0].corner.name}/TOPOLOGY_{ops}.json")
+    if failures:
+        raise TarcError("; ".join(failures))
