@@ -9,11 +9,11 @@ CONFIG := signoff/tarc.toml
 
 stage = TIMEFORMAT="stage $(1): %R s wall, %U s user, %S s system"; time { $(2); }
 
-.PHONY: all test unit built netlist build extract lib leak block block-picture signoff pending views clean
+.PHONY: all test unit built netlist build extract lib leak study block block-picture signoff pending views clean
 
-all: leak signoff pending
+all: leak study signoff pending
 
-test: unit built leak signoff pending
+test: unit built leak study signoff pending
 
 unit:
 	@$(call stage,unit,$(PYTHON) -m pytest -q tests --ignore=tests/built)
@@ -37,6 +37,12 @@ lib: extract
 # Leakage of every input state of each cell and 4-bit topology, at both corners.
 leak: extract
 	@$(call stage,leak,$(TARC) leak --states all --corner tt && $(TARC) leak --states all --corner ss)
+
+# The study's short run: 20 operations of each list at tt, and the report from it. The full
+# report, out/compare.md, comes from runs of all 200 at tt and ss.
+study: leak
+	@$(call stage,study,$(TARC) sim --corner tt --ops random --n 20 && $(TARC) sim --corner tt --ops longcarry --n 20 \
+		&& $(TARC) compare --corner tt > build/compare.md)
 
 block: lib
 	@$(call stage,block,$(TARC) block)

@@ -28,9 +28,13 @@ test`` prints each stage's wall and CPU time (user plus system, children include
      - 1
      - 0.40 (23 s wall)
      - 0.33
-   * - leakage sweep (and later the short add simulation)
-     - 10
+   * - leakage sweep
+     - 10, with the short study
      - 6.06 (83 s wall)
+     - not built then
+   * - short study: 20 operations of each list at tt
+     - with the leakage sweep
+     - 10.7 (186 s wall), measured apart
      - not built then
    * - block
      - 5
@@ -48,6 +52,11 @@ The first column comes from ``.ci/run`` on a clean clone of commit 4229f4f with 
 1,612 transients of tarc_cc_rca4 took 3,194 CPU-s at both corners here against 1,936 there, and
 signoff's arcs check on the same three logic cells took 1,014 s of wall time against 606 s, so
 this machine ran the same work about 1.6 to 1.7 times slower.
+
+The short study came after that run. Its figure is the same commands as ``make study`` (two ``tarc
+sim`` runs and ``tarc compare``) on commit 90fe8e0, on the same machine with nothing else running:
+8 decks of about 80 CPU-s each, node capacitances included. With it, CI comes to about 241
+CPU-minutes on this machine.
 
 What the first release added costs little: the footer's Liberty entry and bench take 2 CPU-s in
 ``tarc lib``, ``tarc leak`` 3.2 CPU-minutes per corner, and signoff's footer and leak benches and

@@ -109,7 +109,8 @@ row says which part of the library brings it, and ``signoff/pending`` holds a ro
        the pool.
      - ``tarc leak`` composes each topology's 8-bit worst and least from its 4-bit table and checks
        them by direct operating points (unit tests in both orders and just past the 5 % band; the
-       four topologies agreed within 0.001 % at tt). The add decks wait for ``tarc sim``.
+       four topologies agreed within 0.001 % at tt). ``tarc sim`` runs one deck per topology in the
+       pool, and CI prints the study's stage time.
    * - R10
      - medium
      - ``.op`` leakage of 13.8 nA against a transient tail of 219 nA at 1 us and 36 nA at 10 us; a
@@ -126,13 +127,16 @@ row says which part of the library brings it, and ``signoff/pending`` holds a ro
        counted by a fixed VDD/2 band with hysteresis.
      - A transition is a move of more than half of the node's own settled swing, with the settled
        levels printed, and the add period lets every node settle at ss.
-     - Not built yet: a unit test with a 0.6 VDD pulse and a glitch just under half the swing.
+     - ``tests/test_study.py`` (a 0.6 VDD pulse on a node that settles at 0 and 0.6 VDD, glitches
+       just either side of half the swing); ``tarc sim`` fails a deck in which a node has not settled
+       by the end of its window, and prints each node's settled levels.
    * - R12
      - medium
      - A node-count estimate from gate and wiring capacitance alone is 38 to 44 % low on a
        Manchester node (4.55 fF of junction) and about 17 % low on a mirror-adder carry node.
      - Node load is the whole capacitance, junction included.
-     - Not built yet: one Manchester node against the charge of a 0 to VDD ramp, within 10 %.
+     - ``tests/built/test_nodecap_built.py``: the chain node n1 of tarc_cc_manch4 read 8.60 fF by
+       ``tarc/nodecap.py`` and 8.61 fF from 0 to VDD ramps extrapolated to zero length, within 10 %.
    * - S1
      - high
      - The exhaustive bench's 95 % bar passes a slice that cannot carry through four bits: in
@@ -275,7 +279,9 @@ build; its dynamic half, S2 and S3 concern parts that do not exist yet, so no si
 them. Each is held as a rule in the description above and as a row of ``signoff/pending``.
 
 R3, R5 and R10 are covered. R4 is covered by its unit test, by the pair of runs on tarc_cc_manch4 and
-by signoff arcs on all three cells. R2 and R7 are covered for the slice as drawn; their add-time
-halves wait for ``tarc sim``, and R2's leakage half is the sweep of tarc_cc_manch4 in ``tarc leak``.
-R1's checks and R9's composition are built, and wait for the gated slice and ``tarc sim``. Every
+by signoff arcs on all three cells. R2 and R7 are covered for the slice as drawn, and R2's leakage
+half is the sweep of tarc_cc_manch4 in ``tarc leak``. ``tarc sim`` now gives each topology's add
+time (``out/compare.md``), but R7's check of a Liberty sum against it within 10 % is not written
+yet; ``tests/built/test_manch4.py`` still makes that check against a direct simulation of its own.
+R1's checks are built and wait for the gated slice; R9, R11 and R12 are covered. Every
 other row waits for the part named in its last column.

@@ -75,6 +75,13 @@ def cmd_operands(args):
           f"ratio {longcarry_mean / random_mean:.3f}")
 
 
+def cmd_compare(args):
+    from .compare import compare
+    from .tools import pdk_root
+    project = proj.root()
+    compare(project, pdk_root(), [args.corner] if args.corner else None)
+
+
 def parser():
     top = argparse.ArgumentParser(prog="tarc", description="Build, sign off and characterise the tarc cells.")
     top.add_argument("--version", action="version", version=f"tarc {__version__}")
@@ -130,6 +137,10 @@ def parser():
     sub.add_argument("--out-dir", required=True, help="folder for operands_random.txt and operands_longcarry.txt")
     sub.set_defaults(run=cmd_operands)
 
+    sub = commands.add_parser("compare", help="the study's report in Markdown, from tarc sim and tarc leak")
+    sub.add_argument("--corner", help="one corner of the specification only")
+    sub.set_defaults(run=cmd_compare)
+
     sub = commands.add_parser("pex", help="extracted netlists through signoff extract")
     with_cells(sub)
     sub.add_argument("--tool", choices=["magic", "klayout-pex"], default="magic")
@@ -145,7 +156,8 @@ def main(argv=None):
     except TarcError as error:
         print(f"tarc {args.command}: error: {error}", file=sys.stderr)
         return 1
-    print(f"tarc {args.command}: {time.monotonic() - start:.1f} s wall")
+    # on stderr, so that a command's own output (tarc compare's report) can be redirected whole
+    print(f"tarc {args.command}: {time.monotonic() - start:.1f} s wall", file=sys.stderr)
     return code or 0
 
 

@@ -1,5 +1,6 @@
 """Kit composites: the figures that a cell's datasheet is set against."""
 
+import os
 import re
 import subprocess
 from dataclasses import replace
@@ -89,7 +90,11 @@ def netlist(project, pdk_root, name, sources=(NETLISTS,), ours=()):
     lines = [f"* {name}: from {' and '.join(str(source) for source in sources)}, written by tarc"]
     lines += [f".include {extracted / cell}.spice" for cell in sorted(set(cells))]
     lines += [blocks[block] for block in order]
-    path.write_text("\n".join(lines) + "\n")
+    # Written aside and moved into place, so that a run of another command that reads it at
+    # the same time sees the whole file.
+    scratch = path.with_name(f"{path.name}.{os.getpid()}")
+    scratch.write_text("\n".join(lines) + "\n")
+    os.replace(scratch, path)
     return path, kit_area(pdk_root, [cell for cell in cells if cell in kit_cells])
 
 

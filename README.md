@@ -21,7 +21,7 @@ Main job (rebuild every cell from source and sign off):
 
     python3 -m pip install -e . && make all
 
-Tests (unit tests, then the whole rebuild, the tests of what it built, and `signoff run`):
+Tests (unit tests, then the whole rebuild, the tests of what it built, the leakage sweep, a short run of the study, and `signoff run`):
 
     python3 -m pip install -e '.[test]' && make test
 
@@ -38,6 +38,8 @@ Tests (unit tests, then the whole rebuild, the tests of what it built, and `sign
 | `tarc lib --update-views` | the same | also `views/lib/`, `views/verilog/` and `doc/cells/` |
 | `tarc leak --states all --corner tt` (or `ss`) [NAME ...] | `build/extracted/`, `schem/topologies.spice` | `build/leak/CORNER.json` |
 | `tarc operands --seed 1 --count 200 --out-dir tests/cases` | nothing | `operands_random.txt` and `operands_longcarry.txt`, the operand lists of the add simulations |
+| `tarc sim --corner tt --ops random --n 200` [TOPOLOGY ...] | `build/extracted/`, `schem/topologies.spice`, the operand lists | `build/sim/CORNER/TOPOLOGY_OPS.json` |
+| `tarc compare [--corner tt] > out/compare.md` | `build/sim/`, `build/leak/`, `build/lef/`, the kit's LEF | the study's report in Markdown, on stdout |
 | `tarc block` | `block/`, `build/lef`, `build/lib`, `build/gds`, the kit | `build/block/` (ORFS), `build/block/paths.json` |
 | `make block-picture` | the last routed block | `build/tarc_add8.png` |
 
@@ -61,7 +63,8 @@ never does, so signoff's rebuilt check catches a committed view that no longer m
 | `block/` | tarc_add8: structural Verilog, ORFS `config.mk`, SDC, floorplan and track hooks, the OpenSTA script |
 | `views/` | committed LEF, Liberty (tt and ss) and Verilog, written only by an explicit `--update-views` |
 | `signoff/` | `tarc.toml`, the locked `tarc.limits.toml` and `pending` |
-| `doc/` | the template, characterisation, power gating and leakage, the block, the review table, the CI budget, and one generated datasheet per cell in `cells/` |
+| `out/` | `compare.md`, the study's report from a full run |
+| `doc/` | the template, characterisation, power gating and leakage, the study, the block, the review table, the CI budget, and one generated datasheet per cell in `cells/` |
 | `tests/` | pytest suites; `cases/` for inputs we write, `fixtures/` for files from elsewhere, `faults/` for planted patches, `built/` for tests that read the rebuilt extraction and Liberty (`make built`) |
 
 Nothing under `build/` is committed.
