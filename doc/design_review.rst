@@ -274,6 +274,25 @@ row says which part of the library brings it, and ``signoff/pending`` holds a ro
      - tarc_sleep_ft_x4 has all four fingers in the lower row and leaves the upper row empty.
      - signoff drc, lvs, lef and abutment on the cell, and the footer bench's four rows.
 
+   * - B10
+     - medium
+     - A node's capacitance from ``.ac`` at five biases read 11.2 fF on the Manchester chain node n1,
+       where a ramp read 8.6 fF: the load inverter's Miller peak (21 fF at 0.6 V) is a few tens of
+       millivolts wide, and one bias landed on it.
+     - ``tarc/nodecap.py`` takes the charge of a forced ramp up and back down, in which the
+       driver's current cancels, with every input low so that no pass switch joins two nodes.
+     - ``tests/built/test_nodecap_built.py`` (8.60 against 8.61 fF from ramps extrapolated to zero
+       length) and ``tests/test_nodecap.py`` (a 10 fF node within 2 %).
+   * - B11
+     - medium
+     - The add decks with ngspice's default integration moved energies and delays by about 5 % with
+       the time step, changed one glitch count, and a trapezoidal run with a 20 ps step stopped with
+       "timestep too small".
+     - Gear integration with ``trtol=1`` and a 2 ns maximum step: every figure within 2 % of a run at
+       ``reltol=1e-4`` with a 20 ps step.
+     - That comparison on five operations of each topology (the mirror adder at tt, the others at
+       ss), run once while ``tarc sim`` was written; no test repeats it.
+
 Cases S1 to S3 were checked against the plan by reading. S1's static half is now run on every
 build; its dynamic half, S2 and S3 concern parts that do not exist yet, so no simulation could show
 them. Each is held as a rule in the description above and as a row of ``signoff/pending``.
