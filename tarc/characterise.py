@@ -52,13 +52,19 @@ def state_key(state):
     return tuple(sorted(state.items()))
 
 
-def stop_time(corner, slew, load, attempt, delay=0.0):
-    """Transient length in ns: the ramp, the edge's delay at mid-table where known, and a
-    settling allowance for the load; it doubles on each retry."""
+def stop_time(corner, slew, load, attempt, delay=0.0, share=1.0):
+    """Transient length in ns: the ramp, the edge's delay at mid-table where known, and a share
+    of a settling allowance for the load; it doubles on each retry."""
     settle = 0.5 + 20.0 * load
     if corner.process != "tt":
         settle *= 2
-    return (START + slew / 0.6 + delay + settle) * 2 ** attempt
+    return (START + slew / 0.6 + delay + share * settle) * 2 ** attempt
+
+
+# A table run stops after half the settling allowance, and its print step, which bounds the
+# step that ngspice's truncation error sets, is a fiftieth of the run with all of it.
+TABLE_SETTLE = 0.5
+PRINT_STEPS = 50
 
 
 @dataclass
@@ -166,6 +172,7 @@ class Plan:
         self.mid = {}          # (pin, key, rising) -> Point
         self.grids = {}        # (pin, key, rising) -> {(i, j): Point}
         self.choice = {}       # (pin, output, output rises) -> (key, rising)
+        self.nodes = {}        # state key -> {node: V}, the state's operating point
         self.slews = SLEWS
 
     def session(self, part):
@@ -178,9 +185,21 @@ class Plan:
         full = {**state, pin: 0 if rising else 1}
         known = self.mid.get((pin, state_key(state), rising)) if key[0] == "grid" else None
         delay = max(known.delay.values(), default=0.0) if known else 0.0
+        if key[0] == "mid":
+            # Selection runs keep a fixed step: step control made them slower.
+            return Transient(key=key, pin=pin, rising=rising, state=full, slew=slew, load=load, moving=moving,
+                             tstop=stop_time(self.corner, slew, load, attempt, delay), attempt=attempt, coarse=True)
+        full_stop = stop_time(self.corner, slew, load, attempt, delay)
         return Transient(key=key, pin=pin, rising=rising, state=full, slew=slew, load=load, moving=moving,
-                         tstop=stop_time(self.corner, slew, load, attempt, delay), attempt=attempt,
-                         coarse=key[0] == "mid")
+                         tstop=stop_time(self.corner, slew, load, attempt, delay, TABLE_SETTLE), attempt=attempt,
+                         print_step=full_stop / PRINT_STEPS)
+
+    def start(self, pin, key, rising):
+        """The operating point of the state before a grid's edge, from the leakage run."""
+        before = state_key({**dict(key), pin: 0 if rising else 1})
+        if before not in self.nodes:
+            raise TarcError(f"{self.spec.name} {self.corner.name}: no operating point for state {dict(before)}")
+        return self.nodes[before]
 
     def first(self):
         """Leakage over every input state, and every candidate side state at mid-table."""
@@ -252,6 +271,7 @@ class Plan:
             state = dict(key)
             edge = "rise" if rising else "fall"
             session = self.session(f"grid_{pin}_{edge}_" + "".join(f"{name}{level}" for name, level in key))
+            session.start = self.start(pin, key, rising)
             for i, slew in enumerate(self.slews):
                 for j, load in enumerate(LOADS):
                     session.transients.append(self.transient(
@@ -273,6 +293,8 @@ class Plan:
                 if missing:
                     raise TarcError(f"{session.label}: no {', '.join(missing)} for state {state}")
                 self.static[state_key(state)] = -measured["ivdd"]
+                if "nodes" in measured:
+                    self.nodes[state_key(state)] = measured["nodes"]
                 power = -measured["ivdd"] * vdd
                 for pin in self.spec.inputs:
                     power -= measured[f"i{pin.lower()}"] * (vdd if state[pin] else 0.0)
@@ -364,6 +386,7 @@ def run_stage(pairs, pdk_root, workers):
             if again:
                 extra = plan.session(Path(session.folder).name + "_again")
                 extra.transients = again
+                extra.start = session.start
                 retry.append((plan, extra))
         pairs = retry
 

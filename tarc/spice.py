@@ -26,6 +26,7 @@ class Transient:
     tstop: float           # ns
     attempt: int = 0
     coarse: bool = False   # a selection run, which only ranks side states
+    print_step: float = 0.0  # ns; where set, ngspice's truncation error sets the step under it
 
     def ramp(self):
         return self.slew / 0.6
@@ -43,9 +44,15 @@ class Session:
     folder: Path
     transients: list = field(default_factory=list)
     states: list = field(default_factory=list)     # full input states for .op
+    start: dict = field(default_factory=dict)      # node -> V: every transient's state before its edge
 
 
 START = 0.1  # ns before the input edge begins
+
+# Tolerances for step-controlled runs. The default charge tolerance (1e-14 C) is ten times the
+# charge on a 1 fF node, so the step never grew past the print step and the truncation error was
+# never judged; abstol at 0.1 nA is far under any switching current.
+CONTROLLED = ".option chgtol=1e-18 trtol=1 abstol=1e-10"
 
 
 def _lib_lines(pdk_root, corner):
@@ -86,6 +93,13 @@ def deck(session, pdk_root):
         lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl(0 0 1 0)")
     for output in session.outputs:
         lines.append(f"c{output.lower()} {output.lower()} 0 1f")
+    controlled = {bool(run.print_step) for run in session.transients}
+    if len(controlled) > 1:
+        raise TarcError(f"{session.label}: step-controlled and fixed-step transients in one deck")
+    if controlled == {True}:
+        lines.append(CONTROLLED)
+    if session.start:
+        lines += _initial(session)
     lines.append(".control")
 
     for index, state in enumerate(session.states):
@@ -108,6 +122,19 @@ def deck(session, pdk_root):
     return "\n".join(lines) + "\n"
 
 
+def _initial(session):
+    """.ic lines that start every transient's operating point from its state's solution.
+
+    They hold only while that point is found, so they serve one input state alone."""
+    states = {tuple(sorted(run.state.items())) for run in session.transients}
+    if session.states or len(states) != 1:
+        raise TarcError(f"{session.label}: a start solution serves only transients of one input state")
+    driven = {pin.lower() for pin in session.inputs} | {"vdd", "vss"}
+    pairs = [f"v({node})={level:.9g}" for node, level in sorted(session.start.items()) if node not in driven]
+    return [".ic " + " ".join(pairs[index:index + 6]) if index == 0 else "+ " + " ".join(pairs[index:index + 6])
+            for index in range(0, len(pairs), 6)]
+
+
 def _transient(index, run, session, vdd):
     lines = []
     start = START
@@ -122,17 +149,23 @@ def _transient(index, run, session, vdd):
         lines.append(f"alter @v{pin.lower()}[pwl] = {_pwl(levels)}")
     for output in session.outputs:
         lines.append(f"alter c{output.lower()} = {run.load * 1e-12:.6g}")
-    # The step follows the run's own timescale. Selection runs only rank side states, and a
-    # step four times as long moves a delay by a percent or two.
-    if run.coarse:
-        step = min(40e-12, max(5e-12, run.tstop * 1e-9 / 100))
+    if run.print_step:
+        # Table runs: the truncation error sets the step, under the print step.
+        step = run.print_step * 1e-9
+        lines.append(f"tran {step:.4g} {run.tstop * 1e-9:.6g}")
+        final = run.tstop * 1e-9 - 1e-3 * step
     else:
-        step = min(20e-12, max(2e-12, run.tstop * 1e-9 / 400))
-    lines.append(f"tran {step:.4g} {run.tstop * 1e-9:.6g}")
+        # The step follows the run's own timescale. Selection runs only rank side states, and a
+        # step four times as long moves a delay by a percent or two.
+        if run.coarse:
+            step = min(40e-12, max(5e-12, run.tstop * 1e-9 / 100))
+        else:
+            step = min(20e-12, max(2e-12, run.tstop * 1e-9 / 400))
+        lines.append(f"tran {step:.4g} {run.tstop * 1e-9:.6g}")
+        # The last time point can fall a rounding error short of tstop.
+        final = run.tstop * 1e-9 - step
 
     name = f"m{index}"
-    # The last time point can fall a rounding error short of tstop.
-    final = run.tstop * 1e-9 - step
     half = vdd / 2
     edge = "rise" if run.rising else "fall"
     measures = []

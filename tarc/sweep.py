@@ -13,6 +13,7 @@ from . import TarcError
 from .spice import _lib_lines, ngspice
 
 ROWS = "rows.txt"
+NODES = "nodes.raw"    # every vector at every state, where a sweep keeps its node voltages
 
 
 def vector(state):
@@ -33,6 +34,7 @@ class Sweep:
     vdd: float
     models: list           # deck lines that bring the models and the temperature
     folder: Path
+    nodes: bool = False    # also keep every node's voltage, to start transients from
 
 
 def gray(inputs):
@@ -62,7 +64,10 @@ def deck(sweep):
         points = ", ".join(f"{index}, {level:g}" for index, level in enumerate(levels + levels[-1:]))
         lines += [f"v{name} {name} {name}_drive 0", f"b{name} {name}_drive 0 v = pwl(v(sweep), {points})"]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", f"dc vsweep 0 {count - 1} 1",
-              f"wrdata {ROWS} {' '.join(columns(sweep))}", "quit", ".endc", ".end"]
+              f"wrdata {ROWS} {' '.join(columns(sweep))}"]
+    if sweep.nodes:
+        lines += ["set filetype=ascii", f"write {NODES}"]
+    lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -74,6 +79,7 @@ def columns(sweep):
 def session(folder, text, pdk_root, label):
     """Run one deck in its own folder, with no table left from an earlier run."""
     (Path(folder) / ROWS).unlink(missing_ok=True)
+    (Path(folder) / NODES).unlink(missing_ok=True)
     return ngspice(folder, text, pdk_root, label)
 
 
@@ -100,14 +106,65 @@ def read_rows(text, names, states, label):
     return rows
 
 
-def simulate(sweep, pdk_root):
-    """The sweep's operating points, one {column: value} per state, and the CPU seconds."""
-    _, cpu = session(sweep.folder, deck(sweep), pdk_root, sweep.label)
+def read_nodes(text, count, outputs, label):
+    """Node voltages from an ascii raw file of a sweep, one {node: V} per state.
+
+    Kept are the subcircuit's own nodes and the outputs; a device's internal nodes (with '#')
+    are left to the operating point. Anything short or garbled fails."""
+    lines = text.splitlines()
     try:
-        text = (Path(sweep.folder) / ROWS).read_text()
+        variables = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        names_at = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError):
+        raise TarcError(f"{label}: the node voltages are not a raw file ngspice wrote") from None
+    names = []
+    for line in lines[names_at:names_at + variables]:
+        words = line.split()
+        if len(words) != 3:
+            raise TarcError(f"{label}: unreadable variable in the node voltages: {line.strip()}")
+        names.append(words[1].lower())
+    if points != count:
+        raise TarcError(f"{label}: {points} points of node voltages for {count} states")
+    wanted = {f"v({output.lower()})" for output in outputs}
+    keep = [index for index, name in enumerate(names)
+            if name in wanted or (name.startswith("v(xdut.") and "#" not in name)]
+    words = " ".join(lines[values_at:]).split()
+    if len(words) != points * (variables + 1):
+        raise TarcError(f"{label}: the node voltages hold {len(words)} numbers, not {points * (variables + 1)}")
+    states = []
+    for point in range(points):
+        block = words[point * (variables + 1):(point + 1) * (variables + 1)]
+        try:
+            numbers = [float(word) for word in block]
+        except ValueError:
+            raise TarcError(f"{label}: unreadable node voltage at point {point}") from None
+        if int(numbers[0]) != point or not all(math.isfinite(number) for number in numbers):
+            raise TarcError(f"{label}: node voltages of point {point} do not fit the sweep")
+        states.append({names[index][2:-1]: numbers[index + 1] for index in keep})
+    return states
+
+
+def simulate(sweep, pdk_root):
+    """The sweep's operating points, one {column: value} per state, and the CPU seconds.
+
+    With sweep.nodes, each row also holds 'nodes', every kept node's voltage."""
+    _, cpu = session(sweep.folder, deck(sweep), pdk_root, sweep.label)
+    folder = Path(sweep.folder)
+    try:
+        text = (folder / ROWS).read_text()
     except FileNotFoundError:
         raise TarcError(f"{sweep.label}: ngspice wrote no operating points; see {sweep.folder}") from None
-    return read_rows(text, columns(sweep), sweep.states, sweep.label), cpu
+    rows = read_rows(text, columns(sweep), sweep.states, sweep.label)
+    if sweep.nodes:
+        try:
+            raw = (folder / NODES).read_text()
+        except FileNotFoundError:
+            raise TarcError(f"{sweep.label}: ngspice wrote no node voltages; see {sweep.folder}") from None
+        for row, nodes in zip(rows, read_nodes(raw, len(rows), sweep.outputs, sweep.label)):
+            row["nodes"] = nodes
+    return rows, cpu
 
 
 def supply(row, state, driven):
@@ -140,12 +197,14 @@ def operating_points(session, pdk_root):
     planned = Sweep(label=session.label, cell=session.cell, netlist=Path(session.netlist), ports=session.ports,
                     driven=session.inputs, outputs=session.outputs,
                     states=[session.states[index] for index in order], vdd=corner.vdd,
-                    models=_lib_lines(pdk_root, corner) + [f".temp {corner.temp:g}"], folder=Path(session.folder))
+                    models=_lib_lines(pdk_root, corner) + [f".temp {corner.temp:g}"], folder=Path(session.folder),
+                    nodes=True)
     rows, cpu = simulate(planned, pdk_root)
     values = {}
     for row, index in zip(rows, order):
         entry = {"ivdd": row["i(vvdd)"]}
         entry.update({f"i{pin.lower()}": row[f"i(v{pin.lower()})"] for pin in session.inputs})
         entry.update({f"o{output.lower()}": row[f"v({output.lower()})"] for output in session.outputs})
+        entry["nodes"] = row["nodes"]
         values[index] = entry
     return values, cpu

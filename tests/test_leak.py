@@ -319,8 +319,8 @@ def test_operating_points_come_back_in_the_session_order(monkeypatch, tmp_path):
     from tarc.spice import Session
 
     def fake(planned, root):
-        rows = [{"i(vvdd)": -float(state["A"] * 2 + state["B"]), "i(va)": 0.0, "i(vb)": 0.0, "v(y)": 0.0}
-                for state in planned.states]
+        rows = [{"i(vvdd)": -float(state["A"] * 2 + state["B"]), "i(va)": 0.0, "i(vb)": 0.0, "v(y)": 0.0,
+                 "nodes": {"xdut.n1": float(state["A"] * 2 + state["B"])}} for state in planned.states]
         return rows, 0.0
 
     monkeypatch.setattr(sweep, "simulate", fake)
@@ -329,3 +329,4 @@ def test_operating_points_come_back_in_the_session_order(monkeypatch, tmp_path):
                       inputs=["A", "B"], outputs=["Y"], corner=TT, folder=tmp_path, states=states)
     values, _ = sweep.operating_points(session, KIT)
     assert [-values[index]["ivdd"] for index in range(len(states))] == [3.0, 0.0, 2.0, 1.0]
+    assert [values[index]["nodes"]["xdut.n1"] for index in range(len(states))] == [3.0, 0.0, 2.0, 1.0]
