@@ -46,7 +46,7 @@ def lef_area(path, cell):
 
 def areas(project, pdk_root):
     """Cell area of each topology's 8-bit adder in um2: the sum of its cells' LEF areas, no wiring."""
-    blocks = composite._blocks(project, sources=(TOPOLOGY_NETLISTS, composite.NETLISTS))
+    blocks = composite.blocks(project, sources=(TOPOLOGY_NETLISTS, composite.NETLISTS))
     ours = set(library_cells(project))
     result = {}
     for topology in TOPOLOGIES:

@@ -8,6 +8,7 @@ from pathlib import Path
 
 from . import TarcError
 from .characterise import LOADS, MID, SLEWS, Plan
+from .netlist import subckts
 from .project import CONFIG, read_toml
 
 COMPOSITES = Path("schem") / "composites.toml"
@@ -18,26 +19,21 @@ def mapping(project):
     return read_toml(project / COMPOSITES, COMPOSITES)
 
 
-def _blocks(project, sources=(NETLISTS,)):
+def blocks(project, sources=(NETLISTS,)):
     """The .subckt blocks of the netlist files, by name; the first file that defines a name wins."""
-    blocks = {}
-    for source in sources:
-        try:
-            text = (project / source).read_text()
-        except FileNotFoundError:
-            raise TarcError(f"{source} is missing") from None
-        for match in re.finditer(r"^\.subckt\s+(\S+)(.*?)^\.ends", text, re.M | re.S | re.I):
-            blocks.setdefault(match.group(1), match.group(0))
-    return blocks
+    found = {}
+    for subckt in subckts(sources, follow=False, folder=project):
+        found.setdefault(subckt.name, subckt)
+    return found
 
 
 def _expand(name, blocks, order):
     """The kit cells that name instantiates, once per instance; the composite blocks that it
     uses are appended to order, inner ones first."""
     cells = []
-    for line in blocks[name].splitlines()[1:]:
+    for line in blocks[name].lines:
         words = line.split()
-        if not words or not words[0].upper().startswith("X"):
+        if not words[0].upper().startswith("X"):
             continue
         model = words[-1]
         cells += _expand(model, blocks, order) if model in blocks else [model]
@@ -65,11 +61,11 @@ def netlist(project, pdk_root, name, sources=(NETLISTS,), ours=()):
     sources are the netlist files that hold NAME and the blocks it uses. Cells in ours are the
     library's own, which tarc pex must have extracted; every other cell is the kit's and is
     extracted here when missing."""
-    blocks = _blocks(project, sources)
-    if name not in blocks:
+    found = blocks(project, sources)
+    if name not in found:
         raise TarcError(f"{' or '.join(str(source) for source in sources)} has no .subckt {name}")
     order = []
-    cells = _expand(name, blocks, order)
+    cells = _expand(name, found, order)
     extracted = project / "build" / "extracted"
     own = sorted(cell for cell in set(cells) & set(ours) if not (extracted / f"{cell}.spice").is_file())
     if own:
@@ -89,7 +85,7 @@ def netlist(project, pdk_root, name, sources=(NETLISTS,), ours=()):
     path = folder / f"{name}.spice"
     lines = [f"* {name}: from {' and '.join(str(source) for source in sources)}, written by tarc"]
     lines += [f".include {extracted / cell}.spice" for cell in sorted(set(cells))]
-    lines += [blocks[block] for block in order]
+    lines += [found[block].text for block in order]
     # Written aside and moved into place, so that a run of another command that reads it at
     # the same time sees the whole file.
     scratch = path.with_name(f"{path.name}.{os.getpid()}")

@@ -2,7 +2,6 @@
 
 import json
 import os
-import re
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -12,6 +11,7 @@ from .block import TOPOLOGIES
 from .characterise import MID, SLEWS
 from .corners import corners as project_corners
 from .lef import symbol_directions
+from .netlist import subckt_ports, subckts
 from .project import build_dir, cells as library_cells, config, read_toml
 from .spice import START, _lib_lines, parse
 from .switch import is_switch
@@ -109,23 +109,6 @@ def pool(sweeps, root, workers):
 
 
 # subjects
-
-def _read(path):
-    try:
-        return Path(path).read_text()
-    except FileNotFoundError:
-        raise TarcError(f"{path} is missing") from None
-
-
-def subckt_ports(path, cell):
-    """Port order of .subckt cell in a netlist file."""
-    text = _read(path)
-    match = re.search(rf"^\.subckt\s+{re.escape(cell)}[ \t]((?:.*\n\+.*)*.*)$", text, re.M | re.I)
-    if not match:
-        raise TarcError(f"{path} holds no .subckt {cell}")
-    words = match.group(1).replace("\n+", " ").split()
-    return [word for word in words if "=" not in word]
-
 
 def cell_subject(project, cell):
     netlist = project / "build" / "extracted" / f"{cell}.spice"
@@ -560,7 +543,7 @@ def cross_check(cell, netlist, ports, inputs, vdd, models, folder, root, label=N
 
 def bench_cells(netlist):
     """Names of the .subckt blocks in signoff's netlist, in order."""
-    names = re.findall(r"^\.subckt\s+(\S+)", _read(netlist), re.M | re.I)
+    names = [subckt.name for subckt in subckts([netlist], follow=False)]
     if not names:
         raise TarcError(f"{netlist} holds no .subckt")
     return names

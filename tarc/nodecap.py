@@ -5,6 +5,7 @@ import re
 from pathlib import Path
 
 from . import TarcError
+from .netlist import blocks
 from .spice import _lib_lines, ngspice
 
 RAMP = 1e-9            # s, 0 to VDD and back
@@ -15,96 +16,8 @@ OFF = 1e15             # ohm, the forcing source parted from its node
 SETTLE = 0.02          # change of the charge with holds half as long
 SUPPLIES = ("VDD", "VSS")
 
-# Elements by first letter, and how many nodes follow the name. Subcircuit instances
-# (X) take every word up to the model instead.
-NODES = {"R": 2, "C": 2, "L": 2, "D": 2, "V": 2, "I": 2, "B": 2, "F": 2, "H": 2,
-         "M": 4, "E": 4, "G": 4, "S": 4, "Q": 3, "J": 3, "W": 2}
-
 
 # netlist
-
-def _lines(path, seen):
-    """Lines of a netlist file and of the files it includes, continuations joined."""
-    path = Path(path)
-    if path in seen:
-        return []
-    seen.add(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise TarcError(f"{path} is missing") from None
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if line.startswith("+"):
-            if not lines:
-                raise TarcError(f"{path}: a continuation line opens the file")
-            lines[-1] += " " + line[1:]
-            continue
-        if not line or line.startswith("*"):
-            continue
-        words = line.split()
-        if words[0].lower() in (".include", ".inc"):
-            if len(words) != 2:
-                raise TarcError(f"{path}: cannot read '{line}'")
-            included = Path(words[1].strip("'\""))
-            lines += _lines(included if included.is_absolute() else path.parent / included, seen)
-            continue
-        lines.append(line)
-    return lines
-
-
-def _plain(words):
-    words = [word for word in words if "=" not in word]
-    lowered = [word.lower() for word in words]
-    return words[:lowered.index("params:")] if "params:" in lowered else words
-
-
-class Block:
-    def __init__(self, name, ports):
-        self.name = name
-        self.ports = [port.lower() for port in ports]
-        self.nets = set()
-        self.instances = {}          # instance name -> model
-
-    def add(self, line, source):
-        words = _plain(line.split())
-        letter = words[0][0].upper()
-        if letter == "X":
-            if len(words) < 3:
-                raise TarcError(f"{source}: cannot read '{line}' in {self.name}")
-            self.instances[words[0].lower()] = words[-1].lower()
-            self.nets.update(word.lower() for word in words[1:-1])
-        elif letter in NODES and len(words) > NODES[letter]:
-            self.nets.update(word.lower() for word in words[1:NODES[letter] + 1])
-        else:
-            raise TarcError(f"{source}: cannot read '{line}' in {self.name}")
-
-
-def blocks(netlist):
-    """The .subckt blocks of a netlist file and its includes, by lower-case name."""
-    found = {}
-    current = None
-    for line in _lines(netlist, set()):
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            if current is not None or len(words) < 2:
-                raise TarcError(f"{netlist}: cannot read '{line}'")
-            current = Block(words[1].lower(), _plain(words[2:]))
-        elif keyword == ".ends":
-            if current is None:
-                raise TarcError(f"{netlist}: .ends without .subckt")
-            found.setdefault(current.name, current)
-            current = None
-        elif keyword.startswith("."):
-            continue
-        elif current is not None:
-            current.add(line, netlist)
-    if current is not None:
-        raise TarcError(f"{netlist}: .subckt {current.name} has no .ends")
-    return found
-
 
 def resolve(found, cell, held, node):
     """The node's name in ngspice's flattened circuit, checked against the netlist.

@@ -14,11 +14,13 @@ from . import TarcError, composite, study
 from .block import TOPOLOGIES
 from .corners import corners as project_corners
 from .leak import TOPOLOGY_NETLISTS
+from .netlist import blocks
 from .nodecap import capacitances
 from .operands import read as read_operands
 from .project import build_dir, cells as library_cells
 from .spice import _lib_lines, ngspice
 from .tools import pdk_root, require
+from .wrdata import table
 
 BITS = 8
 LISTS = {"random": "operands_random.txt", "longcarry": "operands_longcarry.txt"}
@@ -155,43 +157,9 @@ def nodes(topology):
 
 # netlists
 
-def _blocks(paths):
-    """Nets and instances of every .subckt in the files: {name: (nets, {instance: model})}."""
-    blocks = {}
-    for path in paths:
-        try:
-            text = Path(path).read_text()
-        except FileNotFoundError:
-            raise TarcError(f"{path} is missing") from None
-        text = re.sub(r"\n\+", " ", text)
-        for match in re.finditer(r"^\.subckt\s+(\S+)([^\n]*)\n(.*?)^\.ends", text, re.M | re.S | re.I):
-            nets = {word.lower() for word in match.group(2).split() if "=" not in word}
-            instances = {}
-            for line in match.group(3).splitlines():
-                words = [word.lower() for word in line.split() if "=" not in word]
-                if not words or words[0][0] in "*.":
-                    continue
-                if words[0][0] == "x":
-                    instances[words[0]] = words[-1]
-                    nets.update(words[1:-1])
-                else:
-                    nets.update(words[1:5 if words[0][0] == "m" else 3])
-            blocks[match.group(1).lower()] = (nets, instances)
-    return blocks
-
-
-def included(path):
-    """A netlist file and the files that it includes."""
-    try:
-        text = Path(path).read_text()
-    except FileNotFoundError:
-        raise TarcError(f"{path} is missing") from None
-    return [Path(path)] + [Path(word) for word in re.findall(r"^\.include\s+(\S+)", text, re.M | re.I)]
-
-
 def missing_nodes(topology, netlist):
     """Nodes of the table that the topology's netlist does not hold, followed down from xdut."""
-    blocks = _blocks(included(netlist))
+    found = blocks(netlist)
     absent = []
     for node in nodes(topology):
         *path, net = node.split(".")
@@ -201,8 +169,8 @@ def missing_nodes(topology, netlist):
             continue
         model = f"{topology}_add{BITS}" if path[0] == "xdut" else None
         for instance in path[1:]:
-            model = blocks.get(model, (set(), {}))[1].get(instance)
-        if model not in blocks or net not in blocks[model][0]:
+            model = found[model].instances.get(instance) if model in found else None
+        if model not in found or net not in found[model].nets:
             absent.append(node)
     return absent
 
@@ -270,22 +238,17 @@ def read_waves(path, names, label):
     """Times and {column: values} of a wrdata table; a missing, short, garbled or foreign table fails."""
     path = Path(path)
     try:
-        lines = path.read_text().splitlines()
+        header, rows = table(path.read_text())
     except FileNotFoundError:
         raise TarcError(f"{label}: ngspice wrote no {path.name}; see {path.parent}") from None
-    header = lines[0].split() if lines else []
     if header != ["time"] + list(names):
         absent = [name for name in names if name not in header[1:]]
         if absent:
             raise TarcError(f"{label}: {path.name} has no column {absent[0]}")
         raise TarcError(f"{label}: {path.name} does not have exactly the columns time {' '.join(names)}")
     times, values = [], [[] for _ in names]
-    for number, line in enumerate(lines[1:], start=2):
-        try:
-            row = [float(word) for word in line.split()]
-        except ValueError:
-            row = []
-        if len(row) != len(names) + 1 or not all(math.isfinite(value) for value in row):
+    for number, _, row in rows:
+        if row is None or len(row) != len(names) + 1 or not all(math.isfinite(value) for value in row):
             raise TarcError(f"{label}: {path.name}:{number} is not a row of {len(names) + 1} finite numbers")
         times.append(row[0])
         for column, value in zip(values, row[1:]):

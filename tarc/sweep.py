@@ -11,6 +11,7 @@ from pathlib import Path
 
 from . import TarcError
 from .spice import _lib_lines, ngspice
+from .wrdata import table
 
 ROWS = "rows.txt"
 NODES = "nodes.raw"    # every vector at every state, where a sweep keeps its node voltages
@@ -85,15 +86,13 @@ def session(folder, text, pdk_root, label):
 
 def read_rows(text, names, states, label):
     """One {column: value} per state from wrdata's table; anything short, garbled or not finite fails."""
-    lines = [line.split() for line in text.splitlines() if line.strip()]
-    if not lines or lines[0][1:] != names:
+    header, lines = table(text)
+    if not header or header[1:] != names:
         raise TarcError(f"{label}: the operating points' columns are not {' '.join(names)}")
     rows = []
-    for index, words in enumerate(lines[1:]):
-        try:
-            numbers = [float(word) for word in words]
-        except ValueError:
-            raise TarcError(f"{label}: unreadable operating point: {' '.join(words)}") from None
+    for index, (_, words, numbers) in enumerate(lines):
+        if numbers is None:
+            raise TarcError(f"{label}: unreadable operating point: {' '.join(words)}")
         if len(numbers) != len(names) + 1 or index >= len(states) or abs(numbers[0] - index) > 1e-6:
             raise TarcError(f"{label}: operating point {index} does not fit the sweep: {' '.join(words)}")
         if not all(math.isfinite(number) for number in numbers):

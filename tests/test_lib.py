@@ -55,7 +55,7 @@ def test_no_leakage_states_means_no_logic_check(tmp_path):
 def test_composite_area_by_hand():
     # kit_fa: two xor2_1 (3.84 um), nand2_1 (1.92 um), two inv_1 (1.44 um) and a21oi_1 (2.40 um), 3.78 um high.
     fa = (2 * 3.84 + 1.92 + 2 * 1.44 + 2.40) * 3.78
-    blocks = composite._blocks(ROOT)
+    blocks = composite.blocks(ROOT)
     order = []
     assert composite.kit_area(KIT, composite._expand("kit_fa", blocks, [])) == pytest.approx(fa, abs=1e-6)
     assert composite.kit_area(KIT, composite._expand("kit_rca4", blocks, order)) == pytest.approx(4 * fa, abs=1e-6)
@@ -63,7 +63,7 @@ def test_composite_area_by_hand():
 
 
 def test_every_cell_has_a_composite_in_the_netlists():
-    blocks = composite._blocks(ROOT)
+    blocks = composite.blocks(ROOT)
     for cell, name in composite.mapping(ROOT).items():
         assert name in blocks, cell
 
@@ -84,7 +84,7 @@ def test_missing_composite_files_fail(tmp_path):
     with pytest.raises(TarcError, match="composites.toml is missing"):
         composite.mapping(tmp_path)
     with pytest.raises(TarcError, match="composites.spice is missing"):
-        composite._blocks(tmp_path)
+        composite.blocks(tmp_path)
 
 
 def test_garbled_composite_mapping_fails(tmp_path):

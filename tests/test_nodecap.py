@@ -51,13 +51,6 @@ def test_port_and_held_nodes_fail(tmp_path):
         measure(["A"], tmp_path)
 
 
-def test_garbled_netlist_fails(tmp_path):
-    with pytest.raises(TarcError, match="cannot read 'Cload loaded'"):
-        measure(["xdut.loaded"], tmp_path, netlist=CASES / "tarc_case_nodecap_garbled.spice")
-    with pytest.raises(TarcError, match="is missing"):
-        measure(["xdut.loaded"], tmp_path, netlist=CASES / "tarc_case_nodecap_absent.spice")
-
-
 MEASURED = """NODECAP 0 up -1.0e-14
 NODECAP 0 down 1.0e-14
 NODECAP 0 high 0

@@ -21,11 +21,11 @@ SOURCES = (TOPOLOGY_NETLISTS, composite.NETLISTS)
 
 def hierarchy(name, tmp_path, leaves):
     """NAME's blocks from the committed netlists, after the lines that bring its leaf cells."""
-    blocks = composite._blocks(ROOT, SOURCES)
+    blocks = composite.blocks(ROOT, SOURCES)
     order = []
     composite._expand(name, blocks, order)
     path = tmp_path / f"{name}.spice"
-    path.write_text("\n".join([f"* {name}"] + leaves + [blocks[block] for block in order]) + "\n")
+    path.write_text("\n".join([f"* {name}"] + leaves + [blocks[block].text for block in order]) + "\n")
     return path
 
 

@@ -5,7 +5,8 @@ import re
 from pathlib import Path
 
 from tarc.corners import Corner
-from tarc.leak import adder_inputs, subckt_ports, topology_netlist
+from tarc.leak import adder_inputs, topology_netlist
+from tarc.netlist import subckt_ports
 from tarc.nodecap import capacitances
 from tarc.spice import _lib_lines, ngspice
 
