@@ -90,11 +90,21 @@ sessions run in a process pool with one thread each, each in its own folder unde
 ``build/lib/runs``, in a fixed order. The leakage states of a cell are one session of their own, a
 ``dc`` sweep through every state in Gray order, as ``tarc leak`` runs them (see ``doc/power.rst``).
 
-A mid-table transient lasts for the ramp plus 0.5 ns plus 20 ns per pF of load, doubled at ss; a
-grid transient adds the slowest delay that its state showed at mid-table. The time step is a
-four-hundredth of the window, between 2 and 20 ps, on the grid, and a hundredth, between 5 and 40 ps,
-at mid-table, whose runs only pick the slowest state. Every deck sets ``.option noopiter``, which in
-a trial on tarc_cc_rca4's leakage runs gave the same operating points about 1.8 times faster. Where an output
+A mid-table transient lasts for the ramp plus 0.5 ns plus 20 ns per pF of load, doubled at ss,
+with a fixed step of a hundredth of the window, between 5 and 40 ps. These runs only pick the
+slowest side state, and step control made them slower.
+
+A grid transient adds the slowest delay that its state showed at mid-table and only half the
+settling allowance. ngspice's truncation error sets its step, under a print step of a fiftieth of
+the run that has the whole allowance, with ``chgtol=1e-18 trtol=1 abstol=1e-10``. The default charge
+tolerance (1e-14 C) is ten times the charge on a 1 fF node, so with it the step never grew past the
+print step and the truncation error was never judged. Output slews at the slow-input, small-load
+corner then came out up to 23 % (4.5 ps) off on tarc_cc_rca4. Every transient of a grid starts
+from the same input state, so a grid session holds that state's node voltages, which the leakage
+sweep keeps, as ``.ic`` lines, and its operating point takes a few iterations.
+``tests/built/test_table_step.py`` runs two table points of tarc_fa_mirror_x1 against a 2 ps
+maximum step and allows 2 % or 1 ps. Every deck sets ``.option noopiter``, which in a trial on
+tarc_cc_rca4's leakage runs gave the same operating points about 1.8 times faster. Where an output
 has not settled within 10 % of VDD of its rail, the transient runs again at twice the length, at
 most three times in all; then ``tarc lib`` stops and names the cell, corner, edge, state and point.
 An output that settles at the wrong level stops the run at once. A failed ngspice session stops it

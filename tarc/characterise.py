@@ -96,6 +96,10 @@ class Result:
     slews: tuple = SLEWS
     runs: int = 0
     cpu: float = 0.0
+    parts: dict = field(default_factory=dict)         # 'leakage', 'selection', 'tables' -> (runs, CPU-s)
+
+    def parts_text(self):
+        return ", ".join(f"{name} {runs} runs {cpu:.1f} CPU-s" for name, (runs, cpu) in self.parts.items())
 
 
 @dataclass
@@ -375,6 +379,13 @@ def _pool(jobs, workers):
         return list(pool.map(_work, jobs))
 
 
+def kind(session):
+    """Which share of the CPU a session counts to."""
+    if session.states:
+        return "leakage"
+    return "selection" if any(run.coarse for run in session.transients) else "tables"
+
+
 def run_stage(pairs, pdk_root, workers):
     """Run (plan, session) pairs in the pool, in their order, and retry what did not settle."""
     while pairs:
@@ -382,6 +393,9 @@ def run_stage(pairs, pdk_root, workers):
         retry = []
         for (plan, session), (values, cpu) in zip(pairs, outputs):
             plan.result.cpu += cpu
+            part = kind(session)
+            runs, spent = plan.result.parts.get(part, (0, 0.0))
+            plan.result.parts[part] = (runs + len(session.states) + len(session.transients), spent + cpu)
             again = plan.take(session, values)
             if again:
                 extra = plan.session(Path(session.folder).name + "_again")

@@ -57,7 +57,8 @@ def lib(project, cells, only_corner=None, update_views=False, workers=None):
     by_corner = {}
     for plan, result in zip(plans, results):
         by_corner.setdefault(plan.corner.name, []).append((plan.spec, result))
-        print(f"lib {plan.spec.name} {plan.corner.name}: {result.runs} runs, {result.cpu:.1f} CPU-s")
+        print(f"lib {plan.spec.name} {plan.corner.name}: {result.runs} runs, {result.cpu:.1f} CPU-s "
+              f"({result.parts_text()})")
     for corner in corners:
         for cell, result in switched.get(corner.name, []):
             print(f"lib {cell.name} {corner.name}: {result.runs} runs and its bench, {result.cpu:.1f} CPU-s")
@@ -137,7 +138,8 @@ def _compare(pairs):
         theirs = composite.summary(other, plan.choice)
         ours["area_um2"], theirs["area_um2"] = plan.spec.area, area
         comparisons[plan.spec.name] = {"cell": ours, "composite": theirs, "name": other.spec.name}
-        print(f"lib {other.spec.name} tt: {other.result.runs} runs, {other.result.cpu:.1f} CPU-s")
+        print(f"lib {other.spec.name} tt: {other.result.runs} runs, {other.result.cpu:.1f} CPU-s "
+              f"({other.result.parts_text()})")
     return comparisons
 
 

@@ -300,3 +300,13 @@ def test_without_transmission_gates_the_first_sensitising_level_is_held():
     cell = spec("tarc_case_sidecap", ["A", "E"], {"Y": "A"}, Held(devices))
     arc = next(arc for arc in cell.arcs() if arc.pin == "A")
     assert all(state["E"] == 0 for state in arc.positive + arc.negative)
+
+
+def test_cpu_parts_add_up_to_the_cells_runs_and_time(rcinv):
+    assert set(rcinv.parts) == {"leakage", "selection", "tables"}
+    assert sum(runs for runs, _ in rcinv.parts.values()) == rcinv.runs
+    assert sum(cpu for _, cpu in rcinv.parts.values()) == pytest.approx(rcinv.cpu)
+    # Two leakage states, a rising and a falling selection run, and a 5 by 5 grid of each edge;
+    # the slow RC of the large loads outlasts half the settling allowance, so some grid runs retry.
+    assert rcinv.parts["leakage"][0] == 2 and rcinv.parts["selection"][0] == 2
+    assert rcinv.parts["tables"][0] >= 50

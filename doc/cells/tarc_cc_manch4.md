@@ -12,70 +12,70 @@ Delays and transitions at an input slew of 0.3294 ns and a load of 64.8 fF, from
 
 | arc | sense | corner | rise (ns) | fall (ns) | rise slew (ns) | fall slew (ns) | energy rise + fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| A0 to C1 | positive unate | tt | 0.661 | 0.635 | 0.379 | 0.304 | 19.79 |
-| A0 to C1 | positive unate | ss | 1.017 | 1.002 | 0.586 | 0.508 | 15.91 |
-| B0 to C1 | positive unate | tt | 0.668 | 0.643 | 0.379 | 0.304 | 20.09 |
-| B0 to C1 | positive unate | ss | 1.025 | 1.011 | 0.586 | 0.508 | 16.14 |
-| CI to C1 | positive unate | tt | 0.549 | 0.504 | 0.379 | 0.304 | 22.24 |
-| CI to C1 | positive unate | ss | 0.836 | 0.793 | 0.586 | 0.508 | 17.82 |
-| A0 to C2 | positive unate | tt | 0.761 | 0.731 | 0.383 | 0.316 | 19.79 |
-| A0 to C2 | positive unate | ss | 1.182 | 1.161 | 0.594 | 0.526 | 15.91 |
-| A1 to C2 | positive unate | tt | 0.698 | 0.675 | 0.383 | 0.316 | 19.84 |
-| A1 to C2 | positive unate | ss | 1.079 | 1.065 | 0.595 | 0.526 | 15.94 |
-| B0 to C2 | positive unate | tt | 0.768 | 0.740 | 0.383 | 0.316 | 20.09 |
-| B0 to C2 | positive unate | ss | 1.190 | 1.171 | 0.594 | 0.526 | 16.14 |
-| B1 to C2 | positive unate | tt | 0.706 | 0.682 | 0.383 | 0.316 | 20.22 |
-| B1 to C2 | positive unate | ss | 1.088 | 1.072 | 0.595 | 0.526 | 16.23 |
-| CI to C2 | positive unate | tt | 0.649 | 0.601 | 0.383 | 0.316 | 22.24 |
-| CI to C2 | positive unate | ss | 1.001 | 0.953 | 0.594 | 0.526 | 17.82 |
-| A0 to C3 | positive unate | tt | 0.826 | 0.814 | 0.387 | 0.325 | 19.79 |
-| A0 to C3 | positive unate | ss | 1.291 | 1.294 | 0.600 | 0.539 | 15.91 |
-| A1 to C3 | positive unate | tt | 0.763 | 0.758 | 0.387 | 0.325 | 19.84 |
-| A1 to C3 | positive unate | ss | 1.189 | 1.199 | 0.600 | 0.539 | 15.94 |
-| A2 to C3 | positive unate | tt | 0.768 | 0.716 | 0.387 | 0.324 | 23.44 |
-| A2 to C3 | positive unate | ss | 1.186 | 1.119 | 0.600 | 0.538 | 18.84 |
-| B0 to C3 | positive unate | tt | 0.833 | 0.823 | 0.387 | 0.325 | 20.09 |
-| B0 to C3 | positive unate | ss | 1.299 | 1.303 | 0.600 | 0.539 | 16.14 |
-| B1 to C3 | positive unate | tt | 0.771 | 0.765 | 0.387 | 0.325 | 20.22 |
-| B1 to C3 | positive unate | ss | 1.198 | 1.205 | 0.600 | 0.539 | 16.23 |
-| B2 to C3 | positive unate | tt | 0.758 | 0.704 | 0.387 | 0.324 | 23.09 |
-| B2 to C3 | positive unate | ss | 1.173 | 1.105 | 0.600 | 0.538 | 18.53 |
-| CI to C3 | positive unate | tt | 0.714 | 0.683 | 0.387 | 0.325 | 22.24 |
-| CI to C3 | positive unate | ss | 1.110 | 1.086 | 0.600 | 0.539 | 17.82 |
-| A0 to CO | positive unate | tt | 0.725 | 0.735 | 0.204 | 0.181 | 19.79 |
-| A0 to CO | positive unate | ss | 1.137 | 1.160 | 0.317 | 0.296 | 15.91 |
-| A1 to CO | positive unate | tt | 0.663 | 0.679 | 0.204 | 0.181 | 19.84 |
-| A1 to CO | positive unate | ss | 1.036 | 1.065 | 0.317 | 0.296 | 15.94 |
-| A2 to CO | positive unate | tt | 0.668 | 0.638 | 0.203 | 0.180 | 23.44 |
-| A2 to CO | positive unate | ss | 1.032 | 0.986 | 0.316 | 0.295 | 18.84 |
-| A3 to CO | positive unate | tt | 0.615 | 0.580 | 0.202 | 0.177 | 28.74 |
-| A3 to CO | positive unate | ss | 0.942 | 0.892 | 0.313 | 0.291 | 23.06 |
-| B0 to CO | positive unate | tt | 0.733 | 0.744 | 0.204 | 0.181 | 20.09 |
-| B0 to CO | positive unate | ss | 1.145 | 1.169 | 0.317 | 0.296 | 16.14 |
-| B1 to CO | positive unate | tt | 0.671 | 0.687 | 0.204 | 0.181 | 20.22 |
-| B1 to CO | positive unate | ss | 1.045 | 1.072 | 0.317 | 0.296 | 16.23 |
-| B2 to CO | positive unate | tt | 0.658 | 0.625 | 0.203 | 0.180 | 23.09 |
-| B2 to CO | positive unate | ss | 1.020 | 0.972 | 0.316 | 0.295 | 18.53 |
-| B3 to CO | positive unate | tt | 0.605 | 0.568 | 0.202 | 0.177 | 28.31 |
-| B3 to CO | positive unate | ss | 0.931 | 0.878 | 0.313 | 0.291 | 22.66 |
-| CI to CO | positive unate | tt | 0.614 | 0.604 | 0.204 | 0.181 | 22.24 |
-| CI to CO | positive unate | ss | 0.956 | 0.952 | 0.317 | 0.296 | 17.82 |
-| A0 to P0 | non unate | tt | 0.654 | 0.581 | 0.489 | 0.383 | 26.60 |
-| A0 to P0 | non unate | ss | 1.001 | 0.906 | 0.760 | 0.644 | 21.25 |
-| B0 to P0 | non unate | tt | 0.663 | 0.573 | 0.489 | 0.383 | 27.17 |
-| B0 to P0 | non unate | ss | 1.010 | 0.925 | 0.760 | 0.644 | 17.52 |
-| A1 to P1 | non unate | tt | 0.656 | 0.581 | 0.490 | 0.383 | 27.13 |
-| A1 to P1 | non unate | ss | 1.003 | 0.925 | 0.760 | 0.644 | 18.06 |
-| B1 to P1 | non unate | tt | 0.663 | 0.573 | 0.490 | 0.383 | 27.31 |
-| B1 to P1 | non unate | ss | 1.010 | 0.926 | 0.760 | 0.644 | 18.18 |
-| A2 to P2 | non unate | tt | 0.755 | 0.695 | 0.490 | 0.383 | 46.37 |
-| A2 to P2 | non unate | ss | 1.159 | 1.103 | 0.761 | 0.645 | 37.19 |
-| B2 to P2 | non unate | tt | 0.745 | 0.685 | 0.490 | 0.383 | 45.34 |
-| B2 to P2 | non unate | ss | 1.146 | 1.093 | 0.761 | 0.645 | 36.25 |
-| A3 to P3 | non unate | tt | 0.753 | 0.694 | 0.486 | 0.380 | 45.85 |
-| A3 to P3 | non unate | ss | 1.156 | 1.102 | 0.755 | 0.640 | 36.77 |
-| B3 to P3 | non unate | tt | 0.744 | 0.685 | 0.486 | 0.380 | 44.96 |
-| B3 to P3 | non unate | ss | 1.145 | 1.094 | 0.755 | 0.640 | 35.95 |
+| A0 to C1 | positive unate | tt | 0.660 | 0.634 | 0.380 | 0.304 | 19.76 |
+| A0 to C1 | positive unate | ss | 1.016 | 1.001 | 0.588 | 0.508 | 15.87 |
+| B0 to C1 | positive unate | tt | 0.668 | 0.643 | 0.379 | 0.304 | 20.06 |
+| B0 to C1 | positive unate | ss | 1.025 | 1.011 | 0.587 | 0.508 | 16.11 |
+| CI to C1 | positive unate | tt | 0.549 | 0.504 | 0.379 | 0.304 | 22.19 |
+| CI to C1 | positive unate | ss | 0.836 | 0.793 | 0.587 | 0.509 | 17.78 |
+| A0 to C2 | positive unate | tt | 0.761 | 0.731 | 0.384 | 0.316 | 19.76 |
+| A0 to C2 | positive unate | ss | 1.181 | 1.161 | 0.595 | 0.527 | 15.87 |
+| A1 to C2 | positive unate | tt | 0.697 | 0.675 | 0.384 | 0.317 | 19.81 |
+| A1 to C2 | positive unate | ss | 1.078 | 1.065 | 0.595 | 0.527 | 15.90 |
+| B0 to C2 | positive unate | tt | 0.768 | 0.740 | 0.384 | 0.316 | 20.06 |
+| B0 to C2 | positive unate | ss | 1.190 | 1.171 | 0.595 | 0.527 | 16.11 |
+| B1 to C2 | positive unate | tt | 0.706 | 0.682 | 0.384 | 0.317 | 20.19 |
+| B1 to C2 | positive unate | ss | 1.087 | 1.072 | 0.596 | 0.527 | 16.19 |
+| CI to C2 | positive unate | tt | 0.649 | 0.601 | 0.384 | 0.316 | 22.19 |
+| CI to C2 | positive unate | ss | 1.001 | 0.953 | 0.595 | 0.527 | 17.78 |
+| A0 to C3 | positive unate | tt | 0.826 | 0.814 | 0.387 | 0.325 | 19.76 |
+| A0 to C3 | positive unate | ss | 1.291 | 1.294 | 0.601 | 0.539 | 15.87 |
+| A1 to C3 | positive unate | tt | 0.763 | 0.758 | 0.387 | 0.325 | 19.81 |
+| A1 to C3 | positive unate | ss | 1.189 | 1.198 | 0.601 | 0.539 | 15.90 |
+| A2 to C3 | positive unate | tt | 0.768 | 0.716 | 0.387 | 0.324 | 23.39 |
+| A2 to C3 | positive unate | ss | 1.185 | 1.119 | 0.601 | 0.538 | 18.78 |
+| B0 to C3 | positive unate | tt | 0.833 | 0.823 | 0.387 | 0.325 | 20.06 |
+| B0 to C3 | positive unate | ss | 1.299 | 1.303 | 0.601 | 0.539 | 16.11 |
+| B1 to C3 | positive unate | tt | 0.771 | 0.765 | 0.387 | 0.325 | 20.19 |
+| B1 to C3 | positive unate | ss | 1.198 | 1.206 | 0.601 | 0.539 | 16.19 |
+| B2 to C3 | positive unate | tt | 0.758 | 0.704 | 0.387 | 0.324 | 23.03 |
+| B2 to C3 | positive unate | ss | 1.173 | 1.104 | 0.601 | 0.538 | 18.46 |
+| CI to C3 | positive unate | tt | 0.714 | 0.683 | 0.387 | 0.325 | 22.19 |
+| CI to C3 | positive unate | ss | 1.111 | 1.086 | 0.601 | 0.539 | 17.78 |
+| A0 to CO | positive unate | tt | 0.725 | 0.735 | 0.205 | 0.182 | 19.76 |
+| A0 to CO | positive unate | ss | 1.137 | 1.160 | 0.317 | 0.299 | 15.87 |
+| A1 to CO | positive unate | tt | 0.663 | 0.679 | 0.205 | 0.182 | 19.81 |
+| A1 to CO | positive unate | ss | 1.035 | 1.065 | 0.318 | 0.298 | 15.90 |
+| A2 to CO | positive unate | tt | 0.668 | 0.638 | 0.204 | 0.181 | 23.39 |
+| A2 to CO | positive unate | ss | 1.032 | 0.986 | 0.318 | 0.297 | 18.78 |
+| A3 to CO | positive unate | tt | 0.615 | 0.580 | 0.203 | 0.178 | 28.66 |
+| A3 to CO | positive unate | ss | 0.942 | 0.892 | 0.315 | 0.293 | 22.98 |
+| B0 to CO | positive unate | tt | 0.733 | 0.744 | 0.205 | 0.182 | 20.06 |
+| B0 to CO | positive unate | ss | 1.145 | 1.170 | 0.318 | 0.299 | 16.11 |
+| B1 to CO | positive unate | tt | 0.671 | 0.687 | 0.205 | 0.182 | 20.19 |
+| B1 to CO | positive unate | ss | 1.045 | 1.072 | 0.319 | 0.298 | 16.19 |
+| B2 to CO | positive unate | tt | 0.658 | 0.625 | 0.204 | 0.181 | 23.03 |
+| B2 to CO | positive unate | ss | 1.020 | 0.971 | 0.318 | 0.297 | 18.46 |
+| B3 to CO | positive unate | tt | 0.605 | 0.568 | 0.203 | 0.178 | 28.22 |
+| B3 to CO | positive unate | ss | 0.931 | 0.878 | 0.316 | 0.293 | 22.58 |
+| CI to CO | positive unate | tt | 0.614 | 0.605 | 0.205 | 0.182 | 22.19 |
+| CI to CO | positive unate | ss | 0.956 | 0.952 | 0.317 | 0.299 | 17.78 |
+| A0 to P0 | non unate | tt | 0.654 | 0.582 | 0.489 | 0.384 | 26.60 |
+| A0 to P0 | non unate | ss | 1.001 | 0.907 | 0.760 | 0.645 | 21.25 |
+| B0 to P0 | non unate | tt | 0.663 | 0.573 | 0.489 | 0.384 | 27.17 |
+| B0 to P0 | non unate | ss | 1.010 | 0.924 | 0.760 | 0.645 | 17.48 |
+| A1 to P1 | non unate | tt | 0.656 | 0.581 | 0.490 | 0.384 | 27.13 |
+| A1 to P1 | non unate | ss | 1.003 | 0.925 | 0.760 | 0.645 | 18.03 |
+| B1 to P1 | non unate | tt | 0.663 | 0.573 | 0.490 | 0.384 | 27.31 |
+| B1 to P1 | non unate | ss | 1.010 | 0.926 | 0.760 | 0.645 | 18.14 |
+| A2 to P2 | non unate | tt | 0.756 | 0.695 | 0.491 | 0.383 | 46.37 |
+| A2 to P2 | non unate | ss | 1.159 | 1.103 | 0.762 | 0.646 | 37.18 |
+| B2 to P2 | non unate | tt | 0.745 | 0.685 | 0.491 | 0.384 | 45.33 |
+| B2 to P2 | non unate | ss | 1.146 | 1.093 | 0.762 | 0.646 | 36.23 |
+| A3 to P3 | non unate | tt | 0.753 | 0.695 | 0.487 | 0.381 | 45.84 |
+| A3 to P3 | non unate | ss | 1.156 | 1.102 | 0.756 | 0.641 | 36.76 |
+| B3 to P3 | non unate | tt | 0.744 | 0.685 | 0.487 | 0.381 | 44.95 |
+| B3 to P3 | non unate | ss | 1.145 | 1.094 | 0.757 | 0.641 | 35.94 |
 
 | pin | corner | rise capacitance (fF) | fall capacitance (fF) |
 |---|---|---|---|
@@ -113,8 +113,8 @@ Against kit_manch4, the kit's cells for the same function, at tt. Delay is the s
 | mean leakage (pW) | 1618.5 | 1883.6 | 0.86 |
 | worst leakage (pW) | 1821.2 | 2140.6 | 0.85 |
 
-kit_manch4's figures come from the same run, on build/composite/kit_manch4.spice, which holds the kit cells as `signoff extract` wrote them: 544 runs in 39 CPU-s at tt. Its area is the sum of the kit cells' LEF areas, with no wiring between them.
+kit_manch4's figures come from the same run, on build/composite/kit_manch4.spice, which holds the kit cells as `signoff extract` wrote them: 544 runs in 36 CPU-s at tt. Its area is the sum of the kit cells' LEF areas, with no wiring between them.
 
 ![delay against load](tarc_cc_manch4.png)
 
-Figures from `tarc lib` on commit 0a5468c: ngspice on build/extracted/tarc_cc_manch4.spice as `signoff extract` wrote it, 1368 runs in 1016 CPU-s at tt, 1368 runs in 1142 CPU-s at ss.
+Figures from `tarc lib` on commit 13e3222: ngspice on build/extracted/tarc_cc_manch4.spice as `signoff extract` wrote it, 1368 runs in 733 CPU-s at tt, 1368 runs in 705 CPU-s at ss.

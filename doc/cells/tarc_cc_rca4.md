@@ -12,72 +12,72 @@ Delays and transitions at an input slew of 0.3294 ns and a load of 64.8 fF, from
 
 | arc | sense | corner | rise (ns) | fall (ns) | rise slew (ns) | fall slew (ns) | energy rise + fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| A0 to S0 | non unate | tt | 0.641 | 0.598 | 0.382 | 0.309 | 29.40 |
-| A0 to S0 | non unate | ss | 0.952 | 0.900 | 0.591 | 0.516 | 23.28 |
-| B0 to S0 | non unate | tt | 0.637 | 0.593 | 0.383 | 0.309 | 29.47 |
-| B0 to S0 | non unate | ss | 0.963 | 0.917 | 0.593 | 0.517 | 23.97 |
-| CI to S0 | non unate | tt | 0.621 | 0.586 | 0.382 | 0.310 | 29.27 |
-| CI to S0 | non unate | ss | 0.925 | 0.896 | 0.592 | 0.517 | 23.69 |
-| A0 to S1 | non unate | tt | 0.814 | 0.759 | 0.379 | 0.304 | 29.73 |
-| A0 to S1 | non unate | ss | 1.231 | 1.186 | 0.586 | 0.508 | 23.95 |
-| A1 to S1 | non unate | tt | 0.723 | 0.707 | 0.379 | 0.304 | 36.96 |
-| A1 to S1 | non unate | ss | 1.103 | 1.098 | 0.586 | 0.508 | 29.59 |
-| B0 to S1 | non unate | tt | 0.799 | 0.762 | 0.379 | 0.304 | 30.15 |
-| B0 to S1 | non unate | ss | 1.224 | 1.191 | 0.586 | 0.508 | 24.33 |
-| B1 to S1 | non unate | tt | 0.723 | 0.731 | 0.379 | 0.304 | 37.30 |
-| B1 to S1 | non unate | ss | 1.106 | 1.132 | 0.586 | 0.508 | 29.90 |
-| CI to S1 | non unate | tt | 0.798 | 0.758 | 0.379 | 0.304 | 30.05 |
-| CI to S1 | non unate | ss | 1.208 | 1.172 | 0.586 | 0.508 | 24.22 |
-| A0 to S2 | non unate | tt | 0.932 | 0.882 | 0.382 | 0.309 | 32.28 |
-| A0 to S2 | non unate | ss | 1.419 | 1.380 | 0.592 | 0.517 | 25.98 |
-| A1 to S2 | non unate | tt | 0.838 | 0.838 | 0.382 | 0.309 | 37.95 |
-| A1 to S2 | non unate | ss | 1.286 | 1.304 | 0.592 | 0.517 | 30.42 |
-| A2 to S2 | non unate | tt | 0.643 | 0.600 | 0.382 | 0.309 | 29.92 |
-| A2 to S2 | non unate | ss | 0.941 | 0.914 | 0.592 | 0.516 | 23.50 |
-| B0 to S2 | non unate | tt | 0.917 | 0.886 | 0.382 | 0.309 | 32.60 |
-| B0 to S2 | non unate | ss | 1.411 | 1.384 | 0.592 | 0.517 | 26.26 |
-| B1 to S2 | non unate | tt | 0.839 | 0.845 | 0.382 | 0.309 | 37.86 |
-| B1 to S2 | non unate | ss | 1.287 | 1.314 | 0.592 | 0.517 | 30.36 |
-| B2 to S2 | non unate | tt | 0.640 | 0.590 | 0.383 | 0.309 | 29.69 |
-| B2 to S2 | non unate | ss | 0.968 | 0.912 | 0.593 | 0.516 | 24.09 |
-| CI to S2 | non unate | tt | 0.917 | 0.882 | 0.382 | 0.309 | 32.52 |
-| CI to S2 | non unate | ss | 1.396 | 1.366 | 0.592 | 0.517 | 26.19 |
-| A0 to S3 | non unate | tt | 1.067 | 1.002 | 0.378 | 0.303 | 29.35 |
-| A0 to S3 | non unate | ss | 1.637 | 1.576 | 0.585 | 0.507 | 23.58 |
-| A1 to S3 | non unate | tt | 0.973 | 0.958 | 0.378 | 0.303 | 32.86 |
-| A1 to S3 | non unate | ss | 1.504 | 1.500 | 0.585 | 0.507 | 26.31 |
-| A2 to S3 | non unate | tt | 0.755 | 0.721 | 0.378 | 0.303 | 25.26 |
-| A2 to S3 | non unate | ss | 1.155 | 1.112 | 0.585 | 0.507 | 20.32 |
-| A3 to S3 | non unate | tt | 0.690 | 0.661 | 0.378 | 0.303 | 30.07 |
-| A3 to S3 | non unate | ss | 1.047 | 1.024 | 0.585 | 0.507 | 24.03 |
-| B0 to S3 | non unate | tt | 1.052 | 1.005 | 0.378 | 0.303 | 29.60 |
-| B0 to S3 | non unate | ss | 1.629 | 1.581 | 0.585 | 0.507 | 23.81 |
-| B1 to S3 | non unate | tt | 0.974 | 0.965 | 0.378 | 0.303 | 32.79 |
-| B1 to S3 | non unate | ss | 1.505 | 1.511 | 0.585 | 0.507 | 26.26 |
-| B2 to S3 | non unate | tt | 0.766 | 0.715 | 0.378 | 0.303 | 25.68 |
-| B2 to S3 | non unate | ss | 1.170 | 1.116 | 0.585 | 0.507 | 20.73 |
-| B3 to S3 | non unate | tt | 0.696 | 0.681 | 0.378 | 0.303 | 29.02 |
-| B3 to S3 | non unate | ss | 1.057 | 1.054 | 0.585 | 0.507 | 23.25 |
-| CI to S3 | non unate | tt | 1.052 | 1.001 | 0.378 | 0.303 | 29.54 |
-| CI to S3 | non unate | ss | 1.614 | 1.562 | 0.585 | 0.507 | 23.75 |
-| A0 to CO | positive unate | tt | 0.945 | 0.933 | 0.378 | 0.303 | 29.35 |
-| A0 to CO | positive unate | ss | 1.454 | 1.447 | 0.585 | 0.507 | 23.58 |
-| A1 to CO | positive unate | tt | 0.901 | 0.838 | 0.378 | 0.303 | 32.86 |
-| A1 to CO | positive unate | ss | 1.379 | 1.313 | 0.585 | 0.507 | 26.31 |
-| A2 to CO | positive unate | tt | 0.664 | 0.621 | 0.378 | 0.303 | 25.26 |
-| A2 to CO | positive unate | ss | 0.990 | 0.965 | 0.585 | 0.507 | 20.32 |
-| A3 to CO | positive unate | tt | 0.608 | 0.550 | 0.378 | 0.303 | 30.07 |
-| A3 to CO | positive unate | ss | 0.909 | 0.849 | 0.585 | 0.506 | 24.03 |
-| B0 to CO | positive unate | tt | 0.948 | 0.918 | 0.378 | 0.303 | 29.60 |
-| B0 to CO | positive unate | ss | 1.459 | 1.439 | 0.585 | 0.507 | 23.81 |
-| B1 to CO | positive unate | tt | 0.908 | 0.840 | 0.378 | 0.303 | 32.79 |
-| B1 to CO | positive unate | ss | 1.389 | 1.315 | 0.585 | 0.507 | 26.26 |
-| B2 to CO | positive unate | tt | 0.658 | 0.631 | 0.378 | 0.303 | 25.68 |
-| B2 to CO | positive unate | ss | 0.995 | 0.979 | 0.585 | 0.507 | 20.73 |
-| B3 to CO | positive unate | tt | 0.622 | 0.552 | 0.378 | 0.303 | 29.02 |
-| B3 to CO | positive unate | ss | 0.928 | 0.852 | 0.585 | 0.506 | 23.25 |
-| CI to CO | positive unate | tt | 0.944 | 0.918 | 0.378 | 0.303 | 29.54 |
-| CI to CO | positive unate | ss | 1.440 | 1.424 | 0.585 | 0.507 | 23.75 |
+| A0 to S0 | non unate | tt | 0.641 | 0.598 | 0.383 | 0.310 | 29.34 |
+| A0 to S0 | non unate | ss | 0.952 | 0.901 | 0.592 | 0.518 | 23.20 |
+| B0 to S0 | non unate | tt | 0.637 | 0.593 | 0.384 | 0.311 | 29.40 |
+| B0 to S0 | non unate | ss | 0.963 | 0.917 | 0.594 | 0.519 | 23.87 |
+| CI to S0 | non unate | tt | 0.621 | 0.586 | 0.383 | 0.310 | 29.20 |
+| CI to S0 | non unate | ss | 0.925 | 0.895 | 0.594 | 0.519 | 23.61 |
+| A0 to S1 | non unate | tt | 0.814 | 0.759 | 0.380 | 0.305 | 29.67 |
+| A0 to S1 | non unate | ss | 1.231 | 1.186 | 0.587 | 0.510 | 23.88 |
+| A1 to S1 | non unate | tt | 0.723 | 0.707 | 0.380 | 0.305 | 36.90 |
+| A1 to S1 | non unate | ss | 1.103 | 1.098 | 0.588 | 0.509 | 29.53 |
+| B0 to S1 | non unate | tt | 0.799 | 0.762 | 0.379 | 0.305 | 30.08 |
+| B0 to S1 | non unate | ss | 1.224 | 1.191 | 0.587 | 0.510 | 24.26 |
+| B1 to S1 | non unate | tt | 0.723 | 0.731 | 0.379 | 0.304 | 37.23 |
+| B1 to S1 | non unate | ss | 1.106 | 1.132 | 0.588 | 0.509 | 29.83 |
+| CI to S1 | non unate | tt | 0.798 | 0.758 | 0.380 | 0.305 | 29.99 |
+| CI to S1 | non unate | ss | 1.208 | 1.172 | 0.587 | 0.510 | 24.16 |
+| A0 to S2 | non unate | tt | 0.932 | 0.882 | 0.384 | 0.310 | 32.22 |
+| A0 to S2 | non unate | ss | 1.419 | 1.380 | 0.594 | 0.518 | 25.91 |
+| A1 to S2 | non unate | tt | 0.838 | 0.838 | 0.383 | 0.311 | 37.88 |
+| A1 to S2 | non unate | ss | 1.286 | 1.304 | 0.593 | 0.518 | 30.35 |
+| A2 to S2 | non unate | tt | 0.643 | 0.600 | 0.383 | 0.310 | 29.86 |
+| A2 to S2 | non unate | ss | 0.942 | 0.914 | 0.593 | 0.518 | 23.43 |
+| B0 to S2 | non unate | tt | 0.917 | 0.886 | 0.384 | 0.310 | 32.53 |
+| B0 to S2 | non unate | ss | 1.411 | 1.384 | 0.593 | 0.518 | 26.19 |
+| B1 to S2 | non unate | tt | 0.839 | 0.845 | 0.383 | 0.310 | 37.79 |
+| B1 to S2 | non unate | ss | 1.287 | 1.314 | 0.593 | 0.519 | 30.28 |
+| B2 to S2 | non unate | tt | 0.640 | 0.590 | 0.383 | 0.310 | 29.63 |
+| B2 to S2 | non unate | ss | 0.969 | 0.912 | 0.593 | 0.517 | 24.01 |
+| CI to S2 | non unate | tt | 0.917 | 0.882 | 0.383 | 0.310 | 32.45 |
+| CI to S2 | non unate | ss | 1.396 | 1.366 | 0.593 | 0.518 | 26.11 |
+| A0 to S3 | non unate | tt | 1.067 | 1.002 | 0.379 | 0.304 | 29.31 |
+| A0 to S3 | non unate | ss | 1.637 | 1.576 | 0.587 | 0.507 | 23.54 |
+| A1 to S3 | non unate | tt | 0.973 | 0.958 | 0.379 | 0.304 | 32.83 |
+| A1 to S3 | non unate | ss | 1.504 | 1.500 | 0.587 | 0.509 | 26.28 |
+| A2 to S3 | non unate | tt | 0.755 | 0.721 | 0.379 | 0.304 | 25.25 |
+| A2 to S3 | non unate | ss | 1.155 | 1.112 | 0.587 | 0.509 | 20.30 |
+| A3 to S3 | non unate | tt | 0.689 | 0.661 | 0.379 | 0.304 | 30.05 |
+| A3 to S3 | non unate | ss | 1.047 | 1.024 | 0.587 | 0.509 | 24.02 |
+| B0 to S3 | non unate | tt | 1.052 | 1.005 | 0.379 | 0.304 | 29.56 |
+| B0 to S3 | non unate | ss | 1.630 | 1.581 | 0.587 | 0.508 | 23.76 |
+| B1 to S3 | non unate | tt | 0.974 | 0.965 | 0.379 | 0.304 | 32.75 |
+| B1 to S3 | non unate | ss | 1.505 | 1.511 | 0.586 | 0.509 | 26.23 |
+| B2 to S3 | non unate | tt | 0.766 | 0.715 | 0.380 | 0.304 | 25.66 |
+| B2 to S3 | non unate | ss | 1.170 | 1.117 | 0.587 | 0.509 | 20.70 |
+| B3 to S3 | non unate | tt | 0.696 | 0.681 | 0.379 | 0.304 | 28.99 |
+| B3 to S3 | non unate | ss | 1.057 | 1.054 | 0.587 | 0.508 | 23.23 |
+| CI to S3 | non unate | tt | 1.052 | 1.001 | 0.379 | 0.304 | 29.50 |
+| CI to S3 | non unate | ss | 1.614 | 1.562 | 0.587 | 0.507 | 23.71 |
+| A0 to CO | positive unate | tt | 0.945 | 0.933 | 0.379 | 0.304 | 29.31 |
+| A0 to CO | positive unate | ss | 1.454 | 1.446 | 0.585 | 0.508 | 23.54 |
+| A1 to CO | positive unate | tt | 0.901 | 0.838 | 0.379 | 0.304 | 32.83 |
+| A1 to CO | positive unate | ss | 1.378 | 1.313 | 0.586 | 0.508 | 26.28 |
+| A2 to CO | positive unate | tt | 0.664 | 0.621 | 0.379 | 0.303 | 25.25 |
+| A2 to CO | positive unate | ss | 0.990 | 0.965 | 0.586 | 0.507 | 20.30 |
+| A3 to CO | positive unate | tt | 0.608 | 0.550 | 0.379 | 0.304 | 30.05 |
+| A3 to CO | positive unate | ss | 0.909 | 0.849 | 0.586 | 0.507 | 24.02 |
+| B0 to CO | positive unate | tt | 0.948 | 0.918 | 0.379 | 0.304 | 29.56 |
+| B0 to CO | positive unate | ss | 1.459 | 1.439 | 0.586 | 0.508 | 23.76 |
+| B1 to CO | positive unate | tt | 0.908 | 0.840 | 0.378 | 0.304 | 32.75 |
+| B1 to CO | positive unate | ss | 1.389 | 1.314 | 0.586 | 0.508 | 26.23 |
+| B2 to CO | positive unate | tt | 0.658 | 0.631 | 0.379 | 0.304 | 25.66 |
+| B2 to CO | positive unate | ss | 0.995 | 0.979 | 0.586 | 0.508 | 20.70 |
+| B3 to CO | positive unate | tt | 0.622 | 0.552 | 0.379 | 0.303 | 28.99 |
+| B3 to CO | positive unate | ss | 0.928 | 0.851 | 0.585 | 0.508 | 23.23 |
+| CI to CO | positive unate | tt | 0.944 | 0.917 | 0.379 | 0.304 | 29.50 |
+| CI to CO | positive unate | ss | 1.440 | 1.424 | 0.585 | 0.508 | 23.71 |
 
 | pin | corner | rise capacitance (fF) | fall capacitance (fF) |
 |---|---|---|---|
@@ -115,8 +115,8 @@ Against kit_rca4, the kit's cells for the same function, at tt. Delay is the slo
 | mean leakage (pW) | 1401.1 | 2551.2 | 0.55 |
 | worst leakage (pW) | 1482.7 | 2773.4 | 0.53 |
 
-kit_rca4's figures come from the same run, on build/composite/kit_rca4.spice, which holds the kit cells as `signoff extract` wrote them: 560 runs in 86 CPU-s at tt. Its area is the sum of the kit cells' LEF areas, with no wiring between them.
+kit_rca4's figures come from the same run, on build/composite/kit_rca4.spice, which holds the kit cells as `signoff extract` wrote them: 560 runs in 71 CPU-s at tt. Its area is the sum of the kit cells' LEF areas, with no wiring between them.
 
 ![delay against load](tarc_cc_rca4.png)
 
-Figures from `tarc lib` on commit 0a5468c: ngspice on build/extracted/tarc_cc_rca4.spice as `signoff extract` wrote it, 1612 runs in 1625 CPU-s at tt, 1612 runs in 1746 CPU-s at ss.
+Figures from `tarc lib` on commit 13e3222: ngspice on build/extracted/tarc_cc_rca4.spice as `signoff extract` wrote it, 1612 runs in 1219 CPU-s at tt, 1612 runs in 1121 CPU-s at ss.

@@ -12,18 +12,18 @@ Delays and transitions at an input slew of 0.3294 ns and a load of 64.8 fF, from
 
 | arc | sense | corner | rise (ns) | fall (ns) | rise slew (ns) | fall slew (ns) | energy rise + fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| A to S | non unate | tt | 0.573 | 0.540 | 0.380 | 0.307 | 15.18 |
-| A to S | non unate | ss | 0.853 | 0.818 | 0.587 | 0.512 | 11.73 |
-| B to S | non unate | tt | 0.569 | 0.536 | 0.380 | 0.307 | 15.18 |
-| B to S | non unate | ss | 0.863 | 0.833 | 0.589 | 0.514 | 12.37 |
-| CI to S | non unate | tt | 0.550 | 0.524 | 0.380 | 0.308 | 14.92 |
-| CI to S | non unate | ss | 0.824 | 0.809 | 0.588 | 0.514 | 12.01 |
-| A to CO | positive unate | tt | 0.485 | 0.478 | 0.382 | 0.310 | 15.18 |
-| A to CO | positive unate | ss | 0.707 | 0.718 | 0.590 | 0.516 | 11.73 |
-| B to CO | positive unate | tt | 0.478 | 0.469 | 0.381 | 0.309 | 15.18 |
-| B to CO | positive unate | ss | 0.712 | 0.717 | 0.590 | 0.516 | 12.37 |
-| CI to CO | positive unate | tt | 0.471 | 0.463 | 0.381 | 0.309 | 14.92 |
-| CI to CO | positive unate | ss | 0.693 | 0.698 | 0.590 | 0.515 | 12.01 |
+| A to S | non unate | tt | 0.573 | 0.540 | 0.380 | 0.308 | 15.16 |
+| A to S | non unate | ss | 0.853 | 0.818 | 0.589 | 0.513 | 11.71 |
+| B to S | non unate | tt | 0.569 | 0.536 | 0.381 | 0.308 | 15.14 |
+| B to S | non unate | ss | 0.864 | 0.834 | 0.591 | 0.515 | 12.34 |
+| CI to S | non unate | tt | 0.550 | 0.524 | 0.381 | 0.309 | 14.90 |
+| CI to S | non unate | ss | 0.824 | 0.809 | 0.588 | 0.515 | 11.99 |
+| A to CO | positive unate | tt | 0.485 | 0.478 | 0.382 | 0.311 | 15.16 |
+| A to CO | positive unate | ss | 0.707 | 0.718 | 0.590 | 0.518 | 11.71 |
+| B to CO | positive unate | tt | 0.478 | 0.469 | 0.382 | 0.310 | 15.14 |
+| B to CO | positive unate | ss | 0.712 | 0.717 | 0.592 | 0.517 | 12.34 |
+| CI to CO | positive unate | tt | 0.471 | 0.463 | 0.382 | 0.310 | 14.90 |
+| CI to CO | positive unate | ss | 0.693 | 0.698 | 0.591 | 0.517 | 11.99 |
 
 | pin | corner | rise capacitance (fF) | fall capacitance (fF) |
 |---|---|---|---|
@@ -49,8 +49,8 @@ Against kit_fa, the kit's cells for the same function, at tt. Delay is the slowe
 | mean leakage (pW) | 312.0 | 637.8 | 0.49 |
 | worst leakage (pW) | 336.0 | 703.3 | 0.48 |
 
-kit_fa's figures come from the same run, on build/composite/kit_fa.spice, which holds the kit cells as `signoff extract` wrote them: 14 runs in 3 CPU-s at tt. Its area is the sum of the kit cells' LEF areas, with no wiring between them.
+kit_fa's figures come from the same run, on build/composite/kit_fa.spice, which holds the kit cells as `signoff extract` wrote them: 14 runs in 2 CPU-s at tt. Its area is the sum of the kit cells' LEF areas, with no wiring between them.
 
 ![delay against load](tarc_fa_mirror_x1.png)
 
-Figures from `tarc lib` on commit 0a5468c: ngspice on build/extracted/tarc_fa_mirror_x1.spice as `signoff extract` wrote it, 182 runs in 53 CPU-s at tt, 182 runs in 63 CPU-s at ss.
+Figures from `tarc lib` on commit 13e3222: ngspice on build/extracted/tarc_fa_mirror_x1.spice as `signoff extract` wrote it, 182 runs in 31 CPU-s at tt, 182 runs in 30 CPU-s at ss.
