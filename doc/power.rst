@@ -195,7 +195,9 @@ simulated directly, agreed within 0.005 % for every topology at both corners; at
 and 3.854 nA (kit), 2.240 and 1.887 nA (mirror), 2.471 and 2.129 nA (ripple) and 4.130 and 3.658 nA
 (manchester). The Manchester adder's figures include its sum row of four kit XOR gates, which adds
 0.56 nA to the slice's mean at tt. The run took 244 CPU-s at tt and 208 CPU-s at ss, with two ngspice sessions
-at a time, and ripple repeats the sweep of tarc_cc_rca4, which it is.
+at a time. In that run ripple repeated the sweep of tarc_cc_rca4, which it is. A topology whose
+4-bit adder is one library cell wired pin for pin now takes that cell's table, put in its own
+state order, and ``tarc leak`` prints whose sweep it is.
 
 The transient cross-check
 -------------------------

@@ -49,6 +49,7 @@ class Table:
     currents: list         # A
     cpu: float
     summary: dict = field(default_factory=dict)
+    source: str = ""       # the cell whose sweep it is, for a topology that is one cell
 
 
 # states
@@ -219,6 +220,8 @@ def summarise(table):
     else:
         parts = {"all": group(subject, states, rows, currents)}
     summary = {"kind": subject.kind, "cell": subject.cell, "states": len(states), "cpu_s": table.cpu, "groups": parts}
+    if table.source:
+        summary["sweep_of"] = table.source
     if subject.kind == "footer":
         standby = next(index for index, state in enumerate(states) if state["EN"] == 0)
         summary["ioff_na"] = -rows[standby]["i(vvgnd)"] * 1e9
@@ -342,7 +345,8 @@ def composition_failures(topology, corner, checks):
 # the command
 
 def _print(name, summary, corner):
-    print(f"leak {name} {corner}: {summary['states']} states, {summary['cpu_s']:.1f} CPU-s")
+    taken = f", the sweep of {summary['sweep_of']}" if "sweep_of" in summary else ""
+    print(f"leak {name} {corner}: {summary['states']} states, {summary['cpu_s']:.1f} CPU-s{taken}")
     if "ioff_na" in summary:
         print(f"  off current {summary['ioff_na']:.4g} nA ({summary['ioff_state']})")
     for part, figures in summary["groups"].items():
@@ -356,13 +360,47 @@ def _print(name, summary, corner):
             print(f"  {prefix}{output}: at most {high} where 0, at least {low} where 1")
 
 
+def stands_for(subject, chosen):
+    """The cell among chosen that a topology's 4-bit adder is, wired port for port; else None."""
+    if subject.kind != "topology":
+        return None
+    cells = {other.cell.lower(): other for other in chosen if other.kind == "cell"}
+    block = next((found for found in subckts([subject.netlist]) if found.name.lower() == subject.cell.lower()), None)
+    if block is None or len(block.lines) != 1:
+        return None
+    words = [word.lower() for word in block.lines[0].split() if "=" not in word]
+    if not words[0].startswith("x") or words[-1] not in cells:
+        return None
+    cell = cells[words[-1]]
+    if words[1:-1] != [port.lower() for port in cell.ports] or sorted(cell.driven) != sorted(subject.driven):
+        return None
+    return cell
+
+
+def borrowed(subject, table):
+    """A topology's table taken from the one cell that it is, in the topology's own state order."""
+    rows = {tuple(sorted(state.items())): (row, current)
+            for state, row, current in zip(table.states, table.values, table.currents)}
+    states = gray(subject.driven)
+    taken = [rows[tuple(sorted(state.items()))] for state in states]
+    return Table(subject, states, [row for row, _ in taken], [current for _, current in taken], 0.0,
+                 source=table.subject.name)
+
+
 def run_tables(chosen, vdd, models, folder, root, workers):
-    sweeps = [sweep_of(subject, vdd, models, Path(folder) / subject.name) for subject in chosen]
+    """Every subject's sweep, in the pool; a topology that is one cell wired pin for pin takes
+    that cell's table, since its sweep would be the same one again."""
+    aliases = {subject.name: stands_for(subject, chosen) for subject in chosen}
+    own = [subject for subject in chosen if aliases[subject.name] is None]
+    sweeps = [sweep_of(subject, vdd, models, Path(folder) / subject.name) for subject in own]
     tables = {}
-    for subject, sweep, (rows, cpu) in zip(chosen, sweeps, pool(sweeps, root, workers)):
+    for subject, sweep, (rows, cpu) in zip(own, sweeps, pool(sweeps, root, workers)):
         currents = [supply(row, state, subject.driven) for state, row in zip(sweep.states, rows)]
         tables[subject.name] = Table(subject, sweep.states, rows, currents, cpu)
-    return tables
+    for subject in chosen:
+        if aliases[subject.name] is not None:
+            tables[subject.name] = borrowed(subject, tables[aliases[subject.name].name])
+    return {subject.name: tables[subject.name] for subject in chosen}
 
 
 def check_tables(tables, corner, vdd, rows):

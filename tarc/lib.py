@@ -17,8 +17,9 @@ def lib(project, cells, only_corner=None, update_views=False, workers=None):
         corners = [corner for corner in corners if corner.name == only_corner]
         if not corners:
             raise TarcError(f"no corner named {only_corner} in the specification")
-    switches = [switch.load(project, cell) for cell in cells if switch.is_switch(project, cell)]
-    specs = [cellspec.load(project, cell) for cell in cells if not switch.is_switch(project, cell)]
+    power_switch = {cell: switch.is_switch(project, cell) for cell in cells}
+    switches = [switch.load(project, cell) for cell in cells if power_switch[cell]]
+    specs = [cellspec.load(project, cell) for cell in cells if not power_switch[cell]]
     for name in cells:
         netlist = project / "build" / "extracted" / f"{name}.spice"
         if not netlist.is_file():

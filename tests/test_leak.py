@@ -330,3 +330,46 @@ def test_operating_points_come_back_in_the_session_order(monkeypatch, tmp_path):
     values, _ = sweep.operating_points(session, KIT)
     assert [-values[index]["ivdd"] for index in range(len(states))] == [3.0, 0.0, 2.0, 1.0]
     assert [values[index]["nodes"]["xdut.n1"] for index in range(len(states))] == [3.0, 0.0, 2.0, 1.0]
+
+
+# a topology that is one cell
+
+def alias_subjects(topology):
+    path = CASES / "leak_alias.spice"
+    cell = leak.Subject("tarc_case_inv", "cell", path, "tarc_case_inv", ["Y", "A", "VDD", "VSS"], ["A"], ["Y"], ["A"])
+    other = leak.Subject(topology, "topology", path, f"{topology}_add4", ["A", "Y", "VDD", "VSS"], ["A"], ["Y"], ["A"])
+    return cell, other
+
+
+def test_a_topology_wired_pin_for_pin_stands_for_its_cell():
+    cell, topology = alias_subjects("same")
+    assert leak.stands_for(topology, [cell, topology]) is cell
+    assert leak.stands_for(cell, [cell, topology]) is None
+
+
+@pytest.mark.parametrize("topology", ["swapped", "pair"])
+def test_a_topology_wired_otherwise_runs_its_own_sweep(topology):
+    cell, other = alias_subjects(topology)
+    assert leak.stands_for(other, [cell, other]) is None
+
+
+@pytest.mark.parametrize("order", [["A", "B"], ["B", "A"]])
+def test_a_borrowed_table_follows_the_topologys_state_order(order):
+    cell = leak.Subject("c", "cell", Path("c.spice"), "c", [], order, [], order)
+    topology = leak.Subject("t", "topology", Path("t.spice"), "t", [], ["A", "B"], [], ["A", "B"])
+    states = sweep.gray(order)
+    currents = [1e-9 * (2 * state["A"] + state["B"] + 1) for state in states]
+    rows = [{"i(vvdd)": -current} for current in currents]
+    table = leak.borrowed(topology, leak.Table(cell, states, rows, currents, 5.0))
+    assert table.states == sweep.gray(["A", "B"])
+    assert [current * 1e9 for current in table.currents] == pytest.approx([1, 2, 4, 3])
+    assert [row["i(vvdd)"] for row in table.values] == [-current for current in table.currents]
+    assert table.cpu == 0.0 and table.source == "c"
+
+
+def test_a_borrowed_table_matches_the_topologys_own_sweep(tmp_path):
+    cell, topology = alias_subjects("same")
+    both = tables([cell, topology], tmp_path)
+    assert both["same"].source == "tarc_case_inv"
+    own = tables([topology], tmp_path / "own")["same"]
+    assert both["same"].currents == pytest.approx(own.currents, rel=1e-6)
