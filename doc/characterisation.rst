@@ -98,10 +98,12 @@ A grid transient adds the slowest delay that its state showed at mid-table and o
 settling allowance. ngspice's truncation error sets its step, under a print step of a fiftieth of
 the run that has the whole allowance, with ``chgtol=1e-18 trtol=1 abstol=1e-10``. The default charge
 tolerance (1e-14 C) is ten times the charge on a 1 fF node, so with it the step never grew past the
-print step and the truncation error was never judged. Output slews at the slow-input, small-load
-corner then came out up to 23 % (4.5 ps) off on tarc_cc_rca4. Every transient of a grid starts
+print step and the truncation error was never judged. At the slow-input, small-load corner that
+put a slew of tarc_fa_mirror_x1 5.3 % (1.7 ps) off a 2 ps step, and ``make views`` on 13e3222 moved
+tarc_cc_rca4's slews there by up to 18 %. Every transient of a grid starts
 from the same input state, so a grid session holds that state's node voltages, which the leakage
-sweep keeps, as ``.ic`` lines, and its operating point takes a few iterations.
+sweep keeps, as ``.ic`` lines. On one 15-point grid of tarc_cc_rca4 that took the session from 13.2
+to 11.0 CPU-s with the same figures.
 ``tests/built/test_table_step.py`` runs two table points of tarc_fa_mirror_x1 against a 2 ps
 maximum step and allows 2 % or 1 ps. Every deck sets ``.option noopiter``, which in a trial on
 tarc_cc_rca4's leakage runs gave the same operating points about 1.8 times faster. Where an output

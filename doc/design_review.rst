@@ -292,6 +292,19 @@ row says which part of the library brings it, and ``signoff/pending`` holds a ro
        ``reltol=1e-4`` with a 20 ps step.
      - That comparison on five operations of each topology (the mirror adder at tt, the others at
        ss), run once while ``tarc sim`` was written; no test repeats it.
+   * - B12
+     - medium
+     - The characteriser's table runs tied ngspice's step to the print step, and the default charge
+       tolerance (1e-14 C) kept the truncation error from ever being judged. At the slow-input,
+       small-load corner tarc_fa_mirror_x1's S fell in 34.53 ps against 32.79 ps with a 2 ps step
+       (5.3 %), and tarc_cc_rca4's CO rise from B1 took 24.0 ps against 19.7 ps under step control.
+       signoff's arcs check did not sample that point.
+     - Table runs under ngspice's step control (``chgtol=1e-18 trtol=1 abstol=1e-10``, a print
+       step of a fiftieth of the run), started from their state's operating point by ``.ic``, with
+       half the settling allowance. Selection runs keep the fixed step.
+     - ``tests/built/test_table_step.py``: two table points of tarc_fa_mirror_x1 within 2 % or 1 ps
+       of a 2 ps step, and the old fixed step, applied to a copy as a patch, caught there (S's slew
+       34.53 ps against 32.79 ps). ``make views`` on 13e3222 rewrote every table.
 
 Cases S1 to S3 were checked against the plan by reading. S1's static half is now run on every
 build; its dynamic half, S2 and S3 concern parts that do not exist yet, so no simulation could show
