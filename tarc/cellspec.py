@@ -1,6 +1,7 @@
 """What the characteriser knows of a cell: pins, functions and which inputs touch each output."""
 
 import itertools
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -13,6 +14,7 @@ from .project import read_toml
 
 SUPPLIES = ("VDD", "VSS")
 FUNCTIONS = Path("schem") / "functions.toml"
+CLOCKED = Path("schem") / "clocked.toml"
 
 
 @dataclass
@@ -24,6 +26,7 @@ class Arc:
     # inputs outside side keep the levels that arcs() holds them at
     positive: list = field(default_factory=list)
     negative: list = field(default_factory=list)
+    rising: bool = False     # the pin only rises: a late input of a clocked cell
 
 
 @dataclass
@@ -36,6 +39,10 @@ class CellSpec:
     ports: list
     area: float
     stages: object
+    clock: str = ""          # a precharged cell's clock, which evaluates while high
+    late: tuple = ()         # inputs that may rise once while the clock is high
+    constrained: tuple = ()  # inputs with setup and hold to the clock's rise
+    legal: object = None     # the inputs' allowed states, as a function
     _truth: dict = field(default_factory=dict, repr=False, compare=False)
 
     def value(self, output, state):
@@ -49,9 +56,23 @@ class CellSpec:
             table[key] = 1 if bool(result) else 0
         return table[key]
 
+    def allowed(self, state):
+        if self.legal is None:
+            return True
+        symbols = self.legal.free_symbols
+        return bool(self.legal.subs({symbol: bool(state[symbol.name]) for symbol in symbols}))
+
     def states(self):
         for levels in itertools.product((0, 1), repeat=len(self.inputs)):
-            yield dict(zip(self.inputs, levels))
+            state = dict(zip(self.inputs, levels))
+            if self.allowed(state):
+                yield state
+
+    def settled(self):
+        """Inputs set before a clocked cell evaluates: they get setup and hold, not arcs."""
+        if not self.clock:
+            return []
+        return [pin for pin in self.inputs if pin != self.clock and pin not in self.late]
 
     def cone(self, output):
         return {symbol.name for symbol in self.functions[output].free_symbols}
@@ -72,17 +93,22 @@ class CellSpec:
         for output in self.outputs:
             cone = self.cone(output)
             for pin in self.inputs:
-                if pin not in cone:
+                if pin not in cone or pin in self.settled():
                     continue
                 side = self.candidates(pin, output)
                 held = [name for name in self.inputs if name not in side and name != pin]
                 best, best_score = None, -1
                 for fixed in itertools.product((0, 1), repeat=len(held)):
-                    arc = Arc(pin, output, side)
+                    arc = Arc(pin, output, side, rising=pin in self.late)
                     score = -1
                     for levels in itertools.product((0, 1), repeat=len(side)):
                         state = dict(zip(held, fixed))
                         state.update(zip(side, levels))
+                        if not (self.allowed({**state, pin: 0}) and self.allowed({**state, pin: 1})):
+                            continue
+                        # A late input only rises, and only while the clock evaluates.
+                        if arc.rising and state.get(self.clock) != 1:
+                            continue
                         low = self.value(output, {**state, pin: 0})
                         high = self.value(output, {**state, pin: 1})
                         if low != high:
@@ -273,4 +299,38 @@ def load(project, cell):
     ports, devices = parse(project / "build" / "netlist" / f"{cell}.spice", cell)
     abstract = Abstract(project / "build" / "gds" / f"{cell}.gds", cell)
     area = abstract.width * abstract.height * 1e-6
-    return CellSpec(cell, inputs, outputs, functions, texts, ports, area, Stages(devices))
+    spec = CellSpec(cell, inputs, outputs, functions, texts, ports, area, Stages(devices))
+    clocked(project, spec)
+    return spec
+
+
+def clocked(project, spec):
+    """A precharged cell's clock, late inputs and legal states: the clock and the legal states as
+    signoff's [[cell]] entry gives them, the late inputs from schem/clocked.toml."""
+    from .project import config
+
+    entry = next((cell for cell in config(project).get("cell", []) if cell.get("name") == spec.name), {})
+    table = read_toml(Path(project) / CLOCKED, CLOCKED).get(spec.name, {}) if (Path(project) / CLOCKED).is_file() else {}
+    precharge = entry.get("precharge")
+    if not precharge and not table:
+        return spec
+    match = re.fullmatch(r"!\s*(\w+)", precharge or "")
+    if not match or match.group(1) not in spec.inputs:
+        raise TarcError(f"{spec.name}: a clocked cell needs precharge = \"!CLOCK\" on one of its inputs, not {precharge!r}")
+    spec.clock = match.group(1)
+    late = table.get("late", [])
+    unknown = [pin for pin in late if pin not in spec.inputs or pin == spec.clock]
+    if unknown:
+        raise TarcError(f"{spec.name}: late inputs {', '.join(unknown)} are not data inputs")
+    spec.late = tuple(late)
+    constrained = table.get("constrained", [])
+    unknown = [pin for pin in constrained if pin not in spec.inputs or pin == spec.clock]
+    if unknown:
+        raise TarcError(f"{spec.name}: constrained inputs {', '.join(unknown)} are not data inputs")
+    spec.constrained = tuple(constrained)
+    if entry.get("legal"):
+        try:
+            spec.legal = parse_boolean_function(entry["legal"])
+        except Exception as error:  # the parser raises its own grammar errors
+            raise TarcError(f"{spec.name}: legal cannot be read: {entry['legal']} ({error})") from None
+    return spec

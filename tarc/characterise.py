@@ -97,6 +97,8 @@ class Result:
     runs: int = 0
     cpu: float = 0.0
     parts: dict = field(default_factory=dict)         # 'leakage', 'selection', 'tables' -> (runs, CPU-s)
+    constraints: list = field(default_factory=list)   # a clocked cell's setup and hold, tarc.constraint.Constraint
+    precharge: tuple = ()                             # (ns, state): clock falling to every output low
 
     def parts_text(self):
         return ", ".join(f"{name} {runs} runs {cpu:.1f} CPU-s" for name, (runs, cpu) in self.parts.items())
@@ -182,25 +184,41 @@ class Plan:
     def session(self, part):
         return Session(label=f"{self.spec.name}/{self.corner.name}/{part}", cell=self.spec.name,
                        netlist=Path(self.netlist).resolve(), ports=self.spec.ports, inputs=self.spec.inputs,
-                       outputs=self.spec.outputs, corner=self.corner, folder=self.folder / part)
+                       outputs=self.spec.outputs, corner=self.corner, folder=self.folder / part,
+                       clock=self.spec.clock)
+
+    def prelude(self, full, load):
+        """ns from a clocked cell's evaluation to an edge that meets its result: the settling
+        allowance of the load; none where the run starts unclocked."""
+        clock = self.spec.clock
+        if not clock or not full.get(clock):
+            return 0.0
+        return stop_time(self.corner, 0.0, load, 0) - START
 
     def transient(self, key, pin, state, rising, slew, load, attempt):
         moving, _ = _moving(self.spec, state, pin, rising)
         full = {**state, pin: 0 if rising else 1}
         known = self.mid.get((pin, state_key(state), rising)) if key[0] == "grid" else None
         delay = max(known.delay.values(), default=0.0) if known else 0.0
+        prelude = self.prelude(full, load)
+        clocked = {"clock": self.spec.clock, "prelude": prelude}
         if key[0] == "mid":
             # Selection runs keep a fixed step: step control made them slower.
             return Transient(key=key, pin=pin, rising=rising, state=full, slew=slew, load=load, moving=moving,
-                             tstop=stop_time(self.corner, slew, load, attempt, delay), attempt=attempt, coarse=True)
-        full_stop = stop_time(self.corner, slew, load, attempt, delay)
+                             tstop=stop_time(self.corner, slew, load, attempt, delay) + prelude, attempt=attempt,
+                             coarse=True, **clocked)
+        full_stop = stop_time(self.corner, slew, load, attempt, delay) + prelude
         return Transient(key=key, pin=pin, rising=rising, state=full, slew=slew, load=load, moving=moving,
-                         tstop=stop_time(self.corner, slew, load, attempt, delay, TABLE_SETTLE), attempt=attempt,
-                         print_step=full_stop / PRINT_STEPS)
+                         tstop=stop_time(self.corner, slew, load, attempt, delay, TABLE_SETTLE) + prelude,
+                         attempt=attempt, print_step=full_stop / PRINT_STEPS, **clocked)
 
     def start(self, pin, key, rising):
-        """The operating point of the state before a grid's edge, from the leakage run."""
-        before = state_key({**dict(key), pin: 0 if rising else 1})
+        """The operating point of the state that a grid's runs start from, from the leakage run:
+        the state before the edge, or with a prelude its twin with the clock low."""
+        before = {**dict(key), pin: 0 if rising else 1}
+        if self.spec.clock and before.get(self.spec.clock):
+            before[self.spec.clock] = 0
+        before = state_key(before)
         if before not in self.nodes:
             raise TarcError(f"{self.spec.name} {self.corner.name}: no operating point for state {dict(before)}")
         return self.nodes[before]
@@ -217,17 +235,27 @@ class Plan:
                 if arc.pin == pin:
                     for state in arc.positive + arc.negative:
                         states.setdefault(state_key(state), state)
-            if not states:
+            quiet = {name: 0 for name in self.spec.inputs if name != pin}
+            edges = {key: (True, False) for key in states}
+            if pin in self.spec.late:
+                # A late input rises only while the clock is high; its capacitance both ways
+                # comes from edges with every other input low, in precharge.
+                edges = {key: (True,) for key in states}
+            if not states or pin in self.spec.late:
                 # A pin that only sets side states still needs its capacitance.
-                states = {state_key({name: 0 for name in self.spec.inputs if name != pin}):
-                          {name: 0 for name in self.spec.inputs if name != pin}}
+                states[state_key(quiet)] = quiet
+                edges[state_key(quiet)] = (True, False)
             session = self.session(f"mid_{pin}")
             for key, state in states.items():
-                for rising in (True, False):
+                for rising in edges[key]:
                     session.transients.append(self.transient(
                         ("mid", pin, key, rising, 0), pin, state, rising, SLEWS[MID[0]], LOADS[MID[1]], 0))
             sessions.append(session)
         return sessions
+
+    def edges(self, arc):
+        """The output edges an arc has: a late input's arcs rise only."""
+        return (True,) if arc.rising else (True, False)
 
     def _runs(self, arc, output_rises):
         """Mid-table runs in which the arc moves its output that way: (pin, key, rising)."""
@@ -244,7 +272,7 @@ class Plan:
         SHARE of; runs are picked greedily, most arcs first, so arcs share grids."""
         needs = {}
         for arc in self.arcs:
-            for output_rises in (True, False):
+            for output_rises in self.edges(arc):
                 runs = self._runs(arc, output_rises)
                 slowest = max(self.mid[run].delay[arc.output] for run in runs)
                 near = [run for run in runs if self.mid[run].delay[arc.output] >= (1 - SHARE) * slowest]
@@ -344,8 +372,8 @@ class Plan:
                 raise TarcError(f"{spec.name} {self.corner.name}: no input charge measured for {pin}")
             self.result.capacitance[pin] = (sum(rise) / len(rise), sum(fall) / len(fall))
         for arc in self.arcs:
-            edges = {}
-            for output_rises in (True, False):
+            edges = {False: None}
+            for output_rises in self.edges(arc):
                 key, rising = self.choice[(arc.pin, arc.output, output_rises)]
                 grid = self.grids[(arc.pin, key, rising)]
                 rows, columns = range(len(self.slews)), range(len(LOADS))

@@ -31,11 +31,12 @@ def _plot(spec, results, path):
     loads = [load * 1000 for load in LOADS]
     for axis, result in zip(axes, results):
         row = mid_index(result.slews)[0]
-        slowest = sorted(result.tables, key=lambda t: -max(t.rise["delay"][row][-1], t.fall["delay"][row][-1]))
+        slowest = sorted(result.tables, key=lambda t: -max(edge["delay"][row][-1] for edge in (t.rise, t.fall) if edge))
         for table in slowest[:4]:
             label = f"{table.pin} to {table.output}"
             axis.plot(loads, table.rise["delay"][row], marker="o", label=label + " rise")
-            axis.plot(loads, table.fall["delay"][row], marker="s", linestyle="--", label=label + " fall")
+            if table.fall:
+                axis.plot(loads, table.fall["delay"][row], marker="s", linestyle="--", label=label + " fall")
         corner = result.corner
         axis.set_title(f"{corner.name}: {corner.vdd:g} V, {corner.temp:g} C, input slew {result.slews[row]} ns")
         axis.set_xlabel("load (fF)")
@@ -76,16 +77,34 @@ def write(project, spec, results, folder, comparison=None):
         for result in results:
             k, m = mid_index(result.slews)
             match = next(t for t in result.tables if (t.pin, t.output) == (table.pin, table.output))
-            energy = (match.rise["energy"][k][m] + match.fall["energy"][k][m]) * 1000
+            fall = match.fall
+            energy = (match.rise["energy"][k][m] + (fall["energy"][k][m] if fall else 0.0)) * 1000
+            # A rise-only arc has no fall.
+            fall_delay, fall_slew = (f"{fall['delay'][k][m]:.3f}", f"{fall['slew'][k][m]:.3f}") if fall else ("none", "none")
             lines.append(
                 f"| {table.pin} to {table.output} | {table.sense.replace('_', ' ')} "
-                f"| {result.corner.name} | {match.rise['delay'][k][m]:.3f} | {match.fall['delay'][k][m]:.3f} "
-                f"| {match.rise['slew'][k][m]:.3f} | {match.fall['slew'][k][m]:.3f} | {energy:.2f} |")
+                f"| {result.corner.name} | {match.rise['delay'][k][m]:.3f} | {fall_delay} "
+                f"| {match.rise['slew'][k][m]:.3f} | {fall_slew} | {energy:.2f} |")
     lines += ["", "| pin | corner | rise capacitance (fF) | fall capacitance (fF) |", "|---|---|---|---|"]
     for pin in spec.inputs:
         for result in results:
             rise, fall = result.capacitance[pin]
             lines.append(f"| {pin} | {result.corner.name} | {rise * 1000:.2f} | {fall * 1000:.2f} |")
+    if spec.clock:
+        lines += ["", f"Setup and hold of a falling input to {spec.clock} rising, and the precharge time from "
+                  f"{spec.clock} falling to every output below a tenth of VDD, at an input slew of 0.3294 ns and "
+                  "64.8 fF on every output. A rising input may come at any time while "
+                  f"{spec.clock} is high; its arcs are in the table above.", "",
+                  "| pin | kind | corner | shown on | state | value (ns) |", "|---|---|---|---|---|---|"]
+        for result in results:
+            for item in result.constraints:
+                state = " ".join(f"{name}={level}" for name, level in item.state.items())
+                lines.append(f"| {item.pin} | {item.kind} | {result.corner.name} | {item.output} | {state} "
+                             f"| {item.value:.3f} |")
+        for result in results:
+            value, state = result.precharge
+            state = " ".join(f"{name}={level}" for name, level in state.items())
+            lines.append(f"| every output | precharge | {result.corner.name} | all | {state} | {value:.3f} |")
     lines += ["", "| corner | mean leakage (pW) | least (pW) | worst (pW) |", "|---|---|---|---|"]
     for result in results:
         values = list(result.leakage.values())

@@ -1,9 +1,11 @@
 """tarc lib: Liberty, Verilog models and datasheets for every cell and corner."""
 
+import os
 import shutil
 import time
+from concurrent.futures import ProcessPoolExecutor
 
-from . import TarcError, cellspec, characterise, composite, datasheet, liberty, switch, verilog
+from . import TarcError, cellspec, characterise, composite, constraint, datasheet, liberty, switch, verilog
 from .corners import corners as project_corners
 from .sweep import vector
 from .tools import pdk_root, require
@@ -42,6 +44,7 @@ def lib(project, cells, only_corner=None, update_views=False, workers=None):
 
     start = time.monotonic()
     results = characterise.characterise(plans, kit, workers, companions) if plans else []
+    _constraints(plans, results, kit, workers)
     switched = {}
     for corner in corners:
         for cell in switches:
@@ -112,6 +115,42 @@ def lib(project, cells, only_corner=None, update_views=False, workers=None):
             if path.suffix == ".md" and path.with_suffix(".png").is_file():
                 shutil.copyfile(path.with_suffix(".png"), target.with_suffix(".png"))
             print(f"update {target.relative_to(project)}")
+
+
+def _clocked_work(args):
+    plan, item, kit = args
+    if item is None:
+        return constraint.precharge(plan, kit)
+    return constraint.measure(plan, item, kit)
+
+
+def _constraints(plans, results, kit, workers):
+    """Setup, hold and precharge time of every clocked cell, in the pool."""
+    jobs = []
+    for plan, result in zip(plans, results):
+        spec = plan.spec
+        if not spec.clock:
+            continue
+        own = constraint.Plan(spec, plan.corner, plan.netlist, plan.folder / "constraints")
+        for item in constraint.constraints(spec, spec.constrained):
+            jobs.append((result, (own, item, kit)))
+        jobs.append((result, (own, None, kit)))
+    if not jobs:
+        return
+    with ProcessPoolExecutor(max_workers=workers or os.cpu_count() or 1) as pool:
+        outputs = list(pool.map(_clocked_work, [job for _, job in jobs]))
+    for (result, (_, item, _)), output in zip(jobs, outputs):
+        if item is None:
+            value, state, cpu = output
+            result.precharge = (value, state)
+        else:
+            value, cpu = output
+            item.value, item.cpu = value, cpu
+            result.constraints.append(item)
+        result.cpu += cpu
+        result.runs += 1
+        runs, spent = result.parts.get("constraints", (0, 0.0))
+        result.parts["constraints"] = (runs + 1, spent + cpu)
 
 
 def _composites(project, kit, plans):

@@ -97,36 +97,51 @@ def _cell(spec, result):
         delay_name, power_name = templates(result.slews)
         tables = [table for table in result.tables if table.output == output]
         for table in tables:
+            # A late input's arc has its output's rise alone.
+            edges = ("rise", "fall") if table.fall else ("rise",)
             timing = Group("timing", [], attributes=[
                 Attribute("related_pin", _q(table.pin)),
                 Attribute("timing_sense", table.sense),
-                Attribute("timing_type", "combinational"),
+                Attribute("timing_type", "combinational" if table.fall else "combinational_rise"),
             ])
-            timing.groups += [
-                _table("cell_rise", delay_name, result.slews, table.rise["delay"]),
-                _table("rise_transition", delay_name, result.slews, table.rise["slew"]),
-                _table("cell_fall", delay_name, result.slews, table.fall["delay"]),
-                _table("fall_transition", delay_name, result.slews, table.fall["slew"]),
-            ]
+            for edge in edges:
+                values = table.rise if edge == "rise" else table.fall
+                timing.groups += [
+                    _table(f"cell_{edge}", delay_name, result.slews, values["delay"]),
+                    _table(f"{edge}_transition", delay_name, result.slews, values["slew"]),
+                ]
             pin.groups.append(timing)
         for table in tables:
             power = Group("internal_power", [], attributes=[Attribute("related_pin", _q(table.pin))])
-            power.groups += [
-                _table("rise_power", power_name, result.slews, table.rise["energy"]),
-                _table("fall_power", power_name, result.slews, table.fall["energy"]),
-            ]
+            power.groups.append(_table("rise_power", power_name, result.slews, table.rise["energy"]))
+            if table.fall:
+                power.groups.append(_table("fall_power", power_name, result.slews, table.fall["energy"]))
             pin.groups.append(power)
         cell.groups.append(pin)
 
     for name in spec.inputs:
         rise, fall = result.capacitance[name]
-        cell.groups.append(Group("pin", [name], attributes=[
+        pin = Group("pin", [name], attributes=[
             Attribute("direction", "input"),
             Attribute("capacitance", round((rise + fall) / 2, 6)),
             Attribute("rise_capacitance", round(rise, 6)),
             Attribute("fall_capacitance", round(fall, 6)),
             Attribute("max_transition", SLEWS[-1]),
-        ]))
+        ])
+        if name == spec.clock:
+            pin.attributes.append(Attribute("clock", "true"))
+        for item in result.constraints:
+            if item.pin != name:
+                continue
+            # Measured for a falling input; a rising one may come at any time while the clock is high.
+            timing = Group("timing", [], attributes=[
+                Attribute("related_pin", _q(spec.clock)),
+                Attribute("timing_type", f"{item.kind}_rising")])
+            value = Group("fall_constraint", ["scalar"])
+            value.set_array("values", np.array([round(item.value, 4)]))
+            timing.groups.append(value)
+            pin.groups.append(timing)
+        cell.groups.append(pin)
     return cell
 
 

@@ -27,9 +27,19 @@ class Transient:
     attempt: int = 0
     coarse: bool = False   # a selection run, which only ranks side states
     print_step: float = 0.0  # ns; where set, ngspice's truncation error sets the step under it
+    clock: str = ""        # with prelude, the clock that rises first: the edge comes from evaluation
+    prelude: float = 0.0   # ns from the clock's rise to the edge
 
     def ramp(self):
         return self.slew / 0.6
+
+    def edge(self):
+        """ns from the start of the run to the start of the edge."""
+        return START + (CLOCK_RAMP + self.prelude if self.prelude else 0.0)
+
+    def initial(self):
+        """Every input's level when the run starts: with a prelude, the clock is still low."""
+        return {**self.state, self.clock: 0} if self.prelude else dict(self.state)
 
 
 @dataclass
@@ -44,10 +54,12 @@ class Session:
     folder: Path
     transients: list = field(default_factory=list)
     states: list = field(default_factory=list)     # full input states for .op
-    start: dict = field(default_factory=dict)      # node -> V: every transient's state before its edge
+    start: dict = field(default_factory=dict)      # node -> V: every transient's state at its start
+    clock: str = ""                                # a precharged cell's clock, for the order of its states
 
 
 START = 0.1  # ns before the input edge begins
+CLOCK_RAMP = 0.1  # ns, the clock's rise before a prelude
 
 # Tolerances for step-controlled runs. The default charge tolerance (1e-14 C) is ten times the
 # charge on a 1 fF node, so the step never grew past the print step and the truncation error was
@@ -126,7 +138,7 @@ def _initial(session):
     """.ic lines that start every transient's operating point from its state's solution.
 
     They hold only while that point is found, so they serve one input state alone."""
-    states = {tuple(sorted(run.state.items())) for run in session.transients}
+    states = {tuple(sorted(run.initial().items())) for run in session.transients}
     if session.states or len(states) != 1:
         raise TarcError(f"{session.label}: a start solution serves only transients of one input state")
     driven = {pin.lower() for pin in session.inputs} | {"vdd", "vss"}
@@ -137,15 +149,19 @@ def _initial(session):
 
 def _transient(index, run, session, vdd):
     lines = []
-    start = START
-    end = START + run.ramp()
+    start = run.edge()
+    end = start + run.ramp()
     for pin in session.inputs:
         before = vdd if run.state[pin] else 0.0
+        levels = [(0, before)]
+        if run.prelude and pin == run.clock:
+            # The clock evaluates first, so the edge meets the state that evaluation left.
+            levels = [(0, 0.0), (START * 1e-9, 0.0), ((START + CLOCK_RAMP) * 1e-9, before)]
         if pin == run.pin:
             after = vdd if run.rising else 0.0
-            levels = [(0, before), (start * 1e-9, before), (end * 1e-9, after), (1, after)]
+            levels += [(start * 1e-9, before), (end * 1e-9, after), (1, after)]
         else:
-            levels = [(0, before), (1, before)]
+            levels += [(1, before)]
         lines.append(f"alter @v{pin.lower()}[pwl] = {_pwl(levels)}")
     for output in session.outputs:
         lines.append(f"alter c{output.lower()} = {run.load * 1e-12:.6g}")
@@ -169,13 +185,17 @@ def _transient(index, run, session, vdd):
     half = vdd / 2
     edge = "rise" if run.rising else "fall"
     measures = []
+    # After a prelude, crossings count from the edge on.
+    delay = f" td={start * 1e-9:.6g}" if run.prelude else ""
     for output, rises in run.moving.items():
         node = output.lower()
         out_edge = "rise" if rises else "fall"
         low, high = (0.2 * vdd, 0.8 * vdd) if rises else (0.8 * vdd, 0.2 * vdd)
         measures += [
-            (f"{name}d{node}", f"trig v({run.pin.lower()}) val={half:.6g} {edge}=1 targ v({node}) val={half:.6g} {out_edge}=1"),
-            (f"{name}t{node}", f"trig v({node}) val={low:.6g} {out_edge}=1 targ v({node}) val={high:.6g} {out_edge}=1"),
+            (f"{name}d{node}", f"trig v({run.pin.lower()}) val={half:.6g}{delay} {edge}=1 "
+                               f"targ v({node}) val={half:.6g}{delay} {out_edge}=1"),
+            (f"{name}t{node}", f"trig v({node}) val={low:.6g}{delay} {out_edge}=1 "
+                               f"targ v({node}) val={high:.6g}{delay} {out_edge}=1"),
         ]
     for output in session.outputs:
         node = output.lower()

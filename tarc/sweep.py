@@ -189,9 +189,19 @@ def rank(state, inputs):
     return position
 
 
+def place(state, session):
+    """A state's place in the sweep. A clocked cell's states come in Gray order of the other
+    inputs, each with the clock low and then high, so that every evaluated state starts from
+    its own precharge as it does in the cell."""
+    if not session.clock:
+        return (rank(state, session.inputs), 0)
+    others = [pin for pin in session.inputs if pin != session.clock]
+    return (rank(state, others), state[session.clock])
+
+
 def operating_points(session, pdk_root):
     """A characterisation session's states as one Gray-ordered sweep, with results as tarc.spice.run gives them."""
-    order = sorted(range(len(session.states)), key=lambda index: rank(session.states[index], session.inputs))
+    order = sorted(range(len(session.states)), key=lambda index: place(session.states[index], session))
     corner = session.corner
     planned = Sweep(label=session.label, cell=session.cell, netlist=Path(session.netlist), ports=session.ports,
                     driven=session.inputs, outputs=session.outputs,

@@ -51,6 +51,8 @@ def _delays(typical, worst, table_typical, table_worst):
     k, m = mid_index(worst.slews)
     parts = []
     for edge in ("rise", "fall"):
+        # A rise-only arc's output never falls through it; its rise stands for both.
+        edge = edge if table_typical[edge] else "rise"
         low = table_typical[edge]["delay"]
         high = table_worst[edge]["delay"]
         parts.append(":".join(_ns(v) for v in (min(min(row) for row in low), low[i][j], high[k][m])))
@@ -62,8 +64,17 @@ def model(spec, typical, worst):
     ports = spec.outputs + spec.inputs
     body = []
     counter = [0]
-    for output in spec.outputs:
-        _gates(spec.functions[output], output, counter, body)
+    if spec.legal is None:
+        for output in spec.outputs:
+            _gates(spec.functions[output], output, counter, body)
+    else:
+        # Outside the legal states every output is unknown.
+        _gates(spec.legal, "int_legal", counter, body)
+        body.insert(0, "\twire int_legal;")
+        for output in spec.outputs:
+            _gates(spec.functions[output], f"int_{output}", counter, body)
+            body.insert(0, f"\twire int_{output};")
+            body.append(f"\tassign {output} = int_legal ? int_{output} : 1'bx;")
     lines = [
         HEADER.rstrip("\n"),
         "`timescale 1ns/10ps",
