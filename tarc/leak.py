@@ -15,7 +15,7 @@ from .netlist import subckt_ports, subckts
 from .project import build_dir, cells as library_cells, config, read_toml
 from .spice import START, _lib_lines, parse
 from .switch import is_switch
-from .sweep import Sweep, gray, read_rows, session, simulate, supply, vector  # noqa: F401  (read_rows for tests)
+from .sweep import CLOCK_SUBSTEPS, Sweep, gray, rank, read_rows, session, simulate, supply, vector  # noqa: F401  (read_rows for tests)
 from .tools import pdk_root, require
 
 TOPOLOGY_NETLISTS = Path("schem") / "topologies.spice"
@@ -39,6 +39,8 @@ class Subject:
     driven: list
     value: object = None   # (output, state) -> 0 or 1
     plain: str = ""        # a gated cell's ungated counterpart
+    clock: str = ""        # a precharged cell's clock
+    legal: object = None   # state -> whether the cell may see it
 
 
 @dataclass
@@ -130,7 +132,8 @@ def cell_subject(project, cell):
         inputs = ["EN"] + [pin for pin in spec.inputs if pin != "EN"]
         return Subject(cell, "gated", netlist, cell, ports, inputs, spec.outputs, inputs, spec.value,
                        plain=cell.replace("_gated", ""))
-    return Subject(cell, "cell", netlist, cell, ports, spec.inputs, spec.outputs, spec.inputs, spec.value)
+    return Subject(cell, "cell", netlist, cell, ports, spec.inputs, spec.outputs, spec.inputs, spec.value,
+                   clock=spec.clock, legal=spec.allowed if spec.legal is not None else None)
 
 
 def topology_netlist(project, root, name):
@@ -169,15 +172,22 @@ def subjects(project, root, names):
 
 
 def states_of(subject):
+    """The states to sweep, in sweep order: legal ones only, and a clocked cell's each evaluated
+    after its own precharge."""
     if subject.kind == "footer":
         return [{"EN": 1, "VGND": 0}, {"EN": 0, "VGND": 1}]
-    return gray(subject.driven)
+    states = [state for state in gray(subject.driven) if subject.legal is None or subject.legal(state)]
+    if subject.clock:
+        others = [pin for pin in subject.driven if pin != subject.clock]
+        states.sort(key=lambda state: (rank(state, others), state[subject.clock]))
+    return states
 
 
 def sweep_of(subject, vdd, models, folder, states=None, label=None):
     return Sweep(label=label or subject.name, cell=subject.cell, netlist=Path(subject.netlist).resolve(),
                  ports=subject.ports, driven=subject.driven, outputs=subject.outputs,
-                 states=states or states_of(subject), vdd=vdd, models=models, folder=Path(folder))
+                 states=states or states_of(subject), vdd=vdd, models=models, folder=Path(folder),
+                 substeps=CLOCK_SUBSTEPS if subject.clock else 1)
 
 
 # figures

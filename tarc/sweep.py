@@ -36,6 +36,7 @@ class Sweep:
     models: list           # deck lines that bring the models and the temperature
     folder: Path
     nodes: bool = False    # also keep every node's voltage, to start transients from
+    substeps: int = 1      # points per state; more walk a clock's edge slowly enough to follow it
 
 
 def gray(inputs):
@@ -64,7 +65,7 @@ def deck(sweep):
         levels = [vdd if state[node] else 0.0 for state in sweep.states]
         points = ", ".join(f"{index}, {level:g}" for index, level in enumerate(levels + levels[-1:]))
         lines += [f"v{name} {name} {name}_drive 0", f"b{name} {name}_drive 0 v = pwl(v(sweep), {points})"]
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"dc vsweep 0 {count - 1} 1",
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"dc vsweep 0 {count - 1} {1 / sweep.substeps:g}",
               f"wrdata {ROWS} {' '.join(columns(sweep))}"]
     if sweep.nodes:
         lines += ["set filetype=ascii", f"write {NODES}"]
@@ -84,19 +85,23 @@ def session(folder, text, pdk_root, label):
     return ngspice(folder, text, pdk_root, label)
 
 
-def read_rows(text, names, states, label):
-    """One {column: value} per state from wrdata's table; anything short, garbled or not finite fails."""
+def read_rows(text, names, states, label, substeps=1):
+    """One {column: value} per state from wrdata's table, whose points between states are left
+    out; anything short, garbled or not finite fails."""
     header, lines = table(text)
     if not header or header[1:] != names:
         raise TarcError(f"{label}: the operating points' columns are not {' '.join(names)}")
     rows = []
-    for index, (_, words, numbers) in enumerate(lines):
+    for point, (_, words, numbers) in enumerate(lines):
         if numbers is None:
             raise TarcError(f"{label}: unreadable operating point: {' '.join(words)}")
-        if len(numbers) != len(names) + 1 or index >= len(states) or abs(numbers[0] - index) > 1e-6:
-            raise TarcError(f"{label}: operating point {index} does not fit the sweep: {' '.join(words)}")
+        index = point / substeps
+        if len(numbers) != len(names) + 1 or index > len(states) - 1 or abs(numbers[0] - index) > 1e-6:
+            raise TarcError(f"{label}: operating point {index:g} does not fit the sweep: {' '.join(words)}")
+        if point % substeps:
+            continue
         if not all(math.isfinite(number) for number in numbers):
-            raise TarcError(f"{label}: state {vector(states[index])} has no finite result")
+            raise TarcError(f"{label}: state {vector(states[int(index)])} has no finite result")
         rows.append(dict(zip(names, numbers[1:])))
     if len(rows) != len(states):
         missing = states[len(rows)]
@@ -105,7 +110,7 @@ def read_rows(text, names, states, label):
     return rows
 
 
-def read_nodes(text, count, outputs, label):
+def read_nodes(text, count, outputs, label, substeps=1):
     """Node voltages from an ascii raw file of a sweep, one {node: V} per state.
 
     Kept are the subcircuit's own nodes and the outputs; a device's internal nodes (with '#')
@@ -124,7 +129,7 @@ def read_nodes(text, count, outputs, label):
         if len(words) != 3:
             raise TarcError(f"{label}: unreadable variable in the node voltages: {line.strip()}")
         names.append(words[1].lower())
-    if points != count:
+    if points != (count - 1) * substeps + 1:
         raise TarcError(f"{label}: {points} points of node voltages for {count} states")
     wanted = {f"v({output.lower()})" for output in outputs}
     keep = [index for index, name in enumerate(names)
@@ -141,7 +146,8 @@ def read_nodes(text, count, outputs, label):
             raise TarcError(f"{label}: unreadable node voltage at point {point}") from None
         if int(numbers[0]) != point or not all(math.isfinite(number) for number in numbers):
             raise TarcError(f"{label}: node voltages of point {point} do not fit the sweep")
-        states.append({names[index][2:-1]: numbers[index + 1] for index in keep})
+        if point % substeps == 0:
+            states.append({names[index][2:-1]: numbers[index + 1] for index in keep})
     return states
 
 
@@ -155,13 +161,13 @@ def simulate(sweep, pdk_root):
         text = (folder / ROWS).read_text()
     except FileNotFoundError:
         raise TarcError(f"{sweep.label}: ngspice wrote no operating points; see {sweep.folder}") from None
-    rows = read_rows(text, columns(sweep), sweep.states, sweep.label)
+    rows = read_rows(text, columns(sweep), sweep.states, sweep.label, sweep.substeps)
     if sweep.nodes:
         try:
             raw = (folder / NODES).read_text()
         except FileNotFoundError:
             raise TarcError(f"{sweep.label}: ngspice wrote no node voltages; see {sweep.folder}") from None
-        for row, nodes in zip(rows, read_nodes(raw, len(rows), sweep.outputs, sweep.label)):
+        for row, nodes in zip(rows, read_nodes(raw, len(rows), sweep.outputs, sweep.label, sweep.substeps)):
             row["nodes"] = nodes
     return rows, cpu
 
@@ -189,6 +195,12 @@ def rank(state, inputs):
     return position
 
 
+# A clocked cell's sweep walks each edge in eight steps, so that an evaluated node stays on the
+# branch that a real evaluation leaves it on: in one step, gmin stepping can land a node that
+# only its keeper holds high on its low branch.
+CLOCK_SUBSTEPS = 8
+
+
 def place(state, session):
     """A state's place in the sweep. A clocked cell's states come in Gray order of the other
     inputs, each with the clock low and then high, so that every evaluated state starts from
@@ -207,7 +219,7 @@ def operating_points(session, pdk_root):
                     driven=session.inputs, outputs=session.outputs,
                     states=[session.states[index] for index in order], vdd=corner.vdd,
                     models=_lib_lines(pdk_root, corner) + [f".temp {corner.temp:g}"], folder=Path(session.folder),
-                    nodes=True)
+                    nodes=True, substeps=CLOCK_SUBSTEPS if session.clock else 1)
     rows, cpu = simulate(planned, pdk_root)
     values = {}
     for row, index in zip(rows, order):

@@ -74,7 +74,11 @@ def model(spec, typical, worst):
         for output in spec.outputs:
             _gates(spec.functions[output], f"int_{output}", counter, body)
             body.insert(0, f"\twire int_{output};")
-            body.append(f"\tassign {output} = int_legal ? int_{output} : 1'bx;")
+            value = f"int_legal ? int_{output} : 1'bx"
+            if spec.clock:
+                # Precharge holds every output low whatever the inputs.
+                value = f"{spec.clock} ? ({value}) : 1'b0"
+            body.append(f"\tassign {output} = {value};")
     lines = [
         HEADER.rstrip("\n"),
         "`timescale 1ns/10ps",

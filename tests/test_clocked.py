@@ -167,7 +167,7 @@ def test_a_clocked_gates_liberty_and_model(characterised, tmp_path):
     liberty.read(path)
     legal = domino(legal="!(G&CI)")
     model = verilog.model(legal, result, result)
-    assert "assign C = int_legal ? int_C : 1'bx;" in model
+    assert "assign C = ADD ? (int_legal ? int_C : 1'bx) : 1'b0;" in model
 
 
 # setup and hold
@@ -230,3 +230,31 @@ def test_precharge_time_against_the_clocks_fall_arc(characterised, tmp_path):
     row, column = ch.mid_index(result.slews)
     delay, slew = table.fall["delay"][row][column], table.fall["slew"][row][column]
     assert delay < value < delay + slew
+
+
+def test_tarc_leak_sweeps_a_clocked_cell_through_its_own_precharges():
+    from tarc import leak
+    legal = domino(legal="!(G&CI)")
+    subject = leak.Subject("tarc_case_domino", "cell", NETLIST, "tarc_case_domino", legal.ports, legal.inputs,
+                           legal.outputs, legal.inputs, legal.value, clock="ADD", legal=legal.allowed)
+    states = leak.states_of(subject)
+    assert len(states) == 6 and not any(state["G"] and state["CI"] for state in states)
+    for index, state in enumerate(states):
+        if state["ADD"]:
+            assert states[index - 1] == {**state, "ADD": 0}
+    assert leak.sweep_of(subject, 1.2, [], Path(".")).substeps == sweep.CLOCK_SUBSTEPS
+
+
+def test_a_clocked_sweep_keeps_a_held_node_on_its_high_branch(tmp_path):
+    """With G and CI low and ADD high the keeper alone holds the node, so C must read low in
+    every evaluated state that does not discharge it, as it does after a real evaluation. This
+    one-node gate stays on its branch even in single steps; tarc_cc_dyn4, whose keeper-held
+    nodes did not, is guarded by tarc lib's logic check on every state."""
+    from tarc import leak
+    spec = domino()
+    subject = leak.Subject("tarc_case_domino", "cell", NETLIST, "tarc_case_domino", spec.ports, spec.inputs,
+                           spec.outputs, spec.inputs, spec.value, clock="ADD")
+    models = spice._lib_lines(KIT, TT) + [".temp 25"]
+    table = leak.run_tables([subject], TT.vdd, models, tmp_path, KIT, 1)["tarc_case_domino"]
+    for state, row in zip(table.states, table.values):
+        assert abs(row["v(c)"] - TT.vdd * spec.value("C", state)) < 0.1 * TT.vdd, state
