@@ -66,7 +66,8 @@ tarc cell meets the same rail, well and implant edges.
 
 The rail width and the pSD edges are fixed by the template and not by a cell. A poly line may cross
 the VDD rail where a cell needs it: the generator asks the template for a gap in the middle tie
-strip, which then keeps its contacts on either side.
+strip, which then keeps its contacts on either side. Gaps less than 0.41 um apart are joined, since
+a shorter piece of the 0.30 um strip is under the minimum Activ area (Act.d).
 
 No metal of a cell crosses a rail. The block's power grid drops a via stack onto a Metal1 rail
 wherever a stripe crosses it, with a Metal2 pad as wide as the rail, and OpenROAD's power grid

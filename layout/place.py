@@ -16,6 +16,8 @@ ACTIV_HALF = 0.405          # gate centre to the end of a single device's Activ
 ENDCAP = 0.18               # poly past Activ
 CONTACT_CLEAR = 0.22        # contact centre to the nearest Activ edge (Cnt.e plus half a contact)
 STRAP = 0.08
+TIE_PIECE = 0.41
+BAR = 0.13
 
 # Each band's outer Activ edge, 0.30 um inside the template's pSD edges (pSD.i, pSD.j), and
 # the side on which its devices grow: the lower row is the kit's row, the upper row its mirror.
@@ -68,6 +70,7 @@ class Placement:
         self.devices = []
         self.polys = []             # (x, y1, y2, net) of gate poly that the devices do not draw
         self.columns = []           # (net, x, channel) where a contact may go
+        self.bars = []              # (x1, x2, y1, y2, net) of poly joining neighbouring gates
 
     def device(self, band, x, gate, nets, width=None):
         width = width or WIDTH[KIND[band]]
@@ -87,6 +90,11 @@ class Placement:
         ys += [OUTER[low_band][0], OUTER[high_band][0]]
         self.polys.append((x, min(ys) - ENDCAP, max(ys) + ENDCAP, net))
         self.columns.append((net, x, channel))
+
+    def bar(self, x1, x2, y, net):
+        """Poly at height y from the gate at x1 to the one at x2, so that the two fingers take
+        one contact: give only one of them a column."""
+        self.bars.append((round(x1, 3) - 0.065, round(x2, 3) + 0.065, y, y + BAR, net))
 
     def contact_range(self, x, channel):
         """Lowest and highest contact centre at x in a channel, clear of every Activ near it."""
@@ -109,10 +117,11 @@ class Placement:
             if y1 < t.ROW_HEIGHT < y2:
                 gaps.append((x - 0.065 - 0.07, x + 0.065 + 0.07))
         gaps.sort()
-        # Gaps closer than the shortest tie piece (a contact and its Activ enclosure) are joined.
+        # Gaps closer than the shortest tie piece are joined. A piece must hold a contact with its
+        # Activ enclosure and, at the strip's 0.30 um, be 0.41 um long for Act.d (0.122 um2).
         merged = []
         for start, end in gaps:
-            if merged and start <= merged[-1][1] + 0.16 + 2 * 0.07:
+            if merged and start < merged[-1][1] + TIE_PIECE:
                 merged[-1] = (merged[-1][0], max(merged[-1][1], end))
             else:
                 merged.append((start, end))
@@ -140,6 +149,9 @@ class Placement:
         for x, y1, y2, net in self.polys:
             cell.poly(x - 0.065, y1, x + 0.065, y2)
             router.add_poly(net, route.db.Box(nm(x - 0.065), nm(y1), nm(x + 0.065), nm(y2)))
+        for x1, x2, y1, y2, net in self.bars:
+            cell.poly(x1, y1, x2, y2)
+            router.add_poly(net, route.db.Box(nm(x1), nm(y1), nm(x2), nm(y2)))
         for net, x, channel in self.columns:
             y_low, y_high = self.contact_range(x, channel)
             router.column(net, nm(x), nm(y_low), nm(y_high))
