@@ -109,6 +109,13 @@ for FPGAs). Only the nets near a clash are routed again after the first pass, an
 passes is fixed, so a build always gives the same wires. A net that finds no path at all, or clashes
 left after the last pass, stop the build with the nets named.
 
+tarc_cc_dyn4 keeps its whole dynamic network in the lower row, because its carry nodes are joined
+through diffusion and no metal crosses the VDD rail. To fit, its generator lets a gate column stop
+short: an n device's column ends in the lower channel, under a p device of another gate whose
+column comes down from the upper channel, so that both share one x. The two fingers of a device
+that lie side by side may also be joined by a poly bar just past their Activ (``Placement.bar``),
+and then take one contact.
+
 After routing, the router fills gaps narrower than the spacing between pieces of one net, squares
 off the neck where one wire steps aside from another of its net by less than its width, and widens
 a lone via landing or contact pad that is under the minimum area. The Metal2 rule above holds for
