@@ -66,7 +66,8 @@ tarc cell meets the same rail, well and implant edges.
 
 The rail width and the pSD edges are fixed by the template and not by a cell. A poly line may cross
 the VDD rail where a cell needs it: the generator asks the template for a gap in the middle tie
-strip, which then keeps its contacts on either side.
+strip, which then keeps its contacts on either side. Gaps less than 0.41 um apart are joined, since
+a shorter piece of the 0.30 um strip is under the minimum Activ area (Act.d).
 
 No metal of a cell crosses a rail. The block's power grid drops a via stack onto a Metal1 rail
 wherever a stripe crosses it, with a Metal2 pad as wide as the rail, and OpenROAD's power grid
@@ -107,6 +108,13 @@ a place was contested, until no two nets come too close (negotiated congestion, 
 for FPGAs). Only the nets near a clash are routed again after the first pass, and the number of
 passes is fixed, so a build always gives the same wires. A net that finds no path at all, or clashes
 left after the last pass, stop the build with the nets named.
+
+tarc_cc_dyn4 keeps its whole dynamic network in the lower row, because its carry nodes are joined
+through diffusion and no metal crosses the VDD rail. To fit, its generator lets a gate column stop
+short: an n device's column ends in the lower channel, under a p device of another gate whose
+column comes down from the upper channel, so that both share one x. The two fingers of a device
+that lie side by side may also be joined by a poly bar just past their Activ (``Placement.bar``),
+and then take one contact.
 
 After routing, the router fills gaps narrower than the spacing between pieces of one net, squares
 off the neck where one wire steps aside from another of its net by less than its width, and widens
