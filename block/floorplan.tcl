@@ -1,10 +1,10 @@
 # The adders are the comparison: keep every cell of them as drawn, so that the flow's
 # repair neither resizes the kit composite's _1 cells nor removes any tarc cell.
-# Synthesis flattens the block, so the adders' cells are named kit.*, mirror.*, ripple.* and
-# manchester.*.
-set adders [get_cells {kit.* mirror.* ripple.* manchester.*}]
-if {[llength $adders] != 68} {
-  error "expected 68 adder cells (48 kit, 8 full adders, 2 ripple slices, 2 Manchester slices and 8 sum cells), found [llength $adders]"
+# Synthesis flattens the block, so the adders' cells are named kit.*, mirror.*, ripple.*,
+# manchester.* and dynamic.*.
+set adders [get_cells {kit.* mirror.* ripple.* manchester.* dynamic.*}]
+if {[llength $adders] != 94} {
+  error "expected 94 adder cells (48 kit, 8 full adders, 2 ripple slices, 2 Manchester slices and 8 sum cells, and for the dynamic adder 8 propagate, 8 generate, 8 sum cells and 2 slices), found [llength $adders]"
 }
 # global_connect skips dont_touch instances (ODB-0383), so connect the supplies first.
 add_global_connection -net {VDD} -pin_pattern {^VDD$} -power
@@ -18,3 +18,9 @@ if {[llength $footer] != 1} {
   error "expected the footer tarc_sleep_ft_x4, found [llength $footer] cells named footer"
 }
 set_dont_touch $footer
+# ADD's inverter must stay the one cell between the clock and the dynamic slices.
+set add_driver [get_cells add_driver]
+if {[llength $add_driver] != 1} {
+  error "expected the ADD inverter add_driver, found [llength $add_driver] cells"
+}
+set_dont_touch $add_driver

@@ -16,13 +16,15 @@ module tarc_add8 (
     output [7:0] s_ripple,
     output       co_ripple,
     output [7:0] s_manchester,
-    output       co_manchester
+    output       co_manchester,
+    output [7:0] s_dynamic,
+    output       co_dynamic
 );
 
   wire [7:0] a_q, b_q;
   wire       ci_q;
-  wire [7:0] sum_kit, sum_mirror, sum_ripple, sum_manchester;
-  wire       carry_kit, carry_mirror, carry_ripple, carry_manchester;
+  wire [7:0] sum_kit, sum_mirror, sum_ripple, sum_manchester, sum_dynamic;
+  wire       carry_kit, carry_mirror, carry_ripple, carry_manchester, carry_dynamic;
 
   // operand registers
   genvar i;
@@ -46,6 +48,12 @@ module tarc_add8 (
   ripple_add8 ripple (.a(a_q), .b(b_q), .ci(ci_q), .s(sum_ripple), .co(carry_ripple));
   manchester_add8 manchester (.a(a_q), .b(b_q), .ci(ci_q), .s(sum_manchester), .co(carry_manchester));
 
+  // The dynamic adder evaluates while the clock is low: ADD is the inverted clock, so P and G
+  // have the clock's high half to settle and the sums are captured as ADD falls.
+  wire add;
+  sg13g2_inv_1 add_driver (.A(clk), .Y(add));
+  dynamic_add8 dynamic (.add(add), .a(a_q), .b(b_q), .ci(ci_q), .s(sum_dynamic), .co(carry_dynamic));
+
   // result registers
   generate
     for (i = 0; i < 8; i = i + 1) begin : results
@@ -53,12 +61,14 @@ module tarc_add8 (
       sg13g2_dfrbp_1 reg_s_mirror (.CLK(clk), .RESET_B(rst_n), .D(sum_mirror[i]), .Q(s_mirror[i]), .Q_N());
       sg13g2_dfrbp_1 reg_s_ripple (.CLK(clk), .RESET_B(rst_n), .D(sum_ripple[i]), .Q(s_ripple[i]), .Q_N());
       sg13g2_dfrbp_1 reg_s_manchester (.CLK(clk), .RESET_B(rst_n), .D(sum_manchester[i]), .Q(s_manchester[i]), .Q_N());
+      sg13g2_dfrbp_1 reg_s_dynamic (.CLK(clk), .RESET_B(rst_n), .D(sum_dynamic[i]), .Q(s_dynamic[i]), .Q_N());
     end
   endgenerate
   sg13g2_dfrbp_1 reg_co_kit (.CLK(clk), .RESET_B(rst_n), .D(carry_kit), .Q(co_kit), .Q_N());
   sg13g2_dfrbp_1 reg_co_mirror (.CLK(clk), .RESET_B(rst_n), .D(carry_mirror), .Q(co_mirror), .Q_N());
   sg13g2_dfrbp_1 reg_co_ripple (.CLK(clk), .RESET_B(rst_n), .D(carry_ripple), .Q(co_ripple), .Q_N());
   sg13g2_dfrbp_1 reg_co_manchester (.CLK(clk), .RESET_B(rst_n), .D(carry_manchester), .Q(co_manchester), .Q_N());
+  sg13g2_dfrbp_1 reg_co_dynamic (.CLK(clk), .RESET_B(rst_n), .D(carry_dynamic), .Q(co_dynamic), .Q_N());
 
 endmodule
 
@@ -159,5 +169,38 @@ module manchester_add8 (
       sg13g2_xor2_1 sum (.A(p[i]), .B(c[i]), .X(s[i]));
     end
   endgenerate
+
+endmodule
+
+// Two tarc_cc_dyn4 slices on one ADD with the carry chained. P and G come from the kit's
+// sg13g2_xor2_1 and sg13g2_and2_1, so they are never both high, and the sum row is the kit's
+// sg13g2_xor2_1: S[i] = P[i] xor C[i], with C[0] the carry-in.
+module dynamic_add8 (
+    input        add,
+    input  [7:0] a,
+    input  [7:0] b,
+    input        ci,
+    output [7:0] s,
+    output       co
+);
+
+  wire [7:0] p, g, c;
+  assign c[0] = ci;
+
+  genvar i;
+  generate
+    for (i = 0; i < 8; i = i + 1) begin : bits
+      sg13g2_xor2_1 propagate (.A(a[i]), .B(b[i]), .X(p[i]));
+      sg13g2_and2_1 generate_p (.A(a[i]), .B(b[i]), .X(g[i]));
+      sg13g2_xor2_1 sum (.A(p[i]), .B(c[i]), .X(s[i]));
+    end
+  endgenerate
+
+  tarc_cc_dyn4 low (
+      .P0(p[0]), .P1(p[1]), .P2(p[2]), .P3(p[3]), .G0(g[0]), .G1(g[1]), .G2(g[2]), .G3(g[3]), .CI(c[0]),
+      .ADD(add), .C1(c[1]), .C2(c[2]), .C3(c[3]), .CO(c[4]));
+  tarc_cc_dyn4 high (
+      .P0(p[4]), .P1(p[5]), .P2(p[6]), .P3(p[7]), .G0(g[4]), .G1(g[5]), .G2(g[6]), .G3(g[7]), .CI(c[4]),
+      .ADD(add), .C1(c[5]), .C2(c[6]), .C3(c[7]), .CO(co));
 
 endmodule

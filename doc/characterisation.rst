@@ -121,6 +121,36 @@ still settling from showing up as internal energy.
 Pin capacitance is the input's charge over its swing, averaged over the side states of the first
 pass.
 
+Precharged cells
+----------------
+
+tarc_cc_dyn4 evaluates while ADD is high and precharges while it is low. signoff's ``[[cell]]``
+entry names the clock (``precharge = "!ADD"``) and the legal states (no P and G high together), and
+``schem/clocked.toml`` lists the inputs that may rise while ADD is high and those that also get
+setup and hold. The functions in ``schem/functions.toml`` carry ADD, for example
+``C1 = ADD&(G0|(P0&CI))``, so the Liberty function and the Verilog model both give 0 in precharge.
+The Verilog model gives x outside the legal states.
+
+Only legal states are swept, and each state with ADD high follows its own precharge. The sweep
+walks every edge in eight steps, because a node that only its keeper holds high has a second, low
+solution, and gmin stepping landed 29 of the 324 states on it at tt when the sweep took single
+steps.
+
+The arcs from ADD have both edges: the rise is the evaluation and the fall the precharge. The arcs
+from P, G and CI are ``combinational_rise`` arcs, taken with ADD already high, because an input of
+a precharged cell may only rise while it evaluates. Such a run first raises ADD and waits for the
+load's settling allowance, and only then moves its input, so the edge meets the state that
+evaluation left. Its operating point comes from the same state with ADD low.
+
+Setup and hold are taken for a falling P or G, at an input slew of 0.3294 ns and 64.8 fF on every
+output. Setup is the latest fall before ADD rises at which no output ever passes half of VDD,
+taken on the nearest output that the input decides. Hold is the earliest fall after ADD rises at
+which the output still ends high, on the furthest. Each is a ten-step bisection in one ngspice
+session, and both go into the Liberty file as scalar ``fall_constraint`` values. signoff does not
+simulate them for a precharged cell, since a rising input is allowed at any time during evaluation,
+so ``tests/test_clocked.py`` checks the bisection against separate runs 20 ps either side. The
+precharge time, from ADD falling to every output below a tenth of VDD, is in the datasheet.
+
 Views
 -----
 

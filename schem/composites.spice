@@ -33,3 +33,16 @@ Xbit1 P1 C2 A1 B1 C1 VDD VSS kit_pg
 Xbit2 P2 C3 A2 B2 C2 VDD VSS kit_pg
 Xbit3 P3 CO A3 B3 C3 VDD VSS kit_pg
 .ends
+
+* tarc_cc_dyn4's carry function as a static chain: C = not(not(P and C) and not G) per bit from
+* sg13g2_a21oi_1 and sg13g2_inv_1. ADD reaches nothing, since a static chain has no precharge.
+.subckt kit_dyn4 C1 C2 C3 CO P0 P1 P2 P3 G0 G1 G2 G3 CI ADD VDD VSS
+Xcarry0_n n1 P0 CI G0 VDD VSS sg13g2_a21oi_1
+Xcarry0 C1 n1 VDD VSS sg13g2_inv_1
+Xcarry1_n n2 P1 C1 G1 VDD VSS sg13g2_a21oi_1
+Xcarry1 C2 n2 VDD VSS sg13g2_inv_1
+Xcarry2_n n3 P2 C2 G2 VDD VSS sg13g2_a21oi_1
+Xcarry2 C3 n3 VDD VSS sg13g2_inv_1
+Xcarry3_n n4 P3 C3 G3 VDD VSS sg13g2_a21oi_1
+Xcarry3 CO n4 VDD VSS sg13g2_inv_1
+.ends

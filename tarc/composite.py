@@ -117,6 +117,9 @@ def summary(plan, choice):
     """Worst mid-table delay, mean internal energy per transition and leakage of one plan."""
     delays, energies = [], []
     for (pin, output, _), (key, rising) in choice.items():
+        # A static composite has no clock, so a clocked cell is compared on its evaluation arcs.
+        if pin == plan.spec.clock:
+            continue
         point = plan.mid[(pin, key, rising)]
         delays.append(point.delay[output])
         energies.append(plan._energy(point, output))
@@ -128,5 +131,5 @@ def summary(plan, choice):
 
 def comparable(plan):
     """The runs at which a cell and its composite are compared: the cell's chosen side states."""
-    return sorted({(need[0],) + choice for need, choice in plan.choice.items()}, key=str)
+    return sorted({(need[0],) + choice for need, choice in plan.choice.items() if need[0] != plan.spec.clock}, key=str)
 

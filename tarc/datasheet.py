@@ -113,7 +113,9 @@ def write(project, spec, results, folder, comparison=None):
         ours, theirs = comparison["cell"], comparison["composite"]
         lines += ["", f"Against {comparison['name']}, the kit's cells for the same function, at tt. Delay is the "
                   "slowest arc at mid-table and energy the mean internal energy per output transition, both at "
-                  "the side states chosen for this cell's tables; leakage is over every input state.", "",
+                  "the side states chosen for this cell's tables; leakage is over every input state."
+                  + (f" The kit cells have no clock, so the arcs from {spec.clock} are left out of both."
+                     if spec.clock else ""), "",
                   f"| figure | {spec.name} | {comparison['name']} | ratio |", "|---|---|---|---|"]
         for key, label, scale, digits in (("area_um2", "area (um2)", 1, 2), ("delay_ns", "worst delay (ns)", 1, 3),
                                           ("energy_pj", "energy per transition (fJ)", 1000, 2),

@@ -95,7 +95,8 @@ def test_garbled_composite_mapping_fails(tmp_path):
 
 
 class FakePlan:
-    def __init__(self, delays, leakage):
+    def __init__(self, delays, leakage, clock=""):
+        self.spec = type("S", (), {"clock": clock})()
         self.mid = {("A", (("B", 1),), rising): type("P", (), {"delay": {"Y": delay}})()
                     for rising, delay in zip((True, False), delays)}
         self.result = Result("tarc_case_and2", TT)
@@ -103,6 +104,16 @@ class FakePlan:
 
     def _energy(self, point, output):
         return 2.0 * point.delay[output]
+
+
+def test_a_clocked_cells_summary_leaves_its_clocks_arcs_out():
+    choice = {("A", "Y", True): ((("B", 1),), True), ("A", "Y", False): ((("B", 1),), False),
+              ("CLK", "Y", True): ((("B", 1),), True)}
+    plan = FakePlan((1.0, 3.0), (10.0, 30.0), clock="CLK")
+    plan.mid[("CLK", (("B", 1),), True)] = type("P", (), {"delay": {"Y": 9.0}})()
+    assert composite.summary(plan, choice)["delay_ns"] == 3.0
+    plan.spec.clock = ""
+    assert composite.summary(plan, choice)["delay_ns"] == 9.0
 
 
 @pytest.mark.parametrize("delays, leakage", [((1.0, 3.0), (10.0, 30.0)), ((3.0, 1.0), (30.0, 10.0))])
