@@ -10,17 +10,23 @@ if {[llength $adders] != 94} {
 add_global_connection -net {VDD} -pin_pattern {^VDD$} -power
 add_global_connection -net {VSS} -pin_pattern {^VSS$} -ground
 global_connect
-set_dont_touch $adders
-puts "tarc: dont_touch on [llength $adders] adder cells"
+# Clock-tree synthesis must join the dynamic slices' ADD pins, which are clock sinks, to its
+# tree, so they stay free; there is no other size of them for repair to choose.
+set slices [get_cells {dynamic.low dynamic.high}]
+if {[llength $slices] != 2} {
+  error "expected the two dynamic slices dynamic.low and dynamic.high, found [llength $slices]"
+}
+set kept {}
+foreach cell $adders {
+  if {[lsearch -exact $slices $cell] < 0} {
+    lappend kept $cell
+  }
+}
+set_dont_touch $kept
+puts "tarc: dont_touch on [llength $kept] adder cells"
 # The footer drives nothing that timing sees, so repair would otherwise remove it.
 set footer [get_cells footer]
 if {[llength $footer] != 1} {
   error "expected the footer tarc_sleep_ft_x4, found [llength $footer] cells named footer"
 }
 set_dont_touch $footer
-# ADD's inverter must stay the one cell between the clock and the dynamic slices.
-set add_driver [get_cells add_driver]
-if {[llength $add_driver] != 1} {
-  error "expected the ADD inverter add_driver, found [llength $add_driver] cells"
-}
-set_dont_touch $add_driver

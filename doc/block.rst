@@ -19,6 +19,16 @@ topology between them, all reading the same operand registers.
    * - manchester
      - a quarter of tarc_cc_manch4 (two slices chained the same way) and one sg13g2_xor2_1 for the
        sum, S = P xor C, until tarc_sum4 exists
+   * - dynamic
+     - a quarter of tarc_cc_dyn4 (two slices on one ADD, chained the same way), with one
+       sg13g2_xor2_1 and one sg13g2_and2_1 for P and G and one sg13g2_xor2_1 for the sum, until
+       tarc_pg_x1 and tarc_sum4 exist
+
+The dynamic adder evaluates while the clock is low. Its ADD is the clock inverted by one
+sg13g2_inv_1 (``add_driver``), so P and G settle from the operand registers during the clock's high
+half and must meet their setup to ADD's rise, the slices evaluate during the low half, and the
+result registers capture the sums as ADD falls and precharge begins. ``add_driver`` is
+left to clock-tree synthesis, which drives it from the clock's tree like any sink.
 
 The block also holds the footer tarc_sleep_ft_x4 (instance ``footer``). Its EN comes from a
 register of its own (``reg_en``, fed by the input ``sleep_n``), as the gated adder's will, and its
@@ -52,8 +62,8 @@ The clock period is 10 ns, and every path meets it at ss.
 Results
 -------
 
-From ``tarc block`` in ``.ci/run`` on a clean clone of commit 4229f4f, 8 cores: 165 s wall and
-3.83 CPU-minutes in the flow.
+From ``tarc block`` on commit df199d9, with the floorplan hook and ``tarc/block.py`` of the
+commit after it, on 8 cores that signoff runs shared: 264 s wall and 9.41 CPU-minutes in the flow.
 
 .. list-table::
    :header-rows: 1
@@ -65,48 +75,63 @@ From ``tarc block`` in ``.ci/run`` on a clean clone of commit 4229f4f, 8 cores: 
      - endpoint
    * - kit
      - tt
-     - 1.821
-     - 8.279
-     - results[7].reg_s_kit
+     - 1.938
+     - 8.224
+     - reg_co_kit
    * - mirror
      - tt
-     - 1.854
-     - 8.259
+     - 1.931
+     - 8.232
      - results[7].reg_s_mirror
    * - ripple
      - tt
-     - 1.902
-     - 8.211
+     - 2.027
+     - 8.140
      - results[7].reg_s_ripple
    * - manchester
      - tt
-     - 1.578
-     - 8.524
+     - 1.685
+     - 8.470
      - results[7].reg_s_manchester
+   * - dynamic
+     - tt
+     - 5.889
+     - 4.265
+     - results[7].reg_s_dynamic
    * - kit
      - ss
-     - 2.882
-     - 7.257
-     - results[7].reg_s_kit
+     - 3.060
+     - 7.178
+     - reg_co_kit
    * - mirror
      - ss
-     - 2.972
-     - 7.194
+     - 3.081
+     - 7.157
      - results[7].reg_s_mirror
    * - ripple
      - ss
-     - 3.037
-     - 7.127
+     - 3.217
+     - 7.024
      - results[7].reg_s_ripple
    * - manchester
      - ss
-     - 2.551
-     - 7.593
+     - 2.711
+     - 7.515
      - results[7].reg_s_manchester
+   * - dynamic
+     - ss
+     - 6.430
+     - 3.794
+     - results[7].reg_s_dynamic
 
-The arrival includes the clock network and the operand register's clock to Q. In the earlier run on
-commit e313907, whose ss report ``tests/fixtures/sta_paths_ss.txt`` holds and whose arrivals were
-within 0.04 ns of these, the clock network took 0.37 ns and clock to Q 0.42 to 0.46 ns at ss. From
+OpenSTA times the dynamic adder from the clock's fall. ADD is a clock pin, and its arcs reach the
+result registers through the slices and the sum cells, so OpenSTA counts add_driver, ADD to the
+carries and the sum cell as clock network: 1.43 ns at ss after the fall at 5 ns, which leaves
+3.79 ns of slack to the next rise. The setup of P and G to ADD's rise are checks of their own,
+which this report does not list.
+
+For the static adders the arrival includes the clock network and the operand register's clock to Q. In an earlier run on
+commit e313907, without the dynamic adder, the clock network took 0.37 ns and clock to Q 0.42 to 0.46 ns at ss. From
 the register's Q to the result register's D at ss, the kit's adder took 2.10 ns, tarc_fa_mirror_x1's
 2.16 ns, the two tarc_cc_rca4 slices 2.20 ns and the Manchester adder 1.71 ns: 0.92 ns from A0 to the
 lower slice's CO, 0.61 ns from the upper slice's CI to C3 and 0.18 ns in the sum cell.

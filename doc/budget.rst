@@ -128,6 +128,9 @@ tarc_sum4 and the footer). Taking each new slice at the mean of tarc_cc_rca4 and
 (1,779 CPU-s at both corners), each two-input cell at tarc_fa_mirror_x1's 60 CPU-s, tarc_sum4 at four
 of those, and the kit composites at twice today's, characterisation comes to about 130
 CPU-minutes. These are estimates from the measured cells, not runs of cells that do not exist yet.
+tarc_cc_dyn4 has since been drawn: ``make views`` on df199d9 characterised it in 393 CPU-s at tt
+and 417 at ss, 238 CPU-s of that in its setup, hold and precharge runs, against the 1,779 assumed
+for it, which takes the projection to about 115 CPU-minutes.
 
 signoff's own share is 130 CPU-minutes for three logic cells, of which its arcs check took 1,153 s of
 wall time over 1,240 items and its logic check 496 s. If it grows with the arcs, the whole core

@@ -80,7 +80,8 @@ row says which part of the library brings it, and ``signoff/pending`` holds a ro
        gives 0.
      - ``legal`` excludes P and G both high and the Verilog gives x there; the gated slice's Verilog
        gives 0 on every output while EN is low.
-     - Not built yet: signoff logic on tarc_cc_dyn4 and tarc_cc_manch4_gated at tt and ss.
+     - signoff logic on tarc_cc_dyn4 at tt and ss, with ``legal`` and ``precharge = "!ADD"``, and
+       ``tarc lib``'s check of its 324 legal states. Not built yet: tarc_cc_manch4_gated.
    * - R7
      - medium
      - Manchester pins taken straight from the chain: loading C1, C2 and P with the sum row slowed CI
@@ -150,9 +151,11 @@ row says which part of the library brings it, and ``signoff/pending`` holds a ro
        its leakage runs and compares every output with the function, and a miss that
        ``signoff/pending`` does not list stops it (``tests/test_lib.py``, and in
        ``tests/test_characterise.py`` the stuck-output case and the cases just inside and just past
-       the 10 % band). It covers tarc_fa_mirror_x1 and tarc_cc_rca4 now and tarc_cc_manch4 when it
-       is drawn. A DC state says nothing of a precharged cell, so tarc_cc_dyn4's bench is not built
-       yet and is listed in ``signoff/pending``.
+       the 10 % band). It covers every static cell. For tarc_cc_dyn4,
+       ``tests/built/test_dyn4.py`` runs all 162 legal vectors as a precharge and then an
+       evaluation on the extracted netlist at tt and ss, each vector with CI high also with CI
+       rising 1 ns into evaluation (243 runs per corner), and fails on any output off its rail that
+       ``signoff/pending`` does not list. None missed.
    * - S2
      - high
      - Two chained tarc_cc_dyn4 share ADD. When the lower slice generates and the upper propagates,
@@ -163,7 +166,10 @@ row says which part of the library brings it, and ``signoff/pending`` holds a ro
      - CI is exempt from the rule: it may rise once while ADD is high, and C and CO are low during
        precharge, so an upper slice sees a low CI until the lower one evaluates. tarc_cc_dyn4 gets
        CI-to-carry arcs in evaluation, and its tests include a late CI and the chained pair.
-     - Not built yet: tarc_cc_dyn4 and its chained-pair bench. Listed in ``signoff/pending``.
+     - tarc_cc_dyn4 has rise-only CI-to-carry arcs taken with ADD high, and the late-CI vectors
+       above. ``tests/built/test_dyn4.py`` chains two slices on one ADD at tt and ss: with the lower
+       slice generating, every upper carry ends high; in the next evaluation, with it not
+       generating, no upper carry rises past a tenth of VDD.
    * - S3
      - medium
      - The dynamic adder does not start until ADD rises, and the plan does not say when that is in
@@ -305,10 +311,19 @@ row says which part of the library brings it, and ``signoff/pending`` holds a ro
      - ``tests/built/test_table_step.py``: two table points of tarc_fa_mirror_x1 within 2 % or 1 ps
        of a 2 ps step, and the old fixed step, applied to a copy as a patch, caught there (S's slew
        34.53 ps against 32.79 ps). ``make views`` on 13e3222 rewrote every table.
+   * - B13
+     - medium
+     - tarc_cc_dyn4's leakage sweep, one step per state, left a carry node that only its keeper
+       holds high on its other, low solution: 29 of the 324 states read an output high where the
+       function gives 0, at tt.
+     - A clocked cell's states come each after its own precharge, and the sweep walks every edge in
+       eight steps.
+     - ``tarc lib``'s logic check, which stops on any unlisted miss, found none in the 324 states
+       at tt and ss.
 
-Cases S1 to S3 were checked against the plan by reading. S1's static half is now run on every
-build; its dynamic half, S2 and S3 concern parts that do not exist yet, so no simulation could show
-them. Each is held as a rule in the description above and as a row of ``signoff/pending``.
+Cases S1 to S3 were checked against the plan by reading. S1 and S2 now run on every build. S3
+concerns ``tarc sim``'s dynamic topology, which does not exist yet; it is held as a rule in the
+description above and as a row of ``signoff/pending``.
 
 R3, R5 and R10 are covered. R4 is covered by its unit test, by the pair of runs on tarc_cc_manch4 and
 by signoff arcs on all three cells. R2 and R7 are covered for the slice as drawn, and R2's leakage

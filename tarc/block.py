@@ -4,6 +4,7 @@ import json
 import os
 import re
 import resource
+import shutil
 import subprocess
 import time
 from pathlib import Path
@@ -37,6 +38,10 @@ def _flow(project, workers):
     if not flow_home or not (Path(flow_home) / "Makefile").is_file():
         raise TarcError("FLOW_HOME does not point at OpenROAD-flow-scripts")
     work = project / "build" / "block"
+    # ORFS remakes a stage only when a file that its Makefile knows has changed, and our hooks
+    # (floorplan, tracks, routing) are not among them, so every run starts from synthesis.
+    for part in ("objects", "logs", "reports", "results"):
+        shutil.rmtree(work / part, ignore_errors=True)
     work.mkdir(parents=True, exist_ok=True)
     log = work / "flow.log"
     command = ["make", "-f", str(Path(flow_home) / "Makefile"),

@@ -143,14 +143,16 @@ def _constraints(plans, results, kit, workers):
         if item is None:
             value, state, cpu = output
             result.precharge = (value, state)
+            count = 1
         else:
             value, cpu = output
             item.value, item.cpu = value, cpu
             result.constraints.append(item)
+            count = constraint.STEPS
         result.cpu += cpu
-        result.runs += 1
+        result.runs += count
         runs, spent = result.parts.get("constraints", (0, 0.0))
-        result.parts["constraints"] = (runs + 1, spent + cpu)
+        result.parts["constraints"] = (runs + count, spent + cpu)
 
 
 def _composites(project, kit, plans):

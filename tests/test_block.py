@@ -12,13 +12,14 @@ FIXTURE = Path(__file__).parent / "fixtures" / "sta_paths_ss.txt"
 
 def test_paths_from_an_opensta_report():
     paths = corner_paths(FIXTURE.read_text(), "ss")
-    assert set(paths) == {"kit", "mirror", "ripple", "manchester"}
+    assert set(paths) == {"kit", "mirror", "ripple", "manchester", "dynamic"}
     for figures in paths.values():
         assert figures["required_ns"] - figures["arrival_ns"] == pytest.approx(figures["slack_ns"], abs=1e-3)
     assert paths["kit"]["endpoint"].startswith(("reg_co_kit", "results"))
     assert "mirror" in paths["mirror"]["endpoint"]
     assert "ripple" in paths["ripple"]["endpoint"]
     assert "manchester" in paths["manchester"]["endpoint"]
+    assert "dynamic" in paths["dynamic"]["endpoint"]
 
 
 def test_report_without_slack_fails():
@@ -30,10 +31,10 @@ def test_report_without_slack_fails():
 def test_report_without_a_topology_fails():
     text = FIXTURE.read_text()
     start = text.index("TARC_PATH_BEGIN mirror")
-    with pytest.raises(TarcError, match="no path for mirror, ripple, manchester at ss"):
+    with pytest.raises(TarcError, match="no path for mirror, ripple, manchester, dynamic at ss"):
         corner_paths(text[:start], "ss")
-    start = text.index("TARC_PATH_BEGIN manchester")
-    with pytest.raises(TarcError, match="no path for manchester at ss"):
+    start = text.index("TARC_PATH_BEGIN dynamic")
+    with pytest.raises(TarcError, match="no path for dynamic at ss"):
         corner_paths(text[:start], "ss")
 
 
@@ -52,3 +53,23 @@ def test_block_without_the_flow_fails(monkeypatch, tmp_path, capsys):
     monkeypatch.chdir(ROOT)
     assert main(["block"]) == 1
     assert "FLOW_HOME does not point at OpenROAD-flow-scripts" in capsys.readouterr().err
+
+
+def test_every_flow_starts_from_synthesis(monkeypatch, tmp_path):
+    """A stage's results from an earlier run would let ORFS skip a changed hook."""
+    import subprocess
+
+    from tarc import block
+
+    flow = tmp_path / "orfs"
+    flow.mkdir()
+    (flow / "Makefile").write_text("")
+    monkeypatch.setenv("FLOW_HOME", str(flow))
+    stale = tmp_path / "build" / "block" / "results" / "ihp-sg13g2" / "tarc_add8" / "base" / "3_place.odb"
+    stale.parent.mkdir(parents=True)
+    stale.write_text("")
+    seen = []
+    monkeypatch.setattr(subprocess, "run", lambda *args, **kwargs: seen.append(stale.exists())
+                        or subprocess.CompletedProcess(args, 0))
+    block._flow(tmp_path, 1)
+    assert seen == [False]

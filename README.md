@@ -34,7 +34,7 @@ Tests (unit tests, then the whole rebuild, the tests of what it built, the leaka
 | `tarc build --all --update-views` | the same | also `views/lef/` |
 | `tarc check drc --all`, `tarc check lvs --all` | the built views | signoff's verdict for that group, and its exit code |
 | `tarc pex --tool magic CELL` or `--all` | the built GDS | `build/extracted/CELL.spice` through `signoff extract` |
-| `tarc lib [CELL ...] [--corner tt]` | `build/extracted/`, `schem/functions.toml`, `schem/composites.*` | `build/lib/*.lib`, `build/verilog/CELL.v`, `build/doc/CELL.md`, `build/composite/` |
+| `tarc lib [CELL ...] [--corner tt]` | `build/extracted/`, `schem/functions.toml`, `schem/clocked.toml`, `schem/composites.*` | `build/lib/*.lib`, `build/verilog/CELL.v`, `build/doc/CELL.md`, `build/composite/` |
 | `tarc lib --update-views` | the same | also `views/lib/`, `views/verilog/` and `doc/cells/` |
 | `tarc leak --states all --corner tt` (or `ss`) [NAME ...] | `build/extracted/`, `schem/topologies.spice` | `build/leak/CORNER.json` |
 | `tarc operands --seed 1 --count 200 --out-dir tests/cases` | nothing | `operands_random.txt` and `operands_longcarry.txt`, the operand lists of the add simulations |
@@ -45,6 +45,7 @@ Tests (unit tests, then the whole rebuild, the tests of what it built, the leaka
 
 `tarc lib` also checks every input state of each extracted cell against its function at tt and
 ss, and stops on a miss that `signoff/pending` does not list (see `doc/characterisation.rst`).
+For the precharged tarc_cc_dyn4 it also takes setup and hold of P and G and the precharge time.
 `tarc leak` takes the leakage of every input state of each cell and 4-bit adder topology, and
 stops on a footer or gated cell over the specification's limits (see `doc/power.rst`).
 
