@@ -11,25 +11,11 @@ from tarc.cellspec import CellSpec, Stages
 from tarc.corners import Corner
 from tarc.netlist import parse
 
+from standin import EveryInput
+
 CASES = Path(__file__).parent / "cases"
 TT = Corner("tt", "tt", 1.2, 25)
 KIT = os.environ.get("PDK_ROOT", "")
-
-
-class EveryInput:
-    """Stand-in for a netlist's stages, under which every input is a candidate side input."""
-
-    def near(self, output, inputs):
-        return set(inputs)
-
-    def own(self, pin, inputs):
-        return set(inputs)
-
-    def has_gates(self):
-        return False
-
-    def gates_on(self, state):
-        return 0
 
 
 def spec(name, inputs, functions, stages=None):

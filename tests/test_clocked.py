@@ -15,6 +15,8 @@ from tarc import constraint, liberty, spice, sweep, verilog
 from tarc.cellspec import CellSpec, clocked
 from tarc.corners import Corner
 
+from standin import EveryInput
+
 CASES = Path(__file__).parent / "cases"
 NETLIST = CASES / "tarc_case_domino.spice"
 TT = Corner("tt", "tt", 1.2, 25)
@@ -22,25 +24,11 @@ SS = Corner("ss", "ss", 1.08, 125, "wcs", "wcs")
 KIT = os.environ.get("PDK_ROOT", "")
 
 
-class Every:
-    def near(self, output, inputs):
-        return set(inputs)
-
-    def own(self, pin, inputs):
-        return set(inputs)
-
-    def has_gates(self):
-        return False
-
-    def gates_on(self, state):
-        return 0
-
-
 def domino(late=("CI", "G"), constrained=("G",), legal=None):
     functions = {"C": "ADD&(G|CI)"}
     return CellSpec("tarc_case_domino", ["G", "CI", "ADD"], ["C"],
                     {key: parse_boolean_function(text) for key, text in functions.items()}, functions,
-                    ["C", "G", "CI", "ADD", "VDD", "VSS"], 1.0, Every(), clock="ADD", late=tuple(late),
+                    ["C", "G", "CI", "ADD", "VDD", "VSS"], 1.0, EveryInput(), clock="ADD", late=tuple(late),
                     constrained=tuple(constrained), legal=parse_boolean_function(legal) if legal else None)
 
 

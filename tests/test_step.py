@@ -15,6 +15,8 @@ from tarc.cellspec import CellSpec
 from tarc.corners import Corner
 from tarc.spice import Session, Transient
 
+from standin import EveryInput
+
 CASES = Path(__file__).parent / "cases"
 TT = Corner("tt", "tt", 1.2, 25)
 SS = Corner("ss", "ss", 1.08, 125)
@@ -36,25 +38,9 @@ def edge(state, print_step=0.04, coarse=False):
 LOW = {"A": 0, "B": 1, "C": 1, "D": 1, "E": 1}
 
 
-class Stages:
-    """Every input is a candidate side input."""
-
-    def near(self, output, inputs):
-        return set(inputs)
-
-    def own(self, pin, inputs):
-        return set(inputs)
-
-    def has_gates(self):
-        return False
-
-    def gates_on(self, state):
-        return 0
-
-
 def inverter_plan(tmp_path):
     cell = CellSpec("tarc_case_inv", ["A"], ["Y"], {"Y": parse_boolean_function("!A")}, {"Y": "!A"},
-                    ["Y", "A", "VDD", "VSS"], 1.0, Stages())
+                    ["Y", "A", "VDD", "VSS"], 1.0, EveryInput())
     return ch.Plan(cell, TT, CASES / "tarc_case_inv.spice", tmp_path)
 
 
