@@ -151,6 +151,10 @@ simulate them for a precharged cell, since a rising input is allowed at any time
 so ``tests/test_clocked.py`` checks the bisection against separate runs 20 ps either side. The
 precharge time, from ADD falling to every output below a tenth of VDD, is in the datasheet.
 
+At ss, seven of tarc_cc_dyn4's arcs items in signoff do not agree with our tables (review row
+B14). Every node discharges through the one foot, so which side state is slowest changes across
+the table, and the state that fills a table is still chosen at mid-table.
+
 Views
 -----
 

@@ -320,6 +320,17 @@ row says which part of the library brings it, and ``signoff/pending`` holds a ro
        eight steps.
      - ``tarc lib``'s logic check, which stops on any unlisted miss, found none in the 324 states
        at tt and ss.
+   * - B14
+     - medium
+     - signoff's arcs check on tarc_cc_dyn4 at ss found seven of its items off: four delays and
+       slews from ADD up to 17 % above the slowest side state it reports and two delays up to
+       7.2 % below, at points away from mid-table, and the energy from ADD to C1 at 27.2 fJ against
+       40 to 78 fJ. Every node discharges through the one foot, so the slowest state moves with the
+       load and slew, and our side states are chosen at mid-table only.
+     - Not fixed. Each item stands in ``signoff/pending`` with its figure. A fix needs the table's
+       state chosen at more than one point, or the slices' evaluation made independent of the other
+       nodes' discharge.
+     - signoff arcs on a worktree of df199d9, where every other item of the cell passed (tt all).
 
 Cases S1 to S3 were checked against the plan by reading. S1 and S2 now run on every build. S3
 concerns ``tarc sim``'s dynamic topology, which does not exist yet; it is held as a rule in the
