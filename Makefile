@@ -18,8 +18,8 @@ test: unit built leak study signoff pending
 unit:
 	@$(call stage,unit,$(PYTHON) -m pytest -q tests --ignore=tests/built)
 
-# Tests that read what the rebuild made: the extracted cells and the Liberty files.
-built: lib
+# Tests that read what the rebuild made: the extracted cells, the Liberty files and the short study.
+built: lib study
 	@$(call stage,built,$(PYTHON) -m pytest -q tests/built)
 
 netlist:

@@ -25,6 +25,24 @@ Xsum2 S2 p2 c2 VDD VSS sg13g2_xor2_1
 Xsum3 S3 p3 c3 VDD VSS sg13g2_xor2_1
 .ends
 
+* tarc_cc_dyn4 on one ADD, with P and G from the kit's sg13g2_xor2_1 and sg13g2_and2_1 (never
+* both high) and a sum row of sg13g2_xor2_1. While ADD is low the carries are low, so S = P.
+.subckt dynamic_add4 A0 A1 A2 A3 B0 B1 B2 B3 CI ADD S0 S1 S2 S3 CO VDD VSS
+Xprop0 p0 A0 B0 VDD VSS sg13g2_xor2_1
+Xprop1 p1 A1 B1 VDD VSS sg13g2_xor2_1
+Xprop2 p2 A2 B2 VDD VSS sg13g2_xor2_1
+Xprop3 p3 A3 B3 VDD VSS sg13g2_xor2_1
+Xgen0 g0 A0 B0 VDD VSS sg13g2_and2_1
+Xgen1 g1 A1 B1 VDD VSS sg13g2_and2_1
+Xgen2 g2 A2 B2 VDD VSS sg13g2_and2_1
+Xgen3 g3 A3 B3 VDD VSS sg13g2_and2_1
+Xslice c1 c2 c3 CO p0 p1 p2 p3 g0 g1 g2 g3 CI ADD VDD VSS tarc_cc_dyn4
+Xsum0 S0 p0 CI VDD VSS sg13g2_xor2_1
+Xsum1 S1 p1 c1 VDD VSS sg13g2_xor2_1
+Xsum2 S2 p2 c2 VDD VSS sg13g2_xor2_1
+Xsum3 S3 p3 c3 VDD VSS sg13g2_xor2_1
+.ends
+
 * 8 bits: two 4-bit adders with the carry chained.
 .subckt kit_add8 A0 A1 A2 A3 A4 A5 A6 A7 B0 B1 B2 B3 B4 B5 B6 B7 CI S0 S1 S2 S3 S4 S5 S6 S7 CO VDD VSS
 Xlow A0 A1 A2 A3 B0 B1 B2 B3 CI S0 S1 S2 S3 c4 VDD VSS kit_add4
@@ -44,6 +62,11 @@ Xhigh A4 A5 A6 A7 B4 B5 B6 B7 c4 S4 S5 S6 S7 CO VDD VSS ripple_add4
 .subckt manchester_add8 A0 A1 A2 A3 A4 A5 A6 A7 B0 B1 B2 B3 B4 B5 B6 B7 CI S0 S1 S2 S3 S4 S5 S6 S7 CO VDD VSS
 Xlow A0 A1 A2 A3 B0 B1 B2 B3 CI S0 S1 S2 S3 c4 VDD VSS manchester_add4
 Xhigh A4 A5 A6 A7 B4 B5 B6 B7 c4 S4 S5 S6 S7 CO VDD VSS manchester_add4
+.ends
+
+.subckt dynamic_add8 A0 A1 A2 A3 A4 A5 A6 A7 B0 B1 B2 B3 B4 B5 B6 B7 CI ADD S0 S1 S2 S3 S4 S5 S6 S7 CO VDD VSS
+Xlow A0 A1 A2 A3 B0 B1 B2 B3 CI ADD S0 S1 S2 S3 c4 VDD VSS dynamic_add4
+Xhigh A4 A5 A6 A7 B4 B5 B6 B7 c4 ADD S4 S5 S6 S7 CO VDD VSS dynamic_add4
 .ends
 
 * Operand driver and output load of tarc sim.
@@ -98,6 +121,19 @@ Xload8 CO VDD VSS sim_load
 
 .subckt study_manchester A0 A1 A2 A3 A4 A5 A6 A7 B0 B1 B2 B3 B4 B5 B6 B7 CI S0 S1 S2 S3 S4 S5 S6 S7 CO VDD VSS
 Xadd A0 A1 A2 A3 A4 A5 A6 A7 B0 B1 B2 B3 B4 B5 B6 B7 CI S0 S1 S2 S3 S4 S5 S6 S7 CO VDD VSS manchester_add8
+Xload0 S0 VDD VSS sim_load
+Xload1 S1 VDD VSS sim_load
+Xload2 S2 VDD VSS sim_load
+Xload3 S3 VDD VSS sim_load
+Xload4 S4 VDD VSS sim_load
+Xload5 S5 VDD VSS sim_load
+Xload6 S6 VDD VSS sim_load
+Xload7 S7 VDD VSS sim_load
+Xload8 CO VDD VSS sim_load
+.ends
+
+.subckt study_dynamic A0 A1 A2 A3 A4 A5 A6 A7 B0 B1 B2 B3 B4 B5 B6 B7 CI ADD S0 S1 S2 S3 S4 S5 S6 S7 CO VDD VSS
+Xadd A0 A1 A2 A3 A4 A5 A6 A7 B0 B1 B2 B3 B4 B5 B6 B7 CI ADD S0 S1 S2 S3 S4 S5 S6 S7 CO VDD VSS dynamic_add8
 Xload0 S0 VDD VSS sim_load
 Xload1 S1 VDD VSS sim_load
 Xload2 S2 VDD VSS sim_load

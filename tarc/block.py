@@ -14,9 +14,7 @@ from .corners import corners as project_corners, kit_liberty
 from .tools import pdk_root, require, tail
 
 DESIGN = "tarc_add8"
-TOPOLOGIES = ("kit", "mirror", "ripple", "manchester")
-# The block also holds the dynamic adder, which the leakage sweep and the study do not cover yet.
-BLOCK_TOPOLOGIES = TOPOLOGIES + ("dynamic",)
+TOPOLOGIES = ("kit", "mirror", "ripple", "manchester", "dynamic")
 
 
 def results_dir(project):
@@ -94,7 +92,7 @@ def parse_paths(text):
 def corner_paths(text, corner):
     """Every topology's path at one corner from OpenSTA's output, or a failure naming what is missing."""
     found = parse_paths(text).get(corner, {})
-    missing = [topology for topology in BLOCK_TOPOLOGIES if topology not in found]
+    missing = [topology for topology in TOPOLOGIES if topology not in found]
     if missing:
         raise TarcError(f"OpenSTA reported no path for {', '.join(missing)} at {corner}")
     return found
@@ -134,7 +132,7 @@ def block(project, cells, workers=None):
     print(f"block: register-to-register paths of {DESIGN}, OpenSTA with {parasitics}")
     print(f"{'topology':10} {'corner':6} {'arrival ns':>10} {'slack ns':>9}  endpoint")
     for corner, found in paths.items():
-        for topology in BLOCK_TOPOLOGIES:
+        for topology in TOPOLOGIES:
             figures = found[topology]
             print(f"{topology:10} {corner:6} {figures['arrival_ns']:10.3f} {figures['slack_ns']:9.3f}  {figures['endpoint']}")
     report = {"design": DESIGN, "parasitics": "spef" if with_spef else "none", "paths": paths,

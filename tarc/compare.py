@@ -9,16 +9,16 @@ from .block import TOPOLOGIES
 from .corners import corners as project_corners
 from .leak import TOPOLOGY_NETLISTS
 from .project import cells as library_cells
-from .sim import commit
+from .sim import CLOCKS, commit
 
 OPERAND_LISTS = ("random", "longcarry")
 BITS = 8
 
 # The reference study: 32-bit adders in a 2 um CMOS process at 5 V, simulated in Hspice.
 REFERENCE = {
-    "energy_pj": {"RCA": (75.05, 77.13), "ATLAS": (65.50, 66.54)},
-    "add_time_ns": {"RCA": 23.08, "ATLAS": 16.97},
-    "energy_time": {"RCA": 2314.12, "ATLAS": 1468.02},
+    "energy_pj": {"RCA": (75.05, 77.13), "ATLAS": (65.50, 66.54), "SDA": (158.70, 161.14)},
+    "add_time_ns": {"RCA": 23.08, "ATLAS": 16.97, "SDA": 15.1},
+    "energy_time": {"RCA": 2314.12, "ATLAS": 1468.02, "SDA": 3445.17},
     "transitions": {"random": (0.72, 1.21), "longcarry": (1.29, 1.75)},
     "bounds": (0.75, 1.25),
 }
@@ -93,6 +93,8 @@ def simulations(project, corner, ops):
         if record.get("corner") != corner or record.get("ops") != ops or record.get("topology") != topology:
             raise TarcError(f"{path} holds the run of {record.get('topology')} at {record.get('corner')} "
                             f"({record.get('ops')})")
+        if topology in CLOCKS and not {"add_time_parts", "precharge_ns"} <= set(record):
+            raise TarcError(f"{path} has no parts of the clocked add time or no precharge time")
         found[topology] = record
     counts = {record["operations"] for record in found.values()}
     if len(counts) != 1:
@@ -126,7 +128,13 @@ def report(project, pdk_root, corners=None):
              "charge that the adder draws from its own supply over each operation, times VDD. The node-count "
              "estimate counts only the carry and sum nodes, each move at half its capacitance times VDD "
              "times its own swing, so it leaves out the cells' inner nodes. Area is the sum of the cells' "
-             "LEF areas, without wiring.", ""]
+             "LEF areas, without wiring.", "",
+             "The dynamic adder precharges while ADD is low and evaluates while it is high. In each 10 ns "
+             "operation ADD falls as the operands change and rises 5 ns later, so its energy per add holds one "
+             "precharge and one evaluation, and ADD's driver counts in its input energy. Its leakage covers "
+             "every input state with ADD low and with ADD high, each evaluated state after its own precharge. "
+             "Its add time is the sum of review S3 (the parts are given under each table), and the "
+             "precharge time must fit in the same cycle.", ""]
     for corner in names:
         for ops in OPERAND_LISTS:
             found = runs[(corner, ops)]
@@ -136,14 +144,26 @@ def report(project, pdk_root, corners=None):
             for topology in TOPOLOGIES:
                 record, worst, least = found[topology], *leaks[corner][topology]
                 moves = record["transitions_per_add"]
+                precharge = _number(record["precharge_ns"], 3) if topology in CLOCKS else "none"
                 rows.append([topology, _number(worst, 3), _number(least, 3), _number(record["energy_per_add_fj"], 1),
                              _number(record["estimate_fj"], 1), _number(record["input_energy_fj"], 1),
                              _number(moves["carry"], 2), _number(moves["sum"], 2), _number(record["add_time_ns"], 3),
-                             _number(record["edp_fj_ns"], 0), _number(cells[topology], 1)])
+                             precharge, _number(record["edp_fj_ns"], 0), _number(cells[topology], 1)])
             lines += _table(["topology", "leakage worst (nA)", "leakage least (nA)", "energy per add (fJ)",
                              "node-count estimate (fJ)", "input energy (fJ)", "carry moves per node",
-                             "sum moves per node", "add time (ns)", "energy-delay (fJ ns)", "area (um2)"], rows)
+                             "sum moves per node", "add time (ns)", "precharge (ns)", "energy-delay (fJ ns)",
+                             "area (um2)"], rows)
             lines.append("")
+            for topology in CLOCKS:
+                parts = found[topology]["add_time_parts"]
+                lines += [f"The {topology} adder's add time is {_number(parts['operands_ns'], 3)} ns from the operands "
+                          f"to the last P or G ({parts['operands_window']}), plus {_number(parts['setup_ns'], 3)} ns "
+                          f"of setup to ADD (the greatest in the Liberty is {parts['setup_pin']}'s "
+                          f"{_number(parts['setup_liberty_ns'], 3)} ns, and a negative setup counts as zero), plus "
+                          f"{_number(parts['evaluation_ns'], 3)} ns from ADD rising to the last sum or carry-out "
+                          f"({parts['evaluation_window']}). Its precharge, from ADD falling until every carry is "
+                          f"under a tenth of VDD, took {_number(found[topology]['precharge_ns'], 3)} ns "
+                          f"({found[topology]['precharge_window']}).", ""]
 
     carry_random, sum_random = REFERENCE["transitions"]["random"]
     carry_biased, sum_biased = REFERENCE["transitions"]["longcarry"]
@@ -154,7 +174,7 @@ def report(project, pdk_root, corners=None):
               "lists all differ. Its biased list matched carry statistics of real programs, where ours only "
               "doubles the random list's mean longest propagate run.", ""]
     rows = []
-    for name, ours in (("RCA", "kit, mirror, ripple"), ("ATLAS", "manchester")):
+    for name, ours in (("RCA", "kit, mirror, ripple"), ("ATLAS", "manchester"), ("SDA", "dynamic")):
         random_pj, biased_pj = REFERENCE["energy_pj"][name]
         rows.append([name, ours, _number(random_pj, 2), _number(biased_pj, 2), _number(random_pj / 32, 2),
                      _number(REFERENCE["add_time_ns"][name], 2), _number(REFERENCE["energy_time"][name], 0)])

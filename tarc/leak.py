@@ -20,6 +20,7 @@ from .tools import pdk_root, require
 
 TOPOLOGY_NETLISTS = Path("schem") / "topologies.spice"
 BITS = 4
+CLOCK = "ADD"           # a precharged topology's clock: outputs are its precharge levels while it is low
 RAIL = 0.1              # a gated output in standby lies within 10 % of VDD of a rail
 COMPOSED = 0.05         # direct 8-bit operating point against the composed one
 SETTLE = 0.05           # change of the tail current over the last decade
@@ -98,6 +99,17 @@ def adder_outputs(bits):
     return [f"S{bit}" for bit in range(bits)] + ["CO"]
 
 
+def clocked_adder(state, bits):
+    """A precharged adder's outputs: the sums and carry-out while ADD is high. While it is low the
+    carries out of the bits are low, so S0 still takes CI and every other sum is A xor B."""
+    if state[CLOCK]:
+        return adder(state, bits)
+    result = {f"S{bit}": state[f"A{bit}"] ^ state[f"B{bit}"] for bit in range(bits)}
+    result["S0"] ^= state["CI"]
+    result["CO"] = 0
+    return result
+
+
 def _work(sweep_and_root):
     sweep, root = sweep_and_root
     return simulate(sweep, root)
@@ -145,12 +157,14 @@ def topology_netlist(project, root, name):
 def topology_subject(project, root, topology):
     cell = f"{topology}_add{BITS}"
     path = topology_netlist(project, root, cell)
-    inputs, outputs = adder_inputs(BITS), adder_outputs(BITS)
     ports = subckt_ports(path, cell)
+    clock = CLOCK if CLOCK in ports else ""
+    inputs, outputs = adder_inputs(BITS) + ([clock] if clock else []), adder_outputs(BITS)
     if sorted(ports) != sorted(inputs + outputs + ["VDD", "VSS"]):
         raise TarcError(f"{cell}: ports {ports} are not those of a {BITS}-bit adder")
+    function = clocked_adder if clock else adder
     return Subject(topology, "topology", path, cell, ports, inputs, outputs, inputs,
-                   lambda output, state: adder(state, BITS)[output])
+                   lambda output, state: function(state, BITS)[output], clock=clock)
 
 
 def subjects(project, root, names):
@@ -310,21 +324,24 @@ def gated_failures(name, corner, vdd, states, currents, levels, plain_worst, row
     return failures
 
 
-def compose(states, currents, bits=BITS):
+def compose(states, currents, bits=BITS, carry=None):
     """8-bit worst and least from a 4-bit table: (total, lower state, upper state) for each.
 
-    The upper slice's CI is the lower slice's carry-out."""
-    by_carry = {0: [], 1: []}
+    The upper slice's CI is the lower slice's carry-out, carry(state), and a clocked adder's two
+    slices share ADD."""
+    carry = carry or (lambda state: adder(state, bits)["CO"])
+    clocks = sorted({state.get(CLOCK) for state in states}, key=str)
+    by_carry = {(clock, level): [] for clock in clocks for level in (0, 1)}
     for state, current in zip(states, currents):
-        by_carry[state["CI"]].append((current, state))
-    if not by_carry[0] or not by_carry[1]:
+        by_carry[(state.get(CLOCK), state["CI"])].append((current, state))
+    if not all(by_carry.values()):
         raise TarcError("the 4-bit table lacks states with CI low or high")
     result = []
     for pick in (max, min):
-        upper = {carry: pick(entries, key=lambda entry: entry[0]) for carry, entries in by_carry.items()}
+        upper = {key: pick(entries, key=lambda entry: entry[0]) for key, entries in by_carry.items()}
         totals = []
         for state, current in zip(states, currents):
-            above = upper[adder(state, bits)["CO"]]
+            above = upper[(state.get(CLOCK), carry(state))]
             totals.append((current + above[0], state, above[1]))
         result.append(pick(totals, key=lambda entry: entry[0]))
     return tuple(result)
@@ -339,7 +356,22 @@ def join(lower, upper, bits=BITS):
         for bit in range(bits):
             state[f"{letter}{bit + bits}"] = upper[f"{letter}{bit}"]
     state["CI"] = lower["CI"]
-    return {name: state[name] for name in adder_inputs(2 * bits)}
+    names = adder_inputs(2 * bits)
+    if CLOCK in lower:
+        state[CLOCK] = lower[CLOCK]
+        names.append(CLOCK)
+    return {name: state[name] for name in names}
+
+
+def clocked_walk(start, end):
+    """States from start to end for a precharged adder: each end state with ADD high comes after
+    its own precharge, and the inputs flip one at a time only while ADD is low."""
+    first, last = {**start, CLOCK: 0}, {**end, CLOCK: 0}
+    states = [first, start, first] if start[CLOCK] else [first]
+    states += walk(first, last)[1:]
+    if end[CLOCK]:
+        states.append(end)
+    return states, (1 if start[CLOCK] else 0), len(states) - 1
 
 
 def composition_failures(topology, corner, checks):
@@ -437,24 +469,31 @@ def eight_bit_sweeps(project, root, tables, vdd, models, folder):
     for name, table in tables.items():
         if table.subject.kind != "topology":
             continue
-        worst, least = compose(table.states, table.currents)
+        clock = table.subject.clock
+        worst, least = compose(table.states, table.currents, carry=lambda state: table.subject.value("CO", state))
         cell = f"{name}_add{2 * BITS}"
         path = topology_netlist(project, root, cell)
-        inputs, outputs = adder_inputs(2 * BITS), adder_outputs(2 * BITS)
-        subject = Subject(cell, "topology", path, cell, subckt_ports(path, cell), inputs, outputs, inputs)
+        inputs, outputs = adder_inputs(2 * BITS) + ([clock] if clock else []), adder_outputs(2 * BITS)
+        subject = Subject(cell, "topology", path, cell, subckt_ports(path, cell), inputs, outputs, inputs, clock=clock)
         ends = {"worst": join(worst[1], worst[2]), "least": join(least[1], least[2])}
-        sweep = sweep_of(subject, vdd, models, Path(folder) / cell, states=walk(ends["worst"], ends["least"]))
-        plans.append((name, subject, sweep, {"worst": worst[0], "least": least[0]}, ends))
+        if clock:
+            states, first, last = clocked_walk(ends["worst"], ends["least"])
+        else:
+            states = walk(ends["worst"], ends["least"])
+            first, last = 0, len(states) - 1
+        sweep = sweep_of(subject, vdd, models, Path(folder) / cell, states=states)
+        plans.append((name, subject, sweep, {"worst": worst[0], "least": least[0]}, ends,
+                      {"worst": first, "least": last}))
     return plans
 
 
 def eight_bit_checks(plans, results, corner):
     """Composed against direct currents at the walk's two ends, printed as they are read."""
     composed = {}
-    for (name, subject, sweep, totals, ends), (values, cpu) in zip(plans, results):
+    for (name, subject, sweep, totals, ends, positions), (values, cpu) in zip(plans, results):
         currents = [supply(row, state, subject.driven) for state, row in zip(sweep.states, values)]
         checks = {}
-        for kind, position in (("worst", 0), ("least", len(sweep.states) - 1)):
+        for kind, position in positions.items():
             checks[kind] = {"state": vector(ends[kind]), "composed_na": totals[kind] * 1e9,
                             "direct_na": currents[position] * 1e9}
             change = (currents[position] / totals[kind] - 1) * 100

@@ -189,3 +189,26 @@ def read(path):
         return parse_liberty(text)
     except Exception as error:  # the parser raises its own grammar errors
         raise TarcError(f"Liberty file {path} cannot be read: {error}") from None
+
+
+def setups(path, cell, clock):
+    """Setup in ns of each of a cell's inputs to its clock's rising edge, the greater of the rise and
+    fall constraints where both are given; a cell without any fails."""
+    library = read(path)
+    found = library.get_groups("cell", cell)
+    if not found:
+        raise TarcError(f"Liberty file {path} has no cell {cell}")
+    result = {}
+    for pin in found[0].get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            if str(timing["timing_type"]) != "setup_rising" or str(timing["related_pin"]).strip('"') != clock:
+                continue
+            values = [float(value) for edge in ("rise_constraint", "fall_constraint")
+                      for table in timing.get_groups(edge) for value in table.get_array("values").flat]
+            if not values:
+                raise TarcError(f"Liberty file {path}: {cell} pin {pin.args[0]} has a setup to {clock} without values")
+            name = str(pin.args[0]).strip('"')
+            result[name] = max(values + ([result[name]] if name in result else []))
+    if not result:
+        raise TarcError(f"Liberty file {path}: {cell} has no setup to {clock} rising")
+    return result

@@ -10,7 +10,7 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import TarcError, composite, study
+from . import TarcError, composite, liberty, study
 from .block import TOPOLOGIES
 from .corners import corners as project_corners
 from .leak import TOPOLOGY_NETLISTS
@@ -72,8 +72,20 @@ CARRIES = {
         ("xdut.xhigh.xslice.n1", False), ("xdut.xhigh.xslice.n2", False),
         ("xdut.xhigh.xslice.n3", True), ("xdut.xhigh.xslice.n4", True),
     ],
+    # the precharged nodes, high while their carry is low
+    "dynamic": [(f"xdut.{half}.xslice.n{bit}", True) for half in ("xlow", "xhigh") for bit in range(1, 5)],
 }
 SUMS = [f"s{bit}" for bit in range(BITS)]
+
+# The dynamic adder precharges while its clock ADD is low and evaluates while it is high. In each
+# window ADD falls as the operands change and rises half a period later, so P and G have half a
+# period to settle, as the inverted clock gives them in tarc_add8.
+CLOCKS = {"dynamic": ("add", "tarc_cc_dyn4")}
+PROPAGATES = {"dynamic": [f"xdut.{half}.{kind}{bit}" for half in ("xlow", "xhigh") for kind in "pg"
+                          for bit in range(4)]}
+SLICE_OUTPUTS = {"dynamic": ["xdut.xlow.c1", "xdut.xlow.c2", "xdut.xlow.c3", "xdut.c4",
+                             "xdut.xhigh.c1", "xdut.xhigh.c2", "xdut.xhigh.c3", "co"]}
+PRECHARGED = 0.1        # share of VDD under which every slice output must fall in precharge
 
 # Full-propagate vectors (A, B, CI), each held for one period after the operations; the edge
 # into a marked vector is timed. They carry through all eight bits from CI and from bit 0's
@@ -109,6 +121,7 @@ class Deck:
     models: list
     folder: Path
     pdk_root: str
+    setup: tuple = None    # a clocked topology's (pin, ns): the greatest setup of its P and G to ADD
 
     @property
     def count(self):
@@ -155,13 +168,23 @@ def nodes(topology):
     return [node for node, _ in CARRIES[topology]] + SUMS
 
 
+def inputs(topology):
+    """The deck's driven inputs: the operands, and a clocked topology's clock."""
+    return INPUTS + ([CLOCKS[topology][0]] if topology in CLOCKS else [])
+
+
+def probes(topology):
+    """Nodes that a clocked topology's add time reads besides the table: P and G, and the slices' outputs."""
+    return PROPAGATES.get(topology, []) + [node for node in SLICE_OUTPUTS.get(topology, []) if node not in OUTPUTS]
+
+
 # netlists
 
 def missing_nodes(topology, netlist):
     """Nodes of the table that the topology's netlist does not hold, followed down from xdut."""
     found = blocks(netlist)
     absent = []
-    for node in nodes(topology):
+    for node in nodes(topology) + probes(topology):
         *path, net = node.split(".")
         if not path:
             if net not in OUTPUTS:
@@ -192,9 +215,20 @@ def pwl(net, states, vdd):
     return points + [((len(states) + 1) * PERIOD, points[-1][1])]
 
 
+def clock_pwl(count, vdd):
+    """Points of the clock's source: low from each window's start, high from its middle."""
+    points = [(0.0, 0.0)]
+    for index in range(count):
+        middle = index * PERIOD + PERIOD / 2
+        points += [(middle, 0.0), (middle + EDGE, vdd)]
+        if index + 1 < count:
+            points += [((index + 1) * PERIOD, vdd), ((index + 1) * PERIOD + EDGE, 0.0)]
+    return points + [((count + 1) * PERIOD, vdd)]
+
+
 def columns(topology):
-    return CURRENTS + [f"v({net})" for net in INPUTS + OUTPUTS] + [
-        f"v({node})" for node in nodes(topology) if node not in OUTPUTS]
+    return CURRENTS + [f"v({net})" for net in inputs(topology) + OUTPUTS] + [
+        f"v({node})" for node in nodes(topology) + probes(topology) if node not in OUTPUTS]
 
 
 def deck(plan):
@@ -204,15 +238,16 @@ def deck(plan):
     lines = [f"* tarc sim: {cell} at {plan.corner.name}, {plan.count} {plan.ops} operations"]
     lines += list(plan.models) + OPTIONS
     lines += [f".include {path}" for path in plan.netlists]
-    lines.append(f"xdut {' '.join(INPUTS + OUTPUTS)} vdd vss {cell}")
+    lines.append(f"xdut {' '.join(inputs(plan.topology) + OUTPUTS)} vdd vss {cell}")
 
     # supplies
     lines += [f"vvdd vdd 0 {vdd:g}", f"vvdrive vdrive 0 {vdd:g}", f"vvcopy vcopy 0 {vdd:g}",
               f"vvload vload 0 {vdd:g}", "vvss vss 0 0"]
 
     # drivers, their unloaded copies and the loads
-    for net in INPUTS:
-        points = " ".join(f"{time:.6g} {level:g}" for time, level in pwl(net, states, vdd))
+    for net in inputs(plan.topology):
+        shape = pwl(net, states, vdd) if net in INPUTS else clock_pwl(len(states), vdd)
+        points = " ".join(f"{time:.6g} {level:g}" for time, level in shape)
         lines.append(f"v{net}_in {net}_in 0 pwl({points})")
         lines.append(f"xdrive_{net} {net} {net}_in vdrive vss sim_driver")
         lines.append(f"xcopy_{net} {net}_copy {net}_in vcopy vss sim_driver")
@@ -352,6 +387,85 @@ def add_times(label, times, waves, vdd, first):
     return results
 
 
+def window_names(first):
+    """Each window's name: the list's operations, then the full-propagate vectors."""
+    names = [f"operation {index}" for index in range(first)]
+    return names + ["A={:02x} B={:02x} CI={}".format(*vector) for vector, _ in PROPAGATE]
+
+
+def clocked_times(label, topology, times, waves, vdd, states, names):
+    """Review S3's parts of a clocked adder's timing, each the worst over every window after the
+    first, with the window that set it: operands to the last P or G crossing, ADD rising to the
+    last sum or carry-out crossing, and ADD falling to every slice output under a tenth of VDD.
+
+    P and G must have settled before ADD rises, and every output that the evaluation moves
+    must cross after it, or the deck fails."""
+    half = vdd / 2
+    clock = waves[f"v({CLOCKS[topology][0]})"]
+    worst = {part: (0.0, None) for part in ("operands", "evaluation", "precharge")}
+    rows = []
+    for index in range(1, len(states)):
+        start, middle, end = index * PERIOD, index * PERIOD + PERIOD / 2, (index + 1) * PERIOD
+        name = names[index]
+        fall = crossings(times, clock, half, start, middle)
+        rise = crossings(times, clock, half, middle, end)
+        if not fall or not rise:
+            raise TarcError(f"{label}: ADD does not fall and rise in the window of {name}")
+        fall, rise = fall[0], rise[0]
+        row = {"window": name}
+
+        # operands to P and G
+        old, new = inputs_of(states[index - 1]), inputs_of(states[index])
+        applied = []
+        for net in (net for net in INPUTS if old[net] != new[net]):
+            found = crossings(times, waves[f"v({net})"], half, start, middle)
+            if not found:
+                raise TarcError(f"{label}: input {net} never crosses {half:.3f} V in {name}")
+            applied.append(found[0])
+        settled = None
+        for node in PROPAGATES[topology]:
+            if crossings(times, waves[f"v({node})"], half, rise, end):
+                raise TarcError(f"{label}: {node} crosses {half:.3f} V after ADD rises in {name}")
+            found = crossings(times, waves[f"v({node})"], half, start, rise)
+            if found and (settled is None or found[-1] > settled):
+                settled = found[-1]
+        row["operands_ns"] = (settled - min(applied)) * 1e9 if applied and settled is not None else 0.0
+
+        # ADD rising to the sums and the carry-out
+        carries, _ = logic(*states[index])
+        moved = [f"s{bit}" for bit in range(1, BITS) if carries[bit - 1]] + (["co"] if carries[-1] else [])
+        last = None
+        for net in OUTPUTS:
+            found = crossings(times, waves[f"v({net})"], half, rise, end)
+            if net in moved and not found:
+                raise TarcError(f"{label}: {net} never crosses {half:.3f} V after ADD rises in {name}")
+            if found and (last is None or found[-1] > last):
+                last = found[-1]
+        row["evaluation_ns"] = (last - rise) * 1e9 if last is not None else 0.0
+
+        # ADD falling to every slice output low
+        low = PRECHARGED * vdd
+        done = fall
+        for node in SLICE_OUTPUTS[topology]:
+            values = waves[f"v({node})"]
+            if study.at(times, values, fall) <= low:
+                continue
+            found = crossings(times, values, low, fall, rise)
+            if not found:
+                raise TarcError(f"{label}: {node} does not fall under {low:.3f} V before ADD rises in {name}")
+            done = max(done, found[-1])
+        row["precharge_ns"] = (done - fall) * 1e9
+
+        rows.append(row)
+        for part in worst:
+            if row[f"{part}_ns"] > worst[part][0]:
+                worst[part] = (row[f"{part}_ns"], name)
+    for part, (value, name) in worst.items():
+        if name is None:
+            raise TarcError(f"{label}: no window gives a {part} time")
+    return worst, rows
+
+
 def figures(plan, times, waves):
     """Every figure of one deck from its waveforms."""
     label, vdd, count = plan.label, plan.corner.vdd, plan.count
@@ -384,8 +498,23 @@ def figures(plan, times, waves):
         slowest = max(slowest, (settling(times, values, high - low, windows), node), key=lambda entry: entry[0])
 
     # add time
-    delays = add_times(label, times, waves, vdd, first)
-    worst = max(delays, key=lambda entry: entry["delay_ns"])
+    timing = {}
+    if plan.topology in CLOCKS:
+        parts, delays = clocked_times(label, plan.topology, times, waves, vdd, states, window_names(first))
+        # A negative setup lets a falling P or G arrive just after ADD, but the outputs then wait
+        # for it through the evaluation arcs, so it never makes the result come sooner.
+        pin, liberty_setup = plan.setup
+        setup = max(liberty_setup, 0.0)
+        worst = {"delay_ns": parts["operands"][0] + setup + parts["evaluation"][0],
+                 "vector": f"P and G after {parts['operands'][1]}, evaluation after {parts['evaluation'][1]}"}
+        timing = {"add_time_parts": {"operands_ns": parts["operands"][0], "operands_window": parts["operands"][1],
+                                     "setup_ns": setup, "setup_pin": pin, "setup_liberty_ns": liberty_setup,
+                                     "evaluation_ns": parts["evaluation"][0],
+                                     "evaluation_window": parts["evaluation"][1]},
+                  "precharge_ns": parts["precharge"][0], "precharge_window": parts["precharge"][1]}
+    else:
+        delays = add_times(label, times, waves, vdd, first)
+        worst = max(delays, key=lambda entry: entry["delay_ns"])
     energy = sum(energies) / count
 
     def mean(kind):
@@ -397,6 +526,7 @@ def figures(plan, times, waves):
         "input_energy_fj": sum(inputs) / count,
         "add_time_ns": worst["delay_ns"],
         "add_time_vector": worst["vector"],
+        **timing,
         "edp_fj_ns": energy * worst["delay_ns"],
         "transitions_per_add": {"carry": mean("carry"), "sum": mean("sum")},
         "settling_ns": slowest[0] * 1e9,
@@ -420,8 +550,8 @@ def estimate(plan, result):
     and its own swing, over two, summed over the carry and sum nodes; the capacitances come from
     tarc/nodecap.py with every input low, where no pass switch joins two nodes."""
     rows = result["nodes"]
-    ports = [net.upper() for net in INPUTS + OUTPUTS] + ["VDD", "VSS"]
-    state = {net.upper(): 0 for net in INPUTS}
+    ports = [net.upper() for net in inputs(plan.topology) + OUTPUTS] + ["VDD", "VSS"]
+    state = {net.upper(): 0 for net in inputs(plan.topology)}
     names = [capacitance_name(row["node"]) for row in rows]
     found = capacitances(plan.loaded, f"study_{plan.topology}", ports, names, plan.corner, state, plan.pdk_root,
                          Path(plan.folder) / "capacitance")
@@ -492,10 +622,15 @@ def plans(project, root, topologies, corner_name, ops, count):
         if absent:
             raise TarcError(f"{topology}: {netlist} has no node {', '.join(absent)} of the node table")
         loaded, _ = composite.netlist(project, root, f"study_{topology}", sources=sources, ours=ours)
+        setup = None
+        if topology in CLOCKS:
+            clock, cell = CLOCKS[topology]
+            found = liberty.setups(project / "views" / "lib" / f"{corner.library}.lib", cell, clock.upper())
+            setup = max(found.items(), key=lambda entry: entry[1])
         made.append(Deck(label=f"{topology} {corner.name} {ops}", topology=topology, corner=corner, ops=ops,
                          seed=seed, operations=[(0, 0, 0)] + operations[:count], netlists=[netlist] + helpers,
                          loaded=loaded, models=models, folder=project / "build" / "sim" / "runs" / corner.name / ops / topology,
-                         pdk_root=root))
+                         pdk_root=root, setup=setup))
     return made
 
 
@@ -512,6 +647,12 @@ def show(plan, result):
     print(f"  node-count estimate {result['estimate_fj']:.2f} fJ per add, over the carry and sum nodes")
     print(f"  input energy {result['input_energy_fj']:.2f} fJ per add, energy-delay {result['edp_fj_ns']:.1f} fJ ns, "
           f"settled within {result['settling_ns']:.2f} ns ({result['settling_node']})")
+    if "add_time_parts" in result:
+        parts = result["add_time_parts"]
+        print(f"  add time: P and G {parts['operands_ns']:.3f} ns ({parts['operands_window']}), setup "
+              f"{parts['setup_ns']:.3f} ns ({parts['setup_pin']} {parts['setup_liberty_ns']:.3f} ns in its Liberty), "
+              f"ADD to the outputs {parts['evaluation_ns']:.3f} ns "
+              f"({parts['evaluation_window']}); precharge {result['precharge_ns']:.3f} ns ({result['precharge_window']})")
     for row in result["nodes"]:
         low, high = (round(row[key], 3) + 0.0 for key in ("low_v", "high_v"))
         print(f"  {row['kind']:5} {row['node']:24} {row['per_add']:5.2f} per add, settled {low:.3f} V and {high:.3f} V, "

@@ -10,6 +10,10 @@ def record(topology, corner, ops, changes):
     entry = {"topology": topology, "corner": corner, "ops": ops, "operations": 20, "commit": "abc1234",
              "energy_per_add_fj": 100.0, "estimate_fj": 40.0, "input_energy_fj": 30.0,
              "transitions_per_add": {"carry": 0.6, "sum": 0.9}, "add_time_ns": 1.0, "edp_fj_ns": 100.0}
+    if topology == "dynamic":
+        entry.update(precharge_ns=0.8, precharge_window="operation 3",
+                     add_time_parts={"operands_ns": 0.3, "operands_window": "operation 2", "setup_ns": 0.0,
+                                     "setup_pin": "G3", "setup_liberty_ns": -0.2, "evaluation_ns": 0.9, "evaluation_window": "operation 5"})
     entry.update(changes)
     return entry
 
@@ -41,9 +45,25 @@ def test_report_holds_every_topology_and_the_reference(tmp_path, flat_areas):
     text = "\n".join(compare.report(study(tmp_path), "", ["tt"]))
     assert "## tt, random operands (20 operations)" in text and "## tt, longcarry operands" in text
     for topology in TOPOLOGIES:
-        assert f"| {topology} | 2.000 | 1.000 | 100.0 | 40.0 | 30.0 | 0.60 | 0.90 | 1.000 | 100 | 100.0 |" in text
+        precharge = "0.800" if topology == "dynamic" else "none"
+        assert (f"| {topology} | 2.000 | 1.000 | 100.0 | 40.0 | 30.0 | 0.60 | 0.90 | 1.000 | {precharge} | 100 "
+                "| 100.0 |") in text
     assert "| RCA | kit, mirror, ripple | 75.05 | 77.13 | 2.35 | 23.08 | 2314 |" in text
+    assert "| SDA | dynamic | 158.70 | 161.14 | 4.96 | 15.10 | 3445 |" in text
+    assert ("0.300 ns from the operands to the last P or G (operation 2), plus 0.000 ns of setup to ADD (the "
+            "greatest in the Liberty is G3's -0.200 ns, and a negative setup counts as zero), plus 0.900 ns from ADD "
+            "rising") in text
     assert "0.72 (carry) and 1.21 (sum)" in text and "1.29 and 1.75" in text and "0.75 and 1.25" in text
+
+
+def test_a_dynamic_record_without_its_parts_fails(tmp_path, flat_areas):
+    project = study(tmp_path)
+    path = project / "build" / "sim" / "tt" / "dynamic_longcarry.json"
+    entry = json.loads(path.read_text())
+    del entry["precharge_ns"]
+    path.write_text(json.dumps(entry))
+    with pytest.raises(TarcError, match="dynamic_longcarry.json has no parts of the clocked add time or no precharge"):
+        compare.report(project, "", ["tt"])
 
 
 def test_a_missing_run_fails(tmp_path, flat_areas):

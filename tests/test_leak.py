@@ -93,6 +93,45 @@ def test_composition_follows_the_carry_in_both_orders(reverse):
     assert joined["CI"] == 1 and joined["A3"] == 0 and len(joined) == 17
 
 
+@pytest.mark.parametrize("reverse", [False, True])
+def test_clocked_composition_keeps_add_shared_in_both_orders(reverse):
+    """With ADD low the lower carry-out is 0, so even a lower state that carries with ADD high
+    takes an upper state with CI = 0; the two slices never differ in ADD."""
+    inputs = leak.adder_inputs(4) + ["ADD"]
+    states = leak.gray(inputs)
+    zero = {name: 0 for name in inputs}
+    carrying = {**{name: 1 for name in leak.adder_inputs(4)}, "ADD": 0}
+    # T would be P's upper state if P carried; Q with S is the most that ADD high gives
+    marked = {"P": (carrying, 6.0), "Q": ({**zero, "CI": 1, "ADD": 1}, 5.0), "R": (zero, 3.0),
+              "S": ({**zero, "ADD": 1}, 2.5), "T": ({**zero, "CI": 1}, 3.5)}
+    currents = [next((current for state_, current in marked.values() if state_ == state), 1.0) for state in states]
+    if reverse:
+        states, currents = states[::-1], currents[::-1]
+    carry = lambda state: leak.clocked_adder(state, 4)["CO"]
+    worst, _ = leak.compose(states, currents, carry=carry)
+    assert worst == (9.0, marked["P"][0], marked["R"][0])
+    joined = leak.join(worst[1], worst[2])
+    assert joined["ADD"] == 0 and len(joined) == 18
+
+
+def test_a_precharged_adder_keeps_ci_on_s0():
+    state = {"A0": 1, "A1": 1, "A2": 0, "A3": 1, "B0": 1, "B1": 0, "B2": 0, "B3": 1, "CI": 1, "ADD": 0}
+    assert leak.clocked_adder(state, 4) == {"S0": 1, "S1": 1, "S2": 0, "S3": 0, "CO": 0}
+    assert leak.clocked_adder({**state, "ADD": 1}, 4) == {"S0": 1, "S1": 0, "S2": 1, "S3": 0, "CO": 1}
+
+
+@pytest.mark.parametrize("start_add, end_add", [(0, 0), (0, 1), (1, 0), (1, 1)])
+def test_a_clocked_walk_flips_inputs_only_while_add_is_low(start_add, end_add):
+    start = {"A0": 1, "B0": 0, "CI": 1, "ADD": start_add}
+    end = {"A0": 0, "B0": 1, "CI": 0, "ADD": end_add}
+    states, first, last = leak.clocked_walk(start, end)
+    assert states[first] == start and states[last] == end and last == len(states) - 1
+    for before, after in zip(states, states[1:]):
+        flipped = [name for name in before if before[name] != after[name]]
+        assert len(flipped) == 1
+        assert flipped == ["ADD"] or (before["ADD"] == 0 and after["ADD"] == 0)
+
+
 def test_adder_sums_and_carry():
     state = {"A0": 1, "A1": 1, "A2": 0, "A3": 1, "B0": 1, "B1": 0, "B2": 0, "B3": 1, "CI": 1}
     # 0b1011 + 0b1001 + 1 = 0b10101

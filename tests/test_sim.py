@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from tarc import TarcError, composite, sim
+from tarc import TarcError, composite, liberty, sim
 from tarc.cli import main
 from tarc.corners import Corner
 from tarc.leak import TOPOLOGY_NETLISTS
@@ -231,3 +231,205 @@ def test_node_count_estimate_by_hand(monkeypatch, tmp_path):
     assert total == pytest.approx(3.6 + 1.44)
     assert seen["cell"] == "study_mirror" and seen["names"] == ["xdut.xadd.xlow.c1", "S0"]
     assert set(seen["state"].values()) == {0}
+
+
+# the dynamic adder's add time
+
+RAMP = 50e-12
+
+
+def events_to_wave(events, stop):
+    """A waveform through (moment, level) events, each a 50 ps ramp from the level before."""
+    times, values = [0.0], [events[0][1]]
+    for moment, level in sorted(events[1:]):
+        if level != values[-1]:
+            times += [moment, moment + RAMP]
+            values += [values[-1], level]
+    times.append(stop)
+    values.append(values[-1])
+    return times, values
+
+
+def dynamic_waves(states, pg, evaluation, precharge, late=None, stuck=None, vdd=1.2):
+    """Ideal waveforms of the dynamic adder over windows of states: in window i the inputs and ADD's
+    fall start at its start, P and G move pg[i] later, ADD rises half a period in, the carries and
+    the sums that they change follow evaluation[i] after that, and every slice output starts to fall
+    precharge[i] after the window's start. late moves P0 in that window after ADD rises; stuck keeps
+    that output at its precharge level."""
+    shapes = {}
+    stop = len(states) * sim.PERIOD
+    add = [(0.0, 0)]
+    for index in range(len(states)):
+        start = index * sim.PERIOD
+        if index:
+            add.append((start, 0))
+        add.append((start + sim.PERIOD / 2, 1))
+    shapes["add"] = add
+    for net in sim.INPUTS:
+        shapes[net] = [(index * sim.PERIOD, sim.inputs_of(state)[net]) for index, state in enumerate(states)]
+    probes = sim.PROPAGATES["dynamic"]
+    for node in probes:
+        half, kind, bit = node.split(".")[1], node[-2], int(node[-1]) + (4 if ".xhigh." in node else 0)
+        shapes[node] = []
+        for index, (a, b, _) in enumerate(states):
+            x, y = a >> bit & 1, b >> bit & 1
+            moment = index * sim.PERIOD + (pg[index] if index else 0.0)
+            if late == index and node == "xdut.xlow.p0":
+                moment = index * sim.PERIOD + sim.PERIOD * 0.6
+            shapes[node].append((moment, x ^ y if kind == "p" else x & y))
+    for position, node in enumerate(sim.SLICE_OUTPUTS["dynamic"]):
+        shapes[node] = []
+        for index, state in enumerate(states):
+            start = index * sim.PERIOD
+            carries, _ = sim.logic(*state)
+            shapes[node].append((start + (precharge[index] if index else 0.0), 0))
+            if node != stuck:
+                shapes[node].append((start + sim.PERIOD / 2 + evaluation[index], carries[position]))
+    for bit in range(sim.BITS):
+        net = f"s{bit}"
+        shapes[net] = []
+        for index, state in enumerate(states):
+            start = index * sim.PERIOD
+            a, b, carry_in = state
+            carries, sums = sim.logic(*state)
+            propagate = (a >> bit & 1) ^ (b >> bit & 1)
+            shapes[net].append((start + (pg[index] if index else 0.0), propagate ^ (carry_in if bit == 0 else 0)))
+            if net != stuck:
+                shapes[net].append((start + sim.PERIOD / 2 + evaluation[index], sums[bit]))
+    carries_out = [(index * sim.PERIOD + (precharge[index] if index else 0.0), 0) for index in range(len(states))]
+    for index, state in enumerate(states):
+        if "co" != stuck:
+            carries_out.append((index * sim.PERIOD + sim.PERIOD / 2 + evaluation[index], sim.logic(*state)[0][-1]))
+    shapes["co"] = carries_out
+    waves = {name: events_to_wave([(moment, level * vdd) for moment, level in events], stop)
+             for name, events in shapes.items()}
+    times = sorted({time for shape in waves.values() for time in shape[0]})
+    return times, {f"v({name})": [sim.study.at(*shape, time) for time in times] for name, shape in waves.items()}
+
+
+STATES = [(0x00, 0x00, 0), (0xFF, 0x00, 1), (0x0F, 0xF1, 0), (0x00, 0x00, 0)]
+NAMES = ["operation 0", "operation 1", "operation 2", "operation 3"]
+
+
+@pytest.mark.parametrize("first, second", [(0.2e-9, 0.3e-9), (0.3e-9, 0.2e-9)])
+def test_clocked_add_time_takes_the_worst_of_each_part(first, second):
+    pg = [0.0, first, second, 0.1e-9]
+    evaluation = [0.0, second + 0.4e-9, first + 0.4e-9, 0.0]
+    precharge = [0.0, 0.5e-9, 0.6e-9, 0.7e-9]
+    times, waves = dynamic_waves(STATES, pg, evaluation, precharge)
+    worst, rows = sim.clocked_times("case", "dynamic", times, waves, 1.2, STATES, NAMES)
+    assert worst["operands"][0] == pytest.approx(0.3, abs=1e-6)
+    assert worst["operands"][1] == ("operation 2" if second > first else "operation 1")
+    assert worst["evaluation"][0] == pytest.approx(0.7, abs=1e-6)
+    assert worst["evaluation"][1] == ("operation 1" if second > first else "operation 2")
+    # a slice output reaches a tenth of VDD 40 ps into its ramp, 20 ps after ADD's 50 % point
+    assert worst["precharge"] == (pytest.approx(0.72, abs=1e-6), "operation 3")
+    assert [row["window"] for row in rows] == NAMES[1:]
+    assert rows[-1]["evaluation_ns"] == 0.0
+
+
+@pytest.mark.parametrize("setup, used", [(-0.213, 0.0), (0.1, 0.1)])
+def test_the_clocked_sum_in_the_record(monkeypatch, tmp_path, setup, used):
+    """The record's add time is the worst operands part plus the setup, never below zero, plus the
+    worst evaluation."""
+    states = [(0, 0, 0), (0x5A, 0x3C, 1)] + [vector for vector, _ in sim.PROPAGATE]
+    count = len(states)
+    times, waves = dynamic_waves(states, [0.25e-9] * count, [0.6e-9] * count, [0.5e-9] * count)
+    waves["i(vvdd)"] = waves["i(vvdrive)"] = waves["i(vvcopy)"] = [0.0] * len(times)
+    for node, _ in sim.CARRIES["dynamic"]:
+        waves[f"v({node})"] = [1.2 - value for value in waves[f"v({sim.SLICE_OUTPUTS['dynamic'][0]})"]]
+    deck = plan("dynamic", states[1:2], [], tmp_path)
+    deck.setup = ("G3", setup)
+    monkeypatch.setattr(sim, "settled_levels", lambda *rest: (0.0, 1.2))
+    result = sim.figures(deck, times, waves)
+    assert result["add_time_ns"] == pytest.approx(0.25 + used + 0.6, abs=1e-6)
+    assert result["add_time_parts"]["setup_pin"] == "G3"
+    assert result["add_time_parts"]["setup_liberty_ns"] == setup
+    assert result["precharge_ns"] == pytest.approx(0.52, abs=1e-6)
+
+
+def test_p_or_g_moving_after_add_rises_fails():
+    times, waves = dynamic_waves(STATES, [0.0, 0.2e-9, 0.2e-9, 0.2e-9], [0.0, 0.5e-9, 0.5e-9, 0.0],
+                                 [0.0, 0.5e-9, 0.5e-9, 0.5e-9], late=2)
+    with pytest.raises(TarcError, match="xdut.xlow.p0 crosses 0.600 V after ADD rises in operation 2"):
+        sim.clocked_times("case", "dynamic", times, waves, 1.2, STATES, NAMES)
+
+
+def test_an_output_that_never_evaluates_fails():
+    times, waves = dynamic_waves(STATES, [0.0, 0.2e-9, 0.2e-9, 0.2e-9], [0.0, 0.5e-9, 0.5e-9, 0.0],
+                                 [0.0, 0.5e-9, 0.5e-9, 0.5e-9], stuck="co")
+    with pytest.raises(TarcError, match="co never crosses 0.600 V after ADD rises in operation 1"):
+        sim.clocked_times("case", "dynamic", times, waves, 1.2, STATES, NAMES)
+
+
+@pytest.mark.parametrize("precharge, passes", [(4.9e-9, True), (5.1e-9, False)])
+def test_a_slice_output_must_precharge_before_add_rises(precharge, passes):
+    times, waves = dynamic_waves(STATES, [0.0, 0.2e-9, 0.2e-9, 0.2e-9], [0.0, 0.5e-9, 0.5e-9, 0.0],
+                                 [0.0, 0.5e-9, 0.5e-9, precharge])
+    if passes:
+        worst, _ = sim.clocked_times("case", "dynamic", times, waves, 1.2, STATES, NAMES)
+        assert worst["precharge"][1] == "operation 3"
+    else:
+        with pytest.raises(TarcError, match="does not fall under 0.120 V before ADD rises in operation 3"):
+            sim.clocked_times("case", "dynamic", times, waves, 1.2, STATES, NAMES)
+
+
+def test_clock_low_from_each_start_and_high_from_each_middle():
+    points = sim.clock_pwl(2, 1.2)
+    assert [time for time, _ in points] == pytest.approx([0.0, 5e-9, 5.05e-9, 1e-8, 1.005e-8, 1.5e-8, 1.505e-8, 3e-8])
+    assert [level for _, level in points] == [0.0, 0.0, 1.2, 1.2, 0.0, 0.0, 1.2, 1.2]
+
+
+def test_dynamic_deck_drives_add(tmp_path):
+    text = sim.deck(plan("dynamic", [(0x12, 0x34, 1)], ["dynamic_add8.spice"], tmp_path))
+    lines = text.splitlines()
+    assert f"xdut {' '.join(sim.INPUTS)} add {' '.join(sim.OUTPUTS)} vdd vss dynamic_add8" in lines
+    assert "xdrive_add add add_in vdrive vss sim_driver" in lines
+    assert "xcopy_add add_copy add_in vcopy vss sim_driver" in lines
+    assert "v(add)" in text and "v(xdut.xhigh.g3)" in text and "v(xdut.c4)" in text
+
+
+# the setup that ADD needs
+
+LIBERTY = """library (case) {
+  cell (tarc_case_dyn) {
+    pin (P0) {
+      direction : input;
+      timing () { related_pin : "ADD"; timing_type : setup_rising; fall_constraint (scalar) { values ("%s"); } }
+      timing () { related_pin : "ADD"; timing_type : hold_rising; fall_constraint (scalar) { values ("0.9"); } }
+    }
+    pin (G0) {
+      direction : input;
+      timing () { related_pin : "ADD"; timing_type : setup_rising; fall_constraint (scalar) { values ("%s"); } }
+    }
+  }
+}
+"""
+
+
+@pytest.mark.parametrize("p0, g0", [("-0.20", "-0.25"), ("-0.25", "-0.20")])
+def test_the_greatest_setup_is_taken(tmp_path, p0, g0):
+    path = tmp_path / "case.lib"
+    path.write_text(LIBERTY % (p0, g0))
+    found = liberty.setups(path, "tarc_case_dyn", "ADD")
+    assert found == {"P0": float(p0), "G0": float(g0)}
+    assert max(found.items(), key=lambda entry: entry[1]) == (("P0", -0.2) if p0 == "-0.20" else ("G0", -0.2))
+
+
+def test_a_cell_without_setup_fails(tmp_path):
+    path = tmp_path / "case.lib"
+    path.write_text(LIBERTY.replace("setup_rising", "hold_rising") % ("0.1", "0.1"))
+    with pytest.raises(TarcError, match="tarc_case_dyn has no setup to ADD rising"):
+        liberty.setups(path, "tarc_case_dyn", "ADD")
+
+
+def test_a_missing_cell_or_garbled_liberty_fails(tmp_path):
+    path = tmp_path / "case.lib"
+    path.write_text(LIBERTY % ("0.1", "0.1"))
+    with pytest.raises(TarcError, match="has no cell nokit_dyn"):
+        liberty.setups(path, "nokit_dyn", "ADD")
+    path.write_text((LIBERTY % ("0.1", "0.1"))[:200])
+    with pytest.raises(TarcError, match="cannot be read"):
+        liberty.setups(path, "tarc_case_dyn", "ADD")
+    with pytest.raises(TarcError, match="is missing"):
+        liberty.setups(tmp_path / "absent.lib", "tarc_case_dyn", "ADD")
