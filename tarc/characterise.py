@@ -15,6 +15,9 @@ SLEWS = (0.0186, 0.0966, 0.3294, 1.263, 2.5074)     # ns, 20 to 80 %
 SLEWS_SHORT = (0.0186, 0.3294, 2.5074)              # for cells over the table budget
 LOADS = (0.001, 0.0234, 0.0648, 0.18, 0.3)          # pF
 MID = (2, 2)                                        # 0.3294 ns, 64.8 fF on the 5 by 5 axes
+# A precharged cell's clock arcs discharge every node through one foot, so their slowest side state
+# moves across the table (review B14); they also choose at the table's four corners.
+CORNERS = ((SLEWS[0], LOADS[0]), (SLEWS[0], LOADS[-1]), (SLEWS[-1], LOADS[0]), (SLEWS[-1], LOADS[-1]))
 TABLE_RUNS = 600        # past this many table runs at 5 by 5, a cell gets 5 by 3 tables
 SHARE = 0.02            # a grid serves an arc whose slowest mid-table delay it is within 2 % of
 ATTEMPTS = 3
@@ -176,8 +179,10 @@ class Plan:
         self.result = Result(spec.name, corner)
         self.static = {}       # state key -> VDD's own leakage current in A
         self.mid = {}          # (pin, key, rising) -> Point
+        self.corners = {}      # (pin, key, rising) -> {(slew, load): Point}, a clock pin's corner runs
         self.grids = {}        # (pin, key, rising) -> {(i, j): Point}
         self.choice = {}       # (pin, output, output rises) -> (key, rising)
+        self.also = {}         # (pin, output, output rises) -> [(key, rising)], the slowest at each corner
         self.nodes = {}        # state key -> {node: V}, the state's operating point
         self.slews = SLEWS
 
@@ -202,7 +207,7 @@ class Plan:
         delay = max(known.delay.values(), default=0.0) if known else 0.0
         prelude = self.prelude(full, load)
         clocked = {"clock": self.spec.clock, "prelude": prelude}
-        if key[0] == "mid":
+        if key[0] in ("mid", "corner"):
             # Selection runs keep a fixed step: step control made them slower.
             return Transient(key=key, pin=pin, rising=rising, state=full, slew=slew, load=load, moving=moving,
                              tstop=stop_time(self.corner, slew, load, attempt, delay) + prelude, attempt=attempt,
@@ -251,6 +256,14 @@ class Plan:
                     session.transients.append(self.transient(
                         ("mid", pin, key, rising, 0), pin, state, rising, SLEWS[MID[0]], LOADS[MID[1]], 0))
             sessions.append(session)
+            if pin == self.spec.clock:
+                for slew, load in CORNERS:
+                    session = self.session(f"corner_{pin}_{slew:g}_{load:g}")
+                    for key, state in states.items():
+                        for rising in edges[key]:
+                            session.transients.append(self.transient(
+                                ("corner", pin, key, rising, (slew, load)), pin, state, rising, slew, load, 0))
+                    sessions.append(session)
         return sessions
 
     def edges(self, arc):
@@ -269,14 +282,16 @@ class Plan:
         """Grids that give every arc and output edge its slowest side state at mid-table.
 
         A grid run serves every arc it moves whose slowest mid-table delay it comes within
-        SHARE of; runs are picked greedily, most arcs first, so arcs share grids."""
-        needs = {}
+        SHARE of; runs are picked greedily, most arcs first, so arcs share grids. A clock's
+        arcs also take the slowest state at each corner of the table."""
+        needs, every = {}, {}
         for arc in self.arcs:
             for output_rises in self.edges(arc):
                 runs = self._runs(arc, output_rises)
                 slowest = max(self.mid[run].delay[arc.output] for run in runs)
                 near = [run for run in runs if self.mid[run].delay[arc.output] >= (1 - SHARE) * slowest]
                 needs[(arc.pin, arc.output, output_rises)] = near
+                every[(arc.pin, arc.output, output_rises)] = runs
         open_needs = set(needs)
         chosen = []
         while open_needs:
@@ -292,6 +307,16 @@ class Plan:
             output = need[1]
             run = max(served, key=lambda item: self.mid[item].delay[output])
             self.choice[need] = (run[1], run[2])
+            if need[0] == self.spec.clock:
+                found = set()
+                for point in CORNERS:
+                    # a tie keeps the state already chosen, so it takes no grid of its own
+                    slowest = max(every[need], key=lambda item: (self.corners[item][point].delay[output],
+                                                                 item == run, str(item)))
+                    if slowest != run:
+                        found.add((slowest[1], slowest[2]))
+                self.also[need] = sorted(found, key=str)
+                chosen += [(need[0],) + choice for choice in self.also[need] if (need[0],) + choice not in chosen]
         if len(chosen) * len(SLEWS) * len(LOADS) > TABLE_RUNS:
             self.slews = SLEWS_SHORT
         self.result.slews = self.slews
@@ -299,7 +324,9 @@ class Plan:
     def second(self):
         """A full grid for every chosen side state and edge."""
         sessions = []
-        for (pin, key, rising) in sorted({(need[0],) + choice for need, choice in self.choice.items()}, key=str):
+        grids = {(need[0],) + choice for need, choice in self.choice.items()}
+        grids |= {(need[0],) + choice for need, choices in self.also.items() for choice in choices}
+        for (pin, key, rising) in sorted(grids, key=str):
             state = dict(key)
             edge = "rise" if rising else "fall"
             session = self.session(f"grid_{pin}_{edge}_" + "".join(f"{name}{level}" for name, level in key))
@@ -352,6 +379,8 @@ class Plan:
                 continue
             if kind == "mid":
                 self.mid[(pin, key, rising)] = point
+            elif kind == "corner":
+                self.corners.setdefault((pin, key, rising), {})[cell] = point
             else:
                 self.grids.setdefault((pin, key, rising), {})[cell] = point
         self.result.runs += len(session.transients) + len(session.states)
@@ -374,14 +403,15 @@ class Plan:
         for arc in self.arcs:
             edges = {False: None}
             for output_rises in self.edges(arc):
-                key, rising = self.choice[(arc.pin, arc.output, output_rises)]
-                grid = self.grids[(arc.pin, key, rising)]
-                rows, columns = range(len(self.slews)), range(len(LOADS))
+                need = (arc.pin, arc.output, output_rises)
+                key, rising = self.choice[need]
+                grids = [self.grids[(arc.pin, other, edge)] for other, edge in [(key, rising)] + self.also.get(need, [])]
+                delay, slew, slowest = fill(grids, arc.output, len(self.slews), len(LOADS))
                 edges[output_rises] = {
                     "state": dict(key),
-                    "delay": [[grid[(i, j)].delay[arc.output] for j in columns] for i in rows],
-                    "slew": [[grid[(i, j)].slew[arc.output] for j in columns] for i in rows],
-                    "energy": [[self._energy(grid[(i, j)], arc.output) for j in columns] for i in rows],
+                    "delay": delay,
+                    "slew": slew,
+                    "energy": [[self._energy(point, arc.output) for point in row] for row in slowest],
                 }
             if arc.positive and arc.negative:
                 sense = "non_unate"
@@ -389,6 +419,16 @@ class Plan:
                 sense = "positive_unate" if arc.positive else "negative_unate"
             self.result.tables.append(Table(arc.pin, arc.output, sense, arc.side, edges[True], edges[False]))
         return self.result
+
+
+def fill(grids, output, rows, columns):
+    """Delay, slew and the slowest Point at every table point over one or more grids: the slowest
+    grid's delay there, and the greatest slew of any of them."""
+    slowest = [[max((grid[(i, j)] for grid in grids), key=lambda point: point.delay[output]) for j in range(columns)]
+               for i in range(rows)]
+    delay = [[point.delay[output] for point in row] for row in slowest]
+    slew = [[max(grid[(i, j)].slew[output] for grid in grids) for j in range(columns)] for i in range(rows)]
+    return delay, slew, slowest
 
 
 def _work(args):

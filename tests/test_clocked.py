@@ -246,3 +246,38 @@ def test_a_clocked_sweep_keeps_a_held_node_on_its_high_branch(tmp_path):
     table = leak.run_tables([subject], TT.vdd, models, tmp_path, KIT, 1)["tarc_case_domino"]
     for state, row in zip(table.states, table.values):
         assert abs(row["v(c)"] - TT.vdd * spec.value("C", state)) < 0.1 * TT.vdd, state
+
+
+# the clock's side states across the table (review B14)
+
+@pytest.mark.parametrize("corner_slowest", [{"G": 1, "CI": 0}, {"G": 1, "CI": 1}])
+def test_the_clock_also_takes_the_slowest_state_at_each_corner(corner_slowest):
+    spec = domino()
+    plan = ch.Plan(spec, TT, NETLIST, "unused")
+    plan.arcs = [arc for arc in plan.arcs if arc.pin == "ADD"]
+    states = plan.arcs[0].positive
+    mid_slowest = {"G": 0, "CI": 1}
+    for state in states:
+        for rising in (True, False):
+            key = ch.state_key(state)
+            plan.mid[("ADD", key, rising)] = ch.Point(delay={"C": 2.0 if state == mid_slowest else 1.0})
+            plan.corners[("ADD", key, rising)] = {
+                point: ch.Point(delay={"C": 2.0 if state == corner_slowest and point == ch.CORNERS[0] else 1.0})
+                for point in ch.CORNERS}
+    plan.choose()
+    for output_rises in (True, False):
+        need = ("ADD", "C", output_rises)
+        assert plan.choice[need][0] == ch.state_key(mid_slowest)
+        assert [key for key, _ in plan.also[need]] == [ch.state_key(corner_slowest)]
+    plan.start = lambda *unused: {}
+    assert len(plan.second()) == 4     # two states, each with both edges
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_each_point_takes_the_slowest_grid_and_the_greatest_slew(swap):
+    first = {(0, 0): ch.Point(delay={"C": 1.0}, slew={"C": 0.3}), (0, 1): ch.Point(delay={"C": 2.0}, slew={"C": 0.2})}
+    second = {(0, 0): ch.Point(delay={"C": 1.5}, slew={"C": 0.1}), (0, 1): ch.Point(delay={"C": 1.8}, slew={"C": 0.4})}
+    grids = [second, first] if swap else [first, second]
+    delay, slew, slowest = ch.fill(grids, "C", 1, 2)
+    assert delay == [[1.5, 2.0]] and slew == [[0.3, 0.4]]
+    assert slowest[0][0] is second[(0, 0)] and slowest[0][1] is first[(0, 1)]

@@ -161,3 +161,94 @@ def test_a_chained_pair_carries_late_and_never_falsely(tmp_path, corner):
         assert values[f"second{node}"] < 0.1 * vdd, (node, values)
     # The upper carry-out follows the lower slice's evaluation, within the evaluation window.
     assert 0 < values["late"] < EVALUATE - 0.05
+
+
+# signoff's arcs items at ss that it judges against a sample of side states (review B14)
+
+def liberty_table(corner, output, group, edge):
+    """The ADD-to-output table of one kind (cell_rise, rise_transition, rise_power ...) from build/lib."""
+    from liberty.parser import parse_liberty
+    from tarc.corners import Corner as Named
+
+    path = ROOT / "build" / "lib" / f"{Named(corner.name, corner.process, corner.vdd, corner.temp).library}.lib"
+    assert path.is_file(), f"{path.relative_to(ROOT)} is missing; run make lib first"
+    cell = next(found for found in parse_liberty(path.read_text()).get_groups("cell") if found.args[0] == CELL)
+    pin = next(found for found in cell.get_groups("pin") if found.args[0] == output)
+    for parent in pin.get_groups(group):
+        if str(parent["related_pin"]).strip('"') == "ADD":
+            return parent.get_groups(edge)[0].get_array("values")
+    raise AssertionError(f"no {group} {edge} from ADD to {output}")
+
+
+def every_state(corner, output, points, rising=True, attempt=0):
+    """The characteriser's own transients of ADD's edge in every legal state that moves output,
+    at each (slew ns, load pF), with the static currents of every state; a separate run."""
+    from tarc import cellspec
+    from tarc.characterise import Plan, _point, state_key
+    from tarc.spice import run as run_session
+    from tarc.sweep import operating_points
+
+    spec = cellspec.load(ROOT, CELL)
+    arc = next(found for found in spec.arcs() if found.pin == "ADD" and found.output == output)
+    plan = Plan(spec, corner, extracted(), ROOT / "build" / "test_dyn4" / corner.name)
+    leakage = plan.session("leakage")
+    leakage.states = list(spec.states())
+    values, _ = operating_points(leakage, KIT)
+    static = {state_key(leakage.states[index]): -entry["ivdd"] for index, entry in values.items()}
+    found = {}
+    for slew, load in points:
+        session = plan.session(f"{'rise' if rising else 'fall'}_{slew:g}_{load:g}")
+        for state in arc.positive:
+            session.transients.append(plan.transient(("grid", "ADD", state_key(state), rising, (0, 0)), "ADD",
+                                                     state, rising, slew, load, attempt))
+        values, _ = run_session(session, KIT)
+        for index, transient in enumerate(session.transients):
+            point = _point(transient, values.get(index, {}), spec, corner)
+            assert point is not None, f"ADD {'rise' if rising else 'fall'} in {transient.state} did not settle"
+            found[(slew, load, state_key({k: v for k, v in transient.state.items() if k != "ADD"}))] = point
+    return found, static
+
+
+@pytest.mark.parametrize("column", [1, 2], ids=["23.4fF", "64.8fF"])
+def test_add_to_c2_holds_the_slowest_of_every_legal_state_at_ss(column):
+    """signoff's arcs check reports 332.6 and 495.4 ps as the slowest side state at these points, from
+    a sample of states; the table must be the slowest of all 81 (CI and every P high)."""
+    from tarc.characterise import LOADS, SLEWS
+
+    corner = CORNERS[1]
+    point = (SLEWS[0], LOADS[column])
+    found, _ = every_state(corner, "C2", [point])
+    slowest = max(found.values(), key=lambda entry: entry.delay["C2"])
+    delay = liberty_table(corner, "C2", "timing", "cell_rise")[0][column]
+    slew = liberty_table(corner, "C2", "timing", "rise_transition")[0][column]
+    assert len(found) == 81
+    assert abs(delay - slowest.delay["C2"]) <= max(0.05 * slowest.delay["C2"], 0.002), (delay, slowest.delay)
+    greatest = max(entry.slew["C2"] for entry in found.values())
+    assert abs(slew - greatest) <= max(0.05 * greatest, 0.002), (slew, greatest)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss, signoff/pending tarc:arcs:tarc_cc_dyn4/ss/energy/C1: one table "
+                   "state's energy shared among the outputs that move is 0.72 to 1.54 times the VDD energy of the "
+                   "other legal states")
+def test_add_to_c1_energy_against_the_cycles_own_at_ss():
+    """For every legal state in which ADD moves C1, the table's rise plus fall energy of every output
+    that moves, summed, against the cycle's energy from VDD less leakage and the loads' CV2, within
+    the factor of 1.35 that signoff allows. signoff's own figure also counts ADD's driver, whose
+    charge the Liberty holds as ADD's capacitance."""
+    from tarc.characterise import LOADS, SLEWS
+
+    corner = CORNERS[1]
+    point = (SLEWS[0], LOADS[0])
+    rises, static = every_state(corner, "C1", [point])
+    falls, _ = every_state(corner, "C1", [point], rising=False, attempt=2)
+    table = {output: liberty_table(corner, output, "internal_power", "rise_power")[0][0]
+             + liberty_table(corner, output, "internal_power", "fall_power")[0][0] for output in PORTS[:4]}
+    ratios = []
+    for key, rise in rises.items():
+        fall = falls[key]
+        cycle = sum(edge.energy(edge.moving[0], static[edge.final]) * len(edge.moving) for edge in (rise, fall))
+        modelled = sum(table[output] for output in rise.moving)
+        ratios.append((modelled / cycle, dict(key[2])))
+    assert len(ratios) == 81
+    low, high = min(ratios, key=lambda entry: entry[0]), max(ratios, key=lambda entry: entry[0])
+    assert 1 / 1.35 <= low[0] and high[0] <= 1.35, (low, high)

@@ -18,7 +18,7 @@ Delays and transitions at an input slew of 0.3294 ns and a load of 64.8 fF, from
 | G0 to C1 | positive unate | ss | 0.578 | none | 0.403 | none | 9.67 |
 | CI to C1 | positive unate | tt | 0.395 | none | 0.257 | none | 13.87 |
 | CI to C1 | positive unate | ss | 0.578 | none | 0.399 | none | 10.57 |
-| ADD to C1 | positive unate | tt | 0.363 | 0.690 | 0.256 | 0.333 | 37.90 |
+| ADD to C1 | positive unate | tt | 0.363 | 0.690 | 0.256 | 0.334 | 37.90 |
 | ADD to C1 | positive unate | ss | 0.555 | 1.046 | 0.399 | 0.554 | 30.26 |
 | P0 to C2 | positive unate | tt | 0.441 | none | 0.250 | none | 12.60 |
 | P0 to C2 | positive unate | ss | 0.644 | none | 0.387 | none | 9.48 |
@@ -31,7 +31,7 @@ Delays and transitions at an input slew of 0.3294 ns and a load of 64.8 fF, from
 | CI to C2 | positive unate | tt | 0.455 | none | 0.249 | none | 13.87 |
 | CI to C2 | positive unate | ss | 0.673 | none | 0.387 | none | 10.57 |
 | ADD to C2 | positive unate | tt | 0.421 | 0.673 | 0.249 | 0.331 | 37.30 |
-| ADD to C2 | positive unate | ss | 0.647 | 1.017 | 0.387 | 0.553 | 29.71 |
+| ADD to C2 | positive unate | ss | 0.647 | 1.017 | 0.388 | 0.554 | 29.71 |
 | P0 to C3 | positive unate | tt | 0.485 | none | 0.237 | none | 12.60 |
 | P0 to C3 | positive unate | ss | 0.711 | none | 0.367 | none | 9.48 |
 | P1 to C3 | positive unate | tt | 0.440 | none | 0.235 | none | 12.70 |
@@ -46,7 +46,7 @@ Delays and transitions at an input slew of 0.3294 ns and a load of 64.8 fF, from
 | G2 to C3 | positive unate | ss | 0.472 | none | 0.330 | none | 8.77 |
 | CI to C3 | positive unate | tt | 0.497 | none | 0.237 | none | 13.87 |
 | CI to C3 | positive unate | ss | 0.738 | none | 0.368 | none | 10.57 |
-| ADD to C3 | positive unate | tt | 0.463 | 0.674 | 0.237 | 0.331 | 37.24 |
+| ADD to C3 | positive unate | tt | 0.464 | 0.674 | 0.237 | 0.333 | 37.38 |
 | ADD to C3 | positive unate | ss | 0.713 | 1.021 | 0.368 | 0.554 | 29.71 |
 | P0 to CO | positive unate | tt | 0.523 | none | 0.228 | none | 12.60 |
 | P0 to CO | positive unate | ss | 0.771 | none | 0.354 | none | 9.48 |
@@ -66,8 +66,8 @@ Delays and transitions at an input slew of 0.3294 ns and a load of 64.8 fF, from
 | G3 to CO | positive unate | ss | 0.396 | none | 0.322 | none | 8.50 |
 | CI to CO | positive unate | tt | 0.536 | none | 0.229 | none | 13.87 |
 | CI to CO | positive unate | ss | 0.799 | none | 0.354 | none | 10.57 |
-| ADD to CO | positive unate | tt | 0.502 | 0.622 | 0.229 | 0.330 | 34.09 |
-| ADD to CO | positive unate | ss | 0.774 | 0.930 | 0.354 | 0.554 | 27.01 |
+| ADD to CO | positive unate | tt | 0.503 | 0.622 | 0.229 | 0.331 | 34.25 |
+| ADD to CO | positive unate | ss | 0.775 | 0.930 | 0.354 | 0.554 | 27.10 |
 
 | pin | corner | rise capacitance (fF) | fall capacitance (fF) |
 |---|---|---|---|
@@ -146,8 +146,8 @@ Against kit_dyn4, the kit's cells for the same function, at tt. Delay is the slo
 | mean leakage (pW) | 611.4 | 647.2 | 0.94 |
 | worst leakage (pW) | 831.1 | 701.3 | 1.19 |
 
-kit_dyn4's figures come from the same run, on build/composite/kit_dyn4.spice, which holds the kit cells as `signoff extract` wrote them: 333 runs in 7 CPU-s at tt. Its area is the sum of the kit cells' LEF areas, with no wiring between them.
+kit_dyn4's figures come from the same run, on build/composite/kit_dyn4.spice, which holds the kit cells as `signoff extract` wrote them: 333 runs in 6 CPU-s at tt. Its area is the sum of the kit cells' LEF areas, with no wiring between them.
 
 ![delay against load](tarc_cc_dyn4.png)
 
-Figures from `tarc lib` on commit df199d9: ngspice on build/extracted/tarc_cc_dyn4.spice as `signoff extract` wrote it, 1336 runs in 393 CPU-s at tt, 1336 runs in 417 CPU-s at ss.
+Figures from `tarc lib` on commit 7413ad7 with local changes: ngspice on build/extracted/tarc_cc_dyn4.spice as `signoff extract` wrote it, 2624 runs in 586 CPU-s at tt, 2834 runs in 697 CPU-s at ss.

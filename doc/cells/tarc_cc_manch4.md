@@ -113,8 +113,8 @@ Against kit_manch4, the kit's cells for the same function, at tt. Delay is the s
 | mean leakage (pW) | 1618.5 | 1883.6 | 0.86 |
 | worst leakage (pW) | 1821.2 | 2140.6 | 0.85 |
 
-kit_manch4's figures come from the same run, on build/composite/kit_manch4.spice, which holds the kit cells as `signoff extract` wrote them: 544 runs in 33 CPU-s at tt. Its area is the sum of the kit cells' LEF areas, with no wiring between them.
+kit_manch4's figures come from the same run, on build/composite/kit_manch4.spice, which holds the kit cells as `signoff extract` wrote them: 544 runs in 24 CPU-s at tt. Its area is the sum of the kit cells' LEF areas, with no wiring between them.
 
 ![delay against load](tarc_cc_manch4.png)
 
-Figures from `tarc lib` on commit df199d9: ngspice on build/extracted/tarc_cc_manch4.spice as `signoff extract` wrote it, 1368 runs in 636 CPU-s at tt, 1368 runs in 562 CPU-s at ss.
+Figures from `tarc lib` on commit 7413ad7 with local changes: ngspice on build/extracted/tarc_cc_manch4.spice as `signoff extract` wrote it, 1368 runs in 377 CPU-s at tt, 1368 runs in 411 CPU-s at ss.

@@ -53,4 +53,4 @@ kit_fa's figures come from the same run, on build/composite/kit_fa.spice, which 
 
 ![delay against load](tarc_fa_mirror_x1.png)
 
-Figures from `tarc lib` on commit df199d9: ngspice on build/extracted/tarc_fa_mirror_x1.spice as `signoff extract` wrote it, 182 runs in 29 CPU-s at tt, 182 runs in 26 CPU-s at ss.
+Figures from `tarc lib` on commit 7413ad7 with local changes: ngspice on build/extracted/tarc_fa_mirror_x1.spice as `signoff extract` wrote it, 182 runs in 16 CPU-s at tt, 182 runs in 18 CPU-s at ss.
