@@ -151,9 +151,26 @@ simulate them for a precharged cell, since a rising input is allowed at any time
 so ``tests/test_clocked.py`` checks the bisection against separate runs 20 ps either side. The
 precharge time, from ADD falling to every output below a tenth of VDD, is in the datasheet.
 
-At ss, seven of tarc_cc_dyn4's arcs items in signoff do not agree with our tables (review row
-B14). Every node discharges through the one foot, so which side state is slowest changes across
-the table, and the state that fills a table is still chosen at mid-table.
+Every node of tarc_cc_dyn4 discharges through the one foot, so which side state is slowest for an
+arc from ADD changes across the table (review row B14). At ss and 18.6 ps, ADD to C2 is slowest with
+G2 and G3 high at 1 fF, where the other nodes share the foot, and with CI and every P high from
+23.4 fF on, where the chain's own load counts. The clock's selection runs are therefore repeated at
+the table's four corners, and every arc from the clock gets a grid for each state that is slowest
+at mid-table or at a corner. At each table point the slowest of those grids fills the delay and
+energy, and the greatest slew of any fills the slew. That took tarc_cc_dyn4 from 645 to 1,749
+selection runs and from 350 to 600 table runs at ss.
+
+signoff's arcs check still differs from four of the cell's items at ss, the delay and slew of ADD to
+C2 at 18.6 ps and 23.4 or 64.8 fF, where the state that it takes as the slowest comes from a sample
+that leaves out the slowest. Each stands in ``signoff/pending`` with a reason that starts with
+``tool:``, and ``tests/built/test_dyn4.py`` runs all 81 legal states at those points in their place.
+
+The energy from ADD is not modelled well. The table shares one state's internal energy among the
+outputs that move, while the energy of a cycle depends on which nodes discharge. Over all 81 legal
+states that move C1 at ss, the table's energies summed over the moving outputs were 0.72 to 1.54
+times each state's energy from VDD, and signoff, which also counts ADD's driver, finds ADD to C1 at
+27.0 fJ against 40.25 to 78.45 fJ. Power tables with ``when`` conditions by discharged node would
+fix it. The item stands in ``signoff/pending`` and the test is a listed miss.
 
 Views
 -----

@@ -179,7 +179,16 @@ row says which part of the library brings it, and ``signoff/pending`` holds a ro
      - The dynamic adder's add time is the time from the operands to the last settled P or G, plus
        the setup required before ADD, plus ADD rising to the last sum or carry-out. Precharge time
        is reported beside it.
-     - Not built yet: ``tarc sim`` for the dynamic topology. Listed in ``signoff/pending``.
+     - ``tarc sim`` takes the dynamic adder's three parts, each the worst over every window, and its
+       precharge time, and ``tarc compare`` prints them. ``tests/test_sim.py`` runs ideal waveforms
+       with each part's worst in either order, a P that moves after ADD rises, an output that never
+       evaluates, a slice output just either side of precharging in time, the setup both ways round
+       zero and the Liberty reader on a missing, garbled and constraint-free file.
+       ``tests/built/test_dynamic_add.py`` holds the sum to one transient of the full-propagate case
+       within 10 %. The Liberty's setups are negative (-0.213 ns at most at tt), and taken as they
+       are they made the sum 0.490 ns against 0.700 ns in that transient, because the carry then
+       waits for P and G through the evaluation arcs, so a negative setup counts as zero (0.703
+       against 0.709 ns; ``doc/study.rst``).
    * - B1
      - medium
      - tarc_cc_rca4 with CO taken straight from bit 3's carry node, which bit 3's sum stage also
@@ -327,14 +336,23 @@ row says which part of the library brings it, and ``signoff/pending`` holds a ro
        7.2 % below, at points away from mid-table, and the energy from ADD to C1 at 27.2 fJ against
        40 to 78 fJ. Every node discharges through the one foot, so the slowest state moves with the
        load and slew, and our side states are chosen at mid-table only.
-     - Not fixed. Each item stands in ``signoff/pending`` with its figure. A fix needs the table's
-       state chosen at more than one point, or the slices' evaluation made independent of the other
-       nodes' discharge.
-     - signoff arcs on a worktree of df199d9, where every other item of the cell passed (tt all).
+     - The clock's selection runs are repeated at the table's four corners, and each point of an
+       arc from the clock takes the slowest of the grids of every state chosen at mid-table or at a
+       corner, with the greatest slew. Run over all 81 legal states of ADD to C2 at ss, the slowest
+       state was G2 and G3 high at 329 ps, 1 fF (319.4 ps) and CI with every P high at 18.6 ps,
+       23.4 fF (352.1 ps). Of the seven items, the two delays that were under now pass. The four
+       delay and slew items over signoff's slowest stand as ``tool:`` rows, because its sample of
+       side states leaves out the slowest. The energy item is ours: one state's energy shared among
+       the moving outputs is 0.72 to 1.54 times the VDD energy of the other legal states, and it
+       stays open with that figure.
+     - ``tests/test_clocked.py`` (the corner states chosen, in both orders, and each point's slowest
+       grid and greatest slew, in both orders); ``tests/built/test_dyn4.py`` (every legal state of
+       ADD to C2 at ss at the two points against the table within 5 %, and every state's energy
+       sum against its VDD energy within 1.35, a listed miss); ``signoff run --only arcs`` on
+       tarc_cc_dyn4 with the new ss tables, where the two delays passed.
 
-Cases S1 to S3 were checked against the plan by reading. S1 and S2 now run on every build. S3
-concerns ``tarc sim``'s dynamic topology, which does not exist yet; it is held as a rule in the
-description above and as a row of ``signoff/pending``.
+Cases S1 to S3 were checked against the plan by reading. S1 and S2 now run on every build, and S3
+on every short study and built test.
 
 R3, R5 and R10 are covered. R4 is covered by its unit test, by the pair of runs on tarc_cc_manch4 and
 by signoff arcs on all three cells. R2 and R7 are covered for the slice as drawn, and R2's leakage

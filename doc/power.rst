@@ -94,7 +94,7 @@ The leakage sweep
 -----------------
 
 ``tarc leak --states all --corner tt`` (or ``ss``) takes the operating point of every input state of
-each cell and of each 4-bit adder topology (kit, mirror, ripple and manchester, as in
+each cell and of each 4-bit adder topology (kit, mirror, ripple, manchester and dynamic, as in
 ``schem/topologies.spice``) on the extracted netlists. A state's leakage is the current drawn from
 VDD plus the current that the inputs held high draw from their drivers, because those drivers feed
 the gates' own leakage. For every cell or topology it prints the worst and the least state with
@@ -109,6 +109,12 @@ that took 10 CPU-s for 512 states, against 247 CPU-s for 512 separate ``op`` run
 currents agreed within 0.07 %. ``tarc lib`` takes its Liberty leakage states the same way. On
 tarc_cc_rca4 and the kit adder some points still fall back to gmin stepping, and the sweep is only
 about twice as fast as separate runs there.
+
+A precharged cell or adder (tarc_cc_dyn4, and the dynamic adder with ADD as one more input) runs
+every state with its clock low and with it high, each evaluated state right after its own
+precharge, and the sweep walks every clock edge in eight steps so that a node that only its keeper
+holds high stays there. Its outputs are checked against the function with the clock, which gives
+low carries while ADD is low.
 
 The footer runs in two states: EN low with VGND held at VDD, where the current that VGND's source
 delivers is its off current, and EN high with VGND at 0 V. A gated cell (none is drawn yet) runs
@@ -126,7 +132,9 @@ is the lower slice's state that, added to the worst upper state at its carry-out
 and the least likewise. A direct sweep of all 2^17 states is out of the CI budget, so ``tarc leak``
 composes the two from the 4-bit table and checks each with one direct 8-bit operating point, which
 must agree within 5 %. The direct points are one sweep that walks from the worst state to the least,
-one input at a time.
+one input at a time. The dynamic adder's two slices share ADD, and the lower one's carry-out is low
+while ADD is low, so it is composed for each level of ADD and its walk flips inputs only while ADD
+is low, entering an evaluated end state from its own precharge.
 
 From ``tarc leak`` at tt and ss on commit 0364ac5, in nA over every input state:
 
@@ -189,6 +197,13 @@ From ``tarc leak`` at tt and ss on commit 0364ac5, in nA over every input state:
      - 12.14
      - 10.22
      - 11.16
+   * - dynamic (4 bits)
+     - 2.286
+     - 1.759
+     - 2.035
+     - 13.24
+     - 9.428
+     - 11.27
 
 Every output settled at 0 V or VDD in every state. The 8-bit worst and least, composed and then
 simulated directly, agreed within 0.005 % for every topology at both corners; at tt they were 4.611
@@ -198,6 +213,14 @@ and 3.854 nA (kit), 2.240 and 1.887 nA (mirror), 2.471 and 2.129 nA (ripple) and
 at a time. In that run ripple repeated the sweep of tarc_cc_rca4, which it is. A topology whose
 4-bit adder is one library cell wired pin for pin now takes that cell's table, put in its own
 state order, and ``tarc leak`` prints whose sweep it is.
+
+The dynamic adder's row comes from ``tarc leak --states all --corner tt dynamic`` (and ``ss``) on the
+work tree of commit 8db7a39, over its 1,024 states with ADD low and high. Its worst state at tt
+is evaluated (ADD high), at ss precharged, and its 8-bit worst and least were 4.573 and 3.518 nA
+at tt and 26.46 and 18.86 nA at ss, each within 0.0001 % of its direct point. That is as much as the
+kit adder: the kit's XOR and AND2 gates that make P and G and the XOR sum row leak as they do in the
+kit adder, and the slices add their own 0.6 nA (tarc_cc_dyn4's mean at tt). The sweep of 1,024
+states walked in eight steps per clock edge took 143 CPU-s at tt and 127 at ss, one session each.
 
 The transient cross-check
 -------------------------

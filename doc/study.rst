@@ -39,7 +39,8 @@ own.
        with the node's settled levels beside its count
    * - add time
      - worst, over a separate set of full-propagate vectors run after the list, from the first
-       input's 50 % crossing to the last sum or carry-out's
+       input's 50 % crossing to the last sum or carry-out's; the dynamic adder's is a sum of three
+       parts (The dynamic adder, below)
    * - energy-delay product
      - energy per add times add time
    * - node-count estimate
@@ -62,6 +63,50 @@ adder's carry nets between full adders, the mirror stages' outputs inside tarc_c
 c3b, c4, alternating in polarity) and the chain nodes after each transmission gate inside
 tarc_cc_manch4 (n1 to n4). The sum nodes are S0 to S7.
 
+The dynamic adder
+-----------------
+
+The dynamic adder is two tarc_cc_dyn4 slices on one ADD, with P and G from the kit's sg13g2_xor2_1
+and sg13g2_and2_1 and a sum row of sg13g2_xor2_1, wired as in tarc_add8. Its deck drives ADD
+through the same sg13g2_buf_1 as the operands. In every 10 ns window ADD falls as the operands change
+and rises 5 ns later, so each operation is one precharge and one evaluation, as the inverted clock
+gives them in the block. While ADD is low every carry is low, so S0 follows CI and each other sum
+shows its P. The precharge devices draw from the adder's own supply and count in its energy per add;
+the charge of ADD's gates comes from ADD's driver and counts in the input energy. The carry nodes are
+the precharged nodes n1 to n4 of each slice, which sit high while their carry is low.
+
+The add time of a synchronous dynamic adder is set by when ADD rises, which is the same in every
+cycle, so it is the sum of three parts, each the worst over every window of the run (review S3):
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - how it is taken
+   * - operands to P and G
+     - from the first moving operand's 50 % point to the last 50 % crossing of any P or G
+   * - setup
+     - tarc_cc_dyn4's greatest setup of a P or G to ADD rising, from the committed Liberty of the
+       corner, taken as zero where it is negative
+   * - evaluation
+     - from ADD's 50 % point as it rises to the last 50 % crossing of any sum or the carry-out
+
+The precharge time, from ADD falling until every slice output is under a tenth of VDD, is printed
+beside it, because it must fit in the same cycle. A deck fails when a P or G moves after ADD has
+risen, when an output that the evaluation should move does not cross, or when a slice output has
+not fallen before ADD rises.
+
+The Liberty's setups are negative at both corners (the greatest at tt is G3's, -0.213 ns): a falling
+P or G that comes just after ADD does not disturb the precharged node. That does not make the result
+come sooner, because the carry then waits for P and G through the evaluation arcs.
+``tests/built/test_dynamic_add.py`` runs the full-propagate case on the extracted netlists, from all
+zero to A = FF, B = 00, CI = 1, with the precharge finished beforehand and ADD rising the operands
+part plus the setup after the operands. With the setup as the Liberty gives it, the last output came
+0.700 ns after the operands where the sum gave 0.490 ns. With the setup at zero the same case took
+0.709 ns against a sum of 0.703 ns. So a negative setup counts as zero, and the test holds the sum to
+the direct transient within 10 %. These four figures come from ``tarc sim --corner tt --ops random
+--n 3 dynamic`` and the test, run on the work tree of commit 8db7a39.
+
 Node capacitance
 ----------------
 
@@ -80,7 +125,8 @@ The report
 ``tarc compare`` reads every ``build/sim`` record and ``build/leak`` report and prints one table per
 corner and operand list, with each topology's 8-bit standby leakage (worst and least of the 2^17
 states), energy per add, node-count estimate, input energy, moves per carry and sum node, add time,
-energy-delay product and cell area, then the reference study's figures. A record that is missing,
+energy-delay product and cell area, with the dynamic adder's precharge time and the parts of its
+add time, then the reference study's figures. A record that is missing,
 garbled, of another run or of another length stops it. ``out/compare.md`` is the report of a full
 run, 200 operations of both lists at tt and ss, and names the commits it came from. CI runs 20
 operations of both lists at tt and checks that the report is written.
