@@ -19,8 +19,8 @@ ours only match its intent, a list whose carries run about twice as far.
 Add simulations
 ---------------
 
-``tarc sim --corner tt --ops random --n 200`` builds one ngspice deck per topology, all driven by
-the same operand waveforms. Each operand bit passes through an extracted sg13g2_buf_1, and each sum
+``tarc sim --corner tt --ops random longcarry --n 200`` builds, for each topology, one ngspice deck per
+operand list and one of the full-propagate vectors, all driven by the same operand waveforms. Each operand bit passes through an extracted sg13g2_buf_1, and each sum
 and the carry-out drives an extracted sg13g2_inv_1, so the adder sees real edges and real loads.
 The topology, the drivers, an unloaded copy of the drivers and the loads each have a supply of their
 own.
@@ -38,7 +38,7 @@ own.
      - moves of more than half the node's own settled swing, per add, on each carry and sum node,
        with the node's settled levels beside its count
    * - add time
-     - worst, over a separate set of full-propagate vectors run after the list, from the first
+     - worst, over a separate set of full-propagate vectors in a deck of their own, from the first
        input's 50 % crossing to the last sum or carry-out's; the dynamic adder's is a sum of three
        parts (The dynamic adder, below)
    * - energy-delay product
@@ -52,6 +52,12 @@ node settled within 2.4 ns at ss in the first runs, and a deck fails if any carr
 window more than 10 % of its own swing from the level it should hold. The full-propagate vectors
 toggle CI with A = FF and B = 00 (and the reverse), toggle bit 0 against a full propagate, and step
 from zero to A = FF, B = 01 and back, so each runs the carry through all eight bits.
+
+The vectors and the node capacitances depend on the topology and the corner but not on the list,
+so one command takes them once and every list's record shares them. Each topology's vectors deck
+runs first, and its lists' decks start as it ends: a node's settled levels are read at the window
+ends of its list and of the vectors together, as they were when the vectors followed every list in
+one deck, because a short list may leave a node at one level throughout.
 
 The decks use gear integration with ``trtol=1`` and a 2 ns maximum step. With ngspice's default
 settings, energies and delays moved by about 5 % with the step size, and one glitch count changed;

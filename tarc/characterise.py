@@ -433,18 +433,41 @@ def fill(grids, output, rows, columns):
 
 def _work(args):
     session, pdk_root = args
+    if hasattr(session, "call"):
+        return session.call(pdk_root)
     if session.states and not session.transients:
         return operating_points(session, pdk_root)
     return run(session, pdk_root)
 
 
-def _pool(jobs, workers):
-    if not jobs:
-        return []
-    if workers == 1:
-        return [_work(job) for job in jobs]
+def size(session):
+    """A session's run count, by which the pool orders its work."""
+    if hasattr(session, "call"):
+        return session.runs
+    return len(session.states) + len(session.transients)
+
+
+def longest_first(sizes):
+    """Indices of the sizes, the greatest first; equal sizes keep their order."""
+    return sorted(range(len(sizes)), key=lambda index: -sizes[index])
+
+
+def pool_map(function, jobs, sizes, workers):
+    """function over the jobs in a process pool, the outputs in the jobs' order; the jobs of the
+    greatest sizes start first, so that a long one does not end alone."""
+    if workers == 1 or len(jobs) <= 1:
+        return [function(job) for job in jobs]
+    order = longest_first(sizes)
     with ProcessPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(_work, jobs))
+        outputs = list(pool.map(function, [jobs[index] for index in order]))
+    found = [None] * len(jobs)
+    for index, output in zip(order, outputs):
+        found[index] = output
+    return found
+
+
+def _pool(jobs, workers):
+    return pool_map(_work, jobs, [size(session) for session, _ in jobs], workers)
 
 
 def kind(session):
@@ -455,11 +478,16 @@ def kind(session):
 
 
 def run_stage(pairs, pdk_root, workers):
-    """Run (plan, session) pairs in the pool, in their order, and retry what did not settle."""
+    """Run (plan, session) pairs in the pool and retry what did not settle. A session may also be
+    other work with call(pdk_root), runs and take(output), such as a clocked cell's constraints."""
     while pairs:
         outputs = _pool([(session, pdk_root) for _, session in pairs], workers)
         retry = []
-        for (plan, session), (values, cpu) in zip(pairs, outputs):
+        for (plan, session), output in zip(pairs, outputs):
+            if hasattr(session, "call"):
+                session.take(output)
+                continue
+            values, cpu = output
             plan.result.cpu += cpu
             part = kind(session)
             runs, spent = plan.result.parts.get(part, (0, 0.0))
@@ -473,13 +501,15 @@ def run_stage(pairs, pdk_root, workers):
         pairs = retry
 
 
-def characterise(plans, pdk_root, workers=None, companions=None):
-    """Run every plan's sessions in a process pool, in a fixed order; return the results.
+def characterise(plans, pdk_root, workers=None, companions=None, alongside=()):
+    """Run every plan's sessions in a process pool; return the results.
 
-    companions, if given, is called once the side states are chosen and returns further
+    alongside are (plan, work) pairs that need no side state and share the pool with the first
+    pass. companions, if given, is called once the side states are chosen and returns further
     (plan, session) pairs, which share the pool with the second pass."""
     workers = workers or os.cpu_count() or 1
-    run_stage([(plan, session) for plan in plans for session in plan.first()], pdk_root, workers)
+    first = [(plan, session) for plan in plans for session in plan.first()]
+    run_stage(first + list(alongside), pdk_root, workers)
     for plan in plans:
         plan.choose()
     extra = companions() if companions else []

@@ -126,7 +126,8 @@ def parser():
     sub = commands.add_parser("sim", help="add simulations of the 8-bit topologies, build/sim/CORNER/*.json")
     sub.add_argument("topologies", nargs="*", metavar="TOPOLOGY", help="default: every topology")
     sub.add_argument("--corner", required=True, help="a corner of the specification (tt or ss)")
-    sub.add_argument("--ops", required=True, help="operand list: random or longcarry")
+    sub.add_argument("--ops", required=True, nargs="+", metavar="LIST",
+                     help="operand lists, random or longcarry or both; each list's deck shares the vectors and capacitances")
     sub.add_argument("--n", required=True, help="operations from the list, 1 to 200")
     sub.add_argument("--jobs", type=int, help="ngspice sessions at once (default: every core)")
     sub.set_defaults(run=cmd_sim)

@@ -2,13 +2,12 @@
 
 import json
 import os
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import TarcError, cellspec, composite
 from .block import TOPOLOGIES
-from .characterise import MID, SLEWS
+from .characterise import MID, SLEWS, pool_map
 from .corners import corners as project_corners
 from .lef import symbol_directions
 from .netlist import subckt_ports, subckts
@@ -116,11 +115,9 @@ def _work(sweep_and_root):
 
 
 def pool(sweeps, root, workers):
-    jobs = [(sweep, root) for sweep in sweeps]
-    if workers == 1 or len(jobs) <= 1:
-        return [_work(job) for job in jobs]
-    with ProcessPoolExecutor(max_workers=workers) as executor:
-        return list(executor.map(_work, jobs))
+    """Every sweep's rows and CPU, in the sweeps' order; the sweeps with the most points start first."""
+    return pool_map(_work, [(sweep, root) for sweep in sweeps],
+                    [len(sweep.states) * sweep.substeps for sweep in sweeps], workers)
 
 
 # subjects

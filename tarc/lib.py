@@ -1,9 +1,7 @@
 """tarc lib: Liberty, Verilog models and datasheets for every cell and corner."""
 
-import os
 import shutil
 import time
-from concurrent.futures import ProcessPoolExecutor
 
 from . import TarcError, cellspec, characterise, composite, constraint, datasheet, liberty, switch, verilog
 from .corners import corners as project_corners
@@ -43,8 +41,8 @@ def lib(project, cells, only_corner=None, update_views=False, workers=None):
         return [(other, session) for _, other, _ in pairs for session in other.first()]
 
     start = time.monotonic()
-    results = characterise.characterise(plans, kit, workers, companions) if plans else []
-    _constraints(plans, results, kit, workers)
+    alongside = [(plan, work) for plan in plans for work in _constraints(plan, kit)]
+    results = characterise.characterise(plans, kit, workers, companions, alongside) if plans else []
     switched = {}
     for corner in corners:
         for cell in switches:
@@ -117,42 +115,42 @@ def lib(project, cells, only_corner=None, update_views=False, workers=None):
             print(f"update {target.relative_to(project)}")
 
 
-def _clocked_work(args):
-    plan, item, kit = args
-    if item is None:
-        return constraint.precharge(plan, kit)
-    return constraint.measure(plan, item, kit)
+class Clocked:
+    """One setup or hold bisection of a clocked cell, or its precharge time, as work for the
+    characteriser's pool; its figures go into the cell's result."""
 
+    def __init__(self, result, plan, item, kit):
+        self.result, self.plan, self.item = result, plan, item
+        self.runs = constraint.STEPS if item is not None else 1
 
-def _constraints(plans, results, kit, workers):
-    """Setup, hold and precharge time of every clocked cell, in the pool."""
-    jobs = []
-    for plan, result in zip(plans, results):
-        spec = plan.spec
-        if not spec.clock:
-            continue
-        own = constraint.Plan(spec, plan.corner, plan.netlist, plan.folder / "constraints")
-        for item in constraint.constraints(spec, spec.constrained):
-            jobs.append((result, (own, item, kit)))
-        jobs.append((result, (own, None, kit)))
-    if not jobs:
-        return
-    with ProcessPoolExecutor(max_workers=workers or os.cpu_count() or 1) as pool:
-        outputs = list(pool.map(_clocked_work, [job for _, job in jobs]))
-    for (result, (_, item, _)), output in zip(jobs, outputs):
-        if item is None:
+    def call(self, kit):
+        if self.item is None:
+            return constraint.precharge(self.plan, kit)
+        return constraint.measure(self.plan, self.item, kit)
+
+    def take(self, output):
+        result = self.result
+        if self.item is None:
             value, state, cpu = output
             result.precharge = (value, state)
-            count = 1
         else:
             value, cpu = output
-            item.value, item.cpu = value, cpu
-            result.constraints.append(item)
-            count = constraint.STEPS
+            self.item.value, self.item.cpu = value, cpu
+            result.constraints.append(self.item)
         result.cpu += cpu
-        result.runs += count
+        result.runs += self.runs
         runs, spent = result.parts.get("constraints", (0, 0.0))
-        result.parts["constraints"] = (runs + count, spent + cpu)
+        result.parts["constraints"] = (runs + self.runs, spent + cpu)
+
+
+def _constraints(plan, kit):
+    """Setup, hold and precharge time of a clocked cell: none for another."""
+    spec = plan.spec
+    if not spec.clock:
+        return []
+    own = constraint.Plan(spec, plan.corner, plan.netlist, plan.folder / "constraints")
+    items = constraint.constraints(spec, spec.constrained) + [None]
+    return [Clocked(plan.result, own, item, kit) for item in items]
 
 
 def _composites(project, kit, plans):

@@ -6,7 +6,7 @@ import os
 import re
 import resource
 import subprocess
-from concurrent.futures import ProcessPoolExecutor, as_completed
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -25,6 +25,7 @@ from .wrdata import table
 BITS = 8
 LISTS = {"random": "operands_random.txt", "longcarry": "operands_longcarry.txt"}
 LISTED = 200            # operations in each list file
+VECTORS = "vectors"     # the deck of the full-propagate vectors, one per topology and corner
 INPUTS = [f"a{bit}" for bit in range(BITS)] + [f"b{bit}" for bit in range(BITS)] + ["ci"]
 OUTPUTS = [f"s{bit}" for bit in range(BITS)] + ["co"]
 CURRENTS = ["i(vvdd)", "i(vvdrive)", "i(vvcopy)"]
@@ -113,9 +114,9 @@ class Deck:
     label: str
     topology: str
     corner: object
-    ops: str
+    ops: str               # the operand list, or VECTORS
     seed: int
-    operations: list       # (A, B, CI), the warm-up operation first
+    operations: list       # (A, B, CI) of each window: a list's warm-up operation first, or the vectors
     netlists: list         # the topology's, the driver's and the load's
     loaded: Path           # the topology with its loads, for the node capacitances
     models: list
@@ -201,8 +202,8 @@ def missing_nodes(topology, netlist):
 # deck
 
 def timeline(plan):
-    """The input states of the run: the operations, then the full-propagate vectors."""
-    return [inputs_of(operation) for operation in plan.operations] + [inputs_of(vector) for vector, _ in PROPAGATE]
+    """The input states of the run, one per window."""
+    return [inputs_of(operation) for operation in plan.operations]
 
 
 def pwl(net, states, vdd):
@@ -235,7 +236,8 @@ def deck(plan):
     vdd = plan.corner.vdd
     cell = f"{plan.topology}_add{BITS}"
     states = timeline(plan)
-    lines = [f"* tarc sim: {cell} at {plan.corner.name}, {plan.count} {plan.ops} operations"]
+    what = "the full-propagate vectors" if plan.ops == VECTORS else f"{plan.count} {plan.ops} operations"
+    lines = [f"* tarc sim: {cell} at {plan.corner.name}, {what}"]
     lines += list(plan.models) + OPTIONS
     lines += [f".include {path}" for path in plan.netlists]
     lines.append(f"xdut {' '.join(inputs(plan.topology) + OUTPUTS)} vdd vss {cell}")
@@ -310,17 +312,30 @@ def crossings(times, values, level, start, end):
 
 # figures
 
-def settled_levels(label, node, times, values, ends):
-    """A node's settled low and high, read at the window ends [(moment, 0 or 1)].
-
-    The node must end every window on the side of the level that it should hold, and within
-    SETTLE of its swing of the farthest level at which it ends on that side."""
+def level_bounds(label, node, times, values, ends):
+    """The lowest and highest reading at the window ends [(moment, 0 or 1)] where the node should
+    be low, and where high: {0: (min, max), 1: (min, max)}, None for a level that it never ends at."""
     bounds = {}
     for level in (0, 1):
         moments = [moment for moment, wanted in ends if wanted == level]
-        if not moments:
+        bounds[level] = study.settled(times, values, moments, f"{label}: {node}") if moments else None
+    return bounds
+
+
+def settled_levels(label, node, times, values, ends, prior=None):
+    """A node's settled low and high, read at the window ends [(moment, 0 or 1)] and at those of
+    another deck, whose level_bounds are prior.
+
+    The node must end every window on the side of the level that it should hold, and within
+    SETTLE of its swing of the farthest level at which it ends on that side."""
+    bounds = level_bounds(label, node, times, values, ends)
+    for level in (0, 1):
+        other = (prior or {}).get(level)
+        if bounds[level] is None and other is None:
             raise TarcError(f"{label}: {node} never ends a window {'high' if level else 'low'}, so it has no swing")
-        bounds[level] = study.settled(times, values, moments, f"{label}: {node}")
+        if other is not None:
+            own = bounds[level] or other
+            bounds[level] = (min(own[0], other[0]), max(own[1], other[1]))
     low, high = bounds[0][0], bounds[1][1]
     if not bounds[0][1] < bounds[1][0]:
         raise TarcError(f"{label}: {node} ends a window low at {bounds[0][1]:.3f} V and another high at "
@@ -329,9 +344,12 @@ def settled_levels(label, node, times, values, ends):
     for level, target in ((0, low), (1, high)):
         if abs(bounds[level][1 - level] - target) <= limit:
             continue
-        moment, reading = max(((moment, study.at(times, values, moment)) for moment, wanted in ends if wanted == level),
-                              key=lambda entry: abs(entry[1] - target))
-        raise TarcError(f"{label}: {node} ends the window at {moment * 1e9:.4g} ns at {reading:.3f} V, more than "
+        readings = [(moment, study.at(times, values, moment)) for moment, wanted in ends if wanted == level]
+        moment, reading = max(readings or [(None, target)], key=lambda entry: abs(entry[1] - target))
+        where = f"the window at {moment * 1e9:.4g} ns"
+        if abs(reading - target) <= limit:
+            where, reading = "a window of the full-propagate vectors", bounds[level][1 - level]
+        raise TarcError(f"{label}: {node} ends {where} at {reading:.3f} V, more than "
                         f"{SETTLE:.0%} of its swing from its settled {'high' if level else 'low'} {target:.3f} V, "
                         f"so it has not settled within {PERIOD * 1e9:g} ns")
     return low, high
@@ -387,16 +405,18 @@ def add_times(label, times, waves, vdd, first):
     return results
 
 
-def window_names(first):
-    """Each window's name: the list's operations, then the full-propagate vectors."""
-    names = [f"operation {index}" for index in range(first)]
-    return names + ["A={:02x} B={:02x} CI={}".format(*vector) for vector, _ in PROPAGATE]
+def window_names(plan):
+    """Each window's name: a list's operations by number, the vectors by their operands."""
+    if plan.ops == VECTORS:
+        return ["A={:02x} B={:02x} CI={}".format(*vector) for vector in plan.operations]
+    return [f"operation {index}" for index in range(len(plan.operations))]
 
 
 def clocked_times(label, topology, times, waves, vdd, states, names):
     """Review S3's parts of a clocked adder's timing, each the worst over every window after the
-    first, with the window that set it: operands to the last P or G crossing, ADD rising to the
-    last sum or carry-out crossing, and ADD falling to every slice output under a tenth of VDD.
+    first, with the window that set it (None where no window has the part): operands to the last P
+    or G crossing, ADD rising to the last sum or carry-out crossing, and ADD falling to every slice
+    output under a tenth of VDD.
 
     P and G must have settled before ADD rises, and every output that the evaluation moves
     must cross after it, or the deck fails."""
@@ -460,82 +480,106 @@ def clocked_times(label, topology, times, waves, vdd, states, names):
         for part in worst:
             if row[f"{part}_ns"] > worst[part][0]:
                 worst[part] = (row[f"{part}_ns"], name)
-    for part, (value, name) in worst.items():
-        if name is None:
-            raise TarcError(f"{label}: no window gives a {part} time")
     return worst, rows
 
 
-def figures(plan, times, waves):
-    """Every figure of one deck from its waveforms."""
-    label, vdd, count = plan.label, plan.corner.vdd, plan.count
-    first = len(plan.operations)
-    vectors = [vector for vector, _ in PROPAGATE]
-    edges = [index * PERIOD for index in range(1, first + 1)]
-
-    # energies per add
-    topology = study.charges(times, waves["i(vvdd)"], edges, f"{label}: VDD")
-    drivers = study.charges(times, waves["i(vvdrive)"], edges, f"{label}: drivers' supply")
-    copies = study.charges(times, waves["i(vvcopy)"], edges, f"{label}: unloaded drivers' supply")
-    energies = [charge * vdd * 1e15 for charge in topology]
-    inputs = [(loaded - unloaded) * vdd * 1e15 for loaded, unloaded in zip(drivers, copies)]
-
-    # settled levels, settling and transitions
-    states = plan.operations + vectors
+def figures(plan, times, waves, prior=None):
+    """The figures of one deck from its waveforms: every node's settled levels and settling, the
+    clocked parts where the topology has a clock, and then a list's energies and transitions per
+    add or the vectors' add times and level bounds. prior holds the vectors' level bounds by node,
+    which a list's settled levels take in."""
+    label, vdd = plan.label, plan.corner.vdd
+    states = plan.operations
     windows = [(index * PERIOD, (index + 1) * PERIOD) for index in range(len(states))]
-    span = [index for index, moment in enumerate(times) if edges[0] <= moment <= edges[-1]]
-    inverted = dict(CARRIES[plan.topology])
-    table = []
+    levels, bounds = {}, {}
     slowest = (0.0, None)
     for node in nodes(plan.topology):
         values = waves[f"v({node})"]
         ends = [(end, expected(plan.topology, state)[node]) for (_, end), state in zip(windows, states)]
-        low, high = settled_levels(label, node, times, values, ends)
-        moves = study.transitions([values[index] for index in span], low, high)
+        levels[node] = settled_levels(label, node, times, values, ends, (prior or {}).get(node))
+        bounds[node] = level_bounds(label, node, times, values, ends)
+        swing = levels[node][1] - levels[node][0]
+        slowest = max(slowest, (settling(times, values, swing, windows), node), key=lambda entry: entry[0])
+    result = {"settling_ns": slowest[0] * 1e9, "settling_node": slowest[1]}
+    if plan.topology in CLOCKS:
+        parts, rows = clocked_times(label, plan.topology, times, waves, vdd, states, window_names(plan))
+        result.update(clocked=parts, windows=rows)
+    if plan.ops == VECTORS:
+        if plan.topology not in CLOCKS:
+            result["add_times"] = add_times(label, times, waves, vdd, 0)
+        result["bounds"] = bounds
+        return result
+
+    # energies per add
+    count = plan.count
+    edges = [index * PERIOD for index in range(1, len(states) + 1)]
+    topology = study.charges(times, waves["i(vvdd)"], edges, f"{label}: VDD")
+    drivers = study.charges(times, waves["i(vvdrive)"], edges, f"{label}: drivers' supply")
+    copies = study.charges(times, waves["i(vvcopy)"], edges, f"{label}: unloaded drivers' supply")
+    energies = [charge * vdd * 1e15 for charge in topology]
+    inputs_drawn = [(loaded - unloaded) * vdd * 1e15 for loaded, unloaded in zip(drivers, copies)]
+
+    # transitions
+    span = [index for index, moment in enumerate(times) if edges[0] <= moment <= edges[-1]]
+    inverted = dict(CARRIES[plan.topology])
+    table = []
+    for node in nodes(plan.topology):
+        low, high = levels[node]
+        moves = study.transitions([waves[f"v({node})"][index] for index in span], low, high)
         table.append({"node": node, "kind": "carry" if node in inverted else "sum",
                       "inverted": inverted.get(node, False), "transitions": moves, "per_add": moves / count,
                       "low_v": low, "high_v": high})
-        slowest = max(slowest, (settling(times, values, high - low, windows), node), key=lambda entry: entry[0])
-
-    # add time
-    timing = {}
-    if plan.topology in CLOCKS:
-        parts, delays = clocked_times(label, plan.topology, times, waves, vdd, states, window_names(first))
-        # A negative setup lets a falling P or G arrive just after ADD, but the outputs then wait
-        # for it through the evaluation arcs, so it never makes the result come sooner.
-        pin, liberty_setup = plan.setup
-        setup = max(liberty_setup, 0.0)
-        worst = {"delay_ns": parts["operands"][0] + setup + parts["evaluation"][0],
-                 "vector": f"P and G after {parts['operands'][1]}, evaluation after {parts['evaluation'][1]}"}
-        timing = {"add_time_parts": {"operands_ns": parts["operands"][0], "operands_window": parts["operands"][1],
-                                     "setup_ns": setup, "setup_pin": pin, "setup_liberty_ns": liberty_setup,
-                                     "evaluation_ns": parts["evaluation"][0],
-                                     "evaluation_window": parts["evaluation"][1]},
-                  "precharge_ns": parts["precharge"][0], "precharge_window": parts["precharge"][1]}
-    else:
-        delays = add_times(label, times, waves, vdd, first)
-        worst = max(delays, key=lambda entry: entry["delay_ns"])
-    energy = sum(energies) / count
 
     def mean(kind):
         chosen = [row["per_add"] for row in table if row["kind"] == kind]
         return sum(chosen) / len(chosen)
 
-    return {
-        "energy_per_add_fj": energy,
-        "input_energy_fj": sum(inputs) / count,
-        "add_time_ns": worst["delay_ns"],
-        "add_time_vector": worst["vector"],
-        **timing,
-        "edp_fj_ns": energy * worst["delay_ns"],
+    result.update({
+        "energy_per_add_fj": sum(energies) / count,
+        "input_energy_fj": sum(inputs_drawn) / count,
         "transitions_per_add": {"carry": mean("carry"), "sum": mean("sum")},
-        "settling_ns": slowest[0] * 1e9,
-        "settling_node": slowest[1],
         "nodes": table,
-        "add_times": delays,
         "energies_fj": energies,
-        "input_energies_fj": inputs,
-    }
+        "input_energies_fj": inputs_drawn,
+    })
+    return result
+
+
+def add_time(plan, own, vectors):
+    """A list's add time: the worst vector's, or for a clocked topology review S3's sum of the
+    worst parts over the list's windows and the vectors' alike."""
+    if plan.topology not in CLOCKS:
+        worst = max(vectors["add_times"], key=lambda entry: entry["delay_ns"])
+        return {"add_time_ns": worst["delay_ns"], "add_time_vector": worst["vector"], "add_times": vectors["add_times"]}
+    parts = {part: max(own["clocked"][part], vectors["clocked"][part], key=lambda entry: entry[0])
+             for part in own["clocked"]}
+    for part, (_, window) in parts.items():
+        if window is None:
+            raise TarcError(f"{plan.label}: no window of the list or the vectors gives a {part} time")
+    # A negative setup lets a falling P or G arrive just after ADD, but the outputs then wait
+    # for it through the evaluation arcs, so it never makes the result come sooner.
+    pin, liberty_setup = plan.setup
+    setup = max(liberty_setup, 0.0)
+    return {"add_time_ns": parts["operands"][0] + setup + parts["evaluation"][0],
+            "add_time_vector": f"P and G after {parts['operands'][1]}, evaluation after {parts['evaluation'][1]}",
+            "add_time_parts": {"operands_ns": parts["operands"][0], "operands_window": parts["operands"][1],
+                               "setup_ns": setup, "setup_pin": pin, "setup_liberty_ns": liberty_setup,
+                               "evaluation_ns": parts["evaluation"][0],
+                               "evaluation_window": parts["evaluation"][1]},
+            "precharge_ns": parts["precharge"][0], "precharge_window": parts["precharge"][1],
+            "windows": own["windows"] + vectors["windows"]}
+
+
+def assemble(plan, own, vectors, found):
+    """A list's record: its own deck's figures, the add time with the vectors, and the estimate
+    from the node capacitances found."""
+    result = {key: value for key, value in own.items() if key not in ("clocked", "windows", "bounds")}
+    result.update(add_time(plan, own, vectors))
+    if vectors["settling_ns"] > result["settling_ns"]:
+        result["settling_ns"], result["settling_node"] = vectors["settling_ns"], vectors["settling_node"]
+    result["edp_fj_ns"] = result["energy_per_add_fj"] * result["add_time_ns"]
+    result["estimate_fj"] = estimate(plan, result, found)
+    return result
 
 
 # running
@@ -545,38 +589,40 @@ def capacitance_name(node):
     return "xdut.xadd." + node[len("xdut."):] if node.startswith("xdut.") else node.upper()
 
 
-def estimate(plan, result):
-    """The node-count estimate: each node's transitions per add times its whole capacitance, VDD
-    and its own swing, over two, summed over the carry and sum nodes; the capacitances come from
-    tarc/nodecap.py with every input low, where no pass switch joins two nodes."""
-    rows = result["nodes"]
+def node_capacitances(plan):
+    """Each carry and sum node's whole capacitance in F, by tarc/nodecap.py with every input low,
+    where no pass switch joins two nodes, and the CPU seconds."""
     ports = [net.upper() for net in inputs(plan.topology) + OUTPUTS] + ["VDD", "VSS"]
     state = {net.upper(): 0 for net in inputs(plan.topology)}
-    names = [capacitance_name(row["node"]) for row in rows]
+    names = [capacitance_name(node) for node in nodes(plan.topology)]
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     found = capacitances(plan.loaded, f"study_{plan.topology}", ports, names, plan.corner, state, plan.pdk_root,
-                         Path(plan.folder) / "capacitance")
+                         Path(plan.folder).parent / "capacitance")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return found, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+
+def estimate(plan, result, found):
+    """The node-count estimate: each node's transitions per add times its whole capacitance, VDD
+    and its own swing, over two, summed over the carry and sum nodes."""
     vdd = plan.corner.vdd
     total = 0.0
-    for row, name in zip(rows, names):
-        row["capacitance_ff"] = found[name] * 1e15
-        row["estimate_fj"] = row["per_add"] * found[name] * vdd * (row["high_v"] - row["low_v"]) / 2 * 1e15
+    for row in result["nodes"]:
+        capacitance = found[capacitance_name(row["node"])]
+        row["capacitance_ff"] = capacitance * 1e15
+        row["estimate_fj"] = row["per_add"] * capacitance * vdd * (row["high_v"] - row["low_v"]) / 2 * 1e15
         total += row["estimate_fj"]
     return total
 
 
-def simulate(plan):
-    """Run one deck in its own folder; its figures and CPU seconds."""
+def simulate(plan, prior=None):
+    """Run one deck in its own folder; its figures with the CPU seconds."""
     folder = Path(plan.folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / WAVES).unlink(missing_ok=True)
     _, cpu = ngspice(folder, deck(plan), plan.pdk_root, plan.label)
     times, waves = read_waves(folder / WAVES, columns(plan.topology), plan.label)
-    result = figures(plan, times, waves)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result["estimate_fj"] = estimate(plan, result)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spent = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    return {**result, "cpu_s": cpu + spent}
+    return {**figures(plan, times, waves, prior), "cpu_s": cpu}
 
 
 def commit(project):
@@ -597,18 +643,21 @@ def count_of(text):
     return int(text)
 
 
-def plans(project, root, topologies, corner_name, ops, count):
-    """One deck per topology, with its netlists written and its node table checked."""
+def plans(project, root, topologies, corner_name, lists, count):
+    """Per topology, the deck of the full-propagate vectors and one deck per operand list, with
+    their netlists written and the node table checked."""
     count = count_of(count)
-    if ops not in LISTS:
-        raise TarcError(f"--ops takes {' or '.join(LISTS)}, not {ops!r}")
+    lists = list(dict.fromkeys(lists))
+    if not lists or any(name not in LISTS for name in lists):
+        shown = " ".join(lists) or "nothing"
+        raise TarcError(f"--ops takes {' or '.join(LISTS)}, or both, not {shown!r}")
     unknown = [name for name in topologies if name not in CARRIES]
     if unknown:
         raise TarcError(f"not a topology: {', '.join(unknown)} (known: {', '.join(CARRIES)})")
     corner = next((corner for corner in project_corners(project) if corner.name == corner_name), None)
     if corner is None:
         raise TarcError(f"no corner named {corner_name} in the specification")
-    operations, seed = read_operands(project / "tests" / "cases" / LISTS[ops], LISTED)
+    operands = {name: read_operands(project / "tests" / "cases" / LISTS[name], LISTED) for name in lists}
 
     sources = (TOPOLOGY_NETLISTS, composite.NETLISTS)
     ours = library_cells(project)
@@ -627,10 +676,16 @@ def plans(project, root, topologies, corner_name, ops, count):
             clock, cell = CLOCKS[topology]
             found = liberty.setups(project / "views" / "lib" / f"{corner.library}.lib", cell, clock.upper())
             setup = max(found.items(), key=lambda entry: entry[1])
-        made.append(Deck(label=f"{topology} {corner.name} {ops}", topology=topology, corner=corner, ops=ops,
-                         seed=seed, operations=[(0, 0, 0)] + operations[:count], netlists=[netlist] + helpers,
-                         loaded=loaded, models=models, folder=project / "build" / "sim" / "runs" / corner.name / ops / topology,
-                         pdk_root=root, setup=setup))
+        folder = project / "build" / "sim" / "runs" / corner.name / topology
+
+        def deck_of(ops, operations, seed):
+            return Deck(label=f"{topology} {corner.name} {ops}", topology=topology, corner=corner, ops=ops, seed=seed,
+                        operations=operations, netlists=[netlist] + helpers, loaded=loaded, models=models,
+                        folder=folder / ops, pdk_root=root, setup=setup)
+
+        vectors = deck_of(VECTORS, [vector for vector, _ in PROPAGATE], None)
+        decks = [deck_of(name, [(0, 0, 0)] + operations[:count], seed) for name, (operations, seed) in operands.items()]
+        made.append((vectors, decks))
     return made
 
 
@@ -661,36 +716,64 @@ def show(plan, result):
     print(f"  mean  carry {means['carry']:.3f}, sum {means['sum']:.3f} per add", flush=True)
 
 
-def sim(project, topologies, corner_name, ops, count, workers=None):
-    """Run the decks in the process pool and write build/sim/CORNER/TOPOLOGY_OPS.json for each."""
+def sim(project, topologies, corner_name, lists, count, workers=None):
+    """Run every deck and node-capacitance measurement in the process pool, the longest decks
+    first, and write build/sim/CORNER/TOPOLOGY_LIST.json for each topology and list. The vectors
+    and the capacitances are taken once per topology and serve every list."""
     require("ngspice")
     root = pdk_root()
     if workers is not None and workers < 1:
         raise TarcError(f"--jobs takes a positive number, not {workers}")
-    chosen = plans(project, root, topologies, corner_name, ops, count)
+    chosen = plans(project, root, topologies, corner_name, lists, count)
     workers = workers or os.cpu_count() or 1
     revision = commit(project)
-    folder = build_dir(project, "sim", chosen[0].corner.name)
-    paths = {plan.topology: folder / f"{plan.topology}_{plan.ops}.json" for plan in chosen}
-    for path in paths.values():
-        path.unlink(missing_ok=True)
+    corner = chosen[0][0].corner.name
+    folder = build_dir(project, "sim", corner)
+    for _, decks in chosen:
+        for plan in decks:
+            (folder / f"{plan.topology}_{plan.ops}.json").unlink(missing_ok=True)
 
-    failures = []
-    spent = 0.0
-    with ProcessPoolExecutor(max_workers=min(workers, len(chosen))) as executor:
-        futures = {executor.submit(simulate, plan): plan for plan in chosen}
-        for future in as_completed(futures):
-            plan = futures[future]
-            try:
-                result = future.result()
-            except TarcError as error:
-                print(f"sim {plan.label}: failed", flush=True)
-                failures.append(str(error))
+    # Each topology's vectors deck comes first, since its lists' settled levels take in the
+    # vectors' levels; the lists start as their vectors end, the longest first.
+    outputs, failures = {}, []
+    with ProcessPoolExecutor(max_workers=workers) as executor:
+        pending = {}
+        for vectors, decks in chosen:
+            pending[executor.submit(simulate, vectors)] = ("simulate", vectors, decks)
+            pending[executor.submit(node_capacitances, decks[0])] = ("node_capacitances", decks[0], [])
+        while pending:
+            done, _ = wait(pending, return_when=FIRST_COMPLETED)
+            for future in done:
+                kind, plan, decks = pending.pop(future)
+                try:
+                    outputs[(kind, plan.topology, plan.ops)] = found = future.result()
+                except TarcError as error:
+                    print(f"sim {plan.label}{'' if kind == 'simulate' else ' node capacitances'}: failed", flush=True)
+                    failures.append(str(error))
+                    continue
+                for listed in sorted(decks, key=lambda item: -len(item.operations)):
+                    pending[executor.submit(simulate, listed, found["bounds"])] = ("simulate", listed, [])
+
+    spent, written = 0.0, 0
+    for vectors, decks in chosen:
+        shared = outputs.get(("simulate", vectors.topology, VECTORS))
+        found = outputs.get(("node_capacitances", vectors.topology, decks[0].ops))
+        if shared is None or found is None:
+            continue
+        print(f"sim {vectors.topology} {corner}: full-propagate vectors {shared['cpu_s']:.1f} CPU-s and node "
+              f"capacitances {found[1]:.1f} CPU-s, for every list")
+        spent += shared["cpu_s"] + found[1]
+        for plan in decks:
+            own = outputs.get(("simulate", plan.topology, plan.ops))
+            if own is None:
                 continue
-            paths[plan.topology].write_text(json.dumps(record(plan, result, revision), indent=1) + "\n")
+            result = assemble(plan, own, shared, found[0])
+            (folder / f"{plan.topology}_{plan.ops}.json").write_text(json.dumps(record(plan, result, revision), indent=1) + "\n")
             show(plan, result)
-            spent += result["cpu_s"]
-    print(f"sim {chosen[0].corner.name} {ops}: {len(chosen) - len(failures)} of {len(chosen)} decks, "
-          f"{spent:.1f} CPU-s, build/sim/{chosen[0].corner.name}/TOPOLOGY_{ops}.json")
+            spent += own["cpu_s"]
+            written += 1
+    total = sum(len(decks) for _, decks in chosen)
+    print(f"sim {corner} {' '.join(plan.ops for plan in chosen[0][1])}: {written} of {total} "
+          f"records, {spent:.1f} CPU-s, build/sim/{corner}/TOPOLOGY_LIST.json")
     if failures:
         raise TarcError("; ".join(failures))

@@ -296,3 +296,25 @@ def test_cpu_parts_add_up_to_the_cells_runs_and_time(rcinv):
     # the slow RC of the large loads outlasts half the settling allowance, so some grid runs retry.
     assert rcinv.parts["leakage"][0] == 2 and rcinv.parts["selection"][0] == 2
     assert rcinv.parts["tables"][0] >= 50
+
+
+# the pool's order
+
+@pytest.mark.parametrize("sizes, order", [([1, 5, 3], [1, 2, 0]), ([5, 1, 3], [0, 2, 1]), ([2, 2, 7], [2, 0, 1])])
+def test_the_longest_sessions_start_first(sizes, order):
+    assert ch.longest_first(sizes) == order
+
+
+class Counted:
+    """Work for the pool that gives back its own run count."""
+
+    def __init__(self, runs):
+        self.runs = runs
+
+    def call(self, pdk_root):
+        return (self.runs, pdk_root)
+
+
+def test_the_pool_gives_outputs_in_the_jobs_order():
+    jobs = [(Counted(runs), "kit") for runs in (1, 9, 4, 6)]
+    assert ch._pool(jobs, 2) == [(1, "kit"), (9, "kit"), (4, "kit"), (6, "kit")]

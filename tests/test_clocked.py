@@ -178,6 +178,18 @@ def edge_run(folder, offset, kind, corner=TT):
 
 
 @pytest.mark.parametrize("kind", ["setup", "hold"])
+def test_the_peak_is_watched_from_the_clocks_edge_on(kind):
+    """A setup run fails on any output peak once the clock starts to rise, so the window opens
+    where the clock's ramp starts, half a ramp before its 50 % point."""
+    plan = constraint.Plan(domino(), TT, NETLIST, "unused")
+    item = constraint.Constraint("G", kind, "C", {"G": 1, "CI": 0, "ADD": 1})
+    text = constraint.deck(plan, item, KIT)
+    ramp_start = float(re.search(r"^vadd add 0 pwl\(0 0 (\S+) 0 ", text, re.M).group(1))
+    opens = float(re.search(r"meas tran peak max v\(c\) from=(\S+) ", text).group(1))
+    assert opens == pytest.approx(ramp_start)
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold"])
 def test_setup_and_hold_against_runs_on_either_side(tmp_path, kind):
     """The bisection's figure against separate runs 20 ps past it and 20 ps short of it."""
     spec = domino()

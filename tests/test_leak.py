@@ -412,3 +412,27 @@ def test_a_borrowed_table_matches_the_topologys_own_sweep(tmp_path):
     assert both["same"].source == "tarc_case_inv"
     own = tables([topology], tmp_path / "own")["same"]
     assert both["same"].currents == pytest.approx(own.currents, rel=1e-6)
+
+
+@pytest.mark.parametrize("topology, clock", [("kit", ""), ("dynamic", "ADD")])
+def test_the_8_bit_check_sweeps_the_topologys_own_8_bit_adder(monkeypatch, tmp_path, topology, clock):
+    asked = []
+
+    def netlist(project, root, name):
+        asked.append(name)
+        return CASES / "leak_add8_ports.spice"
+
+    monkeypatch.setattr(leak, "topology_netlist", netlist)
+    inputs = leak.adder_inputs(4) + ([clock] if clock else [])
+    states = leak.gray(inputs)
+    currents = [1.0 + 0.01 * index for index in range(len(states))]
+    function = leak.clocked_adder if clock else leak.adder
+    subject = leak.Subject(topology, "topology", None, f"{topology}_add4", [], inputs, leak.adder_outputs(4), inputs,
+                           lambda output, state: function(state, 4)[output], clock=clock)
+    table = leak.Table(subject, states, [{}] * len(states), currents, 0.0)
+    [(name, eight, sweep, totals, ends, positions)] = leak.eight_bit_sweeps(tmp_path, "", {topology: table}, 1.2,
+                                                                             [], tmp_path)
+    assert asked == [f"{topology}_add8"] and name == topology and eight.cell == f"{topology}_add8"
+    assert sweep.states[positions["worst"]] == ends["worst"] and sweep.states[positions["least"]] == ends["least"]
+    assert totals["worst"] > totals["least"]
+    assert sweep.substeps == (leak.CLOCK_SUBSTEPS if clock else 1)

@@ -71,3 +71,9 @@ def test_missing_value_fails():
         read(MEASURED.replace("high 0", "high "), ["n1"], "case", "run")
     with pytest.raises(TarcError, match="cannot read"):
         read(MEASURED + "NODECAP 0 up 1 2\n", ["n1"], "case", "run")
+
+
+@pytest.mark.parametrize("line", ["NODECAP 1 up -1.0e-14", "NODECAP 0 sideways -1.0e-14"])
+def test_a_line_past_the_nodes_or_of_another_measure_fails(line):
+    with pytest.raises(TarcError, match="cannot read"):
+        read(MEASURED + line + "\n", ["n1"], "case", "run")

@@ -29,9 +29,10 @@ def hierarchy(name, tmp_path, leaves):
     return path
 
 
-def plan(topology, operations, netlists, folder, loaded=None):
-    return sim.Deck(label=f"{topology} tt random", topology=topology, corner=TT, ops="random", seed=1,
-                    operations=[(0, 0, 0)] + operations, netlists=netlists, loaded=loaded,
+def plan(topology, operations, netlists, folder, loaded=None, ops="random"):
+    operations = [vector for vector, _ in sim.PROPAGATE] if ops == sim.VECTORS else [(0, 0, 0)] + operations
+    return sim.Deck(label=f"{topology} tt {ops}", topology=topology, corner=TT, ops=ops, seed=1,
+                    operations=operations, netlists=netlists, loaded=loaded,
                     models=_lib_lines(KIT, TT) + [".temp 25"], folder=folder, pdk_root=KIT)
 
 
@@ -78,9 +79,8 @@ def test_deck_of_two_operations(tmp_path):
     assert sum(line.startswith("xdrive_") for line in lines) == 17
     assert sum(line.startswith("xcopy_") for line in lines) == 17
     assert sum(line.startswith("xload_") for line in lines) == 9
-    assert ("vci_in ci_in 0 pwl(0 0 1e-08 0 1.005e-08 1.2 2e-08 1.2 2.005e-08 0 5e-08 0 5.005e-08 1.2 "
-            "6e-08 1.2 6.005e-08 0 1e-07 0 1.0005e-07 1.2 1.1e-07 1.2 1.1005e-07 0 1.8e-07 0)") in lines
-    assert "tran 1e-11 1.701e-07 0 2e-09" in lines
+    assert "vci_in ci_in 0 pwl(0 0 1e-08 0 1.005e-08 1.2 2e-08 1.2 2.005e-08 0 4e-08 0)" in lines
+    assert "tran 1e-11 3.01e-08 0 2e-09" in lines
     assert "save i(vvdd) i(vvdrive) i(vvcopy)" in text
     assert "v(xdut.xlow.xadder.c1)" in text
 
@@ -165,6 +165,25 @@ def test_a_node_that_never_ends_high_fails():
         sim.settled_levels("case", "n1", times, values, [(1e-8, 0), (2e-8, 0)])
 
 
+def test_a_list_takes_the_vectors_levels_where_it_never_ends_high():
+    times, values = steps([0.0, 0.0])
+    ends = [(1e-8, 0), (2e-8, 0)]
+    prior = {0: (0.0, 0.01), 1: (1.19, 1.2)}
+    assert sim.settled_levels("case", "n1", times, values, ends, prior) == pytest.approx((0.0, 1.2))
+
+
+@pytest.mark.parametrize("high, passes", [(1.0801, True), (1.0799, False)])
+def test_the_vectors_high_just_short_of_the_lists_fails(high, passes):
+    times, values = steps([0.0, 1.2])
+    ends = [(1e-8, 0), (2e-8, 1)]
+    prior = {0: (0.0, 0.0), 1: (high, 1.2)}
+    if passes:
+        assert sim.settled_levels("case", "n1", times, values, ends, prior) == pytest.approx((0.0, 1.2))
+    else:
+        with pytest.raises(TarcError, match="n1 ends a window of the full-propagate vectors at 1.080 V"):
+            sim.settled_levels("case", "n1", times, values, ends, prior)
+
+
 # add time
 
 def vector_waves(stuck=None):
@@ -196,15 +215,18 @@ def test_an_output_that_never_moves_fails():
 
 # a real run
 
-def test_kit_adder_on_the_kit_netlists(monkeypatch, tmp_path):
-    """Two random operations through the kit adder, on the kit's own (not extracted) cell netlists
-    so that the run needs nothing from build/. The node capacitances are stood in for here; the
-    estimate's own test and tests/test_nodecap.py cover them."""
-    monkeypatch.setattr(sim, "capacitances", lambda netlist, cell, ports, names, *rest: {name: 5e-15 for name in names})
+def test_kit_adder_on_the_kit_netlists(tmp_path):
+    """Two random operations and the full-propagate vectors through the kit adder, on the kit's own
+    (not extracted) cell netlists so that the run needs nothing from build/. The node capacitances
+    are stood in for here; the estimate's own test and tests/test_nodecap.py cover them."""
     leaves = [f".include {KIT_CELLS}"]
     netlists = [hierarchy(name, tmp_path, leaves if index == 0 else [])
                 for index, name in enumerate(("kit_add8", "sim_driver", "sim_load"))]
-    result = sim.simulate(plan("kit", [(0x5A, 0x3C, 1), (0xFF, 0x01, 0)], netlists, tmp_path / "run"))
+    own = plan("kit", [(0x5A, 0x3C, 1), (0xFF, 0x01, 0)], netlists, tmp_path / "run")
+    vectors = sim.simulate(plan("kit", [], netlists, tmp_path / "vectors", ops=sim.VECTORS))
+    assert len(vectors["add_times"]) == sum(timed for _, timed in sim.PROPAGATE)
+    found = {sim.capacitance_name(node): 5e-15 for node in sim.nodes("kit")}
+    result = sim.assemble(own, sim.simulate(own, vectors["bounds"]), vectors, found)
     assert 10 < result["energy_per_add_fj"] < 1000
     assert 0 < result["input_energy_fj"] < result["energy_per_add_fj"]
     assert 0.1 < result["add_time_ns"] < 5
@@ -215,22 +237,29 @@ def test_kit_adder_on_the_kit_netlists(monkeypatch, tmp_path):
     assert result["cpu_s"] > 0
 
 
-def test_node_count_estimate_by_hand(monkeypatch, tmp_path):
+def test_node_count_estimate_by_hand(tmp_path):
     """0.5 moves per add on a 10 fF node with a full swing at 1.2 V is 0.5 * 10 * 1.2 * 1.2 / 2 = 3.6 fJ,
     and 1.0 move on a 4 fF node that swings 0.6 V is 1.0 * 4 * 1.2 * 0.6 / 2 = 1.44 fJ."""
-    seen = {}
-
-    def stand_in(netlist, cell, ports, names, corner, state, root, folder):
-        seen.update(cell=cell, names=names, state=state)
-        return {"xdut.xadd.xlow.c1": 10e-15, "S0": 4e-15}
-
-    monkeypatch.setattr(sim, "capacitances", stand_in)
     result = {"nodes": [{"node": "xdut.xlow.c1", "per_add": 0.5, "low_v": 0.0, "high_v": 1.2},
                         {"node": "s0", "per_add": 1.0, "low_v": 0.3, "high_v": 0.9}]}
-    total = sim.estimate(plan("mirror", [], [], tmp_path, loaded=tmp_path / "study.spice"), result)
+    found = {"xdut.xadd.xlow.c1": 10e-15, "S0": 4e-15}
+    total = sim.estimate(plan("mirror", [], [], tmp_path, loaded=tmp_path / "study.spice"), result, found)
     assert total == pytest.approx(3.6 + 1.44)
-    assert seen["cell"] == "study_mirror" and seen["names"] == ["xdut.xadd.xlow.c1", "S0"]
-    assert set(seen["state"].values()) == {0}
+
+
+@pytest.mark.parametrize("topology, ports", [("mirror", 28), ("dynamic", 29)])
+def test_node_capacitances_of_every_node_with_every_input_low(monkeypatch, tmp_path, topology, ports):
+    seen = {}
+
+    def stand_in(netlist, cell, port_names, names, corner, state, root, folder):
+        seen.update(cell=cell, ports=port_names, names=names, state=state)
+        return {name: 1e-15 for name in names}
+
+    monkeypatch.setattr(sim, "capacitances", stand_in)
+    found, _ = sim.node_capacitances(plan(topology, [], [], tmp_path / "list", loaded=tmp_path / "study.spice"))
+    assert seen["cell"] == f"study_{topology}" and len(seen["ports"]) == ports
+    assert seen["names"] == [sim.capacitance_name(node) for node in sim.nodes(topology)] == list(found)
+    assert set(seen["state"].values()) == {0} and ("ADD" in seen["state"]) == (topology == "dynamic")
 
 
 # the dynamic adder's add time
@@ -328,23 +357,35 @@ def test_clocked_add_time_takes_the_worst_of_each_part(first, second):
     assert rows[-1]["evaluation_ns"] == 0.0
 
 
-@pytest.mark.parametrize("setup, used", [(-0.213, 0.0), (0.1, 0.1)])
-def test_the_clocked_sum_in_the_record(monkeypatch, tmp_path, setup, used):
-    """The record's add time is the worst operands part plus the setup, never below zero, plus the
-    worst evaluation."""
-    states = [(0, 0, 0), (0x5A, 0x3C, 1)] + [vector for vector, _ in sim.PROPAGATE]
-    count = len(states)
-    times, waves = dynamic_waves(states, [0.25e-9] * count, [0.6e-9] * count, [0.5e-9] * count)
+def clocked_figures(deck, pg, evaluation, precharge):
+    """figures() of a dynamic deck on ideal waveforms, every window with the same three delays."""
+    count = len(deck.operations)
+    times, waves = dynamic_waves(deck.operations, [pg] * count, [evaluation] * count, [precharge] * count)
     waves["i(vvdd)"] = waves["i(vvdrive)"] = waves["i(vvcopy)"] = [0.0] * len(times)
     for node, _ in sim.CARRIES["dynamic"]:
         waves[f"v({node})"] = [1.2 - value for value in waves[f"v({sim.SLICE_OUTPUTS['dynamic'][0]})"]]
-    deck = plan("dynamic", states[1:2], [], tmp_path)
-    deck.setup = ("G3", setup)
+    return sim.figures(deck, times, waves)
+
+
+@pytest.mark.parametrize("setup, used", [(-0.213, 0.0), (0.1, 0.1)])
+@pytest.mark.parametrize("slower", ["list", "vectors"])
+def test_the_clocked_sum_in_the_record(monkeypatch, tmp_path, setup, used, slower):
+    """The record's add time is the worst operands part plus the setup, never below zero, plus the
+    worst evaluation, over the list's windows and the vectors' alike."""
     monkeypatch.setattr(sim, "settled_levels", lambda *rest: (0.0, 1.2))
-    result = sim.figures(deck, times, waves)
-    assert result["add_time_ns"] == pytest.approx(0.25 + used + 0.6, abs=1e-6)
-    assert result["add_time_parts"]["setup_pin"] == "G3"
-    assert result["add_time_parts"]["setup_liberty_ns"] == setup
+    own = plan("dynamic", [(0x5A, 0x3C, 1), (0x0F, 0xF1, 0)], [], tmp_path)
+    vectors = plan("dynamic", [], [], tmp_path, ops=sim.VECTORS)
+    for deck in (own, vectors):
+        deck.setup = ("G3", setup)
+    first, second = (0.35e-9, 0.6e-9), (0.25e-9, 0.7e-9)
+    if slower == "vectors":
+        first, second = second, first
+    result = sim.add_time(own, clocked_figures(own, *first, 0.5e-9), clocked_figures(vectors, *second, 0.5e-9))
+    assert result["add_time_ns"] == pytest.approx(0.35 + used + 0.7, abs=1e-6)
+    parts = result["add_time_parts"]
+    assert parts["setup_pin"] == "G3" and parts["setup_liberty_ns"] == setup
+    assert parts["operands_window"].startswith("operation" if slower == "list" else "A=")
+    assert parts["evaluation_window"].startswith("A=" if slower == "list" else "operation")
     assert result["precharge_ns"] == pytest.approx(0.52, abs=1e-6)
 
 
@@ -433,3 +474,20 @@ def test_a_missing_cell_or_garbled_liberty_fails(tmp_path):
         liberty.setups(path, "tarc_case_dyn", "ADD")
     with pytest.raises(TarcError, match="is missing"):
         liberty.setups(tmp_path / "absent.lib", "tarc_case_dyn", "ADD")
+
+
+@pytest.mark.parametrize("jobs", ["0", "-2"])
+def test_jobs_under_one_fail(jobs, capsys):
+    assert main(["sim", "--corner", "tt", "--ops", "random", "--n", "2", "--jobs", jobs]) == 1
+    assert f"--jobs takes a positive number, not {jobs}" in capsys.readouterr().err
+
+
+def test_a_record_names_its_run_and_reads_back_as_json(tmp_path):
+    import json
+
+    deck = plan("ripple", [(0x12, 0x34, 1), (0xFF, 0x01, 0)], [], tmp_path)
+    found = json.loads(json.dumps(sim.record(deck, {"energy_per_add_fj": 100.0, "add_time_ns": 1.2}, "abc1234")))
+    assert found["topology"] == "ripple" and found["cell"] == "ripple_add8" and found["corner"] == "tt"
+    assert found["ops"] == "random" and found["operations"] == 2 and found["commit"] == "abc1234"
+    assert found["period_ns"] == pytest.approx(10.0) and found["edge_ps"] == pytest.approx(50.0)
+    assert found["energy_per_add_fj"] == 100.0

@@ -21,9 +21,13 @@ Main job (rebuild every cell from source and sign off):
 
     python3 -m pip install -e . && make all
 
-Tests (unit tests, then the whole rebuild, the tests of what it built, the leakage sweep, a short run of the study, and `signoff run`):
+Tests (the unit tests, the whole rebuild, the tests of what it built, the leakage sweep, a short run of the study, and `signoff run`):
 
     python3 -m pip install -e '.[test]' && make test
+
+Stages whose inputs are ready run side by side (the unit tests beside the build, the leakage sweep
+and the short study beside characterisation, the built tests beside the block), and each prints its
+wall and CPU time when it ends. `make test SERIAL=1` runs them one at a time.
 
 ## Commands
 
@@ -38,7 +42,7 @@ Tests (unit tests, then the whole rebuild, the tests of what it built, the leaka
 | `tarc lib --update-views` | the same | also `views/lib/`, `views/verilog/` and `doc/cells/` |
 | `tarc leak --states all --corner tt` (or `ss`) [NAME ...] | `build/extracted/`, `schem/topologies.spice` | `build/leak/CORNER.json` |
 | `tarc operands --seed 1 --count 200 --out-dir tests/cases` | nothing | `operands_random.txt` and `operands_longcarry.txt`, the operand lists of the add simulations |
-| `tarc sim --corner tt --ops random --n 200` [TOPOLOGY ...] | `build/extracted/`, `schem/topologies.spice`, the operand lists | `build/sim/CORNER/TOPOLOGY_OPS.json` |
+| `tarc sim [TOPOLOGY ...] --corner tt --ops random longcarry --n 200` | `build/extracted/`, `schem/topologies.spice`, the operand lists, tarc_cc_dyn4's setup in `views/lib/` | `build/sim/CORNER/TOPOLOGY_OPS.json` |
 | `tarc compare [--corner tt] > out/compare.md` | `build/sim/`, `build/leak/`, `build/lef/`, the kit's LEF | the study's report in Markdown, on stdout |
 | `tarc block` | `block/`, `build/lef`, `build/lib`, `build/gds`, the kit | `build/block/` (ORFS), `build/block/paths.json` |
 | `make block-picture` | the last routed block | `build/tarc_add8.png` |
