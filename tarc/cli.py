@@ -34,8 +34,12 @@ def cmd_check(args):
 
 def cmd_pex(args):
     from .check import pex
+    from .composite import kit_cells
     project = proj.root()
-    pex(project, _cells(args, project), args.tool)
+    cells = _cells(args, project)
+    # With --all the kit cells of the composites and topologies come too, so that the stages
+    # that run side by side after it never extract one at the same time.
+    pex(project, cells + (kit_cells(project) if args.all else []), args.tool)
 
 
 def cmd_lib(args):

@@ -42,6 +42,19 @@ def _expand(name, blocks, order):
     return cells
 
 
+def kit_cells(project):
+    """Every kit cell that a composite or a topology places, sorted."""
+    from .leak import TOPOLOGY_NETLISTS
+    from .project import cells as library_cells
+
+    found = blocks(project, sources=(TOPOLOGY_NETLISTS, NETLISTS))
+    ours = set(library_cells(project))
+    used = set()
+    for name in found:
+        used |= set(_expand(name, found, []))
+    return sorted(used - ours - set(found))
+
+
 def kit_area(pdk_root, cells):
     """Area in um2 of kit cells, from the kit's LEF."""
     lef = Path(pdk_root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"

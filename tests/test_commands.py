@@ -153,8 +153,11 @@ def test_extraction_without_output_fails(monkeypatch, tmp_path, capsys):
     folder = project(tmp_path / "p", ["tarc_a_x1"])
     fake_tool(tmp_path / "bin", "signoff", "echo extracted\n")
     monkeypatch.setenv("PATH", f"{tmp_path / 'bin'}{os.pathsep}{os.environ['PATH']}")
-    assert run(monkeypatch, folder, "pex", "--all") == 1
+    assert run(monkeypatch, folder, "pex", "tarc_a_x1") == 1
     assert "wrote no build/extracted/tarc_a_x1.spice" in capsys.readouterr().err
+    # --all also needs the composites' and topologies' netlists, for their kit cells
+    assert run(monkeypatch, folder, "pex", "--all") == 1
+    assert "schem/topologies.spice is missing" in capsys.readouterr().err
 
 
 def lib_project(tmp_path, functions):
@@ -220,3 +223,20 @@ def test_building_one_cell_keeps_the_others_in_the_merged_gds(monkeypatch, tmp_p
     merged = db.Layout()
     merged.read(str(folder / "build" / "cells.gds"))
     assert sorted(cell.name for cell in merged.each_cell()) == ["tarc_first_x1", "tarc_second_x1"]
+
+
+def test_pex_all_extracts_the_kit_cells_of_the_composites_and_topologies(monkeypatch, tmp_path):
+    folder = project(tmp_path / "project", ["tarc_case_inv"])
+    (folder / "schem" / "composites.spice").write_text(
+        ".subckt kit_inv Y A VDD VSS\nXi Y A VDD VSS sg13g2_inv_1\n.ends\n")
+    (folder / "schem" / "topologies.spice").write_text(
+        ".subckt pair_add4 Y A VDD VSS\nXa Y n VDD VSS tarc_case_inv\nXb n A VDD VSS sg13g2_buf_1\n.ends\n")
+    tools = tmp_path / "tools"
+    log = tmp_path / "signoff.args"
+    fake_tool(tools, "signoff", f'echo "$@" > {log}\nshift 2\nmkdir -p build/extracted\n'
+                                'for cell in "$@"; do printf ".subckt $cell\\n.ends\\n" > build/extracted/$cell.spice; done\n')
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    assert run(monkeypatch, folder, "pex", "--tool", "magic", "--all") == 0
+    assert log.read_text().split() == ["extract", "signoff/tarc.toml", "tarc_case_inv", "sg13g2_buf_1", "sg13g2_inv_1"]
+    assert run(monkeypatch, folder, "pex", "--tool", "magic", "tarc_case_inv") == 0
+    assert log.read_text().split() == ["extract", "signoff/tarc.toml", "tarc_case_inv"]

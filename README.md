@@ -37,7 +37,7 @@ wall and CPU time when it ends. `make test SERIAL=1` runs them one at a time.
 | `tarc build CELL` or `--all` | `layout/CELL.py` | `build/gds/CELL.gds`, `build/cells.gds`, `build/lef/` |
 | `tarc build --all --update-views` | the same | also `views/lef/` |
 | `tarc check drc --all`, `tarc check lvs --all` | the built views | signoff's verdict for that group, and its exit code |
-| `tarc pex --tool magic CELL` or `--all` | the built GDS | `build/extracted/CELL.spice` through `signoff extract` |
+| `tarc pex --tool magic CELL` or `--all` | the built GDS | `build/extracted/CELL.spice` through `signoff extract`; `--all` also extracts the kit cells that the composites and topologies place |
 | `tarc lib [CELL ...] [--corner tt]` | `build/extracted/`, `schem/functions.toml`, `schem/clocked.toml`, `schem/composites.*` | `build/lib/*.lib`, `build/verilog/CELL.v`, `build/doc/CELL.md`, `build/composite/` |
 | `tarc lib --update-views` | the same | also `views/lib/`, `views/verilog/` and `doc/cells/` |
 | `tarc leak --states all --corner tt` (or `ss`) [NAME ...] | `build/extracted/`, `schem/topologies.spice` | `build/leak/CORNER.json` |
