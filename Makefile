@@ -64,8 +64,9 @@ study: sim leak
 block: lib
 	@$(call stage,block,$(TARC) block)
 
+# signoff gets none of this make's flags, as it did when stages ran one at a time.
 signoff: block
-	@$(call stage,signoff,signoff run $(CONFIG))
+	@$(call stage,signoff,env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL signoff run $(CONFIG))
 
 # The routed block as a picture, from the last tarc block run.
 block-picture:

@@ -45,11 +45,14 @@ def _flow(project, workers):
     command = ["make", "-f", str(Path(flow_home) / "Makefile"),
                f"DESIGN_CONFIG={project / 'block' / 'config.mk'}", f"TARC_ROOT={project}",
                f"WORK_HOME={work}", f"NUM_CORES={workers}"]
+    # The flow is a make of its own: flags of a make that runs tarc (such as the project's
+    # --jobs) must not reach it, since its stages depend on each other's outputs.
+    env = {name: value for name, value in os.environ.items() if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     start = time.monotonic()
     with open(log, "w") as handle:
         result = subprocess.run(command, cwd=work, stdout=handle, stderr=subprocess.STDOUT,
-                                env=dict(os.environ, TMPDIR="/tmp"))
+                                env=dict(env, TMPDIR="/tmp"))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     if result.returncode != 0:

@@ -73,3 +73,23 @@ def test_every_flow_starts_from_synthesis(monkeypatch, tmp_path):
                         or subprocess.CompletedProcess(args, 0))
     block._flow(tmp_path, 1)
     assert seen == [False]
+
+
+def test_the_flow_gets_none_of_a_calling_makes_flags(monkeypatch, tmp_path):
+    """make test runs its stages with --jobs, which the flow's own make must not inherit."""
+    import subprocess
+
+    from tarc import block
+
+    flow = tmp_path / "orfs"
+    flow.mkdir()
+    (flow / "Makefile").write_text("")
+    monkeypatch.setenv("FLOW_HOME", str(flow))
+    monkeypatch.setenv("MAKEFLAGS", "--jobs --output-sync=target")
+    monkeypatch.setenv("MFLAGS", "--jobs")
+    monkeypatch.setenv("MAKELEVEL", "1")
+    seen = {}
+    monkeypatch.setattr(subprocess, "run", lambda *args, **kwargs: seen.update(kwargs["env"])
+                        or subprocess.CompletedProcess(args, 0))
+    block._flow(tmp_path, 1)
+    assert not {"MAKEFLAGS", "MFLAGS", "MAKELEVEL"} & set(seen) and seen["TMPDIR"] == "/tmp"
