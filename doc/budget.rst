@@ -1,62 +1,98 @@
 CI budget
 =========
 
-CI must finish within 60 minutes on whatever machine it gets, and a machine may have only 2 cores,
-so the budget is kept in CPU-minutes: 120 in all, which 2 cores can just run in an hour. ``make
-test`` prints each stage's wall and CPU time (user plus system, children included).
+CI must finish within 60 minutes on whatever machine it gets. The machines so far have had 8 cores,
+and a later one may have only 2, so the budget is kept both as CPU per stage and as the whole run's
+wall time on 8 cores. ``make test`` prints each stage's wall and CPU time (user plus system, children
+included) when the stage ends.
+
+Stages whose inputs are ready run side by side: the unit tests beside the build, the leakage sweep
+(a stage per corner) and the short study beside characterisation, and the built tests beside the
+block. The critical path is the build, characterisation, the block and ``signoff run``, so the other
+stages run under ``nice`` and take the cores that it leaves idle. Every process pool starts its
+sessions with the most runs first, so that a long session does not end alone.
+
+Stages that share the machine inflate each other's CPU (the block once rose from 4.2 to 7.9
+CPU-minutes beside a cell drawing, review row D4), so the CPU of each stage below comes from a run
+with one stage at a time (``make test SERIAL=1``), and CI's wall time from the side-by-side run.
+All runs were taken on one 8-core machine in one session, each on a clean clone with an empty HOME.
 
 .. list-table::
    :header-rows: 1
 
    * - stage
-     - share
-     - measured, step-controlled tables
-     - measured before, first release and the study
+     - before: 7413ad7, one at a time
+     - after: 6552aba, one at a time
    * - unit tests
-     - 2
-     - 1.05 (60 s wall)
-     - 0.99
+     - 0.86 (47 s wall)
+     - 1.02 (54 s wall)
    * - netlist, build, extract
-     - 2
-     - 0.92 (49 s wall)
-     - 0.94
+     - 0.68 (29 s wall)
+     - 0.74 (30 s wall)
    * - characterisation, both corners
-     - 50
-     - 62.8 (570 s wall, 7,454 ngspice runs)
-     - 91.7
-   * - tests of the built cells
-     - 1
-     - 0.66 (38 s wall)
-     - 0.64
-   * - leakage sweep
-     - 10, with the short study
-     - 5.63 (77 s wall)
-     - 6.25
+     - 45.2 (454 s wall)
+     - 53.5 (432 s wall)
+   * - leakage sweep, both corners
+     - 3.90 (64 s wall)
+     - 7.28 (218 s wall, a stage per corner)
    * - short study: 20 operations of each list at tt
-     - with the leakage sweep
-     - 12.1 (207 s wall)
-     - 12.2
+     - 8.91 (160 s wall)
+     - 6.95 (73 s wall)
+   * - tests of the built cells
+     - 1.19 (70 s wall)
+     - 3.03 (180 s wall)
    * - block
-     - 5
-     - 7.85 (229 s wall)
-     - 4.18
+     - 4.91 (164 s wall)
+     - 3.97 (141 s wall)
    * - signoff run
-     - 50
-     - 130.3 (1,223 s wall)
-     - 130.2
+     - 90.5 (787 s wall)
+     - 92.6 (814 s wall)
+   * - whole run
+     - 156.5 (29 min 53 s wall)
+     - 169.2 (32 min 29 s wall)
 
-The first column comes from ``.ci/run`` on a clean clone of commit 3835a0e with an empty HOME, on
-8 cores: 41 minutes 3 seconds wall and 221.3 CPU-minutes in all, still almost twice the budget. The
-column before is the same kind of run on commit 8a7bf70 (247.3 CPU-minutes). The block stage took
-more in the newer run although nothing in it changed; a cell drawing ran beside it on the same
-machine.
+CPU is in CPU-minutes. Before, ``make test`` ran one stage at a time anyway, so its run is also CI's
+wall time then. During the first 20 minutes of that run the machine also ran a few single ngspice
+sessions of other work, so its characterisation and study figures may be a few percent high.
 
-Characterisation
-----------------
+After, the side-by-side ``.ci/run`` on a clean clone of 9ecf580 took 23 minutes 55 seconds wall and
+166.2 CPU-minutes, against 29 minutes 53 seconds before. Its critical path was the build and extract
+(35 s), characterisation (474 s, against 432 s alone), the block (145 s) and ``signoff run`` (775 s).
+The niced stages took longer in wall time beside it (the unit tests 250 s, the leakage sweep 540 s,
+the short study 490 s, the built tests 778 s) and each ended before the stage after it on the
+critical path needed it. That commit is 6552aba with two repairs that only side-by-side stages need: the
+extract stage also extracts the kit cells of the composites and topologies, so that no two stages
+start ``signoff extract`` at once, and the block's flow and signoff get none of the outer make's
+flags, whose ``--jobs`` had let ORFS run its own stages out of order.
 
-The table runs now let ngspice's truncation error set the time step and start from their state's
-operating point (Characterisation, Runs and sessions). Per cell and corner, in CPU-seconds, from
-``.ci/run`` on 2813993 (before) and on 3835a0e (after); the run counts did not change:
+What moved between the two, besides the scheduling:
+
+* The dynamic adder joined the leakage sweep and the study (tarc_cc_dyn4's own sweep was there
+  before). Its 1,024 states, each clock edge walked in eight steps, took 124 to 143 CPU-s per corner
+  in one session, the longest of the sweep, which is why each corner's sweep is a stage of its own.
+* tarc_cc_dyn4's clock arcs now choose their side states at the table's four corners too (review
+  B14): 1,749 selection runs and 600 table runs at ss, against 645 and 350, about 9.5 CPU-minutes
+  over both corners.
+* The constraints (setup, hold and precharge of tarc_cc_dyn4) run in the characteriser's first
+  pass instead of in a pool of their own after it, so no core waits between them.
+* The short study takes the full-propagate vectors and the node capacitances once per topology
+  and corner instead of once per list: 10 list decks of 21 windows and 5 vector decks of 14 windows,
+  against 8 decks of 35 windows, and 5 capacitance runs against 8. It fell from 8.91 to 6.95
+  CPU-minutes with a fifth topology added.
+* The built tests gained the direct transient of the dynamic adder and the runs of every legal
+  state of tarc_cc_dyn4 at ss that stand in for signoff's sampled items (about 110 CPU-s).
+
+A table point that a selection run has already simulated in the chosen side state is still
+simulated again. The selection runs keep a fixed step, which review B12 found up to 5 % off at one
+table corner, and the table's point under step control is the figure that the Liberty must hold;
+making the mid-table selection runs step-controlled would cost more than the one point in 25 that
+it saves.
+
+Characterisation by cell
+------------------------
+
+Per cell and corner, in CPU-seconds, from the one-at-a-time run of 6552aba; the run counts are the
+characteriser's own.
 
 .. list-table::
    :header-rows: 1
@@ -64,82 +100,80 @@ operating point (Characterisation, Runs and sessions). Per cell and corner, in C
    * - cell
      - corner
      - runs
-     - before
-     - after
-     - after: leakage, selection, tables
+     - CPU-s
+     - leakage, selection, tables, constraints
    * - tarc_fa_mirror_x1
      - tt
      - 182
-     - 53.9
-     - 30.6
-     - 0.6, 4.0, 26.0
+     - 25.2
+     - 0.5, 3.2, 21.5
    * - tarc_fa_mirror_x1
      - ss
      - 182
-     - 58.0
-     - 29.7
-     - 0.6, 4.3, 24.8
+     - 24.2
+     - 0.4, 3.5, 20.3
    * - tarc_cc_rca4
      - tt
      - 1,612
-     - 1,638.0
-     - 1,179.2
-     - 54.7, 288.6, 836.0
+     - 565.6
+     - 21.8, 160.1, 383.7
    * - tarc_cc_rca4
      - ss
      - 1,612
-     - 1,582.1
-     - 1,029.3
-     - 39.2, 279.7, 710.4
+     - 533.7
+     - 15.3, 156.3, 362.1
    * - tarc_cc_manch4
      - tt
      - 1,368
-     - 961.1
-     - 690.5
-     - 15.7, 267.4, 407.5
+     - 354.6
+     - 7.6, 130.1, 216.8
    * - tarc_cc_manch4
      - ss
      - 1,368
-     - 989.5
-     - 659.5
-     - 11.8, 259.3, 388.4
-   * - kit composites (three)
+     - 403.4
+     - 6.7, 135.5, 261.2
+   * - tarc_cc_dyn4
      - tt
-     - 1,118
-     - 121.6
-     - 121.9
+     - 2,624
+     - 469.1
+     - 7.4, 296.2, 59.7, 105.8
+   * - tarc_cc_dyn4
+     - ss
+     - 2,834
+     - 709.6
+     - 7.7, 438.0, 134.6, 129.3
+   * - kit composites (four)
+     - tt
+     - 1,451
+     - 84.7
      - selection and leakage only
    * - tarc_sleep_ft_x4
      - tt and ss
      - 12
-     - 2.7
-     - 2.7
+     - 2.8
      - its own bench
-
-The stage fell from 90.5 to 62.8 CPU-minutes (0.69 times). The selection runs, which keep the
-fixed step, are now a quarter of tarc_cc_rca4's time and two fifths of tarc_cc_manch4's.
 
 Projection for the whole core
 -----------------------------
 
-The core adds three 4-bit slices of the size of tarc_cc_rca4 (tarc_cc_manch4_gated, tarc_cc_dyn4
-and, already here, tarc_cc_manch4) and five small cells (tarc_xor2_x1, tarc_xnor2_x1, tarc_pg_x1,
-tarc_sum4 and the footer). Taking each new slice at the mean of tarc_cc_rca4 and tarc_cc_manch4
-(1,779 CPU-s at both corners), each two-input cell at tarc_fa_mirror_x1's 60 CPU-s, tarc_sum4 at four
-of those, and the kit composites at twice today's, characterisation comes to about 130
-CPU-minutes. These are estimates from the measured cells, not runs of cells that do not exist yet.
-tarc_cc_dyn4 has since been drawn: ``make views`` on df199d9 characterised it in 393 CPU-s at tt
-and 417 at ss, 238 CPU-s of that in its setup, hold and precharge runs, against the 1,779 assumed
-for it, which takes the projection to about 115 CPU-minutes.
+The core still adds tarc_cc_manch4_gated, tarc_xor2_x1, tarc_xnor2_x1, tarc_pg_x1 and tarc_sum4, and
+the gated Manchester adder in the leakage sweep and the study. These are estimates from the measured
+cells, not runs of cells that do not exist yet:
 
-signoff's own share is 130 CPU-minutes for three logic cells, of which its arcs check took 1,153 s of
-wall time over 1,240 items and its logic check 496 s. If it grows with the arcs, the whole core
-would take it past 250 CPU-minutes. With the other stages the core projects to about 400
-CPU-minutes, more than three times the budget and more than three hours on 2 cores. signoff's share
-alone is over the budget, so no cut inside the project can bring CI within an hour on 2 cores, and
-``signoff/pending`` keeps the budget as an unmet figure.
+* characterisation: the gated slice at 1.2 times tarc_cc_manch4 (910 CPU-s over both corners, for
+  its EN arcs and states), each two-input cell at 30 to 40 CPU-s, tarc_sum4 at four two-input cells
+  and their composites at 50, about 20 CPU-minutes more, so about 73;
+* leakage sweep, study, block and built tests: about 3 CPU-minutes more together (a sixth
+  topology in the study and the sweep);
+* signoff: its arcs check runs 1,638 items on today's four logic cells (90 on tarc_fa_mirror_x1, 456
+  on tarc_cc_rca4, 694 on tarc_cc_manch4, 398 on tarc_cc_dyn4); taking the gated slice at 800 and
+  the small cells at about 240 together, the items grow by 63 %, and with the other checks held
+  level signoff comes to about 143 CPU-minutes.
 
-The project's next cut is in the selection pass. On tarc_cc_rca4 it runs 380 transients to pick 48
-grids, and on tarc_cc_manch4 406 to pick 30; fewer candidate side states, with each dropped state
-shown by a run to be no slower than the one kept, would take up to a quarter to two fifths of the
-slices' time. The tables' grids and their tolerance stay as they are.
+That is about 240 CPU-minutes for the whole core. On 8 cores the critical path (build,
+characterisation, block, ``signoff run``) scales with the two long stages: characterisation from
+432 to about 590 s and signoff from 814 to about 1,250 s, so CI comes to about 34 minutes of wall
+time with the other stages beside them. On 2 cores even a fully loaded machine needs the CPU over
+two, about 120 minutes, and today's 169 CPU-minutes already need 85, so CI cannot finish within an
+hour on 2 cores; with the whole core, signoff's own share would be about 72 minutes there.
+``signoff/pending`` keeps the 2-core budget as an unmet figure.

@@ -350,6 +350,29 @@ row says which part of the library brings it, and ``signoff/pending`` holds a ro
        ADD to C2 at ss at the two points against the table within 5 %, and every state's energy
        sum against its VDD energy within 1.35, a listed miss); ``signoff run --only arcs`` on
        tarc_cc_dyn4 with the new ss tables, where the two delays passed.
+   * - D1
+     - high
+     - A CI target of 55 CPU-minutes for the project's own stages cannot be met: the table runs that
+       stay whole, with the unit, build, built, leakage and block stages, already come to about 60
+       CPU-minutes, and proving a dropped side state no slower costs more runs than it saves. The
+       run on 7413ad7 in the plan's second review kept 5.1 of 8 cores busy on average.
+     - The target is CI's wall time on 8 cores, at most 40 minutes with today's cells, reached by
+       scheduling: stages side by side where their inputs are ready with the critical path's
+       stages un-niced, every pool's longest sessions first, the constraints inside the
+       characteriser's first pass, and the study's vectors and node capacitances taken once per
+       topology and corner.
+     - ``doc/budget.rst``: the one-at-a-time run of 6552aba took 32 minutes 29 seconds and the
+       side-by-side ``.ci/run`` of 9ecf580 23 minutes 55 seconds, against 29 minutes 53 seconds for
+       the one-at-a-time run of 7413ad7, all on one machine in one session.
+   * - D4
+     - medium
+     - Stages side by side inflate each other's CPU: the block rose from 4.2 to 7.9 CPU-minutes
+       beside a cell drawing with nothing changed, so per-stage CPU taken from the side-by-side run
+       would move without a change.
+     - ``make test SERIAL=1`` runs one stage at a time, and the budget takes each stage's CPU from
+       that run and CI's wall time from the side-by-side one.
+     - ``doc/budget.rst``, whose per-stage figures come from the one-at-a-time runs of 7413ad7 and
+       6552aba.
 
 Cases S1 to S3 were checked against the plan by reading. S1 and S2 now run on every build, and S3
 on every short study and built test.

@@ -113,6 +113,15 @@ part plus the setup after the operands. With the setup as the Liberty gives it, 
 the direct transient within 10 %. These four figures come from ``tarc sim --corner tt --ops random
 --n 3 dynamic`` and the test, run on the work tree of commit 8db7a39.
 
+In the short study of the one-at-a-time CI run of 6552aba (``tarc sim --corner tt --ops random
+longcarry --n 20``), the dynamic adder took 266.7 fJ per add on the random list, against 242.3 fJ for
+the Manchester adder and 202.4 fJ for the kit's, with an add time of 0.703 ns (0.125 ns to P and G
+and 0.578 ns from ADD to the last output) against 0.941 ns for the kit adder, and a precharge of
+0.316 ns. Its 8-bit worst standby leakage at tt is 4.573 nA, about as much as the kit adder's 4.611 nA. Its carry
+nodes move 0.86 times per add on average, against 0.59 to 0.70 in the static adders, because every
+carry that evaluates high is precharged again. ``out/compare.md`` does not hold it yet; it comes in
+with the next full run (``signoff/pending``).
+
 Node capacitance
 ----------------
 
