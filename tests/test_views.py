@@ -2,6 +2,7 @@ import os
 import subprocess
 from pathlib import Path
 
+import pytest
 from liberty.types import parse_boolean_function
 
 from tarc import liberty, verilog
@@ -99,3 +100,33 @@ def test_revision_counts_sources_and_not_the_views_it_rewrites(tmp_path):
     assert not datasheet.revision(tmp_path).endswith("with local changes")
     (tmp_path / "layout/a.py").write_text("two\n")
     assert datasheet.revision(tmp_path).endswith("with local changes")
+
+
+@pytest.mark.parametrize("choice, expected", [
+    ('[tarc_case_xor2]\nchoice = """The mirror form leaks least.\nIt has 12 devices."""\n',
+     "The mirror form leaks least. It has 12 devices."),
+    ("[other_cell]\nchoice = \"Not this one.\"\n", None),
+])
+def test_a_datasheet_says_why_the_cell_has_its_circuit(tmp_path, choice, expected):
+    from tarc import datasheet
+    (tmp_path / "schem").mkdir()
+    (tmp_path / "schem" / "circuits.toml").write_text(choice)
+    datasheet.write(tmp_path, xor_cell(), [xor_result(TT, 1.0), xor_result(SS, 1.5)], tmp_path)
+    text = (tmp_path / "tarc_case_xor2.md").read_text()
+    if expected:
+        assert f"| outputs | X |\n\n{expected}\n\nDelays" in text
+    else:
+        assert "Not this one" not in text and "| outputs | X |\n\nDelays" in text
+
+
+@pytest.mark.parametrize("choice, message", [
+    ('[tarc_case_xor2]\nchoice = ""\n', "is not a paragraph"),
+    ("[tarc_case_xor2]\nchoice = 3\n", "is not a paragraph"),
+    ("[tarc_case_xor2\n", "cannot be read"),
+])
+def test_an_empty_or_garbled_choice_fails(tmp_path, choice, message):
+    from tarc import TarcError, datasheet
+    (tmp_path / "schem").mkdir()
+    (tmp_path / "schem" / "circuits.toml").write_text(choice)
+    with pytest.raises(TarcError, match=message):
+        datasheet.write(tmp_path, xor_cell(), [xor_result(TT, 1.0), xor_result(SS, 1.5)], tmp_path)
