@@ -68,14 +68,18 @@ class Schematic:
             handle.write("\n".join(lines + self.lines) + "\n")
 
 
-def symbol(path, left, right, supplies=("VDD", "VSS")):
+def symbol(path, left, right, supplies=("VDD", "VSS"), note=None):
     """A box symbol with inputs on the left and outputs on the right; returns its pin offsets.
 
     Pins are listed outputs first, then inputs and supplies, which is the port order of the
-    subcircuit that xschem writes."""
+    subcircuit that xschem writes. A note goes into the version line, where xschem keeps a
+    file's comments."""
     rows = max(len(left), len(right))
     half = 20 * rows // 2 + 30
-    lines = [HEADER.replace("K {}", 'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}').rstrip("\n")]
+    header = HEADER.replace("K {}", 'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}')
+    if note:
+        header = header.replace("file_version=1.2}", f"file_version=1.2\n* {note}\n}}", 1)
+    lines = [header.rstrip("\n")]
     lines += [f"L 4 -100 {-half} 100 {-half} {{}}", f"L 4 -100 {half} 100 {half} {{}}",
               f"L 4 -100 {-half} -100 {half} {{}}", f"L 4 100 {-half} 100 {half} {{}}",
               f"L 4 0 {-half - 20} 0 {-half} {{}}", f"L 4 0 {half} 0 {half + 20} {{}}"]
