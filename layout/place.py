@@ -71,6 +71,7 @@ class Placement:
         self.polys = []             # (x, y1, y2, net) of gate poly that the devices do not draw
         self.columns = []           # (net, x, channel) where a contact may go
         self.bars = []              # (x1, x2, y1, y2, net) of poly joining neighbouring gates
+        self.metal = []             # (layer, net, (x1, y1, x2, y2)) that the generator draws itself
 
     def device(self, band, x, gate, nets, width=None):
         width = width or WIDTH[KIND[band]]
@@ -95,6 +96,10 @@ class Placement:
         """Poly at height y from the gate at x1 to the one at x2, so that the two fingers take
         one contact: give only one of them a column."""
         self.bars.append((round(x1, 3) - 0.065, round(x2, 3) + 0.065, y, y + BAR, net))
+
+    def wire(self, net, x1, y1, x2, y2, layer="Metal1"):
+        """Metal of net drawn as given; the router joins the rest of the net to it."""
+        self.metal.append((layer, net, (x1, y1, x2, y2)))
 
     def contact_range(self, x, channel):
         """Lowest and highest contact centre at x in a channel, clear of every Activ near it."""
@@ -155,6 +160,8 @@ class Placement:
         for net, x, channel in self.columns:
             y_low, y_high = self.contact_range(x, channel)
             router.column(net, nm(x), nm(y_low), nm(y_high))
+        for layer, net, (x1, y1, x2, y2) in self.metal:
+            router.add(layer, net, route.db.Box(nm(x1), nm(y1), nm(x2), nm(y2)))
 
         try:
             router.route(order, pins=pins)
