@@ -18,7 +18,9 @@ module tarc_add8 (
     output [7:0] s_manchester,
     output       co_manchester,
     output [7:0] s_dynamic,
-    output       co_dynamic
+    output       co_dynamic,
+    output       x_spare,
+    output       y_spare
 );
 
   wire [7:0] a_q, b_q;
@@ -53,6 +55,16 @@ module tarc_add8 (
   wire add;
   sg13g2_inv_1 add_driver (.A(clk), .Y(add));
   dynamic_add8 dynamic (.add(add), .a(a_q), .b(b_q), .ci(ci_q), .s(sum_dynamic), .co(carry_dynamic));
+
+  // The XOR and XNOR cells as a spare pair on bit 0's operands, each into a register. They read
+  // operand registers of their own, since the adders' already drive the fanout limit of 8.
+  wire spare_a, spare_b, spare_xor, spare_xnor;
+  sg13g2_dfrbp_1 reg_spare_a (.CLK(clk), .RESET_B(rst_n), .D(a[0]), .Q(spare_a), .Q_N());
+  sg13g2_dfrbp_1 reg_spare_b (.CLK(clk), .RESET_B(rst_n), .D(b[0]), .Q(spare_b), .Q_N());
+  tarc_xor2_x1 spare_x (.A(spare_a), .B(spare_b), .X(spare_xor));
+  tarc_xnor2_x1 spare_y (.A(spare_a), .B(spare_b), .Y(spare_xnor));
+  sg13g2_dfrbp_1 reg_x_spare (.CLK(clk), .RESET_B(rst_n), .D(spare_xor), .Q(x_spare), .Q_N());
+  sg13g2_dfrbp_1 reg_y_spare (.CLK(clk), .RESET_B(rst_n), .D(spare_xnor), .Q(y_spare), .Q_N());
 
   // result registers
   generate

@@ -35,6 +35,13 @@ register of its own (``reg_en``, fed by the input ``sleep_n``), as the gated add
 VGND is a net that nothing else joins until a gated adder exists. Nothing reads the footer, so the
 Verilog marks it ``keep`` for synthesis and the floorplan hook marks it dont_touch for repair.
 
+tarc_xor2_x1 and tarc_xnor2_x1 sit in the block as a spare pair (instances ``spare_x`` and
+``spare_y``) on bit 0's operands, through operand registers of their own because the adders' operand
+registers already drive the Liberty fanout limit of 8 (with one more load, the resizer tried to
+buffer b_q[0] before a load that the floorplan hook keeps untouched, and stopped). Each output goes
+into a register of its own and out on ``x_spare`` and ``y_spare``, so that the flow places and
+routes the pair beside the other cells and signoff's routed check covers them.
+
 ``tarc block`` runs OpenROAD-flow-scripts on ``block/config.mk`` in ``build/block``, with the
 tarc LEF, Liberty and GDS taken from ``build/``, then times each topology's worst
 register-to-register path in OpenSTA at tt and ss, with the kit's Liberty, ours and the flow's

@@ -88,6 +88,15 @@ table corner, and the table's point under step control is the figure that the Li
 making the mid-table selection runs step-controlled would cost more than the one point in 25 that
 it saves.
 
+Two changes since then raise the stage's CPU. tarc_xor2_x1 and tarc_xnor2_x1 joined the library, at
+about 26 CPU-s each over both corners, and every non-unate arc now keeps the slowest state of each
+sense of its input's edge (review row B15), which took tarc_cc_rca4's table runs from 720 to 1,725
+at tt. ``tarc lib --update-views`` on the tree after d5c6a68, alone on the machine, took 84.3
+CPU-minutes and 653 s of wall time, against 53.5 and 432 s in the one-at-a-time run of 6552aba;
+tarc_cc_rca4 alone took 1,455 CPU-s at tt and 1,165 at ss. signoff's abutment check, which sets every
+pair of cells side by side in every flip, took 434 s of wall time with seven cells and four kit
+cells, against 57 s with five and three.
+
 Characterisation by cell
 ------------------------
 

@@ -55,6 +55,13 @@ all its states have one sense, ``non_unate`` where they have both. The table the
 slowest sensitising side state, which is what signoff's arcs check expects of a table that covers
 several states.
 
+A non-unate arc moves its output through a different path for each sense of its input's edge: in
+tarc_xnor2_x1, Y falls when A rises with B low, through the stack that A gates, and when A falls with
+B high, through A's inverter first. Which is slower changes across the table (at 18.6 ps and 1 fF the
+second took 68.5 ps against 32.9 ps for the first, which was slower at mid-table), so such an arc
+keeps the slowest state of each sense, and every point of its table takes the slower of the two
+grids, with the greater slew.
+
 One grid of runs can serve several arcs: a state chosen for one arc is used for another when the
 other's slowest mid-table delay is within 2 % of its delay in that state (``SHARE`` in
 ``tarc/characterise.py``). The second pass runs one grid per state and edge that remains. Where the

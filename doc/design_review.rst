@@ -350,6 +350,18 @@ row says which part of the library brings it, and ``signoff/pending`` holds a ro
        ADD to C2 at ss at the two points against the table within 5 %, and every state's energy
        sum against its VDD energy within 1.35, a listed miss); ``signoff run --only arcs`` on
        tarc_cc_dyn4 with the new ss tables, where the two delays passed.
+   * - B15
+     - high
+     - tarc_xor2_x1 and tarc_xnor2_x1 characterised with one side state per arc and output edge,
+       the slowest at mid-table: signoff's arcs check found six items of theirs under its slowest
+       state, up to 52 % (xnor A to Y falling at 18.6 ps and 1 fF, 32.9 against 68.5 ps), where
+       the other sense of the input's edge was slower, at both corners (``signoff run`` on the
+       tree of d5c6a68 with the new views).
+     - A non-unate arc keeps the slowest state of each sense, and each point of its table takes the
+       slower of the two grids, with the greater slew. This moved the non-unate tables of
+       tarc_fa_mirror_x1, tarc_cc_rca4 and tarc_cc_manch4 as well.
+     - ``tests/test_characterise.py`` (the other sense kept, with either sense slower); signoff arcs
+       on every cell in CI.
    * - D1
      - high
      - A CI target of 55 CPU-minutes for the project's own stages cannot be met: the table runs that

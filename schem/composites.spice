@@ -46,3 +46,12 @@ Xcarry2 C3 n3 VDD VSS sg13g2_inv_1
 Xcarry3_n n4 P3 C3 G3 VDD VSS sg13g2_a21oi_1
 Xcarry3 CO n4 VDD VSS sg13g2_inv_1
 .ends
+
+* The kit's own cells of the two-input XOR and XNOR.
+.subckt kit_xor2 X A B VDD VSS
+Xgate X A B VDD VSS sg13g2_xor2_1
+.ends
+
+.subckt kit_xnor2 Y A B VDD VSS
+Xgate Y A B VDD VSS sg13g2_xnor2_1
+.ends

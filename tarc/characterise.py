@@ -283,7 +283,8 @@ class Plan:
 
         A grid run serves every arc it moves whose slowest mid-table delay it comes within
         SHARE of; runs are picked greedily, most arcs first, so arcs share grids. A clock's
-        arcs also take the slowest state at each corner of the table."""
+        arcs also take the slowest state at each corner of the table, and a non-unate arc the
+        slowest state of the other sense of its input's edge."""
         needs, every = {}, {}
         for arc in self.arcs:
             for output_rises in self.edges(arc):
@@ -307,16 +308,25 @@ class Plan:
             output = need[1]
             run = max(served, key=lambda item: self.mid[item].delay[output])
             self.choice[need] = (run[1], run[2])
+            found = set()
             if need[0] == self.spec.clock:
-                found = set()
                 for point in CORNERS:
                     # a tie keeps the state already chosen, so it takes no grid of its own
                     slowest = max(every[need], key=lambda item: (self.corners[item][point].delay[output],
                                                                  item == run, str(item)))
                     if slowest != run:
                         found.add((slowest[1], slowest[2]))
-                self.also[need] = sorted(found, key=str)
-                chosen += [(need[0],) + choice for choice in self.also[need] if (need[0],) + choice not in chosen]
+            # A non-unate arc moves its output through another path for each sense of the input's
+            # edge, and which is slower changes across the table: the slower of each sense is kept.
+            senses = {}
+            for item in every[need]:
+                positive = item[2] == need[2]
+                if positive not in senses or self.mid[item].delay[output] > self.mid[senses[positive]].delay[output]:
+                    senses[positive] = item
+            if len(senses) == 2:
+                found |= {(item[1], item[2]) for item in senses.values() if item != run}
+            self.also[need] = sorted(found, key=str)
+            chosen += [(need[0],) + choice for choice in self.also[need] if (need[0],) + choice not in chosen]
         if len(chosen) * len(SLEWS) * len(LOADS) > TABLE_RUNS:
             self.slews = SLEWS_SHORT
         self.result.slews = self.slews

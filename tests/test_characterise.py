@@ -318,3 +318,22 @@ class Counted:
 def test_the_pool_gives_outputs_in_the_jobs_order():
     jobs = [(Counted(runs), "kit") for runs in (1, 9, 4, 6)]
     assert ch._pool(jobs, 2) == [(1, "kit"), (9, "kit"), (4, "kit"), (6, "kit")]
+
+
+@pytest.mark.parametrize("slower", [0, 1])
+def test_a_non_unate_arc_keeps_the_slower_state_of_each_sense(slower):
+    """X = A xor B rises when A rises with B low and when A falls with B high; the grid of the
+    sense that is slower at mid-table fills the table, and the other sense's joins it at every point."""
+    cell = spec("tarc_case_xor2", ["A", "B"], {"X": "A^B"})
+    plan = ch.Plan(cell, TT, None, "unused")
+    plan.arcs = [arc for arc in plan.arcs if arc.pin == "A"]
+    for level in (0, 1):
+        for rising in (True, False):
+            plan.mid[("A", (("B", level),), rising)] = ch.Point(delay={"X": 1.0 + 0.1 * (level == slower)})
+    plan.choose()
+    for output_rises in (True, False):
+        need = ("A", "X", output_rises)
+        chosen, also = plan.choice[need], plan.also[need]
+        assert chosen[0] == (("B", slower),)
+        assert [key for key, _ in also] == [(("B", 1 - slower),)]
+        assert also[0][1] == (output_rises if slower == 1 else not output_rises)

@@ -146,8 +146,8 @@ Against kit_dyn4, the kit's cells for the same function, at tt. Delay is the slo
 | mean leakage (pW) | 611.4 | 647.2 | 0.94 |
 | worst leakage (pW) | 831.1 | 701.3 | 1.19 |
 
-kit_dyn4's figures come from the same run, on build/composite/kit_dyn4.spice, which holds the kit cells as `signoff extract` wrote them: 333 runs in 6 CPU-s at tt. Its area is the sum of the kit cells' LEF areas, with no wiring between them.
+kit_dyn4's figures come from the same run, on build/composite/kit_dyn4.spice, which holds the kit cells as `signoff extract` wrote them: 333 runs in 7 CPU-s at tt. Its area is the sum of the kit cells' LEF areas, with no wiring between them.
 
 ![delay against load](tarc_cc_dyn4.png)
 
-Figures from `tarc lib` on commit 7413ad7 with local changes: ngspice on build/extracted/tarc_cc_dyn4.spice as `signoff extract` wrote it, 2624 runs in 586 CPU-s at tt, 2834 runs in 697 CPU-s at ss.
+Figures from `tarc lib` on commit d5c6a68 with local changes: ngspice on build/extracted/tarc_cc_dyn4.spice as `signoff extract` wrote it, 2624 runs in 494 CPU-s at tt, 2834 runs in 654 CPU-s at ss.

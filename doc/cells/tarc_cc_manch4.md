@@ -60,22 +60,22 @@ Delays and transitions at an input slew of 0.3294 ns and a load of 64.8 fF, from
 | B3 to CO | positive unate | ss | 0.931 | 0.878 | 0.316 | 0.293 | 22.58 |
 | CI to CO | positive unate | tt | 0.614 | 0.605 | 0.205 | 0.182 | 22.19 |
 | CI to CO | positive unate | ss | 0.956 | 0.952 | 0.317 | 0.299 | 17.78 |
-| A0 to P0 | non unate | tt | 0.654 | 0.582 | 0.489 | 0.384 | 26.60 |
-| A0 to P0 | non unate | ss | 1.001 | 0.907 | 0.760 | 0.645 | 21.25 |
-| B0 to P0 | non unate | tt | 0.663 | 0.573 | 0.489 | 0.384 | 27.17 |
-| B0 to P0 | non unate | ss | 1.010 | 0.924 | 0.760 | 0.645 | 17.48 |
-| A1 to P1 | non unate | tt | 0.656 | 0.581 | 0.490 | 0.384 | 27.13 |
-| A1 to P1 | non unate | ss | 1.003 | 0.925 | 0.760 | 0.645 | 18.03 |
-| B1 to P1 | non unate | tt | 0.663 | 0.573 | 0.490 | 0.384 | 27.31 |
-| B1 to P1 | non unate | ss | 1.010 | 0.926 | 0.760 | 0.645 | 18.14 |
-| A2 to P2 | non unate | tt | 0.756 | 0.695 | 0.491 | 0.383 | 46.37 |
+| A0 to P0 | non unate | tt | 0.654 | 0.583 | 0.490 | 0.384 | 21.64 |
+| A0 to P0 | non unate | ss | 1.001 | 0.920 | 0.760 | 0.645 | 17.38 |
+| B0 to P0 | non unate | tt | 0.663 | 0.582 | 0.490 | 0.384 | 21.75 |
+| B0 to P0 | non unate | ss | 1.010 | 0.924 | 0.761 | 0.645 | 17.48 |
+| A1 to P1 | non unate | tt | 0.656 | 0.586 | 0.491 | 0.384 | 22.40 |
+| A1 to P1 | non unate | ss | 1.003 | 0.925 | 0.762 | 0.645 | 18.03 |
+| B1 to P1 | non unate | tt | 0.663 | 0.583 | 0.490 | 0.384 | 22.54 |
+| B1 to P1 | non unate | ss | 1.010 | 0.926 | 0.762 | 0.646 | 18.14 |
+| A2 to P2 | non unate | tt | 0.756 | 0.695 | 0.491 | 0.384 | 46.37 |
 | A2 to P2 | non unate | ss | 1.159 | 1.103 | 0.762 | 0.646 | 37.18 |
 | B2 to P2 | non unate | tt | 0.745 | 0.685 | 0.491 | 0.384 | 45.33 |
 | B2 to P2 | non unate | ss | 1.146 | 1.093 | 0.762 | 0.646 | 36.23 |
 | A3 to P3 | non unate | tt | 0.753 | 0.695 | 0.487 | 0.381 | 45.84 |
-| A3 to P3 | non unate | ss | 1.156 | 1.102 | 0.756 | 0.641 | 36.76 |
+| A3 to P3 | non unate | ss | 1.156 | 1.102 | 0.756 | 0.642 | 36.76 |
 | B3 to P3 | non unate | tt | 0.744 | 0.685 | 0.487 | 0.381 | 44.95 |
-| B3 to P3 | non unate | ss | 1.145 | 1.094 | 0.757 | 0.641 | 35.94 |
+| B3 to P3 | non unate | ss | 1.145 | 1.094 | 0.757 | 0.642 | 35.94 |
 
 | pin | corner | rise capacitance (fF) | fall capacitance (fF) |
 |---|---|---|---|
@@ -113,8 +113,8 @@ Against kit_manch4, the kit's cells for the same function, at tt. Delay is the s
 | mean leakage (pW) | 1618.5 | 1883.6 | 0.86 |
 | worst leakage (pW) | 1821.2 | 2140.6 | 0.85 |
 
-kit_manch4's figures come from the same run, on build/composite/kit_manch4.spice, which holds the kit cells as `signoff extract` wrote them: 544 runs in 24 CPU-s at tt. Its area is the sum of the kit cells' LEF areas, with no wiring between them.
+kit_manch4's figures come from the same run, on build/composite/kit_manch4.spice, which holds the kit cells as `signoff extract` wrote them: 544 runs in 28 CPU-s at tt. Its area is the sum of the kit cells' LEF areas, with no wiring between them.
 
 ![delay against load](tarc_cc_manch4.png)
 
-Figures from `tarc lib` on commit 7413ad7 with local changes: ngspice on build/extracted/tarc_cc_manch4.spice as `signoff extract` wrote it, 1368 runs in 377 CPU-s at tt, 1368 runs in 411 CPU-s at ss.
+Figures from `tarc lib` on commit d5c6a68 with local changes: ngspice on build/extracted/tarc_cc_manch4.spice as `signoff extract` wrote it, 1548 runs in 561 CPU-s at tt, 1548 runs in 488 CPU-s at ss.

@@ -12,72 +12,72 @@ Delays and transitions at an input slew of 0.3294 ns and a load of 64.8 fF, from
 
 | arc | sense | corner | rise (ns) | fall (ns) | rise slew (ns) | fall slew (ns) | energy rise + fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| A0 to S0 | non unate | tt | 0.641 | 0.598 | 0.383 | 0.310 | 29.34 |
-| A0 to S0 | non unate | ss | 0.952 | 0.901 | 0.592 | 0.518 | 23.20 |
-| B0 to S0 | non unate | tt | 0.637 | 0.593 | 0.384 | 0.311 | 29.40 |
-| B0 to S0 | non unate | ss | 0.963 | 0.917 | 0.594 | 0.519 | 23.87 |
-| CI to S0 | non unate | tt | 0.621 | 0.586 | 0.383 | 0.310 | 29.20 |
-| CI to S0 | non unate | ss | 0.925 | 0.895 | 0.594 | 0.519 | 23.61 |
-| A0 to S1 | non unate | tt | 0.814 | 0.759 | 0.380 | 0.305 | 29.67 |
-| A0 to S1 | non unate | ss | 1.231 | 1.186 | 0.587 | 0.510 | 23.88 |
-| A1 to S1 | non unate | tt | 0.723 | 0.707 | 0.380 | 0.305 | 36.90 |
-| A1 to S1 | non unate | ss | 1.103 | 1.098 | 0.588 | 0.509 | 29.53 |
-| B0 to S1 | non unate | tt | 0.799 | 0.762 | 0.379 | 0.305 | 30.08 |
-| B0 to S1 | non unate | ss | 1.224 | 1.191 | 0.587 | 0.510 | 24.26 |
-| B1 to S1 | non unate | tt | 0.723 | 0.731 | 0.379 | 0.304 | 37.23 |
-| B1 to S1 | non unate | ss | 1.106 | 1.132 | 0.588 | 0.509 | 29.83 |
-| CI to S1 | non unate | tt | 0.798 | 0.758 | 0.380 | 0.305 | 29.99 |
-| CI to S1 | non unate | ss | 1.208 | 1.172 | 0.587 | 0.510 | 24.16 |
-| A0 to S2 | non unate | tt | 0.932 | 0.882 | 0.384 | 0.310 | 32.22 |
-| A0 to S2 | non unate | ss | 1.419 | 1.380 | 0.594 | 0.518 | 25.91 |
-| A1 to S2 | non unate | tt | 0.838 | 0.838 | 0.383 | 0.311 | 37.88 |
-| A1 to S2 | non unate | ss | 1.286 | 1.304 | 0.593 | 0.518 | 30.35 |
-| A2 to S2 | non unate | tt | 0.643 | 0.600 | 0.383 | 0.310 | 29.86 |
-| A2 to S2 | non unate | ss | 0.942 | 0.914 | 0.593 | 0.518 | 23.43 |
-| B0 to S2 | non unate | tt | 0.917 | 0.886 | 0.384 | 0.310 | 32.53 |
-| B0 to S2 | non unate | ss | 1.411 | 1.384 | 0.593 | 0.518 | 26.19 |
-| B1 to S2 | non unate | tt | 0.839 | 0.845 | 0.383 | 0.310 | 37.79 |
-| B1 to S2 | non unate | ss | 1.287 | 1.314 | 0.593 | 0.519 | 30.28 |
-| B2 to S2 | non unate | tt | 0.640 | 0.590 | 0.383 | 0.310 | 29.63 |
-| B2 to S2 | non unate | ss | 0.969 | 0.912 | 0.593 | 0.517 | 24.01 |
-| CI to S2 | non unate | tt | 0.917 | 0.882 | 0.383 | 0.310 | 32.45 |
-| CI to S2 | non unate | ss | 1.396 | 1.366 | 0.593 | 0.518 | 26.11 |
-| A0 to S3 | non unate | tt | 1.067 | 1.002 | 0.379 | 0.304 | 29.31 |
-| A0 to S3 | non unate | ss | 1.637 | 1.576 | 0.587 | 0.507 | 23.54 |
-| A1 to S3 | non unate | tt | 0.973 | 0.958 | 0.379 | 0.304 | 32.83 |
-| A1 to S3 | non unate | ss | 1.504 | 1.500 | 0.587 | 0.509 | 26.28 |
-| A2 to S3 | non unate | tt | 0.755 | 0.721 | 0.379 | 0.304 | 25.25 |
-| A2 to S3 | non unate | ss | 1.155 | 1.112 | 0.587 | 0.509 | 20.30 |
-| A3 to S3 | non unate | tt | 0.689 | 0.661 | 0.379 | 0.304 | 30.05 |
-| A3 to S3 | non unate | ss | 1.047 | 1.024 | 0.587 | 0.509 | 24.02 |
-| B0 to S3 | non unate | tt | 1.052 | 1.005 | 0.379 | 0.304 | 29.56 |
-| B0 to S3 | non unate | ss | 1.630 | 1.581 | 0.587 | 0.508 | 23.76 |
-| B1 to S3 | non unate | tt | 0.974 | 0.965 | 0.379 | 0.304 | 32.75 |
-| B1 to S3 | non unate | ss | 1.505 | 1.511 | 0.586 | 0.509 | 26.23 |
-| B2 to S3 | non unate | tt | 0.766 | 0.715 | 0.380 | 0.304 | 25.66 |
-| B2 to S3 | non unate | ss | 1.170 | 1.117 | 0.587 | 0.509 | 20.70 |
-| B3 to S3 | non unate | tt | 0.696 | 0.681 | 0.379 | 0.304 | 28.99 |
-| B3 to S3 | non unate | ss | 1.057 | 1.054 | 0.587 | 0.508 | 23.23 |
-| CI to S3 | non unate | tt | 1.052 | 1.001 | 0.379 | 0.304 | 29.50 |
-| CI to S3 | non unate | ss | 1.614 | 1.562 | 0.587 | 0.507 | 23.71 |
-| A0 to CO | positive unate | tt | 0.945 | 0.933 | 0.379 | 0.304 | 29.31 |
-| A0 to CO | positive unate | ss | 1.454 | 1.446 | 0.585 | 0.508 | 23.54 |
-| A1 to CO | positive unate | tt | 0.901 | 0.838 | 0.379 | 0.304 | 32.83 |
-| A1 to CO | positive unate | ss | 1.378 | 1.313 | 0.586 | 0.508 | 26.28 |
-| A2 to CO | positive unate | tt | 0.664 | 0.621 | 0.379 | 0.303 | 25.25 |
-| A2 to CO | positive unate | ss | 0.990 | 0.965 | 0.586 | 0.507 | 20.30 |
-| A3 to CO | positive unate | tt | 0.608 | 0.550 | 0.379 | 0.304 | 30.05 |
-| A3 to CO | positive unate | ss | 0.909 | 0.849 | 0.586 | 0.507 | 24.02 |
-| B0 to CO | positive unate | tt | 0.948 | 0.918 | 0.379 | 0.304 | 29.56 |
-| B0 to CO | positive unate | ss | 1.459 | 1.439 | 0.586 | 0.508 | 23.76 |
-| B1 to CO | positive unate | tt | 0.908 | 0.840 | 0.378 | 0.304 | 32.75 |
-| B1 to CO | positive unate | ss | 1.389 | 1.314 | 0.586 | 0.508 | 26.23 |
-| B2 to CO | positive unate | tt | 0.658 | 0.631 | 0.379 | 0.304 | 25.66 |
-| B2 to CO | positive unate | ss | 0.995 | 0.979 | 0.586 | 0.508 | 20.70 |
-| B3 to CO | positive unate | tt | 0.622 | 0.552 | 0.379 | 0.303 | 28.99 |
-| B3 to CO | positive unate | ss | 0.928 | 0.851 | 0.585 | 0.508 | 23.23 |
-| CI to CO | positive unate | tt | 0.944 | 0.917 | 0.379 | 0.304 | 29.50 |
-| CI to CO | positive unate | ss | 1.440 | 1.424 | 0.585 | 0.508 | 23.71 |
+| A0 to S0 | non unate | tt | 0.641 | 0.598 | 0.386 | 0.315 | 29.34 |
+| A0 to S0 | non unate | ss | 0.952 | 0.912 | 0.597 | 0.524 | 23.67 |
+| B0 to S0 | non unate | tt | 0.637 | 0.593 | 0.386 | 0.315 | 29.40 |
+| B0 to S0 | non unate | ss | 0.963 | 0.917 | 0.598 | 0.525 | 23.87 |
+| CI to S0 | non unate | tt | 0.630 | 0.586 | 0.385 | 0.315 | 29.35 |
+| CI to S0 | non unate | ss | 0.937 | 0.895 | 0.597 | 0.524 | 23.77 |
+| A0 to S1 | non unate | tt | 0.823 | 0.771 | 0.380 | 0.305 | 29.71 |
+| A0 to S1 | non unate | ss | 1.245 | 1.191 | 0.588 | 0.510 | 23.88 |
+| A1 to S1 | non unate | tt | 0.730 | 0.707 | 0.380 | 0.305 | 37.77 |
+| A1 to S1 | non unate | ss | 1.112 | 1.098 | 0.588 | 0.509 | 30.19 |
+| B0 to S1 | non unate | tt | 0.812 | 0.764 | 0.380 | 0.305 | 29.88 |
+| B0 to S1 | non unate | ss | 1.243 | 1.194 | 0.588 | 0.510 | 24.10 |
+| B1 to S1 | non unate | tt | 0.733 | 0.731 | 0.380 | 0.305 | 35.66 |
+| B1 to S1 | non unate | ss | 1.118 | 1.132 | 0.588 | 0.510 | 28.59 |
+| CI to S1 | non unate | tt | 0.808 | 0.758 | 0.380 | 0.305 | 29.60 |
+| CI to S1 | non unate | ss | 1.222 | 1.172 | 0.588 | 0.510 | 23.84 |
+| A0 to S2 | non unate | tt | 0.941 | 0.895 | 0.386 | 0.315 | 32.65 |
+| A0 to S2 | non unate | ss | 1.433 | 1.387 | 0.598 | 0.525 | 26.23 |
+| A1 to S2 | non unate | tt | 0.846 | 0.838 | 0.385 | 0.315 | 37.98 |
+| A1 to S2 | non unate | ss | 1.298 | 1.304 | 0.598 | 0.525 | 30.45 |
+| A2 to S2 | non unate | tt | 0.643 | 0.600 | 0.386 | 0.315 | 29.92 |
+| A2 to S2 | non unate | ss | 0.956 | 0.915 | 0.597 | 0.525 | 24.13 |
+| B0 to S2 | non unate | tt | 0.930 | 0.888 | 0.385 | 0.315 | 32.78 |
+| B0 to S2 | non unate | ss | 1.431 | 1.390 | 0.598 | 0.525 | 26.39 |
+| B1 to S2 | non unate | tt | 0.848 | 0.845 | 0.386 | 0.315 | 37.88 |
+| B1 to S2 | non unate | ss | 1.300 | 1.314 | 0.598 | 0.525 | 30.38 |
+| B2 to S2 | non unate | tt | 0.640 | 0.596 | 0.386 | 0.315 | 29.00 |
+| B2 to S2 | non unate | ss | 0.970 | 0.923 | 0.598 | 0.524 | 23.51 |
+| CI to S2 | non unate | tt | 0.926 | 0.883 | 0.386 | 0.315 | 32.57 |
+| CI to S2 | non unate | ss | 1.410 | 1.368 | 0.598 | 0.525 | 26.20 |
+| A0 to S3 | non unate | tt | 1.076 | 1.013 | 0.380 | 0.305 | 29.30 |
+| A0 to S3 | non unate | ss | 1.650 | 1.581 | 0.588 | 0.509 | 23.53 |
+| A1 to S3 | non unate | tt | 0.981 | 0.958 | 0.379 | 0.305 | 32.50 |
+| A1 to S3 | non unate | ss | 1.516 | 1.500 | 0.588 | 0.509 | 26.02 |
+| A2 to S3 | non unate | tt | 0.764 | 0.721 | 0.379 | 0.304 | 24.81 |
+| A2 to S3 | non unate | ss | 1.168 | 1.112 | 0.587 | 0.509 | 19.95 |
+| A3 to S3 | non unate | tt | 0.696 | 0.661 | 0.379 | 0.304 | 30.94 |
+| A3 to S3 | non unate | ss | 1.055 | 1.024 | 0.587 | 0.509 | 24.69 |
+| B0 to S3 | non unate | tt | 1.064 | 1.007 | 0.380 | 0.304 | 29.40 |
+| B0 to S3 | non unate | ss | 1.648 | 1.584 | 0.588 | 0.509 | 23.66 |
+| B1 to S3 | non unate | tt | 0.983 | 0.965 | 0.380 | 0.305 | 32.43 |
+| B1 to S3 | non unate | ss | 1.518 | 1.511 | 0.588 | 0.509 | 25.97 |
+| B2 to S3 | non unate | tt | 0.774 | 0.715 | 0.380 | 0.304 | 25.23 |
+| B2 to S3 | non unate | ss | 1.183 | 1.117 | 0.587 | 0.509 | 20.35 |
+| B3 to S3 | non unate | tt | 0.697 | 0.681 | 0.379 | 0.304 | 28.64 |
+| B3 to S3 | non unate | ss | 1.058 | 1.054 | 0.587 | 0.508 | 22.95 |
+| CI to S3 | non unate | tt | 1.061 | 1.001 | 0.380 | 0.305 | 29.24 |
+| CI to S3 | non unate | ss | 1.627 | 1.562 | 0.588 | 0.509 | 23.50 |
+| A0 to CO | positive unate | tt | 0.956 | 0.936 | 0.379 | 0.303 | 29.30 |
+| A0 to CO | positive unate | ss | 1.459 | 1.450 | 0.585 | 0.509 | 23.53 |
+| A1 to CO | positive unate | tt | 0.901 | 0.841 | 0.379 | 0.303 | 32.50 |
+| A1 to CO | positive unate | ss | 1.378 | 1.317 | 0.586 | 0.509 | 26.02 |
+| A2 to CO | positive unate | tt | 0.664 | 0.624 | 0.379 | 0.303 | 24.81 |
+| A2 to CO | positive unate | ss | 0.990 | 0.968 | 0.586 | 0.508 | 19.95 |
+| A3 to CO | positive unate | tt | 0.608 | 0.558 | 0.379 | 0.303 | 30.94 |
+| A3 to CO | positive unate | ss | 0.909 | 0.858 | 0.586 | 0.508 | 24.69 |
+| B0 to CO | positive unate | tt | 0.950 | 0.924 | 0.379 | 0.303 | 29.40 |
+| B0 to CO | positive unate | ss | 1.462 | 1.448 | 0.585 | 0.509 | 23.66 |
+| B1 to CO | positive unate | tt | 0.908 | 0.843 | 0.378 | 0.303 | 32.43 |
+| B1 to CO | positive unate | ss | 1.389 | 1.318 | 0.586 | 0.509 | 25.97 |
+| B2 to CO | positive unate | tt | 0.658 | 0.634 | 0.379 | 0.303 | 25.23 |
+| B2 to CO | positive unate | ss | 0.995 | 0.983 | 0.586 | 0.508 | 20.35 |
+| B3 to CO | positive unate | tt | 0.622 | 0.553 | 0.379 | 0.303 | 28.64 |
+| B3 to CO | positive unate | ss | 0.928 | 0.853 | 0.585 | 0.508 | 22.95 |
+| CI to CO | positive unate | tt | 0.944 | 0.920 | 0.379 | 0.303 | 29.24 |
+| CI to CO | positive unate | ss | 1.440 | 1.428 | 0.585 | 0.509 | 23.50 |
 
 | pin | corner | rise capacitance (fF) | fall capacitance (fF) |
 |---|---|---|---|
@@ -111,12 +111,12 @@ Against kit_rca4, the kit's cells for the same function, at tt. Delay is the slo
 |---|---|---|---|
 | area (um2) | 217.73 | 224.99 | 0.97 |
 | worst delay (ns) | 1.069 | 0.957 | 1.12 |
-| energy per transition (fJ) | 15.37 | 16.85 | 0.91 |
+| energy per transition (fJ) | 15.34 | 16.86 | 0.91 |
 | mean leakage (pW) | 1401.1 | 2551.2 | 0.55 |
 | worst leakage (pW) | 1482.7 | 2773.4 | 0.53 |
 
-kit_rca4's figures come from the same run, on build/composite/kit_rca4.spice, which holds the kit cells as `signoff extract` wrote them: 560 runs in 50 CPU-s at tt. Its area is the sum of the kit cells' LEF areas, with no wiring between them.
+kit_rca4's figures come from the same run, on build/composite/kit_rca4.spice, which holds the kit cells as `signoff extract` wrote them: 571 runs in 63 CPU-s at tt. Its area is the sum of the kit cells' LEF areas, with no wiring between them.
 
 ![delay against load](tarc_cc_rca4.png)
 
-Figures from `tarc lib` on commit 7413ad7 with local changes: ngspice on build/extracted/tarc_cc_rca4.spice as `signoff extract` wrote it, 1612 runs in 607 CPU-s at tt, 1612 runs in 595 CPU-s at ss.
+Figures from `tarc lib` on commit d5c6a68 with local changes: ngspice on build/extracted/tarc_cc_rca4.spice as `signoff extract` wrote it, 2617 runs in 1454 CPU-s at tt, 2632 runs in 1165 CPU-s at ss.

@@ -12,14 +12,14 @@ Delays and transitions at an input slew of 0.3294 ns and a load of 64.8 fF, from
 
 | arc | sense | corner | rise (ns) | fall (ns) | rise slew (ns) | fall slew (ns) | energy rise + fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| A to S | non unate | tt | 0.573 | 0.540 | 0.380 | 0.308 | 15.16 |
-| A to S | non unate | ss | 0.853 | 0.818 | 0.589 | 0.513 | 11.71 |
-| B to S | non unate | tt | 0.569 | 0.536 | 0.381 | 0.308 | 15.14 |
-| B to S | non unate | ss | 0.864 | 0.834 | 0.591 | 0.515 | 12.34 |
-| CI to S | non unate | tt | 0.550 | 0.524 | 0.381 | 0.309 | 14.90 |
-| CI to S | non unate | ss | 0.824 | 0.809 | 0.588 | 0.515 | 11.99 |
+| A to S | non unate | tt | 0.573 | 0.540 | 0.383 | 0.313 | 15.16 |
+| A to S | non unate | ss | 0.853 | 0.829 | 0.594 | 0.522 | 12.17 |
+| B to S | non unate | tt | 0.569 | 0.536 | 0.383 | 0.313 | 15.14 |
+| B to S | non unate | ss | 0.864 | 0.834 | 0.594 | 0.522 | 12.34 |
+| CI to S | non unate | tt | 0.557 | 0.524 | 0.383 | 0.313 | 15.04 |
+| CI to S | non unate | ss | 0.835 | 0.809 | 0.594 | 0.522 | 12.14 |
 | A to CO | positive unate | tt | 0.485 | 0.478 | 0.382 | 0.311 | 15.16 |
-| A to CO | positive unate | ss | 0.707 | 0.718 | 0.590 | 0.518 | 11.71 |
+| A to CO | positive unate | ss | 0.712 | 0.718 | 0.592 | 0.518 | 12.17 |
 | B to CO | positive unate | tt | 0.478 | 0.469 | 0.382 | 0.310 | 15.14 |
 | B to CO | positive unate | ss | 0.712 | 0.717 | 0.592 | 0.517 | 12.34 |
 | CI to CO | positive unate | tt | 0.471 | 0.463 | 0.382 | 0.310 | 14.90 |
@@ -53,4 +53,4 @@ kit_fa's figures come from the same run, on build/composite/kit_fa.spice, which 
 
 ![delay against load](tarc_fa_mirror_x1.png)
 
-Figures from `tarc lib` on commit 7413ad7 with local changes: ngspice on build/extracted/tarc_fa_mirror_x1.spice as `signoff extract` wrote it, 182 runs in 16 CPU-s at tt, 182 runs in 18 CPU-s at ss.
+Figures from `tarc lib` on commit d5c6a68 with local changes: ngspice on build/extracted/tarc_fa_mirror_x1.spice as `signoff extract` wrote it, 357 runs in 38 CPU-s at tt, 382 runs in 43 CPU-s at ss.
