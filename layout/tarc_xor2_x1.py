@@ -15,9 +15,10 @@ NAME = "tarc_xor2_x1"
 # Contacts of the lines left of the inverters may go anywhere inside An's loop.
 LEFT = (4.90, 6.40)
 LOOP = (4.48, 6.94)         # An's two tracks, over the VDD rail and under the VSS rail
+PINS = {"X": ((0.48, 1.68), (0.96, 1.68)), "A": ((2.40, 1.68), (2.88, 1.68)), "B": ((1.44, 5.88), (1.92, 5.88))}
 
 
-def describe():
+def describe(pins=PINS):
     cell = Mirror(NAME)
     c0, c1, c2, c3, c4 = COLUMNS
     stage(cell, "X", "A", "An")
@@ -41,9 +42,8 @@ def describe():
     cell.track("An", c0 - STRAP, an + STRAP, high)
     cell.strap("An", c0, low - STRAP, high + STRAP)
 
-    cell.pin("X", (0.48, 1.68), (0.96, 1.68))
-    cell.pin("A", (2.40, 1.68), (2.88, 1.68))
-    cell.pin("B", (1.44, 5.88), (1.92, 5.88))
+    for net, (first, second) in pins.items():
+        cell.pin(net, first, second)
     return cell
 
 
