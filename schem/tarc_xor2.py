@@ -1,4 +1,5 @@
-"""Writes the schematics and symbols of tarc_xor2_x1 and tarc_xnor2_x1, the mirror XOR and XNOR.
+"""Writes the schematics and symbols of tarc_xor2_x1 and tarc_xnor2_x1, the mirror XOR and XNOR,
+and of tarc_sum4, the adders' sum row of four tarc_xor2_x1.
 
 Each cell makes An and Bn in two input inverters and drives its output from a mirror stage: a
 pull-down of two series pairs and a pull-up of two series pairs, each pair gated by one true and
@@ -45,12 +46,26 @@ def cell(name, title, out, first, second):
     sheet.mos("MP4", "p", out, "Bn", "t2", wp)
 
     sheet.write(os.path.join(HERE, f"{name}.sch"), INPUTS, [out])
-    symbol(os.path.join(HERE, f"{name}.sym"), INPUTS, [out], note=NOTE)
+    return symbol(os.path.join(HERE, f"{name}.sym"), INPUTS, [out], note=NOTE)
+
+
+def sum_row(name, xor, pins, bits=4):
+    """The adders' sum row: one XOR a bit, S = P xor C, with P on A and C on B."""
+    sheet = Schematic(f"{name}: {bits}-bit sum row of {xor} ({NOTE})")
+    for bit in range(bits):
+        nets = {"A": f"P{bit}", "B": f"C{bit}", "X": f"S{bit}", "VDD": "VDD", "VSS": "VSS"}
+        sheet.instance(f"x{bit}", xor, pins, nets)
+
+    inputs = [f"P{bit}" for bit in range(bits)] + [f"C{bit}" for bit in range(bits)]
+    outputs = [f"S{bit}" for bit in range(bits)]
+    sheet.write(os.path.join(HERE, f"{name}.sch"), inputs, outputs)
+    symbol(os.path.join(HERE, f"{name}.sym"), inputs, outputs, note=NOTE)
 
 
 def main():
-    cell("tarc_xor2_x1", "two-input XOR, mirror form", "X", "A", "An")
+    pins = cell("tarc_xor2_x1", "two-input XOR, mirror form", "X", "A", "An")
     cell("tarc_xnor2_x1", "two-input XNOR, mirror form", "Y", "An", "A")
+    sum_row("tarc_sum4", "tarc_xor2_x1", pins)
 
 
 if __name__ == "__main__":
