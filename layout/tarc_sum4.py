@@ -56,6 +56,9 @@ def main(path):
         if key not in drawn:
             placement = xor.describe(pins)
             bit, _ = placement.draw(xor.ORDER)
+            # The router may take Metal2 where Metal1 is blocked, and the row must have none.
+            if not bit.cell.shapes(bit.layers["Metal2"]).is_empty():
+                raise RuntimeError(f"{NAME}: bit {index} was routed with Metal2")
             strip_template(bit)
             copy = layout.create_cell(f"{xor.NAME}_{len(drawn)}")
             copy.copy_tree(bit.cell)
