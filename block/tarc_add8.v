@@ -155,7 +155,7 @@ module ripple_add8 (
 
 endmodule
 
-// Two tarc_cc_manch4 slices with the carry chained, and a sum row of the kit's sg13g2_xor2_1:
+// Two tarc_cc_manch4 slices with the carry chained, each with a tarc_sum4 sum row:
 // S[i] = P[i] xor C[i], with C[0] the carry-in and C[4] the lower slice's carry-out.
 module manchester_add8 (
     input  [7:0] a,
@@ -175,12 +175,12 @@ module manchester_add8 (
       .A0(a[4]), .A1(a[5]), .A2(a[6]), .A3(a[7]), .B0(b[4]), .B1(b[5]), .B2(b[6]), .B3(b[7]), .CI(c[4]),
       .C1(c[5]), .C2(c[6]), .C3(c[7]), .CO(co), .P0(p[4]), .P1(p[5]), .P2(p[6]), .P3(p[7]));
 
-  genvar i;
-  generate
-    for (i = 0; i < 8; i = i + 1) begin : bits
-      sg13g2_xor2_1 sum (.A(p[i]), .B(c[i]), .X(s[i]));
-    end
-  endgenerate
+  tarc_sum4 sum_low (
+      .P0(p[0]), .P1(p[1]), .P2(p[2]), .P3(p[3]), .C0(c[0]), .C1(c[1]), .C2(c[2]), .C3(c[3]),
+      .S0(s[0]), .S1(s[1]), .S2(s[2]), .S3(s[3]));
+  tarc_sum4 sum_high (
+      .P0(p[4]), .P1(p[5]), .P2(p[6]), .P3(p[7]), .C0(c[4]), .C1(c[5]), .C2(c[6]), .C3(c[7]),
+      .S0(s[4]), .S1(s[5]), .S2(s[6]), .S3(s[7]));
 
 endmodule
 

@@ -55,3 +55,11 @@ Xgate X A B VDD VSS sg13g2_xor2_1
 .subckt kit_xnor2 Y A B VDD VSS
 Xgate Y A B VDD VSS sg13g2_xnor2_1
 .ends
+
+* A sum row of the kit's sg13g2_xor2_1: S[i] = P[i] xor C[i].
+.subckt kit_sum4 S0 S1 S2 S3 P0 P1 P2 P3 C0 C1 C2 C3 VDD VSS
+Xsum0 S0 P0 C0 VDD VSS sg13g2_xor2_1
+Xsum1 S1 P1 C1 VDD VSS sg13g2_xor2_1
+Xsum2 S2 P2 C2 VDD VSS sg13g2_xor2_1
+Xsum3 S3 P3 C3 VDD VSS sg13g2_xor2_1
+.ends

@@ -16,13 +16,10 @@ Xbit3 S3 CO A3 B3 c3 VDD VSS tarc_fa_mirror_x1
 Xslice S0 S1 S2 S3 CO A0 A1 A2 A3 B0 B1 B2 B3 CI VDD VSS tarc_cc_rca4
 .ends
 
-* Sum row of the kit's sg13g2_xor2_1: S[i] = P[i] xor C[i], with C[0] the carry-in.
+* The sum row is tarc_sum4: S[i] = P[i] xor C[i], with C[0] the carry-in.
 .subckt manchester_add4 A0 A1 A2 A3 B0 B1 B2 B3 CI S0 S1 S2 S3 CO VDD VSS
 Xslice c1 c2 c3 CO p0 p1 p2 p3 A0 A1 A2 A3 B0 B1 B2 B3 CI VDD VSS tarc_cc_manch4
-Xsum0 S0 p0 CI VDD VSS sg13g2_xor2_1
-Xsum1 S1 p1 c1 VDD VSS sg13g2_xor2_1
-Xsum2 S2 p2 c2 VDD VSS sg13g2_xor2_1
-Xsum3 S3 p3 c3 VDD VSS sg13g2_xor2_1
+Xsum S0 S1 S2 S3 p0 p1 p2 p3 CI c1 c2 c3 VDD VSS tarc_sum4
 .ends
 
 * tarc_cc_dyn4 on one ADD, with P and G from the kit's sg13g2_xor2_1 and sg13g2_and2_1 (never
