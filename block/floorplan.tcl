@@ -3,8 +3,8 @@
 # Synthesis flattens the block, so the adders' cells are named kit.*, mirror.*, ripple.*,
 # manchester.* and dynamic.*.
 set adders [get_cells {kit.* mirror.* ripple.* manchester.* dynamic.*}]
-if {[llength $adders] != 94} {
-  error "expected 94 adder cells (48 kit, 8 full adders, 2 ripple slices, 2 Manchester slices and 8 sum cells, and for the dynamic adder 8 propagate, 8 generate, 8 sum cells and 2 slices), found [llength $adders]"
+if {[llength $adders] != 74} {
+  error "expected 74 adder cells (48 kit, 8 full adders, 2 ripple slices, 2 Manchester slices and 2 sum rows, and for the dynamic adder 8 propagate and generate cells, 2 slices and 2 sum rows), found [llength $adders]"
 }
 # global_connect skips dont_touch instances (ODB-0383), so connect the supplies first.
 add_global_connection -net {VDD} -pin_pattern {^VDD$} -power

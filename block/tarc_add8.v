@@ -184,9 +184,9 @@ module manchester_add8 (
 
 endmodule
 
-// Two tarc_cc_dyn4 slices on one ADD with the carry chained. P and G come from the kit's
-// sg13g2_xor2_1 and sg13g2_and2_1, so they are never both high, and the sum row is the kit's
-// sg13g2_xor2_1: S[i] = P[i] xor C[i], with C[0] the carry-in.
+// Two tarc_cc_dyn4 slices on one ADD with the carry chained. P and G come from tarc_pg_x1, so
+// they are never both high, and each slice has a tarc_sum4 sum row: S[i] = P[i] xor C[i], with
+// C[0] the carry-in.
 module dynamic_add8 (
     input        add,
     input  [7:0] a,
@@ -202,9 +202,7 @@ module dynamic_add8 (
   genvar i;
   generate
     for (i = 0; i < 8; i = i + 1) begin : bits
-      sg13g2_xor2_1 propagate (.A(a[i]), .B(b[i]), .X(p[i]));
-      sg13g2_and2_1 generate_p (.A(a[i]), .B(b[i]), .X(g[i]));
-      sg13g2_xor2_1 sum (.A(p[i]), .B(c[i]), .X(s[i]));
+      tarc_pg_x1 pg (.A(a[i]), .B(b[i]), .P(p[i]), .G(g[i]));
     end
   endgenerate
 
@@ -214,5 +212,12 @@ module dynamic_add8 (
   tarc_cc_dyn4 high (
       .P0(p[4]), .P1(p[5]), .P2(p[6]), .P3(p[7]), .G0(g[4]), .G1(g[5]), .G2(g[6]), .G3(g[7]), .CI(c[4]),
       .ADD(add), .C1(c[5]), .C2(c[6]), .C3(c[7]), .CO(co));
+
+  tarc_sum4 sum_low (
+      .P0(p[0]), .P1(p[1]), .P2(p[2]), .P3(p[3]), .C0(c[0]), .C1(c[1]), .C2(c[2]), .C3(c[3]),
+      .S0(s[0]), .S1(s[1]), .S2(s[2]), .S3(s[3]));
+  tarc_sum4 sum_high (
+      .P0(p[4]), .P1(p[5]), .P2(p[6]), .P3(p[7]), .C0(c[4]), .C1(c[5]), .C2(c[6]), .C3(c[7]),
+      .S0(s[4]), .S1(s[5]), .S2(s[6]), .S3(s[7]));
 
 endmodule

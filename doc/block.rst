@@ -17,12 +17,11 @@ topology between them, all reading the same operand registers.
    * - ripple
      - a quarter of tarc_cc_rca4: two slices, the lower one's CO driving the upper one's CI
    * - manchester
-     - a quarter of tarc_cc_manch4 (two slices chained the same way) and one sg13g2_xor2_1 for the
-       sum, S = P xor C, until tarc_sum4 exists
+     - a quarter of tarc_cc_manch4 (two slices chained the same way) and a quarter of tarc_sum4 for
+       the sum, S = P xor C
    * - dynamic
-     - a quarter of tarc_cc_dyn4 (two slices on one ADD, chained the same way), with one
-       sg13g2_xor2_1 and one sg13g2_and2_1 for P and G and one sg13g2_xor2_1 for the sum, until
-       tarc_pg_x1 and tarc_sum4 exist
+     - a quarter of tarc_cc_dyn4 (two slices on one ADD, chained the same way), one tarc_pg_x1 for
+       P and G and a quarter of tarc_sum4 for the sum
 
 The dynamic adder evaluates while the clock is low. Its ADD is the clock inverted by one
 sg13g2_inv_1 (``add_driver``), so P and G settle from the operand registers during the clock's high

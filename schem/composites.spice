@@ -63,3 +63,9 @@ Xsum1 S1 P1 C1 VDD VSS sg13g2_xor2_1
 Xsum2 S2 P2 C2 VDD VSS sg13g2_xor2_1
 Xsum3 S3 P3 C3 VDD VSS sg13g2_xor2_1
 .ends
+
+* Propagate and generate of one bit from the kit's sg13g2_xor2_1 and sg13g2_and2_1.
+.subckt kit_propagate P G A B VDD VSS
+Xpropagate P A B VDD VSS sg13g2_xor2_1
+Xgenerate G A B VDD VSS sg13g2_and2_1
+.ends

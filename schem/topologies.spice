@@ -22,22 +22,15 @@ Xslice c1 c2 c3 CO p0 p1 p2 p3 A0 A1 A2 A3 B0 B1 B2 B3 CI VDD VSS tarc_cc_manch4
 Xsum S0 S1 S2 S3 p0 p1 p2 p3 CI c1 c2 c3 VDD VSS tarc_sum4
 .ends
 
-* tarc_cc_dyn4 on one ADD, with P and G from the kit's sg13g2_xor2_1 and sg13g2_and2_1 (never
-* both high) and a sum row of sg13g2_xor2_1. While ADD is low the carries are low, so S = P.
+* tarc_cc_dyn4 on one ADD, with P and G from four tarc_pg_x1 (never both high) and the sum row
+* tarc_sum4. While ADD is low the carries are low, so S = P.
 .subckt dynamic_add4 A0 A1 A2 A3 B0 B1 B2 B3 CI ADD S0 S1 S2 S3 CO VDD VSS
-Xprop0 p0 A0 B0 VDD VSS sg13g2_xor2_1
-Xprop1 p1 A1 B1 VDD VSS sg13g2_xor2_1
-Xprop2 p2 A2 B2 VDD VSS sg13g2_xor2_1
-Xprop3 p3 A3 B3 VDD VSS sg13g2_xor2_1
-Xgen0 g0 A0 B0 VDD VSS sg13g2_and2_1
-Xgen1 g1 A1 B1 VDD VSS sg13g2_and2_1
-Xgen2 g2 A2 B2 VDD VSS sg13g2_and2_1
-Xgen3 g3 A3 B3 VDD VSS sg13g2_and2_1
+Xpg0 p0 g0 A0 B0 VDD VSS tarc_pg_x1
+Xpg1 p1 g1 A1 B1 VDD VSS tarc_pg_x1
+Xpg2 p2 g2 A2 B2 VDD VSS tarc_pg_x1
+Xpg3 p3 g3 A3 B3 VDD VSS tarc_pg_x1
 Xslice c1 c2 c3 CO p0 p1 p2 p3 g0 g1 g2 g3 CI ADD VDD VSS tarc_cc_dyn4
-Xsum0 S0 p0 CI VDD VSS sg13g2_xor2_1
-Xsum1 S1 p1 c1 VDD VSS sg13g2_xor2_1
-Xsum2 S2 p2 c2 VDD VSS sg13g2_xor2_1
-Xsum3 S3 p3 c3 VDD VSS sg13g2_xor2_1
+Xsum S0 S1 S2 S3 p0 p1 p2 p3 CI c1 c2 c3 VDD VSS tarc_sum4
 .ends
 
 * 8 bits: two 4-bit adders with the carry chained.

@@ -61,10 +61,10 @@ never does, so signoff's rebuilt check catches a committed view that no longer m
 
 | path | contents |
 |---|---|
-| `schem/` | xschem schematics and symbols, one per cell (`tarc_mirror_stage` is the mirror core that tarc_cc_rca4 places four times, `tarc_manch_stage` one bit of tarc_cc_manch4), `functions.toml` with each output's function, and `composites.spice` and `composites.toml`, the kit cells that each datasheet is set against, `topologies.spice` with the 4-bit and 8-bit adders that `tarc leak` sweeps; tarc_cc_manch4's schematics are written by `tarc_cc_manch4.py`, tarc_cc_dyn4's by `tarc_cc_dyn4.py` and the XOR and XNOR cells' by `tarc_xor2.py`, all with `xschem.py`; `circuits.toml` says why a cell has its circuit, for its datasheet |
+| `schem/` | xschem schematics and symbols, one per cell (`tarc_mirror_stage` is the mirror core that tarc_cc_rca4 places four times, `tarc_manch_stage` one bit of tarc_cc_manch4), `functions.toml` with each output's function, and `composites.spice` and `composites.toml`, the kit cells that each datasheet is set against, `topologies.spice` with the 4-bit and 8-bit adders that `tarc leak` sweeps; tarc_cc_manch4's schematics are written by `tarc_cc_manch4.py`, tarc_cc_dyn4's by `tarc_cc_dyn4.py`, the XOR and XNOR cells' and tarc_sum4's by `tarc_xor2.py` and tarc_pg_x1's by `tarc_pg_x1.py`, all with `xschem.py`; `circuits.toml` says why a cell has its circuit, for its datasheet |
 | `layout/` | `template.py`, one generator per cell, and `place.py` and `route.py`, which place a generated cell's devices and wire them (see `doc/template.rst`) |
 | `tarc/` | the Python package behind `tarc` |
-| `bench/` | our own ngspice benches that signoff runs against the specification's rows (`footer.sp`, `dyn.sp` and `leak.py`), and `xor2_forms.py`, which measured the XOR and XNOR forms of `schem/xor2_forms.spice` before one was drawn |
+| `bench/` | our own ngspice benches that signoff runs against the specification's rows (`footer.sp`, `dyn.sp` and `leak.py`), and `xor2_forms.py` and `pg_forms.py`, which measured the XOR, XNOR and generate forms of `schem/xor2_forms.spice` and `schem/pg_forms.spice` before one was drawn |
 | `block/` | tarc_add8: structural Verilog, ORFS `config.mk`, SDC, floorplan and track hooks, the OpenSTA script |
 | `views/` | committed LEF, Liberty (tt and ss) and Verilog, written only by an explicit `--update-views` |
 | `signoff/` | `tarc.toml`, the locked `tarc.limits.toml` and `pending` |

@@ -115,8 +115,8 @@ Against kit_rca4, the kit's cells for the same function, at tt. Delay is the slo
 | mean leakage (pW) | 1401.1 | 2551.2 | 0.55 |
 | worst leakage (pW) | 1482.7 | 2773.4 | 0.53 |
 
-kit_rca4's figures come from the same run, on build/composite/kit_rca4.spice, which holds the kit cells as `signoff extract` wrote them: 571 runs in 63 CPU-s at tt. Its area is the sum of the kit cells' LEF areas, with no wiring between them.
+kit_rca4's figures come from the same run, on build/composite/kit_rca4.spice, which holds the kit cells as `signoff extract` wrote them: 571 runs in 55 CPU-s at tt. Its area is the sum of the kit cells' LEF areas, with no wiring between them.
 
 ![delay against load](tarc_cc_rca4.png)
 
-Figures from `tarc lib` on commit d5c6a68 with local changes: ngspice on build/extracted/tarc_cc_rca4.spice as `signoff extract` wrote it, 2617 runs in 1454 CPU-s at tt, 2632 runs in 1165 CPU-s at ss.
+Figures from `tarc lib` on commit 376e092 with local changes: ngspice on build/extracted/tarc_cc_rca4.spice as `signoff extract` wrote it, 2617 runs in 1438 CPU-s at tt, 2632 runs in 1155 CPU-s at ss.
