@@ -68,8 +68,9 @@ The clock period is 10 ns, and every path meets it at ss.
 Results
 -------
 
-From ``tarc block`` on commit df199d9, with the floorplan hook and ``tarc/block.py`` of the
-commit after it, on 8 cores that signoff runs shared: 264 s wall and 9.41 CPU-minutes in the flow.
+From ``tarc block`` on commit 2115baf, with the Manchester and dynamic adders built from tarc_sum4
+and tarc_pg_x1, on 8 cores that a leakage sweep and the study's simulations shared: 160 s wall and
+5.33 CPU-minutes in the flow.
 
 .. list-table::
    :header-rows: 1
@@ -81,59 +82,59 @@ commit after it, on 8 cores that signoff runs shared: 264 s wall and 9.41 CPU-mi
      - endpoint
    * - kit
      - tt
-     - 1.938
-     - 8.224
-     - reg_co_kit
+     - 1.909
+     - 8.246
+     - results[7].reg_s_kit
    * - mirror
      - tt
-     - 1.931
-     - 8.232
+     - 1.939
+     - 8.224
      - results[7].reg_s_mirror
    * - ripple
      - tt
-     - 2.027
-     - 8.140
+     - 2.026
+     - 8.135
      - results[7].reg_s_ripple
    * - manchester
      - tt
-     - 1.685
-     - 8.470
+     - 1.680
+     - 8.476
      - results[7].reg_s_manchester
    * - dynamic
      - tt
-     - 5.889
-     - 4.265
+     - 5.908
+     - 4.233
      - results[7].reg_s_dynamic
    * - kit
      - ss
-     - 3.060
-     - 7.178
-     - reg_co_kit
+     - 3.022
+     - 7.203
+     - results[7].reg_s_kit
    * - mirror
      - ss
-     - 3.081
-     - 7.157
+     - 3.104
+     - 7.133
      - results[7].reg_s_mirror
    * - ripple
      - ss
-     - 3.217
-     - 7.024
+     - 3.227
+     - 7.009
      - results[7].reg_s_ripple
    * - manchester
      - ss
-     - 2.711
-     - 7.515
+     - 2.722
+     - 7.501
      - results[7].reg_s_manchester
    * - dynamic
      - ss
-     - 6.430
-     - 3.794
+     - 6.470
+     - 3.728
      - results[7].reg_s_dynamic
 
 OpenSTA times the dynamic adder from the clock's fall. ADD is a clock pin, and its arcs reach the
 result registers through the slices and the sum cells, so OpenSTA counts add_driver, ADD to the
-carries and the sum cell as clock network: 1.43 ns at ss after the fall at 5 ns, which leaves
-3.79 ns of slack to the next rise. The setup of P and G to ADD's rise are checks of their own,
+carries and the sum cell as clock network: 1.47 ns at ss after the fall at 5 ns, which leaves
+3.73 ns of slack to the next rise. The setup of P and G to ADD's rise are checks of their own,
 which this report does not list.
 
 For the static adders the arrival includes the clock network and the operand register's clock to Q. In an earlier run on

@@ -87,11 +87,12 @@ row says which part of the library brings it, and ``signoff/pending`` holds a ro
      - Manchester pins taken straight from the chain: loading C1, C2 and P with the sum row slowed CI
        to CO by 26 to 40 %, which a Liberty arc does not show.
      - Every output of the slice is buffered inside the cell.
-     - ``tests/built/test_manch4.py``: two chained slices loaded as in tarc_add8 (a sg13g2_xor2_1 on
+     - ``tests/built/test_manch4.py``: two chained slices loaded as in tarc_add8 (a tarc_sum4 on
        every C and P pin, the lower CO also on the upper CI, the upper CO on a register), CI to CO
        in one transient of the extracted netlists against the two Liberty arcs summed at the loads
        that the Liberty pins give, within 10 %. At tt and an input slew of 0.3294 ns the sums were
-       0.875 ns rising and 0.865 ns falling, the transients 0.880 and 0.870 ns. Not built yet: the
+       0.861 ns rising and 0.854 ns falling, the transients 0.871 and 0.862 ns (the work tree of
+       commit 2115baf). Not built yet: the
        same sum against ``tarc sim``.
    * - R8
      - medium

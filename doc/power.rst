@@ -136,7 +136,7 @@ one input at a time. The dynamic adder's two slices share ADD, and the lower one
 while ADD is low, so it is composed for each level of ADD and its walk flips inputs only while ADD
 is low, entering an evaluated end state from its own precharge.
 
-From ``tarc leak`` at tt and ss on commit 0364ac5, in nA over every input state:
+From ``tarc leak`` at tt and ss on commit 2115baf, in nA over every input state:
 
 .. list-table::
    :header-rows: 1
@@ -169,6 +169,41 @@ From ``tarc leak`` at tt and ss on commit 0364ac5, in nA over every input state:
      - 9.227
      - 6.990
      - 8.009
+   * - tarc_cc_dyn4
+     - 0.693
+     - 0.363
+     - 0.509
+     - 3.704
+     - 1.146
+     - 2.850
+   * - tarc_xor2_x1
+     - 0.230
+     - 0.146
+     - 0.175
+     - 1.637
+     - 0.614
+     - 1.008
+   * - tarc_xnor2_x1
+     - 0.204
+     - 0.120
+     - 0.175
+     - 1.403
+     - 0.380
+     - 1.008
+   * - tarc_sum4
+     - 0.921
+     - 0.584
+     - 0.700
+     - 6.548
+     - 2.457
+     - 4.034
+   * - tarc_pg_x1
+     - 0.293
+     - 0.204
+     - 0.238
+     - 1.881
+     - 1.059
+     - 1.383
    * - kit (4 bits)
      - 2.311
      - 1.927
@@ -191,36 +226,36 @@ From ``tarc leak`` at tt and ss on commit 0364ac5, in nA over every input state:
      - 4.581
      - 5.700
    * - manchester (4 bits)
-     - 2.065
-     - 1.829
-     - 1.905
-     - 12.14
-     - 10.22
-     - 11.16
+     - 2.215
+     - 1.896
+     - 2.049
+     - 14.16
+     - 10.04
+     - 12.04
    * - dynamic (4 bits)
-     - 2.286
-     - 1.759
-     - 2.035
-     - 13.24
-     - 9.428
-     - 11.27
+     - 2.419
+     - 1.762
+     - 2.138
+     - 15.25
+     - 9.318
+     - 12.18
 
 Every output settled at 0 V or VDD in every state. The 8-bit worst and least, composed and then
 simulated directly, agreed within 0.005 % for every topology at both corners; at tt they were 4.611
-and 3.854 nA (kit), 2.240 and 1.887 nA (mirror), 2.471 and 2.129 nA (ripple) and 4.130 and 3.658 nA
-(manchester). The Manchester adder's figures include its sum row of four kit XOR gates, which adds
-0.56 nA to the slice's mean at tt. The run took 244 CPU-s at tt and 208 CPU-s at ss, with two ngspice sessions
-at a time. In that run ripple repeated the sweep of tarc_cc_rca4, which it is. A topology whose
-4-bit adder is one library cell wired pin for pin now takes that cell's table, put in its own
-state order, and ``tarc leak`` prints whose sweep it is.
+and 3.854 nA (kit), 2.240 and 1.887 nA (mirror), 2.471 and 2.129 nA (ripple), 4.426 and 3.793 nA
+(manchester) and 4.818 and 3.525 nA (dynamic). The Manchester adder's figures include its sum row
+tarc_sum4, which adds 0.70 nA to the slice's mean at tt, against 0.56 nA for the four kit XOR gates
+that it replaced (commit 0364ac5). The run took 278 CPU-s at tt and 251 CPU-s at ss, with two ngspice sessions
+at a time. A topology whose 4-bit adder is one library cell wired pin for pin (ripple is
+tarc_cc_rca4) takes that cell's table, put in its own state order, and ``tarc leak`` prints whose
+sweep it is.
 
-The dynamic adder's row comes from ``tarc leak --states all --corner tt dynamic`` (and ``ss``) on the
-work tree of commit 8db7a39, over its 1,024 states with ADD low and high. Its worst state at tt
-is evaluated (ADD high), at ss precharged, and its 8-bit worst and least were 4.573 and 3.518 nA
-at tt and 26.46 and 18.86 nA at ss, each within 0.0001 % of its direct point. That is as much as the
-kit adder: the kit's XOR and AND2 gates that make P and G and the XOR sum row leak as they do in the
-kit adder, and the slices add their own 0.6 nA (tarc_cc_dyn4's mean at tt). The sweep of 1,024
-states walked in eight steps per clock edge took 143 CPU-s at tt and 127 at ss, one session each.
+The dynamic adder is swept over its 1,024 states with ADD low and high, walked in eight steps per
+clock edge. Its worst state is evaluated (ADD high) at tt and precharged at ss, and its 8-bit worst
+and least were 4.818 and 3.525 nA at tt and 30.50 and 18.64 nA at ss, each within 0.0002 % of its
+direct point. That is more than the kit adder at both corners. With P and G from the kit's XOR and
+AND2 gates and a sum row of kit XOR gates (commit 8db7a39) the 4-bit mean was 2.035 nA at tt, and
+with tarc_pg_x1 and tarc_sum4 it is 2.138 nA.
 
 The transient cross-check
 -------------------------

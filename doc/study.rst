@@ -72,8 +72,8 @@ tarc_cc_manch4 (n1 to n4). The sum nodes are S0 to S7.
 The dynamic adder
 -----------------
 
-The dynamic adder is two tarc_cc_dyn4 slices on one ADD, with P and G from the kit's sg13g2_xor2_1
-and sg13g2_and2_1 and a sum row of sg13g2_xor2_1, wired as in tarc_add8. Its deck drives ADD
+The dynamic adder is two tarc_cc_dyn4 slices on one ADD, with P and G from tarc_pg_x1 and the
+sum row tarc_sum4, wired as in tarc_add8. Its deck drives ADD
 through the same sg13g2_buf_1 as the operands. In every 10 ns window ADD falls as the operands change
 and rises 5 ns later, so each operation is one precharge and one evaluation, as the inverted clock
 gives them in the block. While ADD is low every carry is low, so S0 follows CI and each other sum

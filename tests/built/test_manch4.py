@@ -120,12 +120,12 @@ def test_next_switch_on_is_the_slower_side_state_for_ci_to_c1(tmp_path):
 
 def test_liberty_carry_chain_against_a_transient_of_two_slices(tmp_path):
     """Review R7: CI to CO of two chained slices, loaded as in tarc_add8 (every C and P pin on a
-    sg13g2_xor2_1, the lower CO also on the upper CI, the upper CO on a register's D), against
-    the hand sum of the two Liberty arcs at the loads that the Liberty pins give."""
+    tarc_sum4, the lower CO also on the upper CI, the upper CO on a register's D), against the
+    hand sum of the two Liberty arcs at the loads that the Liberty pins give."""
     cell = cell_group(built("lib", f"{TT.library}.lib"), CELL)
     kit = parse_liberty(kit_liberty(KIT, TT).read_text())
     kit_cells = {group.args[0]: group for group in kit.get_groups("cell")}
-    xor_b = pin_cap(kit_cells["sg13g2_xor2_1"], "B")
+    sum_c0 = pin_cap(cell_group(built("lib", f"{TT.library}.lib"), "tarc_sum4"), "C0")
     register_d = pin_cap(kit_cells["sg13g2_dfrbp_1"], "D")
     carry_in = pin_cap(cell, "CI")
 
@@ -133,22 +133,24 @@ def test_liberty_carry_chain_against_a_transient_of_two_slices(tmp_path):
     sums = {}
     for edge, (delay_table, slew_table) in (("rise", ("cell_rise", "rise_transition")),
                                            ("fall", ("cell_fall", "fall_transition"))):
-        first_load = carry_in + xor_b
+        first_load = carry_in + sum_c0
         first = lookup(arc(cell, "CO", "CI", delay_table), slew, first_load)
         between = lookup(arc(cell, "CO", "CI", slew_table), slew, first_load)
         second = lookup(arc(cell, "CO", "CI", delay_table), between, register_d)
         sums[edge] = first + second
 
-    manch4, xor = built("extracted", f"{CELL}.spice"), built("extracted", "sg13g2_xor2_1.spice")
-    lines = [f".include {manch4}", f".include {xor}", f"vvdd vdd 0 {TT.vdd}", "vvss vss 0 0"]
+    manch4, sums_row = built("extracted", f"{CELL}.spice"), built("extracted", "tarc_sum4.spice")
+    lines = [f".include {manch4}", f".include {sums_row}", f"vvdd vdd 0 {TT.vdd}", "vvss vss 0 0"]
     carries = ["ci", "c1", "c2", "c3", "c4", "c5", "c6", "c7", "co"]
     for slice_, base in (("low", 0), ("high", 4)):
         outputs = [carries[base + k] for k in (1, 2, 3, 4)] + [f"p{base + k}" for k in range(4)]
         inputs = [f"a{base + k}" for k in range(4)] + [f"b{base + k}" for k in range(4)] + [carries[base]]
         lines.append(f"x{slice_} {' '.join(outputs + inputs)} vdd vss {CELL}")
+        bits = range(base, base + 4)
+        lines.append(f"xsum_{slice_} {' '.join(f's{bit}' for bit in bits)} {' '.join(f'p{bit}' for bit in bits)} "
+                     f"{' '.join(carries[bit] for bit in bits)} vdd vss tarc_sum4")
     for bit in range(8):
-        lines += [f"xsum{bit} s{bit} p{bit} {carries[bit]} vdd vss sg13g2_xor2_1",
-                  f"va{bit} a{bit} 0 {TT.vdd}", f"vb{bit} b{bit} 0 0"]
+        lines += [f"va{bit} a{bit} 0 {TT.vdd}", f"vb{bit} b{bit} 0 0"]
     # CI rises at 0.5 ns and falls at 4 ns, both as straight ramps of the table's slew.
     full = slew / 0.6
     lines += [f"cd co 0 {register_d}p",
