@@ -113,14 +113,13 @@ part plus the setup after the operands. With the setup as the Liberty gives it, 
 the direct transient within 10 %. These four figures come from ``tarc sim --corner tt --ops random
 --n 3 dynamic`` and the test, run on the work tree of commit 8db7a39.
 
-In the short study of the one-at-a-time CI run of 6552aba (``tarc sim --corner tt --ops random
-longcarry --n 20``), the dynamic adder took 266.7 fJ per add on the random list, against 242.3 fJ for
-the Manchester adder and 202.4 fJ for the kit's, with an add time of 0.703 ns (0.125 ns to P and G
-and 0.578 ns from ADD to the last output) against 0.941 ns for the kit adder, and a precharge of
-0.316 ns. Its 8-bit worst standby leakage at tt is 4.573 nA, about as much as the kit adder's 4.611 nA. Its carry
-nodes move 0.86 times per add on average, against 0.59 to 0.70 in the static adders, because every
-carry that evaluates high is precharged again. ``out/compare.md`` does not hold it yet; it comes in
-with the next full run (``signoff/pending``).
+In the full run of commit 2115baf (``out/compare.md``), with P and G from tarc_pg_x1 and the sum
+row tarc_sum4, the dynamic adder took 333.7 fJ per add on the random list at tt, against 245.3 fJ for
+the Manchester adder and 192.4 fJ for the kit's, with an add time of 0.744 ns (0.141 ns to P and G
+and 0.603 ns from ADD to the last output) against 0.941 ns for the kit adder, and a precharge of
+0.401 ns. Its 8-bit worst standby leakage at tt is 4.818 nA, 4 % more than the kit adder's
+4.611 nA. Its carry nodes move 0.91 times per add on the random list, against 0.51 to 0.58 in the
+static adders, because every carry that evaluates high is precharged again.
 
 Node capacitance
 ----------------
@@ -146,7 +145,9 @@ garbled, of another run or of another length stops it. ``out/compare.md`` is the
 run, 200 operations of both lists at tt and ss, and names the commits it came from. CI runs 20
 operations of both lists at tt and checks that the report is written.
 
-From that run, at tt with random operands:
+The full run behind ``out/compare.md`` simulated every topology at tt on commit 2115baf and at ss
+on its work tree a little later, with only documents and tests changed. The kit, mirror and ripple
+adders gave the same figures as the run of commit 90fe8e0 before them. At tt with random operands:
 
 .. list-table::
    :header-rows: 1
@@ -176,19 +177,28 @@ From that run, at tt with random operands:
      - 207
      - 435.5
    * - manchester
-     - 4.130
-     - 228.7
-     - 0.950
-     - 217
-     - 587.9
+     - 4.426
+     - 245.3
+     - 0.962
+     - 236
+     - 667.7
+   * - dynamic
+     - 4.818
+     - 333.7
+     - 0.744
+     - 248
+     - 675.0
 
 On standby leakage the two adders of mirror full adders lead: the mirror adder's worst state draws
 2.24 nA at tt and 12.3 nA at ss, tarc_cc_rca4's 2.47 and 13.5 nA, against 4.61 and 28.2 nA for the
 kit adder. The mirror adder also draws the least energy per add (122 fJ at tt) and has the least
 area and energy-delay product, and it is 0.36 ns slower than the kit adder over eight bits. The
-Manchester adder is as fast as the kit adder, but its sum row of kit XOR gates, its propagate and
-generate logic and its buffers make it the largest and the most power-hungry of the four; its
-slices alone leak 1.52 nA each at tt, and the XOR row adds the rest.
+dynamic adder is the fastest (0.744 ns at tt, 1.213 ns at ss) but leaks the most in its worst state
+and draws the most energy per add, since every carry that evaluates high is precharged again. The
+Manchester adder is about as fast as the kit adder, and its sum row tarc_sum4, its propagate and
+generate logic and its buffers make it large and power-hungry; its slices alone leak 1.52 nA each
+at tt in their worst state, and tarc_sum4 leaks more than the four kit XOR gates it replaced
+(0.70 against 0.56 nA mean at tt), so the adder's worst state rose from 4.130 to 4.426 nA.
 
 The long-carry list moves the carry nodes more (0.61 against 0.55 moves per node and add) and the
 sum nodes less, and it took less energy per add than the random list in the kit and Manchester
