@@ -7,9 +7,10 @@ from pathlib import Path
 
 from liberty.types import parse_boolean_function
 
-from tarc import TarcError, composite
+import forms
+from tarc import TarcError
 from tarc.cellspec import CellSpec, Stages
-from tarc.characterise import LOADS, MID, SLEWS, Plan, run_stage
+from tarc.characterise import LOADS, MID, SLEWS
 from tarc.corners import corners
 from tarc.netlist import parse
 from tarc.tools import pdk_root
@@ -40,25 +41,11 @@ def slowest(plan, output, pin=None, edge=None):
 
 def measure(project, corner, kit):
     """{form: (leakage pW by (A, B), A to G rising, A to G falling, slowest to P, devices)}."""
-    blocks = composite.blocks(project, sources=(FORMS,))
-    folder = project / "build" / "pg_forms"
-    plans = []
-    for name, block in blocks.items():
-        path = folder / f"{name}.spice"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(block.text + "\n")
-        plans.append(Plan(spec_of(name, path), corner, path, folder / corner.name / name))
-    # One ngspice run at a time: the machine is shared.
-    run_stage([(plan, session) for plan in plans for session in plan.first()], kit, 1)
     found = {}
-    for plan in plans:
-        if plan.result.misses:
-            state, output, level = plan.result.misses[0]
-            raise TarcError(f"{plan.spec.name} {corner.name}: {output} at {level:.3f} V in {state}")
+    # One ngspice run at a time: the machine is shared.
+    for name, (plan, devices) in forms.simulate(project, corner, kit, FORMS, spec_of, 1).items():
         leakage = {(dict(key)["A"], dict(key)["B"]): value for key, value in plan.result.leakage.items()}
-        devices = sum(1 for line in blocks[plan.spec.name].lines if line.split()[0].upper().startswith("X"))
-        found[plan.spec.name] = (leakage, slowest(plan, "G", "A", 1), slowest(plan, "G", "A", 0), slowest(plan, "P"),
-                                 devices)
+        found[name] = (leakage, slowest(plan, "G", "A", 1), slowest(plan, "G", "A", 0), slowest(plan, "P"), devices)
     return found
 
 

@@ -8,9 +8,10 @@ from pathlib import Path
 
 from liberty.types import parse_boolean_function
 
-from tarc import TarcError, composite
+import forms
+from tarc import TarcError
 from tarc.cellspec import CellSpec, Stages
-from tarc.characterise import LOADS, MID, SLEWS, Plan, run_stage
+from tarc.characterise import LOADS, MID, SLEWS
 from tarc.corners import corners
 from tarc.netlist import parse
 from tarc.tools import pdk_root
@@ -28,26 +29,13 @@ def spec_of(name, path):
 
 def measure(project, corner, kit):
     """{form: (worst leakage pW, mean leakage pW, slowest mid-table delay ns, its arc, devices)}."""
-    blocks = composite.blocks(project, sources=(FORMS,))
-    folder = project / "build" / "xor2_forms"
-    plans = []
-    for name, block in blocks.items():
-        path = folder / f"{name}.spice"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(block.text + "\n")
-        plans.append(Plan(spec_of(name, path), corner, path, folder / corner.name / name))
-    run_stage([(plan, session) for plan in plans for session in plan.first()], kit, os.cpu_count() or 1)
     found = {}
-    for plan in plans:
-        if plan.result.misses:
-            state, output, level = plan.result.misses[0]
-            raise TarcError(f"{plan.spec.name} {corner.name}: {output} at {level:.3f} V in {state}")
+    for name, (plan, devices) in forms.simulate(project, corner, kit, FORMS, spec_of, os.cpu_count() or 1).items():
         leakage = list(plan.result.leakage.values())
         output = plan.spec.outputs[0]
         slowest = max(((point.delay[output], pin, rising) for (pin, _, rising), point in plan.mid.items()
                        if output in point.delay), key=lambda entry: entry[0])
-        devices = sum(1 for line in blocks[plan.spec.name].lines if line.split()[0].upper().startswith("X"))
-        found[plan.spec.name] = (max(leakage), sum(leakage) / len(leakage), *slowest, devices)
+        found[name] = (max(leakage), sum(leakage) / len(leakage), *slowest, devices)
     return found
 
 

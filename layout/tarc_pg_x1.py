@@ -8,8 +8,8 @@ into the upper row, where An's loop encloses it together with the stage's line c
 import sys
 
 from place import PITCH, STRAP
-from xor2 import (BOTTOM, LOW_STEP, LOWER_CHANNEL, OVER_TIE, P_FOOT, PAD, STAGE, STEP, TOP,
-                  UNDER_TIE, UPPER_CHANNEL, Mirror, drain, inverter)
+from xor2 import (BOTTOM, LOW_STEP, LOWER_CHANNEL, OVER_TIE, P_FOOT, PAD, STEP, TOP, Mirror, drain, inverter,
+                  stage)
 
 NAME = "tarc_pg_x1"
 WIDTH = 4.80
@@ -28,33 +28,11 @@ BN_TRACK = 5.44
 B_TRACK = 5.95
 
 
-def stage(cell, out, first, second):
-    """The mirror stage of layout/xor2.py, copied because that one is fixed to tarc_xor2_x1's
-    columns."""
-    c0, c1, c2, c3, c4 = COLUMNS
-    cell.device("LN", c0, second, [out, "s2"], STAGE["LN"])
-    cell.device("LN", c1, "Bn", ["s2", "VSS"], STAGE["LN"])
-    cell.device("LN", c3, first, [out, "s1"], STAGE["LN"])
-    cell.device("LN", c4, "B", ["s1", "VSS"], STAGE["LN"])
-    cell.device("LP", c0, second, ["VDD", "t1"], STAGE["LP"])
-    cell.device("LP", c1, "B", ["t1", out], STAGE["LP"])
-    cell.device("LP", c2, "Bn", [out, "t2"], STAGE["LP"])
-    cell.device("LP", c3, first, ["t2", "VDD"], STAGE["LP"])
-
-    cell.line(second, (c0, BOTTOM), (c0, OVER_TIE))
-    cell.line("Bn", (c1, BOTTOM), (c1, LOW_STEP), (c2, LOW_STEP), (c2, OVER_TIE))
-    cell.line("B", (c1, P_FOOT), (c1, OVER_TIE))
-    cell.line(first, (c3, BOTTOM), (c3, OVER_TIE))
-    cell.line("B", (c4, BOTTOM), (c4, LOW_STEP), (c4 + STEP, LOW_STEP), (c4 + STEP, UNDER_TIE),
-              (c4, UNDER_TIE), (c4, TOP))
-    cell.contact("B", c4, UPPER_CHANNEL)
-
-
 def describe():
     cell = Mirror(NAME)
     cell.width = WIDTH
     c0, c1, c2, c3, c4 = COLUMNS
-    stage(cell, "P", "A", "An")
+    stage(cell, "P", "A", "An", COLUMNS)
     inverter(cell, c3, "A", ["An", "VDD"], ["An", "VSS"])
     inverter(cell, c4, "B", ["VDD", "Bn"], ["VSS", "Bn"])
 

@@ -90,13 +90,13 @@ class Mirror(Placement):
         return drawn, router
 
 
-def stage(cell, out, first, second):
+def stage(cell, out, first, second, columns=COLUMNS):
     """The mirror stage and its poly lines up to the step over the VDD tie strip.
 
     first gates the pull-down's pair with B and the pull-up's pair with Bn, second the other
     two pairs. Columns 0 and 3 carry second and first, column 1 B on its p device and Bn on
     its n device, and column 4 B."""
-    c0, c1, c2, c3, c4 = COLUMNS
+    c0, c1, c2, c3, c4 = columns
     cell.device("LN", c0, second, [out, "s2"], STAGE["LN"])
     cell.device("LN", c1, "Bn", ["s2", "VSS"], STAGE["LN"])
     cell.device("LN", c3, first, [out, "s1"], STAGE["LN"])
