@@ -99,8 +99,8 @@ cells, against 57 s with five and three.
 
 The side-by-side ``.ci/run`` on a clean clone of dd60477, with tarc_xor2_x1, tarc_xnor2_x1,
 tarc_sum4 and tarc_pg_x1 in the library and the Manchester and dynamic adders built from the last
-two, took 32 minutes 13 seconds wall and 229 CPU-minutes, while a helper drew a cell on two of the
-8 cores in its first 5 minutes. Its critical path was the build and extract (38 s),
+two, took 32 minutes 13 seconds wall and 229 CPU-minutes, with one single-session bench run beside it
+for about a minute during characterisation. Its critical path was the build and extract (38 s),
 characterisation (813 s, 89.4 CPU-minutes), the block (139 s) and ``signoff run`` (935 s,
 108.4 CPU-minutes, with 2,187 arcs items against 1,638 and the abutment check at about 210 s). The
 niced stages ended before the critical path needed them: the leakage sweep's two stages 886 s
