@@ -126,15 +126,19 @@ class CellSpec:
 
 
 class Stages:
-    """Channel-connected stages of a transistor netlist and the gates that drive them."""
+    """Channel-connected stages of a transistor netlist and the gates that drive them.
 
-    def __init__(self, devices):
+    rails are a gated cell's virtual grounds: they split stages as the supplies do, but take
+    their level from the footer that joins them to VSS."""
+
+    def __init__(self, devices, rails=()):
         self.devices = devices
+        self.rails = set(SUPPLIES) | set(rails)
         self._pairs = None
         self._on = {}
         self.parent = {}
         for device in devices:
-            ends = [net for net in (device["drain"], device["source"]) if net not in SUPPLIES]
+            ends = [net for net in (device["drain"], device["source"]) if net not in self.rails]
             for net in ends:
                 self.find(net)
             if len(ends) == 2:
@@ -144,7 +148,7 @@ class Stages:
         for device in devices:
             gate = device["gate"]
             for net in (device["drain"], device["source"]):
-                if net not in SUPPLIES:
+                if net not in self.rails:
                     self.gates.setdefault(self.find(net), set()).add(gate)
                     self.loads.setdefault(gate, set()).add(self.find(net))
 
@@ -161,7 +165,7 @@ class Stages:
             ends = {}
             for device in self.devices:
                 pair = frozenset((device["drain"], device["source"]))
-                if len(pair) == 2 and not pair & set(SUPPLIES):
+                if len(pair) == 2 and not pair & self.rails:
                     kind = "n" if "nmos" in device["model"] else "p"
                     ends.setdefault(pair, {}).setdefault(kind, []).append(device)
             self._pairs = [(kinds["n"][0], kinds["p"][0]) for kinds in ends.values() if "n" in kinds and "p" in kinds]
@@ -239,7 +243,7 @@ class Stages:
             for gate in self.gates.get(stage, ()):
                 if gate in inputs:
                     found.add(gate)
-                elif gate not in SUPPLIES:
+                elif gate not in self.rails:
                     todo.append((self.driver(gate), level))
         return found
 
@@ -250,7 +254,7 @@ class Stages:
             for gate in self.gates.get(stage, ()):
                 if gate in inputs:
                     found.add(gate)
-                elif gate not in SUPPLIES:
+                elif gate not in self.rails:
                     driver = self.driver(gate)
                     if driver is not None and self.single(driver):
                         found |= {name for name in self.gates[driver] if name in inputs}
@@ -299,7 +303,8 @@ def load(project, cell):
     ports, devices = parse(project / "build" / "netlist" / f"{cell}.spice", cell)
     abstract = Abstract(project / "build" / "gds" / f"{cell}.gds", cell)
     area = abstract.width * abstract.height * 1e-6
-    spec = CellSpec(cell, inputs, outputs, functions, texts, ports, area, Stages(devices))
+    rails = [pin for pin, way in directions.items() if way == "inout" and pin not in SUPPLIES]
+    spec = CellSpec(cell, inputs, outputs, functions, texts, ports, area, Stages(devices, rails))
     clocked(project, spec)
     return spec
 

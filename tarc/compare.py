@@ -9,7 +9,7 @@ from .block import TOPOLOGIES
 from .corners import corners as project_corners
 from .leak import TOPOLOGY_NETLISTS
 from .project import cells as library_cells
-from .sim import CLOCKS, commit
+from .sim import CLOCKS, HELD, commit
 
 OPERAND_LISTS = ("random", "longcarry")
 BITS = 8
@@ -64,13 +64,17 @@ def areas(project, pdk_root):
 
 
 def leakage(project, corner):
-    """Each topology's 8-bit worst and least standby leakage in nA, as tarc leak checked them."""
+    """Each topology's 8-bit worst and least standby leakage in nA, as tarc leak checked them, and
+    a gated topology's worst with EN high as its third figure."""
     report = _load(project / "build" / "leak" / f"{corner}.json", f"tarc leak's report for {corner}")
     found = {}
     for topology in TOPOLOGIES:
         try:
-            checks = report["add8"][topology]["checks"]
+            entry = report["add8"][topology]
+            checks = entry["checks"]
             found[topology] = (checks["worst"]["direct_na"], checks["least"]["direct_na"])
+            if topology in HELD:
+                found[topology] += (entry["active"]["checks"]["worst"]["direct_na"],)
         except (KeyError, TypeError):
             raise TarcError(f"build/leak/{corner}.json has no 8-bit leakage of {topology}") from None
     return found
@@ -135,6 +139,13 @@ def report(project, pdk_root, corners=None):
              "every input state with ADD low and with ADD high, each evaluated state after its own precharge. "
              "Its add time is the sum of review S3 (the parts are given under each table), and the "
              "precharge time must fit in the same cycle.", ""]
+    gated = [topology for topology in TOPOLOGIES if topology in HELD]
+    for topology in gated:
+        lines += [f"The {topology.replace('_', ' ')} adder's slices have a footer of their own and hold their "
+                  "outputs at 0 while EN is low. Its leakage is its standby leakage, over every input state with EN "
+                  "low, and each slice's two virtual grounds are joined, as in the block, without the block's extra "
+                  "tarc_sleep_ft_x4. Its energy per add and add time are taken with EN held high by a source of "
+                  "its own.", ""]
     for corner in names:
         for ops in OPERAND_LISTS:
             found = runs[(corner, ops)]
@@ -142,7 +153,7 @@ def report(project, pdk_root, corners=None):
             lines += [f"## {corner}, {ops} operands ({count} operations)", ""]
             rows = []
             for topology in TOPOLOGIES:
-                record, worst, least = found[topology], *leaks[corner][topology]
+                record, (worst, least) = found[topology], leaks[corner][topology][:2]
                 moves = record["transitions_per_add"]
                 precharge = _number(record["precharge_ns"], 3) if topology in CLOCKS else "none"
                 rows.append([topology, _number(worst, 3), _number(least, 3), _number(record["energy_per_add_fj"], 1),
@@ -154,6 +165,11 @@ def report(project, pdk_root, corners=None):
                              "sum moves per node", "add time (ns)", "precharge (ns)", "energy-delay (fJ ns)",
                              "area (um2)"], rows)
             lines.append("")
+            for topology in gated:
+                worst = leaks[corner][topology][2]
+                lines += [f"With EN high the {topology.replace('_', ' ')} adder's worst state draws "
+                          f"{_number(worst, 3)} nA, {_number(worst / leaks[corner][topology][0], 0)} times its "
+                          "standby worst.", ""]
             for topology in CLOCKS:
                 parts = found[topology]["add_time_parts"]
                 lines += [f"The {topology} adder's add time is {_number(parts['operands_ns'], 3)} ns from the operands "
@@ -174,7 +190,7 @@ def report(project, pdk_root, corners=None):
               "lists all differ. Its biased list matched carry statistics of real programs, where ours only "
               "doubles the random list's mean longest propagate run.", ""]
     rows = []
-    for name, ours in (("RCA", "kit, mirror, ripple"), ("ATLAS", "manchester"), ("SDA", "dynamic")):
+    for name, ours in (("RCA", "kit, mirror, ripple"), ("ATLAS", "manchester, manchester_gated"), ("SDA", "dynamic")):
         random_pj, biased_pj = REFERENCE["energy_pj"][name]
         rows.append([name, ours, _number(random_pj, 2), _number(biased_pj, 2), _number(random_pj / 32, 2),
                      _number(REFERENCE["add_time_ns"][name], 2), _number(REFERENCE["energy_time"][name], 0)])

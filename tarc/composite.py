@@ -126,12 +126,13 @@ class ComparePlan(Plan):
         return sessions
 
 
-def summary(plan, choice):
-    """Worst mid-table delay, mean internal energy per transition and leakage of one plan."""
+def summary(plan, choice, skip=()):
+    """Worst mid-table delay, mean internal energy per transition and leakage of one plan; arcs
+    from the pins in skip are left out."""
     delays, energies = [], []
     for (pin, output, _), (key, rising) in choice.items():
         # A static composite has no clock, so a clocked cell is compared on its evaluation arcs.
-        if pin == plan.spec.clock:
+        if pin == plan.spec.clock or pin in skip:
             continue
         point = plan.mid[(pin, key, rising)]
         delays.append(point.delay[output])

@@ -66,7 +66,28 @@ def _circuit(project, cell):
     return [" ".join(text.split()), ""]
 
 
-def write(project, spec, results, folder, comparison=None):
+def _gating_lines(spec, gating):
+    """A gated cell beside its ungated counterpart and that one's kit composite, at tt."""
+    ours, plain, kit = gating["cell"], gating["plain"], gating["composite"]
+    lines = ["", f"Against {gating['plain_name']}, the same slice without gating, and {gating['name']}, its kit "
+             "composite, at tt. The arcs from EN are left out, and this cell's leakage is given with EN high "
+             "(active) and low (standby); the other two have no EN, so their figures over every input state "
+             "stand in both rows.", "",
+             f"| figure | {spec.name} | {gating['plain_name']} | ratio | {gating['name']} | ratio |",
+             "|---|---|---|---|---|---|"]
+    rows = (("area_um2", "area_um2", "area (um2)", 1, 2), ("delay_ns", "delay_ns", "worst delay (ns)", 1, 3),
+            ("energy_pj", "energy_pj", "energy per transition (fJ)", 1000, 2),
+            ("active_mean_pw", "leakage_mean_pw", "mean leakage, active (pW)", 1, 1),
+            ("active_worst_pw", "leakage_worst_pw", "worst leakage, active (pW)", 1, 1),
+            ("standby_mean_pw", "leakage_mean_pw", "mean leakage, standby (pW)", 1, 1),
+            ("standby_worst_pw", "leakage_worst_pw", "worst leakage, standby (pW)", 1, 1))
+    for key, other, label, scale, digits in rows:
+        a, b, c = ours[key] * scale, plain[other] * scale, kit[other] * scale
+        lines.append(f"| {label} | {a:.{digits}f} | {b:.{digits}f} | {a / b:.2f} | {c:.{digits}f} | {a / c:.2f} |")
+    return lines
+
+
+def write(project, spec, results, folder, comparison=None, gating=None):
     """build/doc/CELL.md and CELL.png for one cell; results are its Results, one per corner."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -146,6 +167,8 @@ def write(project, spec, results, folder, comparison=None):
                   f"{comparison['name']}.spice, which holds the kit cells as `signoff extract` wrote them: "
                   f"{theirs['runs']} runs in {theirs['cpu_s']:.0f} CPU-s at tt. Its area is the sum of the kit cells' "
                   "LEF areas, with no wiring between them."]
+    if gating:
+        lines += _gating_lines(spec, gating)
     lines += ["", f"![delay against load]({picture.name})", "",
               f"Figures from `tarc lib` on {revision(project)}: ngspice on build/extracted/{spec.name}.spice "
               "as `signoff extract` wrote it, "

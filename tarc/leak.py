@@ -20,6 +20,7 @@ from .tools import pdk_root, require
 TOPOLOGY_NETLISTS = Path("schem") / "topologies.spice"
 BITS = 4
 CLOCK = "ADD"           # a precharged topology's clock: outputs are its precharge levels while it is low
+ENABLE = "EN"           # a gated topology's enable: its slices' outputs are 0 while it is low
 RAIL = 0.1              # a gated output in standby lies within 10 % of VDD of a rail
 COMPOSED = 0.05         # direct 8-bit operating point against the composed one
 SETTLE = 0.05           # change of the tail current over the last decade
@@ -41,6 +42,7 @@ class Subject:
     plain: str = ""        # a gated cell's ungated counterpart
     clock: str = ""        # a precharged cell's clock
     legal: object = None   # state -> whether the cell may see it
+    enable: str = ""       # a gated topology's enable
 
 
 @dataclass
@@ -109,6 +111,17 @@ def clocked_adder(state, bits):
     return result
 
 
+def gated_adder(state, bits):
+    """A gated adder's outputs: the sums and carry-out while EN is high. While it is low every
+    output of the slices is 0, so the sum row gives CI on S0 and 0 elsewhere."""
+    if state[ENABLE]:
+        return adder(state, bits)
+    result = {f"S{bit}": 0 for bit in range(bits)}
+    result["S0"] = state["CI"]
+    result["CO"] = 0
+    return result
+
+
 def _work(sweep_and_root):
     sweep, root = sweep_and_root
     return simulate(sweep, root)
@@ -156,12 +169,14 @@ def topology_subject(project, root, topology):
     path = topology_netlist(project, root, cell)
     ports = subckt_ports(path, cell)
     clock = CLOCK if CLOCK in ports else ""
-    inputs, outputs = adder_inputs(BITS) + ([clock] if clock else []), adder_outputs(BITS)
-    if sorted(ports) != sorted(inputs + outputs + ["VDD", "VSS"]):
+    enable = ENABLE if ENABLE in ports else ""
+    inputs = adder_inputs(BITS) + [name for name in (clock, enable) if name]
+    outputs = adder_outputs(BITS)
+    if sorted(ports) != sorted(inputs + outputs + ["VDD", "VSS"]) or (clock and enable):
         raise TarcError(f"{cell}: ports {ports} are not those of a {BITS}-bit adder")
-    function = clocked_adder if clock else adder
+    function = clocked_adder if clock else gated_adder if enable else adder
     return Subject(topology, "topology", path, cell, ports, inputs, outputs, inputs,
-                   lambda output, state: function(state, BITS)[output], clock=clock)
+                   lambda output, state: function(state, BITS)[output], clock=clock, enable=enable)
 
 
 def subjects(project, root, names):
@@ -232,7 +247,7 @@ def group(subject, states, rows, currents):
 
 def summarise(table):
     subject, states, rows, currents = table.subject, table.states, table.values, table.currents
-    if subject.kind in ("gated", "footer"):
+    if subject.kind in ("gated", "footer") or subject.enable:
         parts = {}
         for name, level in (("standby", 0), ("active", 1)):
             chosen = [index for index, state in enumerate(states) if state["EN"] == level]
@@ -354,9 +369,10 @@ def join(lower, upper, bits=BITS):
             state[f"{letter}{bit + bits}"] = upper[f"{letter}{bit}"]
     state["CI"] = lower["CI"]
     names = adder_inputs(2 * bits)
-    if CLOCK in lower:
-        state[CLOCK] = lower[CLOCK]
-        names.append(CLOCK)
+    for shared in (CLOCK, ENABLE):
+        if shared in lower:
+            state[shared] = lower[shared]
+            names.append(shared)
     return {name: state[name] for name in names}
 
 
@@ -461,42 +477,58 @@ def check_tables(tables, corner, vdd, rows):
 
 
 def eight_bit_sweeps(project, root, tables, vdd, models, folder):
-    """Each topology's 8-bit worst and least from its 4-bit table, and a walk from one to the other."""
+    """Each topology's 8-bit worst and least from its 4-bit table, and a walk from one to the other.
+
+    A gated topology has both for its standby states (EN low) and for its active ones, since its
+    two slices share EN."""
     plans = []
     for name, table in tables.items():
         if table.subject.kind != "topology":
             continue
-        clock = table.subject.clock
-        worst, least = compose(table.states, table.currents, carry=lambda state: table.subject.value("CO", state))
+        clock, enable = table.subject.clock, table.subject.enable
         cell = f"{name}_add{2 * BITS}"
         path = topology_netlist(project, root, cell)
-        inputs, outputs = adder_inputs(2 * BITS) + ([clock] if clock else []), adder_outputs(2 * BITS)
-        subject = Subject(cell, "topology", path, cell, subckt_ports(path, cell), inputs, outputs, inputs, clock=clock)
-        ends = {"worst": join(worst[1], worst[2]), "least": join(least[1], least[2])}
-        if clock:
-            states, first, last = clocked_walk(ends["worst"], ends["least"])
-        else:
-            states = walk(ends["worst"], ends["least"])
-            first, last = 0, len(states) - 1
-        sweep = sweep_of(subject, vdd, models, Path(folder) / cell, states=states)
-        plans.append((name, subject, sweep, {"worst": worst[0], "least": least[0]}, ends,
-                      {"worst": first, "least": last}))
+        inputs = adder_inputs(2 * BITS) + [shared for shared in (clock, enable) if shared]
+        subject = Subject(cell, "topology", path, cell, subckt_ports(path, cell), inputs, adder_outputs(2 * BITS),
+                          inputs, clock=clock, enable=enable)
+        groups = {"standby": 0, "active": 1} if enable else {"all": None}
+        for group_name, level in groups.items():
+            chosen = [index for index, state in enumerate(table.states) if level is None or state[enable] == level]
+            worst, least = compose([table.states[i] for i in chosen], [table.currents[i] for i in chosen],
+                                   carry=lambda state: table.subject.value("CO", state))
+            ends = {"worst": join(worst[1], worst[2]), "least": join(least[1], least[2])}
+            if clock:
+                states, first, last = clocked_walk(ends["worst"], ends["least"])
+            else:
+                states = walk(ends["worst"], ends["least"])
+                first, last = 0, len(states) - 1
+            label = cell if level is None else f"{cell}_{group_name}"
+            sweep = sweep_of(subject, vdd, models, Path(folder) / label, states=states, label=label)
+            plans.append((name, group_name, subject, sweep, {"worst": worst[0], "least": least[0]}, ends,
+                          {"worst": first, "least": last}))
     return plans
 
 
 def eight_bit_checks(plans, results, corner):
-    """Composed against direct currents at the walk's two ends, printed as they are read."""
+    """Composed against direct currents at the walk's two ends, printed as they are read. A gated
+    topology's checks are its standby ones, with the active ones beside them."""
     composed = {}
-    for (name, subject, sweep, totals, ends, positions), (values, cpu) in zip(plans, results):
+    for (name, group_name, subject, sweep, totals, ends, positions), (values, cpu) in zip(plans, results):
         currents = [supply(row, state, subject.driven) for state, row in zip(sweep.states, values)]
         checks = {}
+        prefix = "" if group_name == "all" else f"{group_name} "
         for kind, position in positions.items():
             checks[kind] = {"state": vector(ends[kind]), "composed_na": totals[kind] * 1e9,
                             "direct_na": currents[position] * 1e9}
             change = (currents[position] / totals[kind] - 1) * 100
-            print(f"leak {name} 8-bit {corner}: {kind} composed {totals[kind] * 1e9:.4g} nA, "
+            print(f"leak {name} 8-bit {corner}: {prefix}{kind} composed {totals[kind] * 1e9:.4g} nA, "
                   f"direct {currents[position] * 1e9:.4g} nA ({change:+.2g} %)  {vector(ends[kind])}")
-        composed[name] = {"checks": checks, "cpu_s": cpu, "points": len(sweep.states)}
+        entry = {"checks": checks, "cpu_s": cpu, "points": len(sweep.states)}
+        if group_name == "active":
+            composed[name]["active"] = entry
+            composed[name]["cpu_s"] += cpu
+        else:
+            composed[name] = entry
     return composed
 
 
@@ -519,11 +551,13 @@ def leak(project, names, corner_name, workers=None):
         _print(name, table.summary, corner.name)
 
     plans = eight_bit_sweeps(project, root, tables, corner.vdd, models, folder)
-    composed = eight_bit_checks(plans, pool([plan[2] for plan in plans], root, workers), corner.name)
+    composed = eight_bit_checks(plans, pool([plan[3] for plan in plans], root, workers), corner.name)
 
     failures = check_tables(tables, corner.name, corner.vdd, rows)
     for name, entry in composed.items():
         failures += composition_failures(name, corner.name, entry["checks"])
+        if "active" in entry:
+            failures += composition_failures(name, corner.name, entry["active"]["checks"])
     cpu = sum(table.cpu for table in tables.values()) + sum(entry["cpu_s"] for entry in composed.values())
     print(f"leak {corner.name}: {len(tables) + len(composed)} sessions, {cpu:.1f} CPU-s")
 

@@ -55,6 +55,7 @@ def lib(project, cells, only_corner=None, update_views=False, workers=None):
 
     _logic(project, results)
     comparisons = _compare(pairs)
+    gatings = _gating(project, plans, comparisons)
 
     by_corner = {}
     for plan, result in zip(plans, results):
@@ -86,7 +87,7 @@ def lib(project, cells, only_corner=None, update_views=False, workers=None):
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(verilog.model(spec, typical[spec.name], worst[spec.name]))
             datasheet.write(project, spec, [typical[spec.name], worst[spec.name]], project / "build" / "doc",
-                            comparisons.get(spec.name))
+                            comparisons.get(spec.name), gatings.get(spec.name))
             written += [path, project / "build" / "doc" / f"{spec.name}.md"]
             print(f"lib: build/verilog/{spec.name}.v, build/doc/{spec.name}.md")
         for cell in switches:
@@ -181,6 +182,28 @@ def _compare(pairs):
         print(f"lib {other.spec.name} tt: {other.result.runs} runs, {other.result.cpu:.1f} CPU-s "
               f"({other.result.parts_text()})")
     return comparisons
+
+
+def _gating(project, plans, comparisons):
+    """A gated cell's figures at tt beside its ungated counterpart's and that one's kit composite's:
+    the arcs from EN are left out, and its leakage is split into standby (EN low) and active."""
+    found = {}
+    for plan in plans:
+        spec = plan.spec
+        if plan.corner.name != "tt" or "EN" not in spec.inputs or not spec.name.endswith("_gated"):
+            continue
+        plain = spec.name[:-len("_gated")]
+        if plain not in comparisons:
+            raise TarcError(f"{spec.name}: its ungated counterpart {plain} and that one's kit composite were "
+                            "not characterised in this run")
+        ours = composite.summary(plan, plan.choice, skip=("EN",))
+        ours["area_um2"] = spec.area
+        for part, level in (("standby", 0), ("active", 1)):
+            values = [value for key, value in plan.result.leakage.items() if dict(key)["EN"] == level]
+            ours[f"{part}_mean_pw"], ours[f"{part}_worst_pw"] = sum(values) / len(values), max(values)
+        found[spec.name] = {"cell": ours, "plain": comparisons[plain]["cell"], "plain_name": plain,
+                            "composite": comparisons[plain]["composite"], "name": comparisons[plain]["name"]}
+    return found
 
 
 def _logic(project, results):

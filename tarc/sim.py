@@ -76,7 +76,12 @@ CARRIES = {
     # the precharged nodes, high while their carry is low
     "dynamic": [(f"xdut.{half}.xslice.n{bit}", True) for half in ("xlow", "xhigh") for bit in range(1, 5)],
 }
+CARRIES["manchester_gated"] = CARRIES["manchester"]
 SUMS = [f"s{bit}" for bit in range(BITS)]
+
+# A gated topology is timed and its energy taken while it is awake: its enable is held high by
+# a source of its own, outside every supply that the figures count.
+HELD = {"manchester_gated": {"en": 1}}
 
 # The dynamic adder precharges while its clock ADD is low and evaluates while it is high. In each
 # window ADD falls as the operands change and rises half a period later, so P and G have half a
@@ -240,11 +245,13 @@ def deck(plan):
     lines = [f"* tarc sim: {cell} at {plan.corner.name}, {what}"]
     lines += list(plan.models) + OPTIONS
     lines += [f".include {path}" for path in plan.netlists]
-    lines.append(f"xdut {' '.join(inputs(plan.topology) + OUTPUTS)} vdd vss {cell}")
+    held = HELD.get(plan.topology, {})
+    lines.append(f"xdut {' '.join(inputs(plan.topology) + list(held) + OUTPUTS)} vdd vss {cell}")
 
     # supplies
     lines += [f"vvdd vdd 0 {vdd:g}", f"vvdrive vdrive 0 {vdd:g}", f"vvcopy vcopy 0 {vdd:g}",
               f"vvload vload 0 {vdd:g}", "vvss vss 0 0"]
+    lines += [f"v{net} {net} 0 {level * vdd:g}" for net, level in held.items()]
 
     # drivers, their unloaded copies and the loads
     for net in inputs(plan.topology):

@@ -337,3 +337,16 @@ def test_a_non_unate_arc_keeps_the_slower_state_of_each_sense(slower):
         assert chosen[0] == (("B", slower),)
         assert [key for key, _ in also] == [(("B", 1 - slower),)]
         assert also[0][1] == (output_rises if slower == 1 else not output_rises)
+
+
+def test_a_virtual_ground_splits_stages_as_a_rail_does():
+    ports, devices = parse(CASES / "tarc_case_two_gated.spice", "tarc_case_two_gated")
+    merged = Stages(devices)
+    assert merged.find("Y") == merged.find("Z")
+    stages = Stages(devices, rails=["VGND"])
+    assert stages.find("Y") != stages.find("Z")
+    assert stages.near("Y", ["A", "B", "EN"]) == {"A"}
+    # the footer still sets VGND's level, and through it the outputs'
+    on = stages.levels({"A": 1, "B": 0, "EN": 1})
+    assert (on["VGND"], on["Y"], on["Z"]) == (0, 0, 1)
+    assert "Y" not in stages.levels({"A": 1, "B": 0, "EN": 0})

@@ -430,9 +430,50 @@ def test_the_8_bit_check_sweeps_the_topologys_own_8_bit_adder(monkeypatch, tmp_p
     subject = leak.Subject(topology, "topology", None, f"{topology}_add4", [], inputs, leak.adder_outputs(4), inputs,
                            lambda output, state: function(state, 4)[output], clock=clock)
     table = leak.Table(subject, states, [{}] * len(states), currents, 0.0)
-    [(name, eight, sweep, totals, ends, positions)] = leak.eight_bit_sweeps(tmp_path, "", {topology: table}, 1.2,
-                                                                             [], tmp_path)
+    [(name, group, eight, sweep, totals, ends, positions)] = leak.eight_bit_sweeps(tmp_path, "", {topology: table},
+                                                                                    1.2, [], tmp_path)
+    assert group == "all"
     assert asked == [f"{topology}_add8"] and name == topology and eight.cell == f"{topology}_add8"
     assert sweep.states[positions["worst"]] == ends["worst"] and sweep.states[positions["least"]] == ends["least"]
     assert totals["worst"] > totals["least"]
     assert sweep.substeps == (leak.CLOCK_SUBSTEPS if clock else 1)
+
+
+def test_a_gated_adder_gives_ci_on_s0_in_standby():
+    state = {"A0": 1, "A1": 1, "A2": 0, "A3": 1, "B0": 1, "B1": 0, "B2": 0, "B3": 1, "CI": 1, "EN": 0}
+    assert leak.gated_adder(state, 4) == {"S0": 1, "S1": 0, "S2": 0, "S3": 0, "CO": 0}
+    assert leak.gated_adder({**state, "EN": 1}, 4) == leak.adder(state, 4)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_a_gated_topology_is_composed_and_checked_per_enable_level(monkeypatch, tmp_path, reverse):
+    monkeypatch.setattr(leak, "topology_netlist", lambda project, root, name: CASES / "leak_add8_ports.spice")
+    inputs = leak.adder_inputs(4) + ["EN"]
+    states = leak.gray(inputs)
+    # active states draw about 100 times the standby ones; one of each stands out
+    currents = [(1.0 if state["EN"] else 0.01) * (1 + 0.001 * index) for index, state in enumerate(states)]
+    loud = {**{name: 0 for name in inputs}, "A1": 1, "EN": 0}
+    currents[states.index(loud)] = 0.5
+    if reverse:
+        states, currents = states[::-1], currents[::-1]
+    subject = leak.Subject("gated", "topology", None, "gated_add4", [], inputs, leak.adder_outputs(4), inputs,
+                           lambda output, state: leak.gated_adder(state, 4)[output], enable="EN")
+    table = leak.Table(subject, states, [{}] * len(states), currents, 0.0)
+    plans = leak.eight_bit_sweeps(tmp_path, "", {"gated": table}, 1.2, [], tmp_path)
+    assert [plan[1] for plan in plans] == ["standby", "active"]
+    standby, active = plans
+    assert all(state["EN"] == 0 for state in standby[3].states)
+    assert all(state["EN"] == 1 for state in active[3].states)
+    # the loud standby state is the lower slice's worst; with EN low its carry-out is 0
+    assert standby[5]["worst"]["A1"] == 1 and standby[4]["worst"] == pytest.approx(0.5 + max(
+        current for state, current in zip(states, currents) if state["EN"] == 0 and state["CI"] == 0))
+    assert active[4]["worst"] > 1.9
+    results = [([{"i(vvdd)": -plan[4]["worst"]}] * len(plan[3].states), 1.0) for plan in plans]
+    for plan, (rows, _) in zip(plans, results):
+        for position, row in enumerate(rows):
+            rows[position] = {"i(vvdd)": -(plan[4]["least"] if position == plan[6]["least"] else plan[4]["worst"]),
+                              **{f"i(v{name.lower()})": 0.0 for name in plan[2].driven}}
+    composed = leak.eight_bit_checks(plans, results, "tt")
+    assert composed["gated"]["checks"]["worst"]["composed_na"] == pytest.approx(standby[4]["worst"] * 1e9)
+    assert composed["gated"]["active"]["checks"]["worst"]["composed_na"] == pytest.approx(active[4]["worst"] * 1e9)
+    assert composed["gated"]["cpu_s"] == 2.0

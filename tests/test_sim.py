@@ -430,6 +430,15 @@ def test_dynamic_deck_drives_add(tmp_path):
     assert "v(add)" in text and "v(xdut.xhigh.g3)" in text and "v(xdut.c4)" in text
 
 
+def test_gated_deck_holds_en_high_outside_the_counted_supplies(tmp_path):
+    text = sim.deck(plan("manchester_gated", [(0x12, 0x34, 1)], ["manchester_gated_add8.spice"], tmp_path))
+    lines = text.splitlines()
+    assert f"xdut {' '.join(sim.INPUTS)} en {' '.join(sim.OUTPUTS)} vdd vss manchester_gated_add8" in lines
+    assert "ven en 0 1.2" in lines
+    assert not any(line.startswith(("xdrive_en", "xcopy_en")) for line in lines)
+    assert "v(xdut.xlow.xslice.n4)" in text
+
+
 # the setup that ADD needs
 
 LIBERTY = """library (case) {

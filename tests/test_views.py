@@ -81,6 +81,24 @@ def test_datasheet_sets_the_cell_against_its_composite(tmp_path):
     assert "on an unversioned tree" in text
 
 
+def test_a_gated_datasheet_sets_standby_and_active_leakage_against_the_ungated_cell(tmp_path):
+    from tarc import datasheet
+    plain = {"area_um2": 10.0, "delay_ns": 0.2, "energy_pj": 0.004, "leakage_mean_pw": 100.0,
+             "leakage_worst_pw": 200.0, "runs": 10, "cpu_s": 4.0}
+    kit = dict(plain, area_um2=8.0, leakage_mean_pw=150.0, leakage_worst_pw=250.0)
+    gated = dict(plain, area_um2=12.0, delay_ns=0.23, active_mean_pw=110.0, active_worst_pw=220.0,
+                 standby_mean_pw=10.0, standby_worst_pw=25.0)
+    gating = {"cell": gated, "plain": plain, "plain_name": "tarc_case_xor2_plain", "composite": kit,
+              "name": "kit_xor2"}
+    datasheet.write(tmp_path, xor_cell(), [xor_result(TT, 1.0), xor_result(SS, 1.5)], tmp_path, gating=gating)
+    text = (tmp_path / "tarc_case_xor2.md").read_text()
+    assert "| area (um2) | 12.00 | 10.00 | 1.20 | 8.00 | 1.50 |" in text
+    assert "| worst delay (ns) | 0.230 | 0.200 | 1.15 | 0.200 | 1.15 |" in text
+    assert "| worst leakage, active (pW) | 220.0 | 200.0 | 1.10 | 250.0 | 0.88 |" in text
+    assert "| worst leakage, standby (pW) | 25.0 | 200.0 | 0.12 | 250.0 | 0.10 |" in text
+    assert "| mean leakage, standby (pW) | 10.0 | 100.0 | 0.10 | 150.0 | 0.07 |" in text
+
+
 def test_revision_counts_sources_and_not_the_views_it_rewrites(tmp_path):
     from tarc import datasheet
 
