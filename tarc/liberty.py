@@ -142,6 +142,11 @@ def _cell(spec, result):
             timing.groups.append(value)
             pin.groups.append(timing)
         cell.groups.append(pin)
+
+    # A gated cell's virtual grounds: pins that the block joins to a footer, with no arc.
+    for name in spec.ports:
+        if name not in spec.inputs and name not in spec.outputs and name not in ("VDD", "VSS"):
+            cell.groups.append(Group("pin", [name], attributes=[Attribute("direction", "inout")]))
     return cell
 
 

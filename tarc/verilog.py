@@ -61,7 +61,9 @@ def _delays(typical, worst, table_typical, table_worst):
 
 def model(spec, typical, worst):
     """The Verilog text of one cell; typical and worst are its Results at tt and ss."""
-    ports = spec.outputs + spec.inputs
+    # a gated cell's virtual grounds, which the block joins to a footer
+    rails = [port for port in spec.ports if port not in spec.outputs + spec.inputs + ["VDD", "VSS"]]
+    ports = spec.outputs + spec.inputs + rails
     body = []
     counter = [0]
     if spec.legal is None:
@@ -87,6 +89,7 @@ def model(spec, typical, worst):
         "",
         f"\toutput {', '.join(spec.outputs)};",
         f"\tinput {', '.join(spec.inputs)};",
+    ] + ([f"\tinout {', '.join(rails)};"] if rails else []) + [
         "",
         "\t// Function",
     ] + body + ["", "\t// Timing", "\tspecify"]

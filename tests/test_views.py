@@ -47,6 +47,19 @@ def test_liberty_round_trip(tmp_path):
     assert cell["cell_leakage_power"] == 105.5
 
 
+def test_virtual_grounds_are_inout_pins_of_the_liberty_and_the_model(tmp_path):
+    cell = xor_cell()
+    cell.ports = ["X", "A", "B", "VGND", "VGND1", "VDD", "VSS"]
+    path = tmp_path / "tt.lib"
+    liberty.write(TT, [(cell, xor_result(TT, 1.0))], path)
+    group = liberty.read(path).get_group("cell", "tarc_case_xor2")
+    assert [group.get_group("pin", name)["direction"] for name in ("VGND", "VGND1")] == ["inout", "inout"]
+    assert "VDD" not in [pin.args[0] for pin in group.get_groups("pin")]
+    text = verilog.model(cell, xor_result(TT, 1.0), xor_result(SS, 1.5))
+    assert "module tarc_case_xor2 (X, A, B, VGND, VGND1);" in text and "\tinout VGND, VGND1;" in text
+    assert "inout" not in verilog.model(xor_cell(), xor_result(TT, 1.0), xor_result(SS, 1.5))
+
+
 def test_verilog_model_simulates_its_function(tmp_path):
     text = verilog.model(xor_cell(), xor_result(TT, 1.0), xor_result(SS, 1.5))
     assert "xor (X, A, B);" in text
