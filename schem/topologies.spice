@@ -33,6 +33,13 @@ Xslice c1 c2 c3 CO p0 p1 p2 p3 g0 g1 g2 g3 CI ADD VDD VSS tarc_cc_dyn4
 Xsum S0 S1 S2 S3 p0 p1 p2 p3 CI c1 c2 c3 VDD VSS tarc_sum4
 .ends
 
+* tarc_cc_manch4_gated with the same sum row; the slice's two virtual grounds are joined, as tarc_add8
+* joins them, and its own footers are the only path to VSS. With EN low every slice output is 0.
+.subckt manchester_gated_add4 A0 A1 A2 A3 B0 B1 B2 B3 CI EN S0 S1 S2 S3 CO VDD VSS
+Xslice c1 c2 c3 CO p0 p1 p2 p3 A0 A1 A2 A3 B0 B1 B2 B3 CI EN VDD VSS vgnd vgnd tarc_cc_manch4_gated
+Xsum S0 S1 S2 S3 p0 p1 p2 p3 CI c1 c2 c3 VDD VSS tarc_sum4
+.ends
+
 * 8 bits: two 4-bit adders with the carry chained.
 .subckt kit_add8 A0 A1 A2 A3 A4 A5 A6 A7 B0 B1 B2 B3 B4 B5 B6 B7 CI S0 S1 S2 S3 S4 S5 S6 S7 CO VDD VSS
 Xlow A0 A1 A2 A3 B0 B1 B2 B3 CI S0 S1 S2 S3 c4 VDD VSS kit_add4
@@ -57,6 +64,11 @@ Xhigh A4 A5 A6 A7 B4 B5 B6 B7 c4 S4 S5 S6 S7 CO VDD VSS manchester_add4
 .subckt dynamic_add8 A0 A1 A2 A3 A4 A5 A6 A7 B0 B1 B2 B3 B4 B5 B6 B7 CI ADD S0 S1 S2 S3 S4 S5 S6 S7 CO VDD VSS
 Xlow A0 A1 A2 A3 B0 B1 B2 B3 CI ADD S0 S1 S2 S3 c4 VDD VSS dynamic_add4
 Xhigh A4 A5 A6 A7 B4 B5 B6 B7 c4 ADD S4 S5 S6 S7 CO VDD VSS dynamic_add4
+.ends
+
+.subckt manchester_gated_add8 A0 A1 A2 A3 A4 A5 A6 A7 B0 B1 B2 B3 B4 B5 B6 B7 CI EN S0 S1 S2 S3 S4 S5 S6 S7 CO VDD VSS
+Xlow A0 A1 A2 A3 B0 B1 B2 B3 CI EN S0 S1 S2 S3 c4 VDD VSS manchester_gated_add4
+Xhigh A4 A5 A6 A7 B4 B5 B6 B7 c4 EN S4 S5 S6 S7 CO VDD VSS manchester_gated_add4
 .ends
 
 * Operand driver and output load of tarc sim.
@@ -124,6 +136,19 @@ Xload8 CO VDD VSS sim_load
 
 .subckt study_dynamic A0 A1 A2 A3 A4 A5 A6 A7 B0 B1 B2 B3 B4 B5 B6 B7 CI ADD S0 S1 S2 S3 S4 S5 S6 S7 CO VDD VSS
 Xadd A0 A1 A2 A3 A4 A5 A6 A7 B0 B1 B2 B3 B4 B5 B6 B7 CI ADD S0 S1 S2 S3 S4 S5 S6 S7 CO VDD VSS dynamic_add8
+Xload0 S0 VDD VSS sim_load
+Xload1 S1 VDD VSS sim_load
+Xload2 S2 VDD VSS sim_load
+Xload3 S3 VDD VSS sim_load
+Xload4 S4 VDD VSS sim_load
+Xload5 S5 VDD VSS sim_load
+Xload6 S6 VDD VSS sim_load
+Xload7 S7 VDD VSS sim_load
+Xload8 CO VDD VSS sim_load
+.ends
+
+.subckt study_manchester_gated A0 A1 A2 A3 A4 A5 A6 A7 B0 B1 B2 B3 B4 B5 B6 B7 CI EN S0 S1 S2 S3 S4 S5 S6 S7 CO VDD VSS
+Xadd A0 A1 A2 A3 A4 A5 A6 A7 B0 B1 B2 B3 B4 B5 B6 B7 CI EN S0 S1 S2 S3 S4 S5 S6 S7 CO VDD VSS manchester_gated_add8
 Xload0 S0 VDD VSS sim_load
 Xload1 S1 VDD VSS sim_load
 Xload2 S2 VDD VSS sim_load

@@ -598,9 +598,11 @@ def capacitance_name(node):
 
 def node_capacitances(plan):
     """Each carry and sum node's whole capacitance in F, by tarc/nodecap.py with every input low,
-    where no pass switch joins two nodes, and the CPU seconds."""
-    ports = [net.upper() for net in inputs(plan.topology) + OUTPUTS] + ["VDD", "VSS"]
+    where no pass switch joins two nodes, a gated topology awake, and the CPU seconds."""
+    held = HELD.get(plan.topology, {})
+    ports = [net.upper() for net in inputs(plan.topology) + list(held) + OUTPUTS] + ["VDD", "VSS"]
     state = {net.upper(): 0 for net in inputs(plan.topology)}
+    state.update({net.upper(): level for net, level in held.items()})
     names = [capacitance_name(node) for node in nodes(plan.topology)]
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     found = capacitances(plan.loaded, f"study_{plan.topology}", ports, names, plan.corner, state, plan.pdk_root,

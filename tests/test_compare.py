@@ -31,6 +31,7 @@ def study(tmp_path, corners=("tt",), skip=None, changes=None):
                 (folder / f"{topology}_{ops}.json").write_text(text)
         leak = {"add8": {topology: {"checks": {"worst": {"direct_na": 2.0}, "least": {"direct_na": 1.0}}}
                          for topology in TOPOLOGIES}}
+        leak["add8"]["manchester_gated"]["active"] = {"checks": {"worst": {"direct_na": 50.0}}}
         (tmp_path / "build" / "leak").mkdir(parents=True, exist_ok=True)
         (tmp_path / "build" / "leak" / f"{corner}.json").write_text(json.dumps(leak))
     return tmp_path
@@ -104,4 +105,20 @@ def test_missing_leakage_fails(tmp_path, flat_areas):
     project = study(tmp_path)
     (project / "build" / "leak" / "tt.json").write_text(json.dumps({"add8": {}}))
     with pytest.raises(TarcError, match="no 8-bit leakage of kit"):
+        compare.report(project, "", ["tt"])
+
+
+def test_a_gated_adder_gives_its_standby_leakage_and_its_worst_awake(tmp_path, flat_areas):
+    text = "\n".join(compare.report(study(tmp_path), "", ["tt"]))
+    assert "| manchester_gated | 2.000 | 1.000 |" in text
+    assert "With EN high the manchester gated adder's worst state draws 50.000 nA, 25 times its standby worst." in text
+
+
+def test_a_gated_adder_without_its_awake_leakage_fails(tmp_path, flat_areas):
+    project = study(tmp_path)
+    path = project / "build" / "leak" / "tt.json"
+    report = json.loads(path.read_text())
+    del report["add8"]["manchester_gated"]["active"]
+    path.write_text(json.dumps(report))
+    with pytest.raises(TarcError, match="no 8-bit leakage of manchester_gated"):
         compare.report(project, "", ["tt"])
