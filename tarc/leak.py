@@ -210,10 +210,12 @@ def states_of(subject):
 
 
 def sweep_of(subject, vdd, models, folder, states=None, label=None):
+    # a gated cell or topology floats its virtual grounds in standby: each state on its own
     return Sweep(label=label or subject.name, cell=subject.cell, netlist=Path(subject.netlist).resolve(),
                  ports=subject.ports, driven=subject.driven, outputs=subject.outputs,
                  states=states or states_of(subject), vdd=vdd, models=models, folder=Path(folder),
-                 substeps=CLOCK_SUBSTEPS if subject.clock else 1)
+                 substeps=CLOCK_SUBSTEPS if subject.clock else 1,
+                 separate=subject.kind == "gated" or bool(subject.enable))
 
 
 # figures

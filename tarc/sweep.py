@@ -37,6 +37,7 @@ class Sweep:
     folder: Path
     nodes: bool = False    # also keep every node's voltage, to start transients from
     substeps: int = 1      # points per state; more walk a clock's edge slowly enough to follow it
+    separate: bool = False # an operating point of its own for each state, from nothing
 
 
 def gray(inputs):
@@ -47,6 +48,62 @@ def gray(inputs):
         code = index ^ (index >> 1)
         states.append({name: (code >> (count - 1 - position)) & 1 for position, name in enumerate(inputs)})
     return states
+
+
+def separate_deck(sweep):
+    """Each state's operating point found from nothing, one after the other in one session.
+
+    A gated cell in standby floats its virtual grounds, and a dc sweep from one state to the
+    next then stops on nodes of the floating domain, or falls back to source stepping at many
+    points (tarc_cc_manch4_gated took 51 s for 64 states that way against 35 s for 64 separate
+    points, and a slice in a topology stopped altogether), while each point alone converges in
+    gmin stepping."""
+    if sweep.nodes or sweep.substeps != 1:
+        raise TarcError(f"{sweep.label}: separate operating points keep no node voltages and walk no edges")
+    vdd = sweep.vdd
+    lines = [f"* tarc leak: {sweep.label}, each state on its own"]
+    lines += sweep.models
+    lines += [".option noopiter", f".include {sweep.netlist}"]
+    lines.append(f"xdut {' '.join(port.lower() for port in sweep.ports)} {sweep.cell}")
+    lines += [f"vvdd vdd 0 {vdd:g}", "vvss vss 0 0"]
+    lines += [f"v{node.lower()} {node.lower()} 0 0" for node in sweep.driven]
+    names = columns(sweep)
+    lines.append(".control")
+    for index, state in enumerate(sweep.states):
+        lines += [f"alter v{node.lower()} = {vdd if state[node] else 0.0:g}" for node in sweep.driven]
+        lines.append("op")
+        lines += [f"let c{column} = {name}" for column, name in enumerate(names)]
+        values = " ".join(f"$&c{column}" for column in range(len(names)))
+        lines.append(f'echo "{ROW} {index} {values}"')
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+ROW = "TARC_ROW"
+
+
+def read_separate_rows(text, names, states, label):
+    """One {column: value} per state from the rows that a separate deck echoes; anything short,
+    garbled, out of order or not finite fails."""
+    rows = []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] != ROW:
+            continue
+        try:
+            index, numbers = int(words[1]), [float(word) for word in words[2:]]
+        except (IndexError, ValueError):
+            raise TarcError(f"{label}: unreadable operating point: {line.strip()}") from None
+        if index != len(rows) or len(numbers) != len(names) or index > len(states) - 1:
+            raise TarcError(f"{label}: operating point {index} does not fit the sweep: {line.strip()}")
+        if not all(math.isfinite(number) for number in numbers):
+            raise TarcError(f"{label}: state {vector(states[index])} has no finite result")
+        rows.append(dict(zip(names, numbers)))
+    if len(rows) != len(states):
+        missing = states[len(rows)]
+        raise TarcError(f"{label}: {len(rows)} operating points for {len(states)} states; "
+                        f"none for {vector(missing)}")
+    return rows
 
 
 def deck(sweep):
@@ -155,6 +212,9 @@ def simulate(sweep, pdk_root):
     """The sweep's operating points, one {column: value} per state, and the CPU seconds.
 
     With sweep.nodes, each row also holds 'nodes', every kept node's voltage."""
+    if sweep.separate:
+        text, cpu = session(sweep.folder, separate_deck(sweep), pdk_root, sweep.label)
+        return read_separate_rows(text, columns(sweep), sweep.states, sweep.label), cpu
     _, cpu = session(sweep.folder, deck(sweep), pdk_root, sweep.label)
     folder = Path(sweep.folder)
     try:
@@ -215,17 +275,21 @@ def operating_points(session, pdk_root):
     """A characterisation session's states as one Gray-ordered sweep, with results as tarc.spice.run gives them."""
     order = sorted(range(len(session.states)), key=lambda index: place(session.states[index], session))
     corner = session.corner
+    # A cell with a virtual ground floats it in standby, so each state is found on its own, and
+    # its transients start from their own operating points.
+    separate = any(port not in session.inputs + session.outputs + ["VDD", "VSS"] for port in session.ports)
     planned = Sweep(label=session.label, cell=session.cell, netlist=Path(session.netlist), ports=session.ports,
                     driven=session.inputs, outputs=session.outputs,
                     states=[session.states[index] for index in order], vdd=corner.vdd,
                     models=_lib_lines(pdk_root, corner) + [f".temp {corner.temp:g}"], folder=Path(session.folder),
-                    nodes=True, substeps=CLOCK_SUBSTEPS if session.clock else 1)
+                    nodes=not separate, substeps=CLOCK_SUBSTEPS if session.clock else 1, separate=separate)
     rows, cpu = simulate(planned, pdk_root)
     values = {}
     for row, index in zip(rows, order):
         entry = {"ivdd": row["i(vvdd)"]}
         entry.update({f"i{pin.lower()}": row[f"i(v{pin.lower()})"] for pin in session.inputs})
         entry.update({f"o{output.lower()}": row[f"v({output.lower()})"] for output in session.outputs})
-        entry["nodes"] = row["nodes"]
+        if "nodes" in row:
+            entry["nodes"] = row["nodes"]
         values[index] = entry
     return values, cpu

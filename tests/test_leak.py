@@ -477,3 +477,50 @@ def test_a_gated_topology_is_composed_and_checked_per_enable_level(monkeypatch, 
     assert composed["gated"]["checks"]["worst"]["composed_na"] == pytest.approx(standby[4]["worst"] * 1e9)
     assert composed["gated"]["active"]["checks"]["worst"]["composed_na"] == pytest.approx(active[4]["worst"] * 1e9)
     assert composed["gated"]["cpu_s"] == 2.0
+
+
+# separate operating points, for cells whose virtual grounds float in standby
+
+ROWS = ["i(vvdd)", "i(ven)", "v(y)"]
+TWO = [{"EN": 0, "A": 0}, {"EN": 0, "A": 1}]
+
+
+def test_separate_rows_are_read_in_order():
+    text = "noise\nTARC_ROW 0 -1e-10 0 1e-6\nTARC_ROW 1 -2e-10 1e-15 2e-6\n"
+    rows = sweep.read_separate_rows(text, ROWS, TWO, "case")
+    assert rows[1] == {"i(vvdd)": -2e-10, "i(ven)": 1e-15, "v(y)": 2e-6}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("TARC_ROW 0 -1e-10 0 1e-6\n", "1 operating points for 2 states; none for EN0A1"),
+    ("TARC_ROW 1 -1e-10 0 1e-6\nTARC_ROW 0 -1e-10 0 1e-6\n", "operating point 1 does not fit"),
+    ("TARC_ROW 0 -1e-10 0\n", "operating point 0 does not fit"),
+    ("TARC_ROW 0 -1e-10 zero 1e-6\n", "unreadable operating point"),
+    ("TARC_ROW 0 nan 0 1e-6\nTARC_ROW 1 -1e-10 0 1e-6\n", "state EN0A0 has no finite result"),
+    ("", "0 operating points for 2 states"),
+])
+def test_missing_or_garbled_separate_rows_fail(text, message):
+    with pytest.raises(TarcError, match=message):
+        sweep.read_separate_rows(text, ROWS, TWO, "case")
+
+
+def test_separate_points_match_the_sweep_on_a_gated_case(tmp_path):
+    subject = inverter("tarc_case_load_gated", "gated")
+    states = leak.states_of(subject)
+    found = {}
+    for separate in (False, True):
+        planned = sweep.Sweep(label="case", cell=subject.cell, netlist=subject.netlist, ports=subject.ports,
+                              driven=subject.driven, outputs=subject.outputs, states=states, vdd=1.2, models=MODELS,
+                              folder=tmp_path / str(separate), separate=separate)
+        rows, _ = sweep.simulate(planned, KIT)
+        found[separate] = [sweep.supply(row, state, subject.driven) for state, row in zip(states, rows)]
+    assert found[True] == pytest.approx(found[False], rel=0.01)
+    assert leak.sweep_of(subject, 1.2, MODELS, tmp_path).separate
+    assert not leak.sweep_of(inverter("tarc_case_load"), 1.2, MODELS, tmp_path).separate
+
+
+def test_separate_points_keep_no_nodes(tmp_path):
+    planned = sweep.Sweep(label="case", cell="c", netlist=tmp_path, ports=[], driven=[], outputs=[], states=TWO,
+                          vdd=1.2, models=[], folder=tmp_path, nodes=True, separate=True)
+    with pytest.raises(TarcError, match="keep no node voltages"):
+        sweep.separate_deck(planned)
