@@ -2,7 +2,7 @@
 
 import json
 import os
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from . import TarcError, cellspec, composite
@@ -207,6 +207,19 @@ def states_of(subject):
         others = [pin for pin in subject.driven if pin != subject.clock]
         states.sort(key=lambda state: (rank(state, others), state[subject.clock]))
     return states
+
+
+CHUNK = 128             # states of a separate sweep per session, so that the pool shares them out
+
+
+def chunks(sweep):
+    """A sweep as the sessions that run it: a separate one in pieces of CHUNK states, since each
+    state starts from nothing anyway, and any other whole."""
+    if not sweep.separate or len(sweep.states) <= CHUNK:
+        return [sweep]
+    return [replace(sweep, states=sweep.states[start:start + CHUNK], label=f"{sweep.label} part {start // CHUNK}",
+                    folder=Path(sweep.folder) / f"part{start // CHUNK}")
+            for start in range(0, len(sweep.states), CHUNK)]
 
 
 def sweep_of(subject, vdd, models, folder, states=None, label=None):
@@ -450,8 +463,15 @@ def run_tables(chosen, vdd, models, folder, root, workers):
     aliases = {subject.name: stands_for(subject, chosen) for subject in chosen}
     own = [subject for subject in chosen if aliases[subject.name] is None]
     sweeps = [sweep_of(subject, vdd, models, Path(folder) / subject.name) for subject in own]
+    parts = [chunks(sweep) for sweep in sweeps]
+    results = iter(pool([part for found in parts for part in found], root, workers))
     tables = {}
-    for subject, sweep, (rows, cpu) in zip(own, sweeps, pool(sweeps, root, workers)):
+    for subject, sweep, found in zip(own, sweeps, parts):
+        rows, cpu = [], 0.0
+        for _ in found:
+            part_rows, part_cpu = next(results)
+            rows += part_rows
+            cpu += part_cpu
         currents = [supply(row, state, subject.driven) for state, row in zip(sweep.states, rows)]
         tables[subject.name] = Table(subject, sweep.states, rows, currents, cpu)
     for subject in chosen:

@@ -524,3 +524,14 @@ def test_separate_points_keep_no_nodes(tmp_path):
                           vdd=1.2, models=[], folder=tmp_path, nodes=True, separate=True)
     with pytest.raises(TarcError, match="keep no node voltages"):
         sweep.separate_deck(planned)
+
+
+def test_a_separate_sweep_runs_in_pieces_and_a_walked_one_whole(tmp_path):
+    states = leak.gray(["EN", "A0", "A1", "A2", "A3", "B0", "B1", "B2"])
+    planned = sweep.Sweep(label="case", cell="c", netlist=tmp_path, ports=[], driven=[], outputs=[], states=states,
+                          vdd=1.2, models=[], folder=tmp_path, separate=True)
+    parts = leak.chunks(planned)
+    assert [len(part.states) for part in parts] == [128, 128]
+    assert parts[0].states + parts[1].states == states and parts[1].folder == tmp_path / "part1"
+    assert leak.chunks(sweep.Sweep(**{**planned.__dict__, "separate": False})) == [
+        sweep.Sweep(**{**planned.__dict__, "separate": False})]
