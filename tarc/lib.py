@@ -202,7 +202,8 @@ def _gating(project, plans, comparisons):
             values = [value for key, value in plan.result.leakage.items() if dict(key)["EN"] == level]
             ours[f"{part}_mean_pw"], ours[f"{part}_worst_pw"] = sum(values) / len(values), max(values)
         found[spec.name] = {"cell": ours, "plain": comparisons[plain]["cell"], "plain_name": plain,
-                            "composite": comparisons[plain]["composite"], "name": comparisons[plain]["name"]}
+                            "composite": comparisons[plain]["composite"], "name": comparisons[plain]["name"],
+                            "sweep": datasheet.footer_sweep(project)}
     return found
 
 
