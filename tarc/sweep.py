@@ -55,15 +55,18 @@ def separate_deck(sweep):
 
     A gated cell in standby floats its virtual grounds, and a dc sweep from one state to the
     next then stops on nodes of the floating domain, or falls back to source stepping at many
-    points (tarc_cc_manch4_gated took 51 s for 64 states that way against 35 s for 64 separate
-    points, and a slice in a topology stopped altogether), while each point alone converges in
-    gmin stepping."""
+    points (tarc_cc_manch4_gated's schematic netlist took 51 s for 64 states that way, and a walk
+    with EN high before each standby state stopped altogether), while each point alone
+    converges."""
     if sweep.nodes or sweep.substeps != 1:
         raise TarcError(f"{sweep.label}: separate operating points keep no node voltages and walk no edges")
     vdd = sweep.vdd
     lines = [f"* tarc leak: {sweep.label}, each state on its own"]
     lines += sweep.models
-    lines += [".option noopiter", f".include {sweep.netlist}"]
+    # Four gmin steps before source stepping took a third of the time of ngspice's default
+    # stepping on 64 states of tarc_cc_manch4_gated, with VDD currents within 0.014 % of it.
+    # Source stepping alone was faster still but landed 29 % off in one state.
+    lines += [".option noopiter gminsteps=4", f".include {sweep.netlist}"]
     lines.append(f"xdut {' '.join(port.lower() for port in sweep.ports)} {sweep.cell}")
     lines += [f"vvdd vdd 0 {vdd:g}", "vvss vss 0 0"]
     lines += [f"v{node.lower()} {node.lower()} 0 0" for node in sweep.driven]
