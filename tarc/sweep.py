@@ -75,8 +75,10 @@ def separate_deck(sweep):
     for index, state in enumerate(sweep.states):
         lines += [f"alter v{node.lower()} = {vdd if state[node] else 0.0:g}" for node in sweep.driven]
         lines.append("op")
-        lines += [f"let c{column} = {name}" for column, name in enumerate(names)]
-        values = " ".join(f"$&c{column}" for column in range(len(names)))
+        # The vectors take a name that no node of a cell can have: a vector called c1 would
+        # stand for the node c1 in every later v(c1).
+        lines += [f"let tarc_column_{column} = {name}" for column, name in enumerate(names)]
+        values = " ".join(f"$&tarc_column_{column}" for column in range(len(names)))
         lines.append(f'echo "{ROW} {index} {values}"')
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -535,3 +535,12 @@ def test_a_separate_sweep_runs_in_pieces_and_a_walked_one_whole(tmp_path):
     assert parts[0].states + parts[1].states == states and parts[1].folder == tmp_path / "part1"
     assert leak.chunks(sweep.Sweep(**{**planned.__dict__, "separate": False})) == [
         sweep.Sweep(**{**planned.__dict__, "separate": False})]
+
+
+def test_separate_points_read_an_output_named_like_a_deck_vector(tmp_path):
+    states = [{"A": 0}, {"A": 1}]
+    planned = sweep.Sweep(label="case", cell="tarc_case_c1", netlist=CASES / "tarc_case_c1.spice",
+                          ports=["C1", "A", "VDD", "VSS"], driven=["A"], outputs=["C1"], states=states, vdd=1.2,
+                          models=MODELS, folder=tmp_path, separate=True)
+    rows, _ = sweep.simulate(planned, KIT)
+    assert [round(row["v(c1)"], 3) for row in rows] == [1.2, 0.0]
