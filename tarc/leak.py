@@ -43,6 +43,7 @@ class Subject:
     clock: str = ""        # a precharged cell's clock
     legal: object = None   # state -> whether the cell may see it
     enable: str = ""       # a gated topology's enable
+    rails: list = field(default_factory=list)   # a gated cell's virtual grounds, which float in standby
 
 
 @dataclass
@@ -152,8 +153,9 @@ def cell_subject(project, cell):
     spec = cellspec.load(project, cell)
     if "EN" in spec.inputs:
         inputs = ["EN"] + [pin for pin in spec.inputs if pin != "EN"]
+        rails = [port for port in ports if port not in spec.inputs + spec.outputs + ["VDD", "VSS"]]
         return Subject(cell, "gated", netlist, cell, ports, inputs, spec.outputs, inputs, spec.value,
-                       plain=cell.replace("_gated", ""))
+                       plain=cell.replace("_gated", ""), rails=rails)
     return Subject(cell, "cell", netlist, cell, ports, spec.inputs, spec.outputs, spec.inputs, spec.value,
                    clock=spec.clock, legal=spec.allowed if spec.legal is not None else None)
 
@@ -225,7 +227,7 @@ def chunks(sweep):
 def sweep_of(subject, vdd, models, folder, states=None, label=None):
     # a gated cell or topology floats its virtual grounds in standby: each state on its own
     return Sweep(label=label or subject.name, cell=subject.cell, netlist=Path(subject.netlist).resolve(),
-                 ports=subject.ports, driven=subject.driven, outputs=subject.outputs,
+                 ports=subject.ports, driven=subject.driven, outputs=subject.outputs + subject.rails,
                  states=states or states_of(subject), vdd=vdd, models=models, folder=Path(folder),
                  substeps=CLOCK_SUBSTEPS if subject.clock else 1,
                  separate=subject.kind == "gated" or bool(subject.enable))
@@ -310,6 +312,19 @@ def limits(rows, figure, corner):
     return found
 
 
+def pending_keys(project):
+    """The keys of signoff/pending's rows."""
+    path = Path(project) / "signoff" / "pending"
+    if not path.is_file():
+        return set()
+    keys = set()
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and not words[0].startswith("#"):
+            keys.add(words[0])
+    return keys
+
+
 def _beyond(value, row):
     if "max" in row and value > row["max"]:
         return f"over {row['name']}'s {row['max']:g}"
@@ -327,10 +342,12 @@ def footer_failures(name, corner, state, ioff_na, rows):
     return failures
 
 
-def gated_failures(name, corner, vdd, states, currents, levels, plain_worst, rows):
-    """Standby share against the ungated cell's worst state, and every standby output near a rail.
+def gated_failures(name, corner, vdd, states, currents, levels, plain_worst, rows, grounds=None, listed=()):
+    """Standby share against the ungated cell's worst state, every standby output near a rail,
+    and every virtual ground above half VDD, where an off footer lets it float.
 
-    states, currents and levels ({output: V}) are the standby states' own."""
+    states, currents, levels ({output: V}) and grounds ({rail: V}) are the standby states' own.
+    A share over its row that signoff/pending lists (listed) is printed and not failed."""
     failures = []
     if not states:
         raise TarcError(f"{name} {corner}: no standby state was simulated")
@@ -341,8 +358,16 @@ def gated_failures(name, corner, vdd, states, currents, levels, plain_worst, row
     for row in limits(rows, "gating.leak_ratio", corner):
         beyond = _beyond(ratio, row)
         if beyond:
-            failures.append(f"{name} {corner} {vector(states[worst])}: standby share {ratio:.4g} of the "
-                            f"ungated cell's worst is {beyond}")
+            text = f"{name} {corner} {vector(states[worst])}: standby share {ratio:.4g} of the ungated cell's worst is {beyond}"
+            if f"tarc:spec:{row['name']}" in listed:
+                print(f"leak {text} (listed in signoff/pending)")
+            else:
+                failures.append(text)
+    for state, found in zip(states, grounds or [{}] * len(states)):
+        for rail, level in found.items():
+            if level < vdd / 2:
+                failures.append(f"{name} {corner} {vector(state)}: {rail} at {level:.3f} V in standby is under "
+                                "half VDD, so its footer conducts")
     for state, outputs in zip(states, levels):
         for output, level in outputs.items():
             if min(abs(level), abs(vdd - level)) > RAIL * vdd:
@@ -480,7 +505,7 @@ def run_tables(chosen, vdd, models, folder, root, workers):
     return {subject.name: tables[subject.name] for subject in chosen}
 
 
-def check_tables(tables, corner, vdd, rows):
+def check_tables(tables, corner, vdd, rows, listed=()):
     failures = []
     for name, table in tables.items():
         subject = table.subject
@@ -493,8 +518,10 @@ def check_tables(tables, corner, vdd, rows):
                 raise TarcError(f"{name} {corner}: its ungated counterpart {subject.plain} was not simulated")
             standby = [index for index, state in enumerate(table.states) if state["EN"] == 0]
             levels = [{output: table.values[i][f"v({output.lower()})"] for output in subject.outputs} for i in standby]
+            grounds = [{rail: table.values[i][f"v({rail.lower()})"] for rail in subject.rails} for i in standby]
             failures += gated_failures(name, corner, vdd, [table.states[i] for i in standby],
-                                       [table.currents[i] for i in standby], levels, max(plain.currents), rows)
+                                       [table.currents[i] for i in standby], levels, max(plain.currents), rows,
+                                       grounds, listed)
     return failures
 
 
@@ -575,7 +602,7 @@ def leak(project, names, corner_name, workers=None):
     plans = eight_bit_sweeps(project, root, tables, corner.vdd, models, folder)
     composed = eight_bit_checks(plans, pool([plan[3] for plan in plans], root, workers), corner.name)
 
-    failures = check_tables(tables, corner.name, corner.vdd, rows)
+    failures = check_tables(tables, corner.name, corner.vdd, rows, pending_keys(project))
     for name, entry in composed.items():
         failures += composition_failures(name, corner.name, entry["checks"])
         if "active" in entry:

@@ -172,6 +172,30 @@ def test_standby_share_just_past_the_limit():
     assert len(over) == 1 and over[0].startswith("g tt EN0A1: standby share")
 
 
+def test_a_standby_share_that_signoff_pending_lists_is_printed_and_not_failed(capsys):
+    rows = leak.spec_rows(ROOT)
+    limit = leak.limits(rows, "gating.leak_ratio", "tt")[0]
+    states = [{"EN": 0, "A": 0}, {"EN": 0, "A": 1}]
+    levels = [{"Y": 0.0}, {"Y": 0.0}]
+    currents = [1e-10, limit["max"] * 1.5e-9]
+    listed = {f"tarc:spec:{limit['name']}"}
+    assert leak.gated_failures("g", "tt", 1.2, states, currents, levels, 1e-9, rows, listed=listed) == []
+    assert "standby share 0.375" in capsys.readouterr().out
+    assert len(leak.gated_failures("g", "tt", 1.2, states, currents, levels, 1e-9, rows, listed={"other"})) == 1
+
+
+def test_a_virtual_ground_just_under_half_vdd_in_standby_fails():
+    rows = leak.spec_rows(ROOT)
+    states = [{"EN": 0, "A": 0}, {"EN": 0, "A": 1}]
+    levels = [{"Y": 0.0}, {"Y": 0.0}]
+    high = [{"VGND": 0.601, "VGND1": 1.0}, {"VGND": 1.0, "VGND1": 0.601}]
+    assert leak.gated_failures("g", "tt", 1.2, states, [1e-10, 1e-10], levels, 1e-9, rows, high) == []
+    low = [{"VGND": 0.599, "VGND1": 1.0}, {"VGND": 1.0, "VGND1": 0.01}]
+    failures = leak.gated_failures("g", "tt", 1.2, states, [1e-10, 1e-10], levels, 1e-9, rows, low)
+    assert [failure.split(" in standby")[0] for failure in failures] == [
+        "g tt EN0A0: VGND at 0.599 V", "g tt EN0A1: VGND1 at 0.010 V"]
+
+
 def test_standby_output_just_past_a_tenth_of_vdd_from_a_rail():
     rows = leak.spec_rows(ROOT)
     states = [{"EN": 0, "A": 0}, {"EN": 0, "A": 1}]
