@@ -51,7 +51,8 @@ wall and CPU time when it ends. `make test SERIAL=1` runs them one at a time.
 ss, and stops on a miss that `signoff/pending` does not list (see `doc/characterisation.rst`).
 For the precharged tarc_cc_dyn4 it also takes setup and hold of P and G and the precharge time.
 `tarc leak` takes the leakage of every input state of each cell and 4-bit adder topology, and
-stops on a footer or gated cell over the specification's limits (see `doc/power.rst`).
+stops on a footer or gated cell over the specification's limits, unless `signoff/pending` lists
+the row, and on a gated cell whose virtual grounds do not float up in standby (see `doc/power.rst`).
 
 Every command stops with a one-line message and a non-zero exit when a tool, an input file or a
 report section is missing. `make views` rebuilds everything and rewrites the committed views; CI
@@ -61,10 +62,10 @@ never does, so signoff's rebuilt check catches a committed view that no longer m
 
 | path | contents |
 |---|---|
-| `schem/` | xschem schematics and symbols, one per cell (`tarc_mirror_stage` is the mirror core that tarc_cc_rca4 places four times, `tarc_manch_stage` one bit of tarc_cc_manch4), `functions.toml` with each output's function, and `composites.spice` and `composites.toml`, the kit cells that each datasheet is set against, `topologies.spice` with the 4-bit and 8-bit adders that `tarc leak` sweeps; tarc_cc_manch4's schematics are written by `tarc_cc_manch4.py`, tarc_cc_dyn4's by `tarc_cc_dyn4.py`, the XOR and XNOR cells' and tarc_sum4's by `tarc_xor2.py` and tarc_pg_x1's by `tarc_pg_x1.py`, all with `xschem.py`; `circuits.toml` says why a cell has its circuit, for its datasheet |
+| `schem/` | xschem schematics and symbols, one per cell (`tarc_mirror_stage` is the mirror core that tarc_cc_rca4 places four times, `tarc_manch_stage` one bit of tarc_cc_manch4), `functions.toml` with each output's function, and `composites.spice` and `composites.toml`, the kit cells that each datasheet is set against, `topologies.spice` with the 4-bit and 8-bit adders that `tarc leak` sweeps; tarc_cc_manch4's and tarc_cc_manch4_gated's schematics are written by `tarc_cc_manch4.py`, tarc_cc_dyn4's by `tarc_cc_dyn4.py`, the XOR and XNOR cells' and tarc_sum4's by `tarc_xor2.py` and tarc_pg_x1's by `tarc_pg_x1.py`, all with `xschem.py`; `circuits.toml` says why a cell has its circuit, for its datasheet |
 | `layout/` | `template.py`, one generator per cell, and `place.py` and `route.py`, which place a generated cell's devices and wire them (see `doc/template.rst`) |
 | `tarc/` | the Python package behind `tarc` |
-| `bench/` | our own ngspice benches that signoff runs against the specification's rows (`footer.sp`, `dyn.sp` and `leak.py`), and `xor2_forms.py` and `pg_forms.py`, which measured the XOR, XNOR and generate forms of `schem/xor2_forms.spice` and `schem/pg_forms.spice` before one was drawn |
+| `bench/` | our own ngspice benches that signoff runs against the specification's rows (`footer.sp`, `dyn.sp`, `leak.py` and `gating.py`, whose `--sweep` writes `schem/footer_sweep.toml`), and `xor2_forms.py` and `pg_forms.py`, which measured the XOR, XNOR and generate forms of `schem/xor2_forms.spice` and `schem/pg_forms.spice` before one was drawn |
 | `block/` | tarc_add8: structural Verilog, ORFS `config.mk`, SDC, floorplan and track hooks, the OpenSTA script |
 | `views/` | committed LEF, Liberty (tt and ss) and Verilog, written only by an explicit `--update-views` |
 | `signoff/` | `tarc.toml`, the locked `tarc.limits.toml` and `pending` |
