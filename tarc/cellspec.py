@@ -280,8 +280,18 @@ def load(project, cell):
     directions = symbol_directions(project / "schem" / f"{cell}.sym")
     inputs = [pin for pin, way in directions.items() if way == "in"]
     outputs = [pin for pin, way in directions.items() if way == "out"]
-    table = read_toml(project / FUNCTIONS, FUNCTIONS)
-    texts = table.get(cell)
+    functions, texts = read_functions(project, cell, inputs, outputs)
+    ports, devices = parse(project / "build" / "netlist" / f"{cell}.spice", cell)
+    abstract = Abstract(project / "build" / "gds" / f"{cell}.gds", cell)
+    area = abstract.width * abstract.height * 1e-6
+    spec = CellSpec(cell, inputs, outputs, functions, texts, ports, area, Stages(devices))
+    clocked(project, spec)
+    return spec
+
+
+def read_functions(project, cell, inputs, outputs):
+    """The cell's output functions from schem/functions.toml, parsed, and their texts."""
+    texts = read_toml(Path(project) / FUNCTIONS, FUNCTIONS).get(cell)
     if not texts:
         raise TarcError(f"{cell}: {FUNCTIONS} gives no functions")
     if sorted(texts) != sorted(outputs):
@@ -295,13 +305,7 @@ def load(project, cell):
         unknown = sorted(symbol.name for symbol in functions[output].free_symbols if symbol.name not in inputs)
         if unknown:
             raise TarcError(f"{cell}: function of {output} names {', '.join(unknown)}, which are not inputs")
-
-    ports, devices = parse(project / "build" / "netlist" / f"{cell}.spice", cell)
-    abstract = Abstract(project / "build" / "gds" / f"{cell}.gds", cell)
-    area = abstract.width * abstract.height * 1e-6
-    spec = CellSpec(cell, inputs, outputs, functions, texts, ports, area, Stages(devices))
-    clocked(project, spec)
-    return spec
+    return functions, texts
 
 
 def clocked(project, spec):
