@@ -272,3 +272,85 @@ turn, and a tail that has not settled after 10 ms fails the bench. The bench pri
 ``op_over_tran``, the operating point's current over the settled tail, for each cell, and signoff
 holds it to the leak_op_vs_tran row (0.8 to 1.25) at tt and ss. The footer is left out, because its
 only node is held by a source in both of its states.
+
+The gating bench
+----------------
+
+tarc_cc_manch4_gated is tarc_cc_manch4 with EN added. Its pull-down networks sit on two virtual
+grounds, VGND for the lower row and VGND1 for the upper one, and each has its own footer NMOS to VSS
+with EN on its gate. While EN is low every output is held low. ``bench/gating.py`` measures what the
+footers buy in standby leakage and what they cost in add time, against tarc_cc_manch4 at the same
+corner. signoff runs it at tt and ss on the extracted netlists of both cells. VGND and VGND1 are left
+unconnected outside the cell, so the cell's own footers carry all of its current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - definition
+     - limit
+   * - ``gating.leak_ratio``
+     - current of the gated slice's worst state with EN low over that of tarc_cc_manch4's worst
+       state
+     - 0.25
+   * - ``gating.add_penalty_pct``
+     - 100 times the gated slice's worst add time with EN high over tarc_cc_manch4's, less one
+     - 15 %
+
+The leakage comes from one ``dc`` sweep per cell over the 512 states of A, B and CI, with EN low for
+the gated slice, the same sweep that ``tarc leak`` runs, and a state's current is counted as there.
+Every output of the gated slice must lie within 10 % of VDD of a rail in every standby state.
+
+The add time comes from the transitions in ``tests/cases/gating_vectors.txt``. Each line names the
+first and the second state, which differ in one input. A transient starts from the operating point
+of the first state and ramps that input as the characteriser does, at its mid-table slew (0.3294 ns
+from 20 to 80 %, so 0.549 ns from rail to rail, starting at 0.1 ns). Every output carries 10 fF,
+about a tarc_sum4 input with its wire. The add time of a transition runs from the input's 50 %
+crossing to the latest 50 % crossing of any output that changes, and a cell's add time is the worst
+over the set. The set enters the chain at bit 0 on both edges:
+
+.. list-table::
+   :header-rows: 1
+
+   * - transitions
+     - moving input
+     - what the carry does
+   * - ``ci_propagate_rise``, ``ci_propagate_fall``
+     - CI
+     - propagated through all four bits (A = 0000, B = 1111)
+   * - ``ci_kill3_rise``, ``ci_kill3_fall``
+     - CI
+     - propagated through bits 0 to 2 and killed in bit 3
+   * - ``a0_generate_*``, ``b0_generate_*``
+     - A0 or B0
+     - generated in bit 0 and propagated through bits 1 to 3
+   * - ``a0_kill_to_propagate`` and the three like it
+     - A0 or B0
+     - bit 0 between kill and propagate with CI high, so CI's carry passes or is killed
+
+Every output must start within 10 % of VDD of its level in the first state and end within 10 % of
+its level in the second. A run whose outputs have not got there is repeated at twice the length, up
+to three runs, because a slow corner can need more time than the first run allows. The bench prints
+both figures and, as comments, each cell's worst state with its current, its worst transition with
+its add time, and the CPU time. It exits non-zero with a one-line reason when the netlist or the
+model header is missing, a cell is not in the netlist, a netlist line cannot be read, ngspice fails,
+an output never crosses 50 % or does not settle, or a standby output is off its rail.
+
+The footer sweep
+~~~~~~~~~~~~~~~~
+
+``python3 bench/gating.py --sweep`` is run by hand after ``tarc pex`` and sizes the footers. It reads
+``build/extracted/tarc_cc_manch4_gated.spice`` and ``build/extracted/tarc_cc_manch4.spice`` and finds
+the footers, every NMOS with EN on its gate and VSS and VGND or VGND1 on the other two terminals. A
+netlist without a footer in each row is refused. For each total width of 1.48, 2.96, 4.44, 5.92,
+8.88 and 11.84 um it writes a copy of the gated netlist in which each row's footer devices are scaled
+by one factor to half of the total, so the devices and their fingers stay as drawn. The drain and
+source areas scale with the width and the perimeters keep their two ends across the diffusion,
+because a wider device keeps the diffusion's length. The wiring capacitance of the extraction is left
+as drawn. Both figures are then taken at tt and ss, with tarc_cc_manch4 run once per corner, two
+ngspice sessions at a time (``--jobs``).
+
+The sweep writes ``schem/footer_sweep.toml``, whose first line says that it is generated. It holds the
+command, the commit (with + where the work tree differed from it), the CPU time, the footer width as
+drawn, and one table per corner with the arrays ``width_um``, ``leak_ratio`` and ``add_penalty_pct``.
+The cell's datasheet prints it, and the footer width of the cell's generator is chosen from it.

@@ -157,7 +157,9 @@ def check_netlist(path, names, shown=None):
 
 def describe(project, netlist, name, gated=False):
     """A cell's pins from its symbol, in the netlist's port order."""
-    ports = next(subckt.ports for subckt in subckts([netlist], follow=False) if subckt.name.lower() == name.lower())
+    ports = next((subckt.ports for subckt in subckts([netlist], follow=False) if subckt.name.lower() == name.lower()), None)
+    if ports is None:
+        raise TarcError(f"{netlist} holds no .subckt {name}")
     directions = symbol_directions(Path(project) / "schem" / f"{name}.sym")
     if sorted(ports) != sorted(directions):
         raise TarcError(f"{name}: the netlist's ports {ports} are not the symbol's {list(directions)}")
