@@ -1,10 +1,10 @@
 # The adders are the comparison: keep every cell of them as drawn, so that the flow's
 # repair neither resizes the kit composite's _1 cells nor removes any tarc cell.
 # Synthesis flattens the block, so the adders' cells are named kit.*, mirror.*, ripple.*,
-# manchester.*, dynamic.* and manchester_gated.*.
-set adders [get_cells {kit.* mirror.* ripple.* manchester.* dynamic.* manchester_gated.*}]
-if {[llength $adders] != 78} {
-  error "expected 78 adder cells (48 kit, 8 full adders, 2 ripple slices, 2 Manchester slices and 2 sum rows, for the dynamic adder 8 propagate and generate cells, 2 slices and 2 sum rows, and 2 gated slices and 2 sum rows), found [llength $adders]"
+# manchester.* and dynamic.*.
+set adders [get_cells {kit.* mirror.* ripple.* manchester.* dynamic.*}]
+if {[llength $adders] != 74} {
+  error "expected 74 adder cells (48 kit, 8 full adders, 2 ripple slices, 2 Manchester slices and 2 sum rows, and for the dynamic adder 8 propagate and generate cells, 2 slices and 2 sum rows), found [llength $adders]"
 }
 # global_connect skips dont_touch instances (ODB-0383), so connect the supplies first.
 add_global_connection -net {VDD} -pin_pattern {^VDD$} -power

@@ -12,7 +12,7 @@ if {$::env(TARC_SPEF) ne ""} {
 }
 set_propagated_clock [all_clocks]
 
-foreach topology {kit mirror ripple manchester dynamic manchester_gated} {
+foreach topology {kit mirror ripple manchester dynamic} {
   set ends [get_pins "results*reg_s_${topology}/D reg_co_${topology}/D"]
   if {[llength $ends] != 9} {
     error "expected 9 result registers for $topology, found [llength $ends]"

@@ -19,16 +19,14 @@ module tarc_add8 (
     output       co_manchester,
     output [7:0] s_dynamic,
     output       co_dynamic,
-    output [7:0] s_manchester_gated,
-    output       co_manchester_gated,
     output       x_spare,
     output       y_spare
 );
 
   wire [7:0] a_q, b_q;
   wire       ci_q;
-  wire [7:0] sum_kit, sum_mirror, sum_ripple, sum_manchester, sum_dynamic, sum_manchester_gated;
-  wire       carry_kit, carry_mirror, carry_ripple, carry_manchester, carry_dynamic, carry_manchester_gated;
+  wire [7:0] sum_kit, sum_mirror, sum_ripple, sum_manchester, sum_dynamic;
+  wire       carry_kit, carry_mirror, carry_ripple, carry_manchester, carry_dynamic;
 
   // operand registers
   genvar i;
@@ -40,9 +38,8 @@ module tarc_add8 (
   endgenerate
   sg13g2_dfrbp_1 reg_ci (.CLK(clk), .RESET_B(rst_n), .D(ci), .Q(ci_q), .Q_N());
 
-  // The gated Manchester adder sleeps while sleep_n is low. Its slices' virtual grounds and the
-  // footer tarc_sleep_ft_x4 share one net, vgnd, so the footer adds its width to the slices' own.
-  // Timing never sees the footer, so it is kept by name.
+  // The footer, on a VGND net of its own until a gated adder shares it. Its enable comes from a
+  // register, as the gated adder's will; nothing reads the footer, so it is kept by name.
   wire en_q, vgnd;
   sg13g2_dfrbp_1 reg_en (.CLK(clk), .RESET_B(rst_n), .D(sleep_n), .Q(en_q), .Q_N());
   (* keep *) tarc_sleep_ft_x4 footer (.EN(en_q), .VGND(vgnd));
@@ -52,8 +49,6 @@ module tarc_add8 (
   mirror_add8 mirror (.a(a_q), .b(b_q), .ci(ci_q), .s(sum_mirror), .co(carry_mirror));
   ripple_add8 ripple (.a(a_q), .b(b_q), .ci(ci_q), .s(sum_ripple), .co(carry_ripple));
   manchester_add8 manchester (.a(a_q), .b(b_q), .ci(ci_q), .s(sum_manchester), .co(carry_manchester));
-  manchester_gated_add8 manchester_gated (.en(en_q), .vgnd(vgnd), .a(a_q), .b(b_q), .ci(ci_q),
-      .s(sum_manchester_gated), .co(carry_manchester_gated));
 
   // The dynamic adder evaluates while the clock is low: ADD is the inverted clock, so P and G
   // have the clock's high half to settle and the sums are captured as ADD falls.
@@ -79,8 +74,6 @@ module tarc_add8 (
       sg13g2_dfrbp_1 reg_s_ripple (.CLK(clk), .RESET_B(rst_n), .D(sum_ripple[i]), .Q(s_ripple[i]), .Q_N());
       sg13g2_dfrbp_1 reg_s_manchester (.CLK(clk), .RESET_B(rst_n), .D(sum_manchester[i]), .Q(s_manchester[i]), .Q_N());
       sg13g2_dfrbp_1 reg_s_dynamic (.CLK(clk), .RESET_B(rst_n), .D(sum_dynamic[i]), .Q(s_dynamic[i]), .Q_N());
-      sg13g2_dfrbp_1 reg_s_manchester_gated (.CLK(clk), .RESET_B(rst_n), .D(sum_manchester_gated[i]),
-          .Q(s_manchester_gated[i]), .Q_N());
     end
   endgenerate
   sg13g2_dfrbp_1 reg_co_kit (.CLK(clk), .RESET_B(rst_n), .D(carry_kit), .Q(co_kit), .Q_N());
@@ -88,8 +81,6 @@ module tarc_add8 (
   sg13g2_dfrbp_1 reg_co_ripple (.CLK(clk), .RESET_B(rst_n), .D(carry_ripple), .Q(co_ripple), .Q_N());
   sg13g2_dfrbp_1 reg_co_manchester (.CLK(clk), .RESET_B(rst_n), .D(carry_manchester), .Q(co_manchester), .Q_N());
   sg13g2_dfrbp_1 reg_co_dynamic (.CLK(clk), .RESET_B(rst_n), .D(carry_dynamic), .Q(co_dynamic), .Q_N());
-  sg13g2_dfrbp_1 reg_co_manchester_gated (.CLK(clk), .RESET_B(rst_n), .D(carry_manchester_gated),
-      .Q(co_manchester_gated), .Q_N());
 
 endmodule
 
@@ -183,40 +174,6 @@ module manchester_add8 (
   tarc_cc_manch4 high (
       .A0(a[4]), .A1(a[5]), .A2(a[6]), .A3(a[7]), .B0(b[4]), .B1(b[5]), .B2(b[6]), .B3(b[7]), .CI(c[4]),
       .C1(c[5]), .C2(c[6]), .C3(c[7]), .CO(co), .P0(p[4]), .P1(p[5]), .P2(p[6]), .P3(p[7]));
-
-  tarc_sum4 sum_low (
-      .P0(p[0]), .P1(p[1]), .P2(p[2]), .P3(p[3]), .C0(c[0]), .C1(c[1]), .C2(c[2]), .C3(c[3]),
-      .S0(s[0]), .S1(s[1]), .S2(s[2]), .S3(s[3]));
-  tarc_sum4 sum_high (
-      .P0(p[4]), .P1(p[5]), .P2(p[6]), .P3(p[7]), .C0(c[4]), .C1(c[5]), .C2(c[6]), .C3(c[7]),
-      .S0(s[4]), .S1(s[5]), .S2(s[6]), .S3(s[7]));
-
-endmodule
-
-// Two tarc_cc_manch4_gated slices with the carry chained and a tarc_sum4 sum row each, as in
-// manchester_add8. Both slices sleep while en is low, and each one's two virtual grounds join
-// vgnd, which the block's extra footer shares.
-module manchester_gated_add8 (
-    input        en,
-    inout        vgnd,
-    input  [7:0] a,
-    input  [7:0] b,
-    input        ci,
-    output [7:0] s,
-    output       co
-);
-
-  wire [7:0] p, c;
-  assign c[0] = ci;
-
-  tarc_cc_manch4_gated low (
-      .A0(a[0]), .A1(a[1]), .A2(a[2]), .A3(a[3]), .B0(b[0]), .B1(b[1]), .B2(b[2]), .B3(b[3]), .CI(c[0]),
-      .EN(en), .C1(c[1]), .C2(c[2]), .C3(c[3]), .CO(c[4]), .P0(p[0]), .P1(p[1]), .P2(p[2]), .P3(p[3]),
-      .VGND(vgnd), .VGND1(vgnd));
-  tarc_cc_manch4_gated high (
-      .A0(a[4]), .A1(a[5]), .A2(a[6]), .A3(a[7]), .B0(b[4]), .B1(b[5]), .B2(b[6]), .B3(b[7]), .CI(c[4]),
-      .EN(en), .C1(c[5]), .C2(c[6]), .C3(c[7]), .CO(co), .P0(p[4]), .P1(p[5]), .P2(p[6]), .P3(p[7]),
-      .VGND(vgnd), .VGND1(vgnd));
 
   tarc_sum4 sum_low (
       .P0(p[0]), .P1(p[1]), .P2(p[2]), .P3(p[3]), .C0(c[0]), .C1(c[1]), .C2(c[2]), .C3(c[3]),

@@ -14,7 +14,7 @@ from .corners import corners as project_corners, kit_liberty
 from .tools import pdk_root, require, tail
 
 DESIGN = "tarc_add8"
-TOPOLOGIES = ("kit", "mirror", "ripple", "manchester", "dynamic", "manchester_gated")
+TOPOLOGIES = ("kit", "mirror", "ripple", "manchester", "dynamic")
 
 
 def results_dir(project):

@@ -1,4 +1,5 @@
 import json
+import sys
 
 import pytest
 
@@ -31,10 +32,20 @@ def study(tmp_path, corners=("tt",), skip=None, changes=None):
                 (folder / f"{topology}_{ops}.json").write_text(text)
         leak = {"add8": {topology: {"checks": {"worst": {"direct_na": 2.0}, "least": {"direct_na": 1.0}}}
                          for topology in TOPOLOGIES}}
-        leak["add8"]["manchester_gated"]["active"] = {"checks": {"worst": {"direct_na": 50.0}}}
+        if "manchester_gated" in leak["add8"]:
+            leak["add8"]["manchester_gated"]["active"] = {"checks": {"worst": {"direct_na": 50.0}}}
         (tmp_path / "build" / "leak").mkdir(parents=True, exist_ok=True)
         (tmp_path / "build" / "leak" / f"{corner}.json").write_text(json.dumps(leak))
     return tmp_path
+
+
+@pytest.fixture
+def gated(monkeypatch):
+    """The study with the gated Manchester adder among its topologies."""
+    topologies = tuple(TOPOLOGIES) + tuple(name for name in ("manchester_gated",) if name not in TOPOLOGIES)
+    monkeypatch.setattr(compare, "TOPOLOGIES", topologies)
+    monkeypatch.setattr(sys.modules[__name__], "TOPOLOGIES", topologies)
+    monkeypatch.setattr(compare, "areas", lambda project, root: {topology: 100.0 for topology in topologies})
 
 
 @pytest.fixture
@@ -108,13 +119,13 @@ def test_missing_leakage_fails(tmp_path, flat_areas):
         compare.report(project, "", ["tt"])
 
 
-def test_a_gated_adder_gives_its_standby_leakage_and_its_worst_awake(tmp_path, flat_areas):
+def test_a_gated_adder_gives_its_standby_leakage_and_its_worst_awake(tmp_path, gated):
     text = "\n".join(compare.report(study(tmp_path), "", ["tt"]))
     assert "| manchester_gated | 2.000 | 1.000 |" in text
     assert "With EN high the manchester gated adder's worst state draws 50.000 nA, 25 times its standby worst." in text
 
 
-def test_a_gated_adder_without_its_awake_leakage_fails(tmp_path, flat_areas):
+def test_a_gated_adder_without_its_awake_leakage_fails(tmp_path, gated):
     project = study(tmp_path)
     path = project / "build" / "leak" / "tt.json"
     report = json.loads(path.read_text())

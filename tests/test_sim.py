@@ -7,6 +7,7 @@ import pytest
 from tarc import TarcError, composite, liberty, sim
 from tarc.cli import main
 from tarc.corners import Corner
+from tarc.block import TOPOLOGIES
 from tarc.leak import TOPOLOGY_NETLISTS
 from tarc.project import cells as library_cells
 from tarc.spice import _lib_lines
@@ -44,7 +45,7 @@ def schematic_stand_in(cell):
     return f".subckt {cell} {' '.join(labels)}\n.ends"
 
 
-@pytest.mark.parametrize("topology", list(sim.CARRIES))
+@pytest.mark.parametrize("topology", [topology for topology in sim.CARRIES if topology in TOPOLOGIES])
 def test_every_node_of_the_table_is_a_net_of_the_topology(topology, tmp_path):
     ours = [schematic_stand_in(cell) for cell in library_cells(ROOT)]
     netlist = hierarchy(f"{topology}_add8", tmp_path, ours)

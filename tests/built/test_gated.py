@@ -9,6 +9,8 @@ from pathlib import Path
 
 import pytest
 
+from tarc.project import cells
+
 ROOT = Path(__file__).resolve().parents[2]
 CELL = "tarc_cc_manch4_gated"
 PLAIN = "tarc_cc_manch4"
@@ -29,6 +31,8 @@ def report(corner):
     return json.loads(path.read_text())
 
 
+@pytest.mark.skipif(CELL not in cells(Path(__file__).resolve().parents[2]),
+                    reason="tarc_cc_manch4_gated is not a cell of the library yet (signoff/pending)")
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_the_r1_state_stays_isolated_in_standby(corner):
     found = report(corner)
