@@ -29,8 +29,11 @@ row says which part of the library brings it, and ``signoff/pending`` holds a ro
        sits more than 10 % of VDD from a rail in standby.
      - ``tarc leak`` has both checks, and ``tests/test_leak.py`` runs them on case cells: a gated
        cell with isolation passes, and one without it, whose VGND sits near mid-rail, fails on its
-       outputs. Not built yet: tarc_cc_manch4_gated, its 512 states at tt and ss with the state
-       A = 0001, B = 0001, CI = 0 kept in ``tests/cases/``, and signoff logic on it.
+       outputs. tarc_cc_manch4_gated's schematic has the fix, and on its schematic netlist at tt
+       every output sat within 31 nV of 0 V in all 512 standby states. The state A = 0001,
+       B = 0001, CI = 0 is kept in ``tests/cases/gated_r1_state.txt`` and
+       ``tests/built/test_gated.py`` reads it back from both corners' sweeps. Not built yet: the
+       cell's layout, so neither that test nor signoff logic runs on it.
    * - R2
      - high
      - NMOS-only pass switches in the Manchester chain: at ss the restoring inverter's input reached
@@ -363,6 +366,26 @@ row says which part of the library brings it, and ``signoff/pending`` holds a ro
        tarc_fa_mirror_x1, tarc_cc_rca4 and tarc_cc_manch4 as well.
      - ``tests/test_characterise.py`` (the other sense kept, with either sense slower); signoff arcs
        on every cell in CI.
+   * - B16
+     - high
+     - ``tarc leak``'s first separate operating points, for a gated cell, named their vectors c0,
+       c1 and so on, and a later ``v(c1)`` read the vector c1 (an input's current) in place of the
+       node: on the gated slice's schematic netlist C1, C2 and C3 read 0 V in all 256 active states
+       where they should be high, and ``tarc leak`` went on (a copy of commit 2d08329).
+     - The vectors take names that no node can have. ``tarc leak`` checks a cell's settled levels
+       only in standby, so a wrong active level would still pass it; ``tarc lib``'s logic check
+       is what stops one.
+     - ``tests/test_leak.py`` (an inverter whose output is named C1, read through separate
+       operating points).
+   * - B17
+     - high
+     - tarc_cc_manch4_gated's schematic netlist at tt: worst standby state 0.626 nA against
+       1.518 nA for tarc_cc_manch4, a share of 0.41 against the 0.25 of gated_leak_ratio, and
+       0.558 nA with both footers cut to 0.15 um, so the footer width cannot reach the row.
+     - Open. Isolation gates of longer channel, a sum row that sleeps too, or a domain whose
+       substrate is not at VSS are the directions left; none is drawn.
+     - ``tarc leak`` (a listed miss while ``signoff/pending`` holds the row) and signoff's gating
+       bench, once the cell's layout routes.
    * - D1
      - high
      - A CI target of 55 CPU-minutes for the project's own stages cannot be met: the table runs that
@@ -395,5 +418,5 @@ by signoff arcs on all three cells. R2 and R7 are covered for the slice as drawn
 half is the sweep of tarc_cc_manch4 in ``tarc leak``. ``tarc sim`` now gives each topology's add
 time (``out/compare.md``), but R7's check of a Liberty sum against it within 10 % is not written
 yet; ``tests/built/test_manch4.py`` still makes that check against a direct simulation of its own.
-R1's checks are built and wait for the gated slice; R9, R11 and R12 are covered. Every
+R1's checks are built and wait for the gated slice's layout; R9, R11 and R12 are covered. Every
 other row waits for the part named in its last column.

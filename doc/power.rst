@@ -116,16 +116,33 @@ precharge, and the sweep walks every clock edge in eight steps so that a node th
 holds high stays there. Its outputs are checked against the function with the clock, which gives
 low carries while ADD is low.
 
+A gated cell or adder floats its virtual grounds in standby, and there a ``dc`` sweep stalls. On
+the schematic netlist of tarc_cc_manch4_gated, 64 standby states took 51 s with most points
+falling back to source stepping, a walk with EN high before each standby state stopped with
+"timestep too small" on a node of the domain, and the whole sweep had not ended after 13 minutes.
+Each state alone converges, so ``tarc leak`` and ``tarc lib`` find a gated cell's states one
+``op`` at a time, with four gmin steps before source stepping: that took a third of the time of
+ngspice's default stepping, with VDD currents within 0.014 % of it on the same 64 states, while
+source stepping alone landed 29 % off in one state. ``tarc leak`` shares such a sweep out to its
+pool in pieces of 128 states; the 1,024 states of tarc_cc_manch4_gated took 299 CPU-s at tt.
+
 The footer runs in two states: EN low with VGND held at VDD, where the current that VGND's source
-delivers is its off current, and EN high with VGND at 0 V. A gated cell (none is drawn yet) runs
+delivers is its off current, and EN high with VGND at 0 V. A gated cell runs
 every state with EN low and with EN high, and its counterpart without ``_gated`` runs beside it.
 
 ``tarc leak`` exits non-zero, with a line naming the cell, the corner and the state, when
 
 * a footer's off current is over the footer_ioff row of that corner,
 * a gated cell's worst standby state draws more than the gated_leak_ratio share of its ungated
-  counterpart's worst state, or
-* an output of a gated cell lies more than 10 % of VDD from either rail in standby.
+  counterpart's worst state,
+* an output of a gated cell lies more than 10 % of VDD from either rail in standby, or
+* a virtual ground of a gated cell stays under half VDD in standby, which only a footer that
+  conducts can do (on the schematic netlist of tarc_cc_manch4_gated at tt they float to 0.99 and
+  1.04 V).
+
+A standby share over its row that ``signoff/pending`` lists is printed as a listed miss and does not
+stop the command, as ``tarc lib`` treats a listed logic miss; signoff's own gating bench still
+judges the row.
 
 An 8-bit adder is two 4-bit adders with the upper one's CI on the lower one's CO, so its worst state
 is the lower slice's state that, added to the worst upper state at its carry-out, draws the most,
@@ -273,6 +290,52 @@ turn, and a tail that has not settled after 10 ms fails the bench. The bench pri
 holds it to the leak_op_vs_tran row (0.8 to 1.25) at tt and ss. The footer is left out, because its
 only node is held by a source in both of its states.
 
+The gated slice's standby floor
+-------------------------------
+
+tarc_cc_manch4_gated is drawn as a schematic (``schem/tarc_cc_manch4.py``): every pull-down source
+of tarc_cc_manch4 on VGND (lower row) or VGND1 (upper row), a footer of 2.96 um in each row, and
+each output through an always-on NOR of its inner node and EN inverted. Its layout does not route
+yet, so these figures come from ``tarc leak --states all --corner tt tarc_cc_manch4_gated
+manchester_gated`` on a copy of commit 7c5dd6c with the schematic netlist standing in for the
+extraction and the cell added to the library, and from single operating points of hand-edited
+copies of that netlist. Its worst standby state draws 0.626 nA and its least 0.504 nA, against
+1.518 nA for tarc_cc_manch4's worst state extracted, a share of 0.41 where the specification asks
+for 0.25. With EN high it draws 1.89 to 2.26 nA, a third more than tarc_cc_manch4, for its NORs
+and footers. The gated Manchester adder of the same run (two slices and their tarc_sum4 rows)
+drew 2.683 nA in its worst 8-bit standby state against 4.426 nA for the Manchester adder, because
+the sum rows stay on.
+
+Operating points of the all-zero standby state with parts of the cell changed show where the
+standby current goes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - standby current (nA)
+     - VGND, VGND1 (V)
+   * - none
+     - 0.626
+     - 1.035, 0.987
+   * - isolation NORs' p devices on EN inverted at half width
+     - 0.561
+     - 1.035, 0.987
+   * - the same at a quarter width
+     - 0.490
+     - 1.035, 0.987
+   * - footers at half width
+     - 0.565
+     - 1.069, 1.053
+   * - footers cut to 0.15 um
+     - 0.558
+     - 1.074, 1.058
+
+So most of the standby current does not pass the footers. We take it to be the domain's leakage
+to the substrate, which stays on VSS while the domain's sources sit near 1 V, but this was not
+measured device by device. A footer alone cannot bring the share under 0.25 with this circuit,
+and the row stays open with its figure in ``signoff/pending``.
+
 The gating bench
 ----------------
 
@@ -297,8 +360,9 @@ unconnected outside the cell, so the cell's own footers carry all of its current
      - 100 times the gated slice's worst add time with EN high over tarc_cc_manch4's, less one
      - 15 %
 
-The leakage comes from one ``dc`` sweep per cell over the 512 states of A, B and CI, with EN low for
-the gated slice, the same sweep that ``tarc leak`` runs, and a state's current is counted as there.
+The leakage comes from one sweep per cell over the 512 states of A, B and CI, with EN low for the
+gated slice, the same sweep that ``tarc leak`` runs (each standby state on its own), and a state's
+current is counted as there.
 Every output of the gated slice must lie within 10 % of VDD of a rail in every standby state.
 
 The add time comes from the transitions in ``tests/cases/gating_vectors.txt``. Each line names the

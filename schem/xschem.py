@@ -68,12 +68,13 @@ class Schematic:
             handle.write("\n".join(lines + self.lines) + "\n")
 
 
-def symbol(path, left, right, supplies=("VDD", "VSS"), note=None):
+def symbol(path, left, right, supplies=("VDD", "VSS"), note=None, grounds=()):
     """A box symbol with inputs on the left and outputs on the right; returns its pin offsets.
 
     Pins are listed outputs first, then inputs and supplies, which is the port order of the
-    subcircuit that xschem writes. A note goes into the version line, where xschem keeps a
-    file's comments."""
+    subcircuit that xschem writes. Grounds are further inout pins on the lower edge, beside
+    the second supply. A note goes into the version line, where xschem keeps a file's
+    comments."""
     rows = max(len(left), len(right))
     half = 20 * rows // 2 + 30
     header = HEADER.replace("K {}", 'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}')
@@ -99,6 +100,12 @@ def symbol(path, left, right, supplies=("VDD", "VSS"), note=None):
     for name, y in zip(supplies, (-half - 20, half + 20)):
         boxes.append(f"B 5 -2.5 {y - 2.5} 2.5 {y + 2.5} {{name={name} dir=inout}}")
         pins.append((name, 0, y))
+    for index, name in enumerate(grounds):
+        x, y = 60 * (1 if index % 2 else -1) * (index // 2 + 1), half + 20
+        lines.append(f"L 4 {x} {half} {x} {y} {{}}")
+        boxes.append(f"B 5 {x - 2.5} {y - 2.5} {x + 2.5} {y + 2.5} {{name={name} dir=inout}}")
+        texts.append(f"T {{{name}}} {x} {half - 16} 0 0 0.2 0.2 {{hcenter=true}}")
+        pins.append((name, x, y))
     texts += ["T {@symname} 0 -6 0 0 0.2 0.2 {hcenter=true}", f"T {{@name}} 105 {-half - 12} 0 0 0.2 0.2 {{}}"]
     with open(path, "w") as handle:
         handle.write("\n".join(lines + boxes + texts) + "\n")
