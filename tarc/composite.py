@@ -48,7 +48,8 @@ def kit_cells(project):
     from .project import cells as library_cells
 
     found = blocks(project, sources=(TOPOLOGY_NETLISTS, NETLISTS))
-    ours = set(library_cells(project))
+    # A cell of ours with a schematic but not yet in the library is no kit cell either.
+    ours = set(library_cells(project)) | {path.stem for path in (Path(project) / "schem").glob("*.sch")}
     used = set()
     for name in found:
         used |= set(_expand(name, found, []))

@@ -16,7 +16,7 @@ from .project import build_dir
 from .sim import commit
 from .spice import START, _lib_lines, _pwl, ngspice
 from .sweep import Sweep, gray, simulate, supply, vector
-from .tools import pdk_root, require
+from .tools import bench_environment, pdk_root, require
 from .wrdata import table
 
 GATED = "tarc_cc_manch4_gated"
@@ -391,17 +391,9 @@ def pair(project, gated_netlist, plain_netlist, gated_name=GATED, plain_name=PLA
 # signoff's bench
 
 def bench(environ, project, gated_name=GATED, plain_name=PLAIN, vectors=VECTORS):
-    try:
-        header, netlist = Path(environ["SIGNOFF_HEADER"]), Path(environ["SIGNOFF_NETLIST"])
-        folder, corner = Path(environ["SIGNOFF_DIR"]), environ["SIGNOFF_CORNER"]
-        process = environ["SIGNOFF_PROCESS"]
-        vdd = float(environ["SIGNOFF_VDD"])
-    except KeyError as error:
-        raise TarcError(f"{error.args[0]} is not set; signoff runs this bench") from None
-    except ValueError:
-        raise TarcError(f"SIGNOFF_VDD is not a number: {environ['SIGNOFF_VDD']}") from None
-    if not header.is_file():
-        raise TarcError(f"{header} is missing")
+    given = bench_environment(environ, "PROCESS")
+    header, netlist, folder, corner, process, vdd = (given[name] for name in ("header", "netlist", "folder", "corner",
+                                                                               "process", "vdd"))
     check_netlist(netlist, [gated_name, plain_name])
     require("ngspice")
     root = pdk_root()

@@ -15,7 +15,7 @@ from .project import build_dir, cells as library_cells, config, read_toml
 from .spice import START, _lib_lines, parse
 from .switch import is_switch
 from .sweep import CLOCK_SUBSTEPS, Sweep, gray, rank, read_rows, session, simulate, supply, vector  # noqa: F401  (read_rows for tests)
-from .tools import pdk_root, require
+from .tools import bench_environment, pdk_root, require
 
 TOPOLOGY_NETLISTS = Path("schem") / "topologies.spice"
 BITS = 4
@@ -718,16 +718,8 @@ def bench_cells(netlist):
 
 def bench(environ, project):
     """signoff's leak bench: one op_over_tran line per cell of SIGNOFF_NETLIST, a footer left out."""
-    try:
-        header, netlist = Path(environ["SIGNOFF_HEADER"]), Path(environ["SIGNOFF_NETLIST"])
-        folder, corner = Path(environ["SIGNOFF_DIR"]), environ["SIGNOFF_CORNER"]
-        vdd = float(environ["SIGNOFF_VDD"])
-    except KeyError as error:
-        raise TarcError(f"{error.args[0]} is not set; signoff runs this bench") from None
-    except ValueError:
-        raise TarcError(f"SIGNOFF_VDD is not a number: {environ['SIGNOFF_VDD']}") from None
-    if not header.is_file():
-        raise TarcError(f"{header} is missing")
+    given = bench_environment(environ)
+    header, netlist, folder, corner, vdd = (given[name] for name in ("header", "netlist", "folder", "corner", "vdd"))
     root = pdk_root()
     total = 0.0
     for cell in bench_cells(netlist):

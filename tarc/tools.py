@@ -3,6 +3,7 @@
 import os
 import shutil
 import subprocess
+from pathlib import Path
 
 from . import TarcError
 
@@ -42,3 +43,22 @@ def tail(path, lines=15):
             return "".join(handle.readlines()[-lines:])
     except OSError:
         return ""
+
+
+def bench_environment(environ, *extra):
+    """What signoff gives a command bench: the header and netlist to include, the run's folder,
+    the corner and VDD, and the other SIGNOFF_ names asked for, by their lower-case names."""
+    try:
+        found = {"header": Path(environ["SIGNOFF_HEADER"]), "netlist": Path(environ["SIGNOFF_NETLIST"]),
+                 "folder": Path(environ["SIGNOFF_DIR"]), "corner": environ["SIGNOFF_CORNER"]}
+        found.update({name.lower(): environ[f"SIGNOFF_{name}"] for name in extra})
+        vdd = environ["SIGNOFF_VDD"]
+    except KeyError as error:
+        raise TarcError(f"{error.args[0]} is not set; signoff runs this bench") from None
+    try:
+        found["vdd"] = float(vdd)
+    except ValueError:
+        raise TarcError(f"SIGNOFF_VDD is not a number: {vdd}") from None
+    if not found["header"].is_file():
+        raise TarcError(f"{found['header']} is missing")
+    return found

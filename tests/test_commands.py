@@ -230,7 +230,10 @@ def test_pex_all_extracts_the_kit_cells_of_the_composites_and_topologies(monkeyp
     (folder / "schem" / "composites.spice").write_text(
         ".subckt kit_inv Y A VDD VSS\nXi Y A VDD VSS sg13g2_inv_1\n.ends\n")
     (folder / "schem" / "topologies.spice").write_text(
-        ".subckt pair_add4 Y A VDD VSS\nXa Y n VDD VSS tarc_case_inv\nXb n A VDD VSS sg13g2_buf_1\n.ends\n")
+        ".subckt pair_add4 Y A VDD VSS\nXa Y n VDD VSS tarc_case_inv\nXb n A VDD VSS sg13g2_buf_1\n.ends\n"
+        ".subckt later_add4 Y A VDD VSS\nXa Y A VDD VSS tarc_case_later\n.ends\n")
+    # a cell of ours drawn as a schematic but not in the library yet is not extracted as a kit cell
+    (folder / "schem" / "tarc_case_later.sch").write_text("v {xschem version=3.4.5 file_version=1.2}\n")
     tools = tmp_path / "tools"
     log = tmp_path / "signoff.args"
     fake_tool(tools, "signoff", f'echo "$@" > {log}\nshift 2\nmkdir -p build/extracted\n'

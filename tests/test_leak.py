@@ -568,3 +568,17 @@ def test_separate_points_read_an_output_named_like_a_deck_vector(tmp_path):
                           models=MODELS, folder=tmp_path, separate=True)
     rows, _ = sweep.simulate(planned, KIT)
     assert [round(row["v(c1)"], 3) for row in rows] == [1.2, 0.0]
+
+
+def test_a_bench_environment_with_a_garbled_vdd_or_no_header_fails(tmp_path):
+    from tarc.tools import bench_environment
+    header = tmp_path / "header.spice"
+    header.write_text("* models\n")
+    environ = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(tmp_path / "n.spice"),
+               "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_CORNER": "ss", "SIGNOFF_VDD": "1.08", "SIGNOFF_PROCESS": "ss"}
+    found = bench_environment(environ, "PROCESS")
+    assert (found["corner"], found["vdd"], found["process"]) == ("ss", 1.08, "ss")
+    with pytest.raises(TarcError, match="SIGNOFF_VDD is not a number: 1,08"):
+        bench_environment({**environ, "SIGNOFF_VDD": "1,08"})
+    with pytest.raises(TarcError, match="missing"):
+        bench_environment({**environ, "SIGNOFF_HEADER": str(tmp_path / "none.spice")})

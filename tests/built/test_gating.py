@@ -6,7 +6,6 @@ import json
 import os
 from pathlib import Path
 
-import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
@@ -14,6 +13,8 @@ from tarc import gating
 from tarc.corners import Corner
 from tarc.project import cells as library_cells
 from tarc.spice import _lib_lines
+
+from tables import lookup
 
 ROOT = Path(__file__).resolve().parents[2]
 TT = Corner("tt", "tt", 1.2, 25)
@@ -29,17 +30,6 @@ def built(*parts):
 
 def drawn(cell):
     return pytest.mark.skipif(cell not in library_cells(ROOT), reason=f"{cell} is not a cell of the library yet")
-
-
-def lookup(table, slew, load):
-    """Bilinear interpolation in a Liberty table, as a timer reads it."""
-    slews, loads, values = table
-    i = min(max(np.searchsorted(slews, slew) - 1, 0), len(slews) - 2)
-    j = min(max(np.searchsorted(loads, load) - 1, 0), len(loads) - 2)
-    u = (slew - slews[i]) / (slews[i + 1] - slews[i])
-    v = (load - loads[j]) / (loads[j + 1] - loads[j])
-    return ((1 - u) * (1 - v) * values[i][j] + u * (1 - v) * values[i + 1][j]
-            + (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1])
 
 
 def liberty_arc(cell, output, related, kind):

@@ -7,7 +7,6 @@ import re
 import subprocess
 from pathlib import Path
 
-import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
@@ -15,6 +14,8 @@ from tarc import cellspec
 from tarc.characterise import LOADS, SLEWS
 from tarc.corners import Corner, kit_liberty
 from tarc.spice import _lib_lines, spiceinit
+
+from tables import lookup
 
 ROOT = Path(__file__).resolve().parents[2]
 CELL = "tarc_cc_manch4"
@@ -47,17 +48,6 @@ def arc(cell, output, related, table):
                 return (group.get_array("index_1").flatten(), group.get_array("index_2").flatten(),
                         group.get_array("values"))
     raise AssertionError(f"no {table} from {related} to {output}")
-
-
-def lookup(table, slew, load):
-    """Bilinear interpolation in a Liberty table, as a timer reads it."""
-    slews, loads, values = table
-    i = min(max(np.searchsorted(slews, slew) - 1, 0), len(slews) - 2)
-    j = min(max(np.searchsorted(loads, load) - 1, 0), len(loads) - 2)
-    u = (slew - slews[i]) / (slews[i + 1] - slews[i])
-    v = (load - loads[j]) / (loads[j + 1] - loads[j])
-    return ((1 - u) * (1 - v) * values[i][j] + u * (1 - v) * values[i + 1][j]
-            + (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1])
 
 
 def pin_cap(cell, name):
