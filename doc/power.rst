@@ -124,7 +124,11 @@ Each state alone converges, so ``tarc leak`` and ``tarc lib`` find a gated cell'
 ``op`` at a time, with four gmin steps before source stepping: that took a third of the time of
 ngspice's default stepping, with VDD currents within 0.014 % of it on the same 64 states, while
 source stepping alone landed 29 % off in one state. ``tarc leak`` shares such a sweep out to its
-pool in pieces of 128 states; the 1,024 states of tarc_cc_manch4_gated took 299 CPU-s at tt.
+pool in pieces of 128 states; the 1,024 states of tarc_cc_manch4_gated took 299 CPU-s at tt. In
+the standby state with B2 = B3 = 1 and every other input low, a ``dc`` sweep in Gray order gave
+0.779 nA, while the separate operating point gave 0.6087 nA, and a transient entered by EN falling
+settled at 0.6087 nA after 10 ms (``bench/gating.py``'s development runs on the schematic netlist,
+and ``tarc leak`` on a copy of commit 7c5dd6c).
 
 The footer runs in two states: EN low with VGND held at VDD, where the current that VGND's source
 delivers is its off current, and EN high with VGND at 0 V. A gated cell runs
