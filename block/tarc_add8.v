@@ -175,12 +175,7 @@ module manchester_add8 (
       .A0(a[4]), .A1(a[5]), .A2(a[6]), .A3(a[7]), .B0(b[4]), .B1(b[5]), .B2(b[6]), .B3(b[7]), .CI(c[4]),
       .C1(c[5]), .C2(c[6]), .C3(c[7]), .CO(co), .P0(p[4]), .P1(p[5]), .P2(p[6]), .P3(p[7]));
 
-  tarc_sum4 sum_low (
-      .P0(p[0]), .P1(p[1]), .P2(p[2]), .P3(p[3]), .C0(c[0]), .C1(c[1]), .C2(c[2]), .C3(c[3]),
-      .S0(s[0]), .S1(s[1]), .S2(s[2]), .S3(s[3]));
-  tarc_sum4 sum_high (
-      .P0(p[4]), .P1(p[5]), .P2(p[6]), .P3(p[7]), .C0(c[4]), .C1(c[5]), .C2(c[6]), .C3(c[7]),
-      .S0(s[4]), .S1(s[5]), .S2(s[6]), .S3(s[7]));
+  sum_row8 sums (.p(p), .c(c), .s(s));
 
 endmodule
 
@@ -213,10 +208,21 @@ module dynamic_add8 (
       .P0(p[4]), .P1(p[5]), .P2(p[6]), .P3(p[7]), .G0(g[4]), .G1(g[5]), .G2(g[6]), .G3(g[7]), .CI(c[4]),
       .ADD(add), .C1(c[5]), .C2(c[6]), .C3(c[7]), .CO(co));
 
-  tarc_sum4 sum_low (
+  sum_row8 sums (.p(p), .c(c), .s(s));
+
+endmodule
+
+// The sum row of an 8-bit adder: two tarc_sum4, S[i] = P[i] xor C[i].
+module sum_row8 (
+    input  [7:0] p,
+    input  [7:0] c,
+    output [7:0] s
+);
+
+  tarc_sum4 low (
       .P0(p[0]), .P1(p[1]), .P2(p[2]), .P3(p[3]), .C0(c[0]), .C1(c[1]), .C2(c[2]), .C3(c[3]),
       .S0(s[0]), .S1(s[1]), .S2(s[2]), .S3(s[3]));
-  tarc_sum4 sum_high (
+  tarc_sum4 high (
       .P0(p[4]), .P1(p[5]), .P2(p[6]), .P3(p[7]), .C0(c[4]), .C1(c[5]), .C2(c[6]), .C3(c[7]),
       .S0(s[4]), .S1(s[5]), .S2(s[6]), .S3(s[7]));
 

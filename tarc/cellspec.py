@@ -13,6 +13,11 @@ from .netlist import parse
 from .project import read_toml
 
 SUPPLIES = ("VDD", "VSS")
+
+
+def virtual_grounds(ports, inputs, outputs):
+    """A gated cell's virtual grounds: its ports that are neither a pin of its logic nor a supply."""
+    return [port for port in ports if port not in list(inputs) + list(outputs) + list(SUPPLIES)]
 FUNCTIONS = Path("schem") / "functions.toml"
 CLOCKED = Path("schem") / "clocked.toml"
 
@@ -288,8 +293,8 @@ def load(project, cell):
     ports, devices = parse(project / "build" / "netlist" / f"{cell}.spice", cell)
     abstract = Abstract(project / "build" / "gds" / f"{cell}.gds", cell)
     area = abstract.width * abstract.height * 1e-6
-    rails = [pin for pin, way in directions.items() if way == "inout" and pin not in SUPPLIES]
-    spec = CellSpec(cell, inputs, outputs, functions, texts, ports, area, Stages(devices, rails))
+    spec = CellSpec(cell, inputs, outputs, functions, texts, ports, area,
+                    Stages(devices, virtual_grounds(ports, inputs, outputs)))
     clocked(project, spec)
     return spec
 

@@ -66,35 +66,6 @@ def _circuit(project, cell):
     return [" ".join(text.split()), ""]
 
 
-FOOTER_SWEEP = Path("schem") / "footer_sweep.toml"
-
-
-def footer_sweep(project):
-    """The footer-width sweep that bench/gating.py --sweep wrote: {corner: [(width um, leak ratio,
-    add-time penalty %)]}, with its command, commit and drawn width; a missing or garbled file fails."""
-    path = Path(project) / FOOTER_SWEEP
-    if not path.is_file():
-        raise TarcError(f"{FOOTER_SWEEP} is missing; run python3 bench/gating.py --sweep")
-    table = read_toml(path, FOOTER_SWEEP)
-    try:
-        found = {"command": str(table["command"]), "commit": str(table["commit"]),
-                 "drawn_um": float(table["drawn_width_um"]), "corners": {}}
-        for corner, rows in table.items():
-            if not isinstance(rows, dict):
-                continue
-            widths, ratios, penalties = rows["width_um"], rows["leak_ratio"], rows["add_penalty_pct"]
-            if not widths or not len(widths) == len(ratios) == len(penalties):
-                raise ValueError(corner)
-            found["corners"][corner] = [(float(w), float(r), float(p)) for w, r, p in zip(widths, ratios, penalties)]
-    except (KeyError, TypeError, ValueError):
-        raise TarcError(f"{FOOTER_SWEEP} is not the table that bench/gating.py --sweep writes") from None
-    if not found["corners"]:
-        raise TarcError(f"{FOOTER_SWEEP} holds no corner")
-    if len({tuple(row[0] for row in rows) for rows in found["corners"].values()}) != 1:
-        raise TarcError(f"{FOOTER_SWEEP}: the corners were swept over different widths")
-    return found
-
-
 def _sweep_lines(sweep):
     corners = list(sweep["corners"])
     lines = ["", f"Standby share and add-time penalty over the footers' total width, split equally between the "

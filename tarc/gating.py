@@ -1,6 +1,5 @@
 """The gating bench: what the footers of tarc_cc_manch4_gated buy in standby leakage and cost in add time."""
 
-import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -9,15 +8,14 @@ from . import TarcError
 from .cellspec import CellSpec, read_functions
 from .characterise import ATTEMPTS, MID, SETTLED, SLEWS, pool_map, stop_time
 from .corners import Corner, corners as project_corners
-from .leak import RAIL, extremes
+from .leak import RAIL, extremes, off_rail
 from .lef import symbol_directions
 from .netlist import _device, logical, subckts
-from .project import build_dir
-from .sim import commit
+from .project import build_dir, read_toml
+from .sim import commit, read_waves
 from .spice import START, _lib_lines, _pwl, ngspice
 from .sweep import Sweep, gray, simulate, supply, vector
 from .tools import bench_environment, pdk_root, require
-from .wrdata import table
 
 GATED = "tarc_cc_manch4_gated"
 PLAIN = "tarc_cc_manch4"
@@ -193,12 +191,6 @@ def standby(cell, vdd, models, folder, root):
     return states, currents, levels, cpu
 
 
-def off_rail(vdd, states, levels):
-    """(state, output, level) for every standby output more than RAIL of VDD from both rails."""
-    return [(state, output, level) for state, outputs in zip(states, levels) for output, level in outputs.items()
-            if min(abs(level), abs(vdd - level)) > RAIL * vdd]
-
-
 def check_rails(name, vdd, states, levels):
     found = off_rail(vdd, states, levels)
     if found:
@@ -238,25 +230,6 @@ def deck(cell, runs, vdd, models):
 
 def columns(cell, transition):
     return [f"v({transition.pin.lower()})"] + [f"v({output.lower()})" for output in cell.outputs]
-
-
-def read_waves(text, names, label):
-    """Times and {column: values} from wrdata's table; anything short or garbled fails."""
-    header, lines = table(text)
-    if header != ["time"] + names:
-        raise TarcError(f"{label}: the waveform's columns are not time {' '.join(names)}")
-    times, values = [], {name: [] for name in names}
-    for _, words, numbers in lines:
-        if numbers is None or len(numbers) != len(names) + 1 or not all(math.isfinite(n) for n in numbers):
-            raise TarcError(f"{label}: unreadable waveform line: {' '.join(words)}")
-        if times and numbers[0] <= times[-1]:
-            raise TarcError(f"{label}: the waveform's time does not rise at {numbers[0]:g} s")
-        times.append(numbers[0])
-        for name, number in zip(names, numbers[1:]):
-            values[name].append(number)
-    if len(times) < 2:
-        raise TarcError(f"{label}: the waveform holds {len(times)} points")
-    return times, values
 
 
 def crossings(times, values, level):
@@ -320,10 +293,7 @@ def add_times(cell, transitions, vdd, models, folder, root, process):
         for position, index in enumerate(pending):
             transition = transitions[index]
             label = f"{cell.name} {transition.name}"
-            path = place / WAVES.format(position)
-            if not path.is_file():
-                raise TarcError(f"{label}: ngspice wrote no waveform; see {place}")
-            times, waves = read_waves(path.read_text(), columns(cell, transition), label)
+            times, waves = read_waves(place / WAVES.format(position), columns(cell, transition), label)
             try:
                 results[index] = add_time(transition, vdd, times, waves, label)
             except Unsettled:
@@ -552,6 +522,32 @@ def sweep(project, gated_path=None, plain_path=None, widths=WIDTHS, corner_names
     (project / output).write_text(text)
     print(f"gating sweep: {output}")
     return tables
+
+
+def read_sweep(project):
+    """The footer-width sweep that bench/gating.py --sweep wrote: {corner: [(width um, leak ratio,
+    add-time penalty %)]}, with its command, commit and drawn width; a missing or garbled file fails."""
+    path = Path(project) / SWEEP_FILE
+    if not path.is_file():
+        raise TarcError(f"{SWEEP_FILE} is missing; run {SWEEP_COMMAND}")
+    table = read_toml(path, SWEEP_FILE)
+    try:
+        found = {"command": str(table["command"]), "commit": str(table["commit"]),
+                 "drawn_um": float(table["drawn_width_um"]), "corners": {}}
+        for corner, rows in table.items():
+            if not isinstance(rows, dict):
+                continue
+            widths, ratios, penalties = rows["width_um"], rows["leak_ratio"], rows["add_penalty_pct"]
+            if not widths or not len(widths) == len(ratios) == len(penalties):
+                raise ValueError(corner)
+            found["corners"][corner] = [(float(w), float(r), float(p)) for w, r, p in zip(widths, ratios, penalties)]
+    except (KeyError, TypeError, ValueError):
+        raise TarcError(f"{SWEEP_FILE} is not the table that bench/gating.py --sweep writes") from None
+    if not found["corners"]:
+        raise TarcError(f"{SWEEP_FILE} holds no corner")
+    if len({tuple(row[0] for row in rows) for rows in found["corners"].values()}) != 1:
+        raise TarcError(f"{SWEEP_FILE}: the corners were swept over different widths")
+    return found
 
 
 def _shown(project, path):

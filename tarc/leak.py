@@ -11,7 +11,7 @@ from .characterise import MID, SLEWS, pool_map
 from .corners import corners as project_corners
 from .lef import symbol_directions
 from .netlist import subckt_ports, subckts
-from .project import build_dir, cells as library_cells, config, read_toml
+from .project import build_dir, cells as library_cells, config, pending_keys, read_toml
 from .spice import START, _lib_lines, parse
 from .switch import is_switch
 from .sweep import CLOCK_SUBSTEPS, Sweep, gray, rank, read_rows, session, simulate, supply, vector  # noqa: F401  (read_rows for tests)
@@ -153,9 +153,9 @@ def cell_subject(project, cell):
     spec = cellspec.load(project, cell)
     if "EN" in spec.inputs:
         inputs = ["EN"] + [pin for pin in spec.inputs if pin != "EN"]
-        rails = [port for port in ports if port not in spec.inputs + spec.outputs + ["VDD", "VSS"]]
         return Subject(cell, "gated", netlist, cell, ports, inputs, spec.outputs, inputs, spec.value,
-                       plain=cell.replace("_gated", ""), rails=rails)
+                       plain=cell.replace("_gated", ""),
+                       rails=cellspec.virtual_grounds(ports, spec.inputs, spec.outputs))
     return Subject(cell, "cell", netlist, cell, ports, spec.inputs, spec.outputs, spec.inputs, spec.value,
                    clock=spec.clock, legal=spec.allowed if spec.legal is not None else None)
 
@@ -312,19 +312,6 @@ def limits(rows, figure, corner):
     return found
 
 
-def pending_keys(project):
-    """The keys of signoff/pending's rows."""
-    path = Path(project) / "signoff" / "pending"
-    if not path.is_file():
-        return set()
-    keys = set()
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if words and not words[0].startswith("#"):
-            keys.add(words[0])
-    return keys
-
-
 def _beyond(value, row):
     if "max" in row and value > row["max"]:
         return f"over {row['name']}'s {row['max']:g}"
@@ -340,6 +327,12 @@ def footer_failures(name, corner, state, ioff_na, rows):
         if beyond:
             failures.append(f"{name} {corner} {state}: footer off current {ioff_na:.4g} nA is {beyond} nA")
     return failures
+
+
+def off_rail(vdd, states, levels):
+    """(state, output, level) for every standby output more than RAIL of VDD from both rails."""
+    return [(state, output, level) for state, outputs in zip(states, levels) for output, level in outputs.items()
+            if min(abs(level), abs(vdd - level)) > RAIL * vdd]
 
 
 def gated_failures(name, corner, vdd, states, currents, levels, plain_worst, rows, grounds=None, listed=()):
@@ -368,11 +361,9 @@ def gated_failures(name, corner, vdd, states, currents, levels, plain_worst, row
             if level < vdd / 2:
                 failures.append(f"{name} {corner} {vector(state)}: {rail} at {level:.3f} V in standby is under "
                                 "half VDD, so its footer conducts")
-    for state, outputs in zip(states, levels):
-        for output, level in outputs.items():
-            if min(abs(level), abs(vdd - level)) > RAIL * vdd:
-                failures.append(f"{name} {corner} {vector(state)}: {output} at {level:.3f} V in standby "
-                                f"is more than {RAIL * 100:g} % of VDD from a rail")
+    for state, output, level in off_rail(vdd, states, levels):
+        failures.append(f"{name} {corner} {vector(state)}: {output} at {level:.3f} V in standby "
+                        f"is more than {RAIL * 100:g} % of VDD from a rail")
     return failures
 
 

@@ -3,8 +3,9 @@
 import shutil
 import time
 
-from . import TarcError, cellspec, characterise, composite, constraint, datasheet, liberty, switch, verilog
+from . import TarcError, cellspec, characterise, composite, constraint, datasheet, gating, liberty, switch, verilog
 from .corners import corners as project_corners
+from .project import pending_keys
 from .sweep import vector
 from .tools import pdk_root, require
 
@@ -203,19 +204,13 @@ def _gating(project, plans, comparisons):
             ours[f"{part}_mean_pw"], ours[f"{part}_worst_pw"] = sum(values) / len(values), max(values)
         found[spec.name] = {"cell": ours, "plain": comparisons[plain]["cell"], "plain_name": plain,
                             "composite": comparisons[plain]["composite"], "name": comparisons[plain]["name"],
-                            "sweep": datasheet.footer_sweep(project)}
+                            "sweep": gating.read_sweep(project)}
     return found
 
 
 def _logic(project, results):
     """Every input state against the function: a miss stops the run unless signoff/pending lists it."""
-    listed = set()
-    pending = project / "signoff" / "pending"
-    if pending.is_file():
-        for line in pending.read_text().splitlines():
-            words = line.split()
-            if words and not words[0].startswith("#"):
-                listed.add(words[0])
+    listed = pending_keys(project)
     unlisted = []
     for result in results:
         checked = len(result.leakage)

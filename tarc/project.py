@@ -60,3 +60,16 @@ def build_dir(project, *parts):
     path = project.joinpath("build", *parts)
     path.mkdir(parents=True, exist_ok=True)
     return path
+
+
+def pending_keys(project):
+    """The keys of signoff/pending's rows; none without the file."""
+    path = Path(project) / "signoff" / "pending"
+    if not path.is_file():
+        return set()
+    keys = set()
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and not words[0].startswith("#"):
+            keys.add(words[0])
+    return keys

@@ -10,6 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import TarcError
+from .cellspec import virtual_grounds
 from .spice import _lib_lines, ngspice
 from .wrdata import table
 
@@ -282,7 +283,7 @@ def operating_points(session, pdk_root):
     corner = session.corner
     # A cell with a virtual ground floats it in standby, so each state is found on its own, and
     # its transients start from their own operating points.
-    separate = any(port not in session.inputs + session.outputs + ["VDD", "VSS"] for port in session.ports)
+    separate = bool(virtual_grounds(session.ports, session.inputs, session.outputs))
     planned = Sweep(label=session.label, cell=session.cell, netlist=Path(session.netlist), ports=session.ports,
                     driven=session.inputs, outputs=session.outputs,
                     states=[session.states[index] for index in order], vdd=corner.vdd,

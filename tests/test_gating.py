@@ -191,16 +191,20 @@ def test_an_output_off_its_first_level_fails():
 
 
 @pytest.mark.parametrize("text, message", [
-    (" time v(a) v(y1) v(y2)\n 0 0 1.2 0\n", "holds 1 points"),
-    (" time v(a) v(y1)\n 0 0 1.2\n 1e-12 0 1.2\n", "columns are not"),
-    (" time v(a) v(y1) v(y2)\n 0 0 1.2 0\n 1e-12 0 x 0\n", "unreadable waveform line"),
-    (" time v(a) v(y1) v(y2)\n 0 0 1.2 0\n 1e-12 0 nan 0\n", "unreadable waveform line"),
-    (" time v(a) v(y1) v(y2)\n 0 0 1.2 0\n 0 0 1.2 0\n", "does not rise"),
-    ("", "columns are not"),
+    (" time v(a) v(y1) v(y2)\n 0 0 1.2 0\n", "do not rise"),
+    (" time v(a) v(y1)\n 0 0 1.2\n 1e-12 0 1.2\n", "has no column v\\(y2\\)"),
+    (" time v(a) v(y1) v(y2)\n 0 0 1.2 0\n 1e-12 0 x 0\n", "is not a row of 4 finite numbers"),
+    (" time v(a) v(y1) v(y2)\n 0 0 1.2 0\n 1e-12 0 nan 0\n", "is not a row of 4 finite numbers"),
+    (" time v(a) v(y1) v(y2)\n 0 0 1.2 0\n 0 0 1.2 0\n", "do not rise"),
+    ("", "has no column v\\(a\\)"),
+    (None, "ngspice wrote no waves_0.txt"),
 ])
-def test_garbled_waveforms_fail(text, message):
+def test_missing_or_garbled_waveforms_fail(tmp_path, text, message):
+    path = tmp_path / "waves_0.txt"
+    if text is not None:
+        path.write_text(text)
     with pytest.raises(TarcError, match=message):
-        gating.read_waves(text, ["v(a)", "v(y1)", "v(y2)"], "case")
+        gating.read_waves(path, ["v(a)", "v(y1)", "v(y2)"], "case")
 
 
 def test_a_stuck_output_fails_after_every_attempt(tmp_path):
@@ -346,3 +350,11 @@ def test_the_sweep_writes_its_file(tmp_path, capsys):
 def test_the_sweep_needs_the_extracted_netlists(tmp_path):
     with pytest.raises(TarcError, match=f"build/extracted/{GATED}.spice is missing"):
         gating.sweep(project(tmp_path), gated_name=GATED, plain_name=PLAIN, vectors=VECTORS)
+
+
+def test_the_sweep_file_reads_back_as_it_was_written(tmp_path):
+    tables = {"tt": [(2.96, 0.3, 12.5), (5.92, 0.4, 9.75)], "ss": [(2.96, 0.33, 11.6), (5.92, 0.4, 9.8)]}
+    (tmp_path / "schem").mkdir()
+    (tmp_path / gating.SWEEP_FILE).write_text(gating.sweep_text("abc1234", 10.0, 5.92, ["a", "b"], tables))
+    found = gating.read_sweep(tmp_path)
+    assert found["corners"] == tables and found["drawn_um"] == 5.92 and found["commit"] == "abc1234"

@@ -183,10 +183,10 @@ add_penalty_pct = [22.00, 11.00]
 
 
 def test_the_footer_sweep_goes_into_the_gated_datasheet(tmp_path):
-    from tarc import datasheet
+    from tarc import datasheet, gating
     (tmp_path / "schem").mkdir()
     (tmp_path / "schem" / "footer_sweep.toml").write_text(SWEEP)
-    sweep = datasheet.footer_sweep(tmp_path)
+    sweep = gating.read_sweep(tmp_path)
     assert sweep["corners"]["ss"][1] == (5.92, 0.35, 11.0)
     lines = datasheet._sweep_lines(sweep)
     assert "| 5.92 | 0.300 | 10.0 | 0.350 | 11.0 |" in lines
@@ -202,9 +202,9 @@ def test_the_footer_sweep_goes_into_the_gated_datasheet(tmp_path):
     (SWEEP.split("[tt]")[0], "holds no corner"),
 ])
 def test_a_missing_or_garbled_footer_sweep_fails(tmp_path, text, message):
-    from tarc import TarcError, datasheet
+    from tarc import TarcError, gating
     (tmp_path / "schem").mkdir()
     if text is not None:
         (tmp_path / "schem" / "footer_sweep.toml").write_text(text)
     with pytest.raises(TarcError, match=message):
-        datasheet.footer_sweep(tmp_path)
+        gating.read_sweep(tmp_path)
