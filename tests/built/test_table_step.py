@@ -15,6 +15,7 @@ import sys
 from pathlib import Path
 
 import pytest
+from tables import edge_points
 
 ROOT = Path(__file__).resolve().parents[2]
 CELL = "tarc_fa_mirror_x1"
@@ -36,38 +37,18 @@ def fine(text):
 
 def points(folder, reference=False):
     """Delay and slew of each moving output at both table points, as the characteriser takes them."""
-    from tarc import cellspec, characterise, spice, sweep
+    from tarc import cellspec, characterise
     from tarc.corners import Corner
 
     tt = Corner("tt", "tt", 1.2, 25)
-    netlist = ROOT / "build" / "extracted" / f"{CELL}.spice"
-    if not netlist.is_file():
-        raise AssertionError(f"{netlist.relative_to(ROOT)} is missing; run make extract first")
     spec = cellspec.load(ROOT, CELL)
-    plan = characterise.Plan(spec, tt, netlist, folder)
-    before = dict(SIDE, **{PIN: 0 if RISING else 1})
-    start = plan.session("start")
-    start.states = [before]
-    values, _ = sweep.operating_points(start, KIT)
-    plan.nodes[characterise.state_key(before)] = values[0]["nodes"]
-    session = plan.session("table")
-    session.start = plan.start(PIN, characterise.state_key(SIDE), RISING)
     corner_point = (characterise.SLEWS[-1], characterise.LOADS[0])
     mid_point = (characterise.SLEWS[characterise.MID[0]], characterise.LOADS[characterise.MID[1]])
-    for slew, load in (corner_point, mid_point):
-        session.transients.append(plan.transient(("grid", PIN, characterise.state_key(SIDE), RISING, (0, 0)),
-                                                 PIN, SIDE, RISING, slew, load, 0))
-    text = spice.deck(session, KIT)
-    if reference:
-        text = fine(text)
-    log, _ = spice.ngspice(session.folder, text, KIT, session.label)
-    measured = spice.parse(log)
+    runs = edge_points(spec, tt, ROOT / "build" / "extracted" / f"{CELL}.spice", folder, PIN, SIDE, RISING,
+                       [corner_point, mid_point], KIT, edit=fine if reference else None)
     found = {}
-    for index, (transient, name) in enumerate(zip(session.transients, ("corner", "mid"))):
-        point = characterise._point(transient, measured.get(index, {}), spec, tt)
-        if point is None:
-            raise AssertionError(f"{name}: the run did not settle; see {session.folder}")
-        for output in transient.moving:
+    for point, name in zip(runs, ("corner", "mid")):
+        for output in point.delay:
             found[(name, output, "delay")] = point.delay[output]
             found[(name, output, "slew")] = point.slew[output]
     return found
