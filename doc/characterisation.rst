@@ -39,21 +39,30 @@ schematic netlist, as channel-connected stages and the gates of their devices:
 
 where an inverter or buffer stage is passed through without counting. A switch that loads the
 output's node is so a candidate even when the function does not depend on it (the case cell
-``tarc_case_sidecap`` is built for this). Every other input is held at levels under which some
-candidate state lets the input change the output. Where the cell has transmission gates (an n and a
-p device across the same two nets), these are the levels under which the most of them conduct, found
-by a switch-level evaluation of the schematic netlist, and the first such levels in counting order;
-in a cell without them, simply the first levels in counting order. In a ripple-carry block this
-keeps the candidates of an arc from A0 to CO to the bits next to either end, where the far bits
-only set which way the carry goes. In the Manchester slice the far bits then propagate: a carry
-that passes through more switches, or drives more of them, is the slower one.
+``tarc_case_sidecap`` is built for this). Every other input is held. It first takes levels under
+which some candidate state lets the input change the output. Where the cell has transmission gates
+(an n and a p device across the same two nets), these are the levels under which the most of them
+conduct, found by a switch-level evaluation of the schematic netlist, and the first such levels in
+counting order; in a cell without them, simply the first levels in counting order. Further held
+levels are then taken in the same order wherever they give an internal net on the gates of the
+switching input's own stages, other than a transmission gate's control, a level that the levels
+already taken never give it, and each brings its sensitising candidate states. In a ripple-carry
+block that net is the carry into the input's bit, which the held lower bits set, so it is tried at
+both levels. For A2 to CO in tarc_cc_rca4 the candidates are B2, A3 and B3, and bits 0 and 1 are
+held first all low and then at the first levels that carry into bit 2 (A0 = 0, B0 = 1, CI = 1,
+A1 = 0, B1 = 1). With that carry high, A2's fall turns bit 2 from propagate to kill, and that is
+slower than its fall with B2 high, the only kind of state that the all-low levels sensitise. In
+the Manchester slice the held far bits propagate, and CI, a candidate of every arc from an operand
+to a carry, sets the carry into them at both levels: a carry that passes through more switches, or
+drives more of them, is the slower one.
 
 The first pass simulates every sensitising candidate state, both edges, at the middle of the table
 (0.3294 ns, 64.8 fF). For each arc and output edge the slowest state is kept, whatever its sense, and
 each arc gets one ``timing`` group with no ``when``: ``positive_unate`` or ``negative_unate`` where
-all its states have one sense, ``non_unate`` where they have both. The table therefore holds the
-slowest sensitising side state, which is what signoff's arcs check expects of a table that covers
-several states.
+all its states have one sense, ``non_unate`` where they have both. The table therefore holds, at
+every point, the side state that was slowest at mid-table of those the rules above give, which is
+what signoff's arcs check expects of a table that covers several states: the slowest sensitising
+side state.
 
 A non-unate arc moves its output through a different path for each sense of its input's edge: in
 tarc_xnor2_x1, Y falls when A rises with B low, through the stack that A gates, and when A falls with

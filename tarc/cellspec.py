@@ -90,10 +90,14 @@ class CellSpec:
     def arcs(self):
         """Every input to every output that it can change, with its sensitising side states.
 
-        The side states vary the candidates. Every other input is held at the levels under which
-        some candidate state sensitises the arc and the most transmission gates of the cell
-        conduct, the first such levels in counting order: a carry that passes through more
-        switches, or drives more of them, is the slower one."""
+        The side states vary the candidates, and every other input is held. The held inputs take,
+        first, the levels under which some candidate state sensitises the arc and the most
+        transmission gates of the cell conduct, the first such levels in counting order: a carry
+        that passes through more switches, or drives more of them, is the slower one. Then, in the
+        same order, every further choice of held levels that gives the internal nets on the gates
+        of the input's own stages, other than the controls of transmission gates, a level that the
+        choices kept so far never give them, such as the carry into the input's bit at its other
+        level, adds its sensitising states."""
         arcs = []
         for output in self.outputs:
             cone = self.cone(output)
@@ -102,32 +106,48 @@ class CellSpec:
                     continue
                 side = self.candidates(pin, output)
                 held = [name for name in self.inputs if name not in side and name != pin]
-                best, best_score = None, -1
+                entering = self.stages.entering(pin, self.inputs)
+                choices = []
                 for fixed in itertools.product((0, 1), repeat=len(held)):
-                    arc = Arc(pin, output, side, rising=pin in self.late)
-                    score = -1
-                    for levels in itertools.product((0, 1), repeat=len(side)):
-                        state = dict(zip(held, fixed))
-                        state.update(zip(side, levels))
-                        if not (self.allowed({**state, pin: 0}) and self.allowed({**state, pin: 1})):
-                            continue
-                        # A late input only rises, and only while the clock evaluates.
-                        if arc.rising and state.get(self.clock) != 1:
-                            continue
-                        low = self.value(output, {**state, pin: 0})
-                        high = self.value(output, {**state, pin: 1})
-                        if low != high:
-                            (arc.positive if high else arc.negative).append(state)
-                            score = max(score, self.stages.gates_on({**state, pin: 0}),
-                                        self.stages.gates_on({**state, pin: 1}))
-                    if score > best_score:
-                        best, best_score = arc, score
-                    # Without transmission gates every sensitising choice scores alike.
-                    if best is not None and not self.stages.has_gates():
-                        break
-                if best is not None:
-                    arcs.append(best)
+                    choice = self._sensitising(pin, output, side, dict(zip(held, fixed)), entering)
+                    if choice is not None:
+                        choices.append(choice)
+                if not choices:
+                    continue
+                arc = Arc(pin, output, side, rising=pin in self.late)
+                seen = set()
+                # sorted() keeps counting order among choices with as many gates on.
+                for _, states, levels in sorted(choices, key=lambda choice: -choice[0]):
+                    if seen and levels <= seen:
+                        continue
+                    seen |= levels
+                    for state, high in states:
+                        (arc.positive if high else arc.negative).append(state)
+                arcs.append(arc)
         return arcs
+
+    def _sensitising(self, pin, output, side, fixed, entering):
+        """The sensitising states of one choice of held levels, as (state, output high with pin
+        high), with the most transmission gates on in any of them and the levels that the nets of
+        entering take in each, with pin low and high; None where no candidate state sensitises."""
+        states, score, levels = [], -1, set()
+        rising = pin in self.late
+        for values in itertools.product((0, 1), repeat=len(side)):
+            state = {**fixed, **dict(zip(side, values))}
+            low_state, high_state = {**state, pin: 0}, {**state, pin: 1}
+            if not (self.allowed(low_state) and self.allowed(high_state)):
+                continue
+            # A late input only rises, and only while the clock evaluates.
+            if rising and state.get(self.clock) != 1:
+                continue
+            low, high = self.value(output, low_state), self.value(output, high_state)
+            if low == high:
+                continue
+            states.append((state, high))
+            score = max(score, self.stages.gates_on(low_state), self.stages.gates_on(high_state))
+            nets_low, nets_high = self.stages.levels(low_state), self.stages.levels(high_state)
+            levels.add((tuple(nets_low.get(net) for net in entering), tuple(nets_high.get(net) for net in entering)))
+        return (score, states, levels) if states else None
 
 
 class Stages:
@@ -141,6 +161,7 @@ class Stages:
         self.rails = set(SUPPLIES) | set(rails)
         self._pairs = None
         self._on = {}
+        self._levels = {}
         self.parent = {}
         for device in devices:
             ends = [net for net in (device["drain"], device["source"]) if net not in self.rails]
@@ -183,7 +204,14 @@ class Stages:
         """Logic level of every net under a full input state, by switch-level evaluation.
 
         A device conducts when its gate is at its on level; a net takes the level of the supply
-        that conducting devices reach it from, and stays unknown until one does."""
+        that conducting devices reach it from, and stays unknown until one does. The levels are
+        kept per state; the caller must not change them."""
+        key = tuple(sorted(state.items()))
+        if key not in self._levels:
+            self._levels[key] = self._evaluate(state)
+        return self._levels[key]
+
+    def _evaluate(self, state):
         values = {"VDD": 1, "VSS": 0, **state}
         while True:
             parent = {}
@@ -265,6 +293,16 @@ class Stages:
                         found |= {name for name in self.gates[driver] if name in inputs}
         found.discard(pin)
         return found
+
+    def entering(self, pin, inputs):
+        """Internal nets on the gates of the multi-input stages that pin drives, through inverters,
+        other than the controls of transmission gates: in an adder, the carry into pin's bit."""
+        controls = {device["gate"] for pair in self.transmission_gates() for device in pair}
+        nets = set()
+        for stage in self._reached(pin):
+            nets |= {gate for gate in self.gates.get(stage, ())
+                     if gate not in inputs and gate not in self.rails and gate not in controls}
+        return sorted(nets)
 
     def _reached(self, net):
         """Multi-input stages that net drives, through inverters."""

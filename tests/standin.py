@@ -15,3 +15,9 @@ class EveryInput:
 
     def gates_on(self, state):
         return 0
+
+    def entering(self, pin, inputs):
+        return []
+
+    def levels(self, state):
+        return dict(state)

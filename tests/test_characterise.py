@@ -288,6 +288,57 @@ def test_without_transmission_gates_the_first_sensitising_level_is_held():
     assert all(state["E"] == 0 for state in arc.positive + arc.negative)
 
 
+class BitOne(Stages):
+    """tarc_case_carry2's real stages, with bit 0 and CI left out of A1's candidates so that they
+    are held and set the carry into bit 1."""
+
+    def near(self, output, inputs):
+        return {"A1", "B1"} & set(inputs)
+
+    def own(self, pin, inputs):
+        return set()
+
+
+def carry2(stages_class=BitOne):
+    _, devices = parse(CASES / "tarc_case_carry2.spice", "tarc_case_carry2")
+    functions = {"CO": "A1&B1 | (A1|B1)&(A0&B0 | (A0|B0)&CI)"}
+    return spec("tarc_case_carry2", ["A0", "B0", "A1", "B1", "CI"], functions, stages_class(devices))
+
+
+def held_choices(arc):
+    return sorted({(state["A0"], state["B0"], state["CI"]) for state in arc.positive + arc.negative})
+
+
+def test_held_inputs_take_the_carry_into_the_inputs_bit_at_both_levels():
+    cell = carry2()
+    assert cell.stages.entering("A1", cell.inputs) == ["C1"]
+    arc = next(arc for arc in cell.arcs() if arc.pin == "A1")
+    assert arc.side == ["B1"]
+    # The first held levels in counting order give C1 low; the first that give it high come next,
+    # and no further choice gives C1 a level that these two do not.
+    assert held_choices(arc) == [(0, 0, 0), (0, 1, 1)]
+    levels = {cell.stages.levels(state)["C1"] for state in arc.positive + arc.negative}
+    assert levels == {0, 1}
+    # B1 high with C1 low and B1 low with C1 high: A1 moves CO in both, and only in those.
+    assert sorted((state["B1"], cell.stages.levels(state)["C1"]) for state in arc.positive) == [(0, 1), (1, 0)]
+
+
+def test_a_held_input_that_reaches_no_stage_of_the_input_is_held_once():
+    # A0 to CO: B1 is held along with the carry's own inputs, and it gates only bit 1's stage,
+    # which A0 reaches through C1 but does not drive; its one sensitising level is kept.
+    class BitZero(Stages):
+        def near(self, output, inputs):
+            return {"B0", "CI"} & set(inputs)
+
+        def own(self, pin, inputs):
+            return set()
+
+    cell = carry2(BitZero)
+    arc = next(arc for arc in cell.arcs() if arc.pin == "A0")
+    assert arc.side == ["B0", "CI"]
+    assert {(state["A1"], state["B1"]) for state in arc.positive + arc.negative} == {(0, 1)}
+
+
 def test_cpu_parts_add_up_to_the_cells_runs_and_time(rcinv):
     assert set(rcinv.parts) == {"leakage", "selection", "tables"}
     assert sum(runs for runs, _ in rcinv.parts.values()) == rcinv.runs
