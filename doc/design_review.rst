@@ -386,6 +386,12 @@ row says which part of the library brings it, and ``signoff/pending`` holds a ro
        substrate is not at VSS are the directions left; none is drawn.
      - ``tarc leak`` (a listed miss while ``signoff/pending`` holds the row) and signoff's gating
        bench, once the cell's layout routes.
+   * - B18
+     - high
+     - tarc_cc_rca4, A2 to CO falling at 2.5074 ns and 1 fF, tt: table 0.708 ns, 0.804 ns with
+       bit 2's carry high, a state never simulated.
+     - Held inputs also take the carry into the input's bit at both levels.
+     - ``tests/built/test_side_carry.py``
    * - D1
      - high
      - A CI target of 55 CPU-minutes for the project's own stages cannot be met: the table runs that

@@ -150,4 +150,4 @@ kit_dyn4's figures come from the same run, on build/composite/kit_dyn4.spice, wh
 
 ![delay against load](tarc_cc_dyn4.png)
 
-Figures from `tarc lib` on commit 376e092 with local changes: ngspice on build/extracted/tarc_cc_dyn4.spice as `signoff extract` wrote it, 2624 runs in 556 CPU-s at tt, 2834 runs in 779 CPU-s at ss.
+Figures from `tarc lib` on commit df9fda3: ngspice on build/extracted/tarc_cc_dyn4.spice as `signoff extract` wrote it, 2624 runs in 590 CPU-s at tt, 2834 runs in 849 CPU-s at ss.

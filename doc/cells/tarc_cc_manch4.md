@@ -113,8 +113,8 @@ Against kit_manch4, the kit's cells for the same function, at tt. Delay is the s
 | mean leakage (pW) | 1618.5 | 1883.6 | 0.86 |
 | worst leakage (pW) | 1821.2 | 2140.6 | 0.85 |
 
-kit_manch4's figures come from the same run, on build/composite/kit_manch4.spice, which holds the kit cells as `signoff extract` wrote them: 544 runs in 29 CPU-s at tt. Its area is the sum of the kit cells' LEF areas, with no wiring between them.
+kit_manch4's figures come from the same run, on build/composite/kit_manch4.spice, which holds the kit cells as `signoff extract` wrote them: 544 runs in 33 CPU-s at tt. Its area is the sum of the kit cells' LEF areas, with no wiring between them.
 
 ![delay against load](tarc_cc_manch4.png)
 
-Figures from `tarc lib` on commit 376e092 with local changes: ngspice on build/extracted/tarc_cc_manch4.spice as `signoff extract` wrote it, 1548 runs in 513 CPU-s at tt, 1548 runs in 528 CPU-s at ss.
+Figures from `tarc lib` on commit df9fda3: ngspice on build/extracted/tarc_cc_manch4.spice as `signoff extract` wrote it, 1548 runs in 497 CPU-s at tt, 1548 runs in 557 CPU-s at ss.

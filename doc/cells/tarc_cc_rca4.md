@@ -30,31 +30,31 @@ Delays and transitions at an input slew of 0.3294 ns and a load of 64.8 fF, from
 | CI to S1 | non unate | ss | 1.222 | 1.172 | 0.588 | 0.510 | 23.84 |
 | A0 to S2 | non unate | tt | 0.941 | 0.895 | 0.386 | 0.315 | 32.65 |
 | A0 to S2 | non unate | ss | 1.433 | 1.387 | 0.598 | 0.525 | 26.23 |
-| A1 to S2 | non unate | tt | 0.846 | 0.838 | 0.385 | 0.315 | 37.98 |
-| A1 to S2 | non unate | ss | 1.298 | 1.304 | 0.598 | 0.525 | 30.45 |
+| A1 to S2 | non unate | tt | 0.853 | 0.838 | 0.385 | 0.315 | 38.57 |
+| A1 to S2 | non unate | ss | 1.306 | 1.304 | 0.598 | 0.525 | 30.90 |
 | A2 to S2 | non unate | tt | 0.643 | 0.600 | 0.386 | 0.315 | 29.92 |
 | A2 to S2 | non unate | ss | 0.956 | 0.915 | 0.597 | 0.525 | 24.13 |
 | B0 to S2 | non unate | tt | 0.930 | 0.888 | 0.385 | 0.315 | 32.78 |
 | B0 to S2 | non unate | ss | 1.431 | 1.390 | 0.598 | 0.525 | 26.39 |
-| B1 to S2 | non unate | tt | 0.848 | 0.845 | 0.386 | 0.315 | 37.88 |
-| B1 to S2 | non unate | ss | 1.300 | 1.314 | 0.598 | 0.525 | 30.38 |
+| B1 to S2 | non unate | tt | 0.849 | 0.852 | 0.385 | 0.315 | 38.20 |
+| B1 to S2 | non unate | ss | 1.306 | 1.323 | 0.598 | 0.525 | 30.66 |
 | B2 to S2 | non unate | tt | 0.640 | 0.596 | 0.386 | 0.315 | 29.00 |
 | B2 to S2 | non unate | ss | 0.970 | 0.923 | 0.598 | 0.524 | 23.51 |
 | CI to S2 | non unate | tt | 0.926 | 0.883 | 0.386 | 0.315 | 32.57 |
 | CI to S2 | non unate | ss | 1.410 | 1.368 | 0.598 | 0.525 | 26.20 |
 | A0 to S3 | non unate | tt | 1.076 | 1.013 | 0.380 | 0.305 | 29.30 |
 | A0 to S3 | non unate | ss | 1.650 | 1.581 | 0.588 | 0.509 | 23.53 |
-| A1 to S3 | non unate | tt | 0.981 | 0.958 | 0.379 | 0.305 | 32.50 |
-| A1 to S3 | non unate | ss | 1.516 | 1.500 | 0.588 | 0.509 | 26.02 |
-| A2 to S3 | non unate | tt | 0.764 | 0.721 | 0.379 | 0.304 | 24.81 |
-| A2 to S3 | non unate | ss | 1.168 | 1.112 | 0.587 | 0.509 | 19.95 |
+| A1 to S3 | non unate | tt | 0.988 | 0.958 | 0.379 | 0.305 | 32.95 |
+| A1 to S3 | non unate | ss | 1.524 | 1.500 | 0.588 | 0.509 | 26.35 |
+| A2 to S3 | non unate | tt | 0.785 | 0.721 | 0.380 | 0.304 | 25.44 |
+| A2 to S3 | non unate | ss | 1.182 | 1.112 | 0.587 | 0.509 | 20.44 |
 | A3 to S3 | non unate | tt | 0.696 | 0.661 | 0.379 | 0.304 | 30.94 |
 | A3 to S3 | non unate | ss | 1.055 | 1.024 | 0.587 | 0.509 | 24.69 |
 | B0 to S3 | non unate | tt | 1.064 | 1.007 | 0.380 | 0.304 | 29.40 |
 | B0 to S3 | non unate | ss | 1.648 | 1.584 | 0.588 | 0.509 | 23.66 |
-| B1 to S3 | non unate | tt | 0.983 | 0.965 | 0.380 | 0.305 | 32.43 |
-| B1 to S3 | non unate | ss | 1.518 | 1.511 | 0.588 | 0.509 | 25.97 |
-| B2 to S3 | non unate | tt | 0.774 | 0.715 | 0.380 | 0.304 | 25.23 |
+| B1 to S3 | non unate | tt | 0.985 | 0.972 | 0.379 | 0.305 | 32.67 |
+| B1 to S3 | non unate | ss | 1.524 | 1.519 | 0.588 | 0.509 | 26.17 |
+| B2 to S3 | non unate | tt | 0.774 | 0.715 | 0.379 | 0.304 | 25.23 |
 | B2 to S3 | non unate | ss | 1.183 | 1.117 | 0.587 | 0.509 | 20.35 |
 | B3 to S3 | non unate | tt | 0.697 | 0.681 | 0.379 | 0.304 | 28.64 |
 | B3 to S3 | non unate | ss | 1.058 | 1.054 | 0.587 | 0.508 | 22.95 |
@@ -62,16 +62,16 @@ Delays and transitions at an input slew of 0.3294 ns and a load of 64.8 fF, from
 | CI to S3 | non unate | ss | 1.627 | 1.562 | 0.588 | 0.509 | 23.50 |
 | A0 to CO | positive unate | tt | 0.956 | 0.936 | 0.379 | 0.303 | 29.30 |
 | A0 to CO | positive unate | ss | 1.459 | 1.450 | 0.585 | 0.509 | 23.53 |
-| A1 to CO | positive unate | tt | 0.901 | 0.841 | 0.379 | 0.303 | 32.50 |
-| A1 to CO | positive unate | ss | 1.378 | 1.317 | 0.586 | 0.509 | 26.02 |
-| A2 to CO | positive unate | tt | 0.664 | 0.624 | 0.379 | 0.303 | 24.81 |
-| A2 to CO | positive unate | ss | 0.990 | 0.968 | 0.586 | 0.508 | 19.95 |
+| A1 to CO | positive unate | tt | 0.901 | 0.848 | 0.379 | 0.303 | 32.95 |
+| A1 to CO | positive unate | ss | 1.378 | 1.324 | 0.586 | 0.509 | 26.35 |
+| A2 to CO | positive unate | tt | 0.664 | 0.644 | 0.379 | 0.303 | 25.44 |
+| A2 to CO | positive unate | ss | 0.990 | 0.983 | 0.586 | 0.508 | 20.44 |
 | A3 to CO | positive unate | tt | 0.608 | 0.558 | 0.379 | 0.303 | 30.94 |
 | A3 to CO | positive unate | ss | 0.909 | 0.858 | 0.586 | 0.508 | 24.69 |
 | B0 to CO | positive unate | tt | 0.950 | 0.924 | 0.379 | 0.303 | 29.40 |
 | B0 to CO | positive unate | ss | 1.462 | 1.448 | 0.585 | 0.509 | 23.66 |
-| B1 to CO | positive unate | tt | 0.908 | 0.843 | 0.378 | 0.303 | 32.43 |
-| B1 to CO | positive unate | ss | 1.389 | 1.318 | 0.586 | 0.509 | 25.97 |
+| B1 to CO | positive unate | tt | 0.915 | 0.845 | 0.378 | 0.303 | 32.67 |
+| B1 to CO | positive unate | ss | 1.397 | 1.324 | 0.586 | 0.509 | 26.17 |
 | B2 to CO | positive unate | tt | 0.658 | 0.634 | 0.379 | 0.303 | 25.23 |
 | B2 to CO | positive unate | ss | 0.995 | 0.983 | 0.586 | 0.508 | 20.35 |
 | B3 to CO | positive unate | tt | 0.622 | 0.553 | 0.379 | 0.303 | 28.64 |
@@ -83,18 +83,18 @@ Delays and transitions at an input slew of 0.3294 ns and a load of 64.8 fF, from
 |---|---|---|---|
 | A0 | tt | 8.52 | 8.48 |
 | A0 | ss | 8.20 | 8.17 |
-| A1 | tt | 2.31 | 2.31 |
-| A1 | ss | 2.23 | 2.23 |
-| A2 | tt | 8.23 | 8.23 |
-| A2 | ss | 7.92 | 7.93 |
+| A1 | tt | 2.30 | 2.30 |
+| A1 | ss | 2.22 | 2.22 |
+| A2 | tt | 8.35 | 8.32 |
+| A2 | ss | 8.05 | 8.02 |
 | A3 | tt | 2.32 | 2.32 |
 | A3 | ss | 2.25 | 2.24 |
 | B0 | tt | 8.07 | 8.08 |
 | B0 | ss | 7.80 | 7.80 |
 | B1 | tt | 2.23 | 2.22 |
-| B1 | ss | 2.14 | 2.14 |
-| B2 | tt | 8.23 | 8.22 |
-| B2 | ss | 7.96 | 7.96 |
+| B1 | ss | 2.15 | 2.15 |
+| B2 | tt | 8.22 | 8.22 |
+| B2 | ss | 7.95 | 7.96 |
 | B3 | tt | 2.23 | 2.22 |
 | B3 | ss | 2.15 | 2.15 |
 | CI | tt | 4.71 | 4.68 |
@@ -111,12 +111,12 @@ Against kit_rca4, the kit's cells for the same function, at tt. Delay is the slo
 |---|---|---|---|
 | area (um2) | 217.73 | 224.99 | 0.97 |
 | worst delay (ns) | 1.069 | 0.957 | 1.12 |
-| energy per transition (fJ) | 15.34 | 16.86 | 0.91 |
+| energy per transition (fJ) | 15.37 | 16.54 | 0.93 |
 | mean leakage (pW) | 1401.1 | 2551.2 | 0.55 |
 | worst leakage (pW) | 1482.7 | 2773.4 | 0.53 |
 
-kit_rca4's figures come from the same run, on build/composite/kit_rca4.spice, which holds the kit cells as `signoff extract` wrote them: 571 runs in 55 CPU-s at tt. Its area is the sum of the kit cells' LEF areas, with no wiring between them.
+kit_rca4's figures come from the same run, on build/composite/kit_rca4.spice, which holds the kit cells as `signoff extract` wrote them: 572 runs in 68 CPU-s at tt. Its area is the sum of the kit cells' LEF areas, with no wiring between them.
 
 ![delay against load](tarc_cc_rca4.png)
 
-Figures from `tarc lib` on commit 376e092 with local changes: ngspice on build/extracted/tarc_cc_rca4.spice as `signoff extract` wrote it, 2617 runs in 1438 CPU-s at tt, 2632 runs in 1155 CPU-s at ss.
+Figures from `tarc lib` on commit df9fda3: ngspice on build/extracted/tarc_cc_rca4.spice as `signoff extract` wrote it, 2699 runs in 1396 CPU-s at tt, 2729 runs in 1307 CPU-s at ss.

@@ -53,4 +53,4 @@ kit_fa's figures come from the same run, on build/composite/kit_fa.spice, which 
 
 ![delay against load](tarc_fa_mirror_x1.png)
 
-Figures from `tarc lib` on commit 376e092 with local changes: ngspice on build/extracted/tarc_fa_mirror_x1.spice as `signoff extract` wrote it, 357 runs in 39 CPU-s at tt, 382 runs in 40 CPU-s at ss.
+Figures from `tarc lib` on commit df9fda3: ngspice on build/extracted/tarc_fa_mirror_x1.spice as `signoff extract` wrote it, 357 runs in 46 CPU-s at tt, 382 runs in 45 CPU-s at ss.

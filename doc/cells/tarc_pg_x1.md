@@ -49,4 +49,4 @@ kit_propagate's figures come from the same run, on build/composite/kit_propagate
 
 ![delay against load](tarc_pg_x1.png)
 
-Figures from `tarc lib` on commit 376e092 with local changes: ngspice on build/extracted/tarc_pg_x1.spice as `signoff extract` wrote it, 228 runs in 16 CPU-s at tt, 212 runs in 14 CPU-s at ss.
+Figures from `tarc lib` on commit df9fda3: ngspice on build/extracted/tarc_pg_x1.spice as `signoff extract` wrote it, 228 runs in 20 CPU-s at tt, 212 runs in 15 CPU-s at ss.

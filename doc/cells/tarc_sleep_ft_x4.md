@@ -31,4 +31,4 @@ Leakage with EN low is taken with VGND held at VDD, and with EN high with VGND a
 
 The kit has no footer cell to compare with.
 
-Figures from `tarc lib` on commit 376e092 with local changes: ngspice on build/extracted/tarc_sleep_ft_x4.spice as `signoff extract` wrote it, 6 runs and the bench in 1.3 CPU-s at tt, 6 runs and the bench in 1.3 CPU-s at ss.
+Figures from `tarc lib` on commit df9fda3: ngspice on build/extracted/tarc_sleep_ft_x4.spice as `signoff extract` wrote it, 6 runs and the bench in 1.4 CPU-s at tt, 6 runs and the bench in 1.3 CPU-s at ss.

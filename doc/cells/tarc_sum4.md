@@ -69,4 +69,4 @@ kit_sum4's figures come from the same run, on build/composite/kit_sum4.spice, wh
 
 ![delay against load](tarc_sum4.png)
 
-Figures from `tarc lib` on commit 376e092 with local changes: ngspice on build/extracted/tarc_sum4.spice as `signoff extract` wrote it, 800 runs in 107 CPU-s at tt, 768 runs in 99 CPU-s at ss.
+Figures from `tarc lib` on commit df9fda3: ngspice on build/extracted/tarc_sum4.spice as `signoff extract` wrote it, 800 runs in 92 CPU-s at tt, 768 runs in 110 CPU-s at ss.

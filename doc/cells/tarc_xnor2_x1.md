@@ -45,4 +45,4 @@ kit_xnor2's figures come from the same run, on build/composite/kit_xnor2.spice, 
 
 ![delay against load](tarc_xnor2_x1.png)
 
-Figures from `tarc lib` on commit 376e092 with local changes: ngspice on build/extracted/tarc_xnor2_x1.spice as `signoff extract` wrote it, 224 runs in 12 CPU-s at tt, 212 runs in 12 CPU-s at ss.
+Figures from `tarc lib` on commit df9fda3: ngspice on build/extracted/tarc_xnor2_x1.spice as `signoff extract` wrote it, 224 runs in 14 CPU-s at tt, 212 runs in 13 CPU-s at ss.
