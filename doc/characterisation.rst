@@ -165,7 +165,8 @@ which the output still ends high, on the furthest. Each is a ten-step bisection 
 session, and both go into the Liberty file as scalar ``fall_constraint`` values. signoff does not
 simulate them for a precharged cell, since a rising input is allowed at any time during evaluation,
 so ``tests/test_clocked.py`` checks the bisection against separate runs 20 ps either side. The
-precharge time, from ADD falling to every output below a tenth of VDD, is in the datasheet.
+precharge time, from ADD falling to every output below a tenth of VDD, in the first legal state
+that raises every output, is in the datasheet. It is not the slowest state.
 
 Every node of tarc_cc_dyn4 discharges through the one foot, so which side state is slowest for an
 arc from ADD changes across the table (review row B14). At ss and 18.6 ps, ADD to C2 is slowest with

@@ -153,7 +153,9 @@ def write(project, spec, results, folder, comparison=None, gating=None):
         lines += ["", f"Setup and hold of a falling input to {spec.clock} rising, and the precharge time from "
                   f"{spec.clock} falling to every output below a tenth of VDD, at an input slew of 0.3294 ns and "
                   "64.8 fF on every output. A rising input may come at any time while "
-                  f"{spec.clock} is high; its arcs are in the table above.", "",
+                  f"{spec.clock} is high; its arcs are in the table above. The precharge time is that of the "
+                  "state shown, with every G high. It is not the slowest state: a state with a single G high "
+                  "precharges more slowly.", "",
                   "| pin | kind | corner | shown on | state | value (ns) |", "|---|---|---|---|---|---|"]
         for result in results:
             for item in result.constraints:

@@ -92,7 +92,7 @@ Delays and transitions at an input slew of 0.3294 ns and a load of 64.8 fF, from
 | ADD | tt | 11.65 | 11.30 |
 | ADD | ss | 11.22 | 10.93 |
 
-Setup and hold of a falling input to ADD rising, and the precharge time from ADD falling to every output below a tenth of VDD, at an input slew of 0.3294 ns and 64.8 fF on every output. A rising input may come at any time while ADD is high; its arcs are in the table above.
+Setup and hold of a falling input to ADD rising, and the precharge time from ADD falling to every output below a tenth of VDD, at an input slew of 0.3294 ns and 64.8 fF on every output. A rising input may come at any time while ADD is high; its arcs are in the table above. The precharge time is that of the state shown, with every G high. It is not the slowest state: a state with a single G high precharges more slowly.
 
 | pin | kind | corner | shown on | state | value (ns) |
 |---|---|---|---|---|---|
