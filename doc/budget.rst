@@ -108,6 +108,16 @@ niced stages ended before the critical path needed them: the leakage sweep's two
 107 CPU-s at tt and 99 at ss and tarc_pg_x1 16 and 14. These are side-by-side figures, a few
 percent above what each stage takes alone.
 
+The side-by-side ``.ci/run`` on a clean clone of d8a1c80, where held side inputs also take the
+carry into an input's bit at both levels (Characterisation, Side states), took 30 minutes 50
+seconds wall and 218 CPU-minutes. Its critical path was the build and extract (39 s),
+characterisation (843 s, 92.7 CPU-minutes), the block (151 s, 5.4) and ``signoff run`` (782 s,
+92.0 CPU-minutes, 2,181 arcs items). The niced stages ended before the critical path needed them:
+the unit tests 411 s (1.5 CPU-minutes), the leakage sweep's two stages 915 and 926 s (5.3 and 5.8),
+the short study 838 s (9.5), the built tests 784 s (4.2). The rule took tarc_cc_rca4's candidate
+side states from 272 to 316; alone on the machine, ``tarc lib --update-views`` on df9fda3 took
+95.1 CPU-minutes and 736 s of wall time, tarc_cc_rca4 1,396 CPU-s at tt and 1,307 at ss.
+
 Characterisation by cell
 ------------------------
 
