@@ -283,7 +283,8 @@ The transient cross-check
 
 An operating point says nothing about how long a node takes to get there, and a transient that
 starts from that same solution cannot disagree with it. ``bench/leak.py`` therefore enters one state
-of each cell by a real edge and waits for the supply current to settle. The state is the one that
+of each cell that signoff's ``[[bench]]`` entry names (tarc_fa_mirror_x1, tarc_cc_rca4 and
+tarc_cc_manch4) by a real edge and waits for the supply current to settle. The state is the one that
 draws the most among those in which every bit propagates, because CI then moves every carry node
 and the nodes inside the chain are left to settle by leakage alone. The transient starts from the
 operating point with CI inverted, ramps CI over the characterisation's mid-table slew, runs with

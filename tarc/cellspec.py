@@ -115,12 +115,12 @@ class CellSpec:
                 if not choices:
                     continue
                 arc = Arc(pin, output, side, rising=pin in self.late)
-                seen = set()
+                seen = None
                 # sorted() keeps counting order among choices with as many gates on.
                 for _, states, levels in sorted(choices, key=lambda choice: -choice[0]):
-                    if seen and levels <= seen:
+                    if seen is not None and levels <= seen:
                         continue
-                    seen |= levels
+                    seen = levels | (seen or set())
                     for state, high in states:
                         (arc.positive if high else arc.negative).append(state)
                 arcs.append(arc)
@@ -145,8 +145,10 @@ class CellSpec:
                 continue
             states.append((state, high))
             score = max(score, self.stages.gates_on(low_state), self.stages.gates_on(high_state))
-            nets_low, nets_high = self.stages.levels(low_state), self.stages.levels(high_state)
-            levels.add((tuple(nets_low.get(net) for net in entering), tuple(nets_high.get(net) for net in entering)))
+            if entering:
+                nets_low, nets_high = self.stages.levels(low_state), self.stages.levels(high_state)
+                levels.add((tuple(nets_low.get(net) for net in entering),
+                            tuple(nets_high.get(net) for net in entering)))
         return (score, states, levels) if states else None
 
 

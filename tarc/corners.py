@@ -49,6 +49,14 @@ def corners(project):
     return result
 
 
+def corner_named(project, name):
+    """The specification's corner of that name, or a failure naming it."""
+    found = next((corner for corner in corners(project) if corner.name == name), None)
+    if found is None:
+        raise TarcError(f"no corner named {name} in the specification")
+    return found
+
+
 KIT_LIBERTY = {"tt": "typ", "ss": "slow"}     # the kit's Liberty name for each model corner
 
 

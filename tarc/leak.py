@@ -8,7 +8,7 @@ from pathlib import Path
 from . import TarcError, cellspec, composite
 from .block import TOPOLOGIES
 from .characterise import MID, SLEWS, pool_map
-from .corners import corners as project_corners
+from .corners import corner_named
 from .lef import symbol_directions
 from .netlist import subckt_ports, subckts
 from .project import build_dir, cells as library_cells, config, pending_keys, read_toml
@@ -575,10 +575,7 @@ def eight_bit_checks(plans, results, corner):
 def leak(project, names, corner_name, workers=None):
     require("ngspice")
     root = pdk_root()
-    found = [corner for corner in project_corners(project) if corner.name == corner_name]
-    if not found:
-        raise TarcError(f"no corner named {corner_name} in the specification")
-    corner = found[0]
+    corner = corner_named(project, corner_name)
     rows = spec_rows(project)
     chosen = subjects(project, root, names)
     workers = workers or os.cpu_count() or 1

@@ -12,7 +12,7 @@ from pathlib import Path
 
 from . import TarcError, composite, liberty, study
 from .block import TOPOLOGIES
-from .corners import corners as project_corners
+from .corners import corner_named
 from .leak import TOPOLOGY_NETLISTS
 from .netlist import blocks
 from .nodecap import capacitances
@@ -663,9 +663,7 @@ def plans(project, root, topologies, corner_name, lists, count):
     unknown = [name for name in topologies if name not in CARRIES]
     if unknown:
         raise TarcError(f"not a topology: {', '.join(unknown)} (known: {', '.join(CARRIES)})")
-    corner = next((corner for corner in project_corners(project) if corner.name == corner_name), None)
-    if corner is None:
-        raise TarcError(f"no corner named {corner_name} in the specification")
+    corner = corner_named(project, corner_name)
     operands = {name: read_operands(project / "tests" / "cases" / LISTS[name], LISTED) for name in lists}
 
     sources = (TOPOLOGY_NETLISTS, composite.NETLISTS)

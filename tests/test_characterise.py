@@ -324,8 +324,8 @@ def test_held_inputs_take_the_carry_into_the_inputs_bit_at_both_levels():
 
 
 def test_a_held_input_that_reaches_no_stage_of_the_input_is_held_once():
-    # A0 to CO: B1 is held along with the carry's own inputs, and it gates only bit 1's stage,
-    # which A0 reaches through C1 but does not drive; its one sensitising level is kept.
+    # A0 to CO: A1 and B1 are held. The stage that A0 drives, bit 0's carry, has only inputs on
+    # its gates, so no held choice brings a new level and only the first sensitising one is kept.
     class BitZero(Stages):
         def near(self, output, inputs):
             return {"B0", "CI"} & set(inputs)

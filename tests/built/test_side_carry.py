@@ -23,20 +23,13 @@ SIDE = {"CI": 0, "A0": 0, "B0": 0, "A1": 1, "B1": 1, "B2": 0, "A3": 1, "B3": 0}
 REL, ABS = 0.05, 0.002      # 5 %, or 2 ps in ns
 
 
-def corner_named(name):
-    from tarc.corners import corners
-
-    found = [corner for corner in corners(ROOT) if corner.name == name]
-    assert found, f"the specification has no corner {name}"
-    return found[0]
-
-
 @pytest.mark.parametrize("name", ["tt", "ss"])
 def test_a2_to_co_fall_at_slow_input_holds_the_carry_into_bit_2(tmp_path, name):
     from tarc import cellspec
     from tarc.characterise import LOADS, SLEWS
+    from tarc.corners import corner_named
 
-    corner = corner_named(name)
+    corner = corner_named(ROOT, name)
     spec = cellspec.load(ROOT, CELL)
     assert spec.value(OUTPUT, {**SIDE, PIN: 1}) == 1 and spec.value(OUTPUT, {**SIDE, PIN: 0}) == 0
     slew, load = SLEWS[-1], LOADS[0]
